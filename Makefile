@@ -1,0 +1,77 @@
+# digsieve: build targets. Run from the project root.
+#
+#   make          everything that is built from source: the generated cell and
+#                 the clock generator's shared object
+#   make cells    cells/int1_core.spice from scripts/gen_int1_core.py
+#   make cosim    Verilator shared object of the clock generator for ngspice's
+#                 d_cosim (build/cosim/clkgen_cosim.so), made by ngspice's
+#                 vlnggen script from rtl/clkgen.sv and rtl/clkgen_cosim.sv.
+#   make top      the main job: the whole modulator as transistors at the
+#                 typical corner (the top bench through signoff sim)
+#   make test     what CI runs: build, then `signoff run` whole on each
+#                 configuration in signoff/, then print signoff/pending
+#   make sim BENCH=settle CORNER=ss_cold   one bench at one corner
+
+ROOT      := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+COSIM_DIR := build/cosim
+COSIM_SO  := $(COSIM_DIR)/clkgen_cosim.so
+CLKGEN_SV := rtl/clkgen.sv rtl/clkgen_cosim.sv
+
+.PHONY: all cells cosim top sim test clean clean-cosim
+
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH     ?= top
+CORNER    ?= tt
+
+all: cells cosim
+
+# The tap array is written by a script (178 unit-capacitor lines); the
+# committed cell must equal what the script writes.
+cells: cells/int1_core.spice
+
+cells/int1_core.spice: scripts/gen_int1_core.py
+	python3 scripts/gen_int1_core.py $@
+
+top: all
+	signoff sim signoff/digsieve.toml top --corner tt
+
+sim: all
+	signoff sim signoff/digsieve.toml $(BENCH) --corner $(CORNER)
+
+# signoff's verdict decides: SIGNOFF FAIL or ERROR exits non-zero and fails
+# this target; the pending list is printed either way.
+test: all
+	@python3 scripts/gen_int1_core.py build/int1_core.check.spice && \
+	    cmp -s build/int1_core.check.spice cells/int1_core.spice || \
+	    { echo "cells/int1_core.spice differs from what scripts/gen_int1_core.py writes"; exit 1; }
+	@status=0; \
+	for c in $(CONFIGS); do \
+	    echo "== signoff run $$c"; \
+	    signoff run $$c || status=$$?; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean: clean-cosim
+	rm -rf build/signoff build/int1_core.check.spice
+
+cosim: $(COSIM_SO)
+
+# vlnggen names its output after the first *.v argument; with *.sv sources it
+# writes "_obj_dir" and ".so" into the current folder, so the object is
+# renamed here. -Wall makes any Verilator lint warning fail the build.
+# Verilator's own compiler flags are used (-Os, -fpic): never -march=native.
+# vlnggen exits 0 even when Verilator fails: the missing .so fails the rule.
+$(COSIM_SO): $(CLKGEN_SV)
+	rm -rf $(COSIM_DIR)/_obj_dir $(COSIM_DIR)/.so $@
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen -- -Wall --top-module clkgen_cosim \
+	    $(addprefix $(ROOT)/,$(CLKGEN_SV)) > vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	@test -f $(COSIM_DIR)/.so || { cat $(COSIM_DIR)/vlnggen.log; \
+	    echo "make cosim: vlnggen made no shared object"; exit 1; }
+	mv $(COSIM_DIR)/.so $@
+
+clean-cosim:
+	rm -rf $(COSIM_DIR)

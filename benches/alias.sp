@@ -1,0 +1,68 @@
+alias: alias rejection of the front end and integrator 1 (specification, Product)
+* int1_core + dac (REFP = REFN = VCM, so it adds no net charge) + bias + six
+* nonov, driven by ideal phase sources at fs = 2 MHz. Two 64-period runs after
+* 4 periods of reset: 0.1 V diff at 31.25 kHz, then 0.4 V diff at 1.9625 MHz,
+* each through 100 ohm per side (the datasheet's maximum source). The run keeps
+* its mismatch sample across alterparam and reset.
+* Sampling skew (review R5): the phases ph_t1..ph_t5 are shifted by
+* +10, -10, +10, +10, -10 ps: 20 ps between branches, in the sign pattern that
+* costs the most rejection with ideal taps (the worst of the 32 patterns:
+* 47.45 dB -> 46.99 dB; the search is in benches/alias_fit.py, skew_pattern()).
+* v1 = outp - outn is written at the end of every slot; benches/alias_fit.py
+* fits DC + ramp + sine at the known frequency to the per-period step and to
+* each slot's step (review R10: the ramp takes up offset drift).
+.include $ROOT/cells/dac.spice
+.param fin=31.25k ain=0.1
+.param d1=10p d2=-10p d3=10p d4=10p d5=-10p
+.options klu
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ibias vdd ibias {ibias}
+Vcm vcm 0 {vcm}
+Vrp refp 0 {vcm}
+Vrn refn 0 {vcm}
+* differential sine about VCM, 100 ohm per side
+Vinp sp 0 SIN({vcm} {ain/2} {fin} 0 0 0)
+Vinn sn 0 SIN({vcm} {-ain/2} {fin} 0 0 0)
+Rsp sp inp 100
+Rsn sn inn 100
+* ideal phases, 0.5 ns edges: ph_tk high in slot pair k (architecture section 3)
+Vt1 ph1 0 PULSE(0 {vdd} {0n+d1} 0.5n 0.5n 99.5n 500n)
+Vt2 ph2 0 PULSE(0 {vdd} {100n+d2} 0.5n 0.5n 99.5n 500n)
+Vt3 ph3 0 PULSE(0 {vdd} {200n+d3} 0.5n 0.5n 99.5n 500n)
+Vt4 ph4 0 PULSE(0 {vdd} {300n+d4} 0.5n 0.5n 99.5n 500n)
+Vt5 ph5 0 PULSE(0 {vdd} {400n+d5} 0.5n 0.5n 99.5n 500n)
+* CMFB refresh ph_cm: s6-s8 (rtl/clkgen.sv gives the reason)
+Vcmp phcm 0 PULSE(0 {vdd} 300n 0.5n 0.5n 149.5n 500n)
+Vrst rst 0 PWL(0 {vdd} 2000n {vdd} 2000.5n 0)
+Vrstb rstb 0 PWL(0 0 2000n 0 2000.5n {vdd})
+Xbias ibias vcmi vocm ib1 ib2 vdd vss bias
+Xn1 ph1 t1 t1b s1 s1b se1 vdd vss nonov k=1
+Xn2 ph2 t2 t2b s2 s2b se2 vdd vss nonov k=1.23
+Xn3 ph3 t3 t3b s3 s3b se3 vdd vss nonov k=2.38
+Xn4 ph4 t4 t4b s4 s4b se4 vdd vss nonov k=1.23
+Xn5 ph5 t5 t5b s5 s5b se5 vdd vss nonov k=1
+Xnd ph1 td tdb sd sdb sed vdd vss nonov k=1.9
+Xncm phcm cm cmb nc1 nc2 nc3 vdd vss nonov k=1
+Xi1 inp inn t1 t1b s1 s1b se1 t2 t2b s2 s2b se2 t3 t3b s3 s3b se3
++ t4 t4b s4 s4b se4 t5 t5b s5 s5b se5 rst rstb cm cmb sump sumn v1p v1n
++ vcm vcmi vocm ib1 vdd vss int1_core
+Xd1 vss vdd td tdb sd sdb sed sump sumn refp refn vcmi vdd vss dac n=25
+* integrator 2's OTA bias output has a matching dummy load
+Vib2 ib2 vdd 0
+.save v(v1p) v(v1n)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 34u 0 2n
+let v1 = v(v1p) - v(v1n)
+wrdata alias_in.txt v1
+alterparam fin=1.9625meg
+alterparam ain=0.4
+reset
+tran 1n 34u 0 2n
+let v1 = v(v1p) - v(v1n)
+wrdata alias_al.txt v1
+echo "alias_runs = 2"
+.endc
+.end

@@ -1,0 +1,194 @@
+loop: phase margin of the integration-phase loops (integrator 1 per slot, integrator 2, CMFB)
+* Loop break: Middlebrook voltage injection in series between each summing
+* node and its OTA input gate, differential (+0.5 / -0.5), so the CM loop is
+* not excited; T = -(v(sump)-v(sumn))/(v(inp)-v(inn)). The gate side (about
+* 0.11 pF) is ~30x the impedance of the summing side (Ci1, branch, parasitic:
+* 3-5 pF), so T reads high by about 3 % and its phase by under 2 deg.
+* DC paths (review R9): each summing node is tied through a 1 GH inductor to a
+* servo source (VCMI -+ half the low-passed differential output), so the
+* summing nodes sit at VCMI and the outputs at zero differential, while for
+* AC the summing nodes touch only capacitors and the gate. The CMFB control
+* node ctl is driven through a 1 GH inductor by a servo that holds the output
+* CM at vocm (the SC CMFB's DC equivalent); for AC only the CMFB capacitors
+* hold it.
+* Integrator 1, per side: Ci1 = 125 Cu output to summing node; branch k
+* (13, 16, 31, 16, 13 Cu) from summing node to AC ground, slot 1 plus DAC1's
+* 25 Cu; summing-node parasitic 0.2 pF (estimate: switches' junctions and
+* wiring of a 89-unit array); output load: Cs2 = 10 Cu in slots 3-5, 0.2 pF
+* wiring (estimate), and the OTA's own CMFB capacitors with cm high in
+* slots 4-5 (s6-s8 fall in them) and low in slots 1-3. Caps are kit MIM
+* units (3.7 x 3.7 um), so the cap corner applies.
+* Integrator 2: Ci2 = 16 Cu, Cs2 + Cdac2 = 14 Cu to AC ground, 0.05 pF
+* summing-node parasitic (estimate), load: comparator input 30 fF, CMFB caps.
+* CMFB loop (integrator 1, slot 1 load): broken at ctl between ota_cmfb and
+* ota_amp; the amplifier's ctl is driven (AC 1) and the CMFB side is loaded
+* by the controlled gates' capacitance, Cgrep (8 gates, read from the
+* operating point and printed as cg_ctl_ff); T_cm = -v(ctlc)/v(ctla), with
+* cm low and cm high, the lower margin printed.
+.param nbr=38 ncs2=1 cmon=0
+Vdd vdd 0 {vdd}
+Ibias vdd ibias {ibias}
+Xb ibias vcmi vocm ib1 ib2 vdd 0 bias
+Vcm cm 0 {cmon*vdd}
+Vcmb cmb 0 {vdd-cmon*vdd}
+* ---------------- integrator 1
+Xa inp inn outp outn ctla cnom ib1 vdd 0 ota_amp k=2
+Xc outp outn ctlc cnom cm cmb vocm vdd 0 ota_cmfb
+Vctl ctla ctlc dc 0 ac 0
+Vinjp inp sump dc 0 ac 0.5
+Vinjn inn sumn dc 0 ac 0.5 180
+XCip outn sump sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=125
+XCin outp sumn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=125
+XCbp sump 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m={nbr}
+XCbn sumn 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m={nbr}
+CPp sump 0 0.2p
+CPn sumn 0 0.2p
+XC2p outp 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m={10*ncs2+1e-3}
+XC2n outn 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m={10*ncs2+1e-3}
+CWp outp 0 0.2p
+CWn outn 0 0.2p
+Cgrep ctlc 0 50f
+* DC servos
+Eerr nerr 0 outp outn 1
+Lsv nerr nflt 1e9
+Csv nflt 0 1e9
+Ep sdp vcmi nflt 0 -0.5
+En sdn vcmi nflt 0 0.5
+Lp sdp sump 1e9
+Ln sdn sumn 1e9
+Bcm nctl 0 v='max(0.1, min(v(vdd)-0.1, v(cnom) + 20*((v(outp)+v(outn))/2 - v(vocm))))'
+Lcm nctl ctlc 1e9
+.nodeset v(ctla)=1.0 v(ctlc)=1.0
+* ---------------- integrator 2 (whole ota cell)
+X2 i2p i2n o2p o2n 0 vdd vocm ib2 vdd 0 ota
+Vi2p i2p s2p dc 0 ac 0.5
+Vi2n i2n s2n dc 0 ac 0.5 180
+XCi2p o2n s2p sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=16
+XCi2n o2p s2n sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=16
+XCs2p s2p 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=14
+XCs2n s2n 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=14
+CP2p s2p 0 50f
+CP2n s2n 0 50f
+CK2p o2p 0 30f
+CK2n o2n 0 30f
+Eerr2 nerr2 0 o2p o2n 1
+Lsv2 nerr2 nflt2 1e9
+Csv2 nflt2 0 1e9
+E2p sd2p vcmi nflt2 0 -0.5
+E2n sd2n vcmi nflt2 0 0.5
+L2p sd2p s2p 1e9
+L2n sd2n s2n 1e9
+Bcm2 nctl2 0 v='max(0.1, min(v(vdd)-0.1, v(x2.ctlnom) + 20*((v(o2p)+v(o2n))/2 - v(vocm))))'
+Lcm2 nctl2 x2.ctl 1e9
+.nodeset v(x2.ctl)=1.0
+.control
+save all
+let pmv = vector(5)
+let ugv = vector(5)
+let nbrs = vector(5)
+let pmc = vector(2)
+let j = 0
+let nbrs[0] = 38
+let nbrs[1] = 16
+let nbrs[2] = 31
+let nbrs[3] = 16
+let nbrs[4] = 13
+set plots_ok = 0
+let k = 0
+while k < 5
+  let nb = nbrs[k]
+  alterparam nbr = $&nb
+  if k >= 2
+    alterparam ncs2 = 1
+  else
+    alterparam ncs2 = 0
+  end
+  if k >= 3
+    alterparam cmon = 1
+  else
+    alterparam cmon = 0
+  end
+  reset
+  op
+  ac dec 40 1k 2g
+  let t1 = -(v(sump)-v(sumn))/(v(inp)-v(inn))
+  let tdb = db(t1)
+  let tph = 180/pi*cph(t1)
+  let fu = -1
+  meas ac fu when tdb=0 fall=1
+  if fu > 0
+    meas ac phu find tph at=fu
+    let pmv[k] = 180 + phu
+    let ugv[k] = fu/1e6
+  else
+    echo "ERROR: slot loop gain never crossed 0 dB"
+    let pmv[k] = -999
+  end
+  let k = k + 1
+end
+let pm_slot1_deg = pmv[0]
+let pm_slot2_deg = pmv[1]
+let pm_slot3_deg = pmv[2]
+let pm_slot4_deg = pmv[3]
+let pm_slot5_deg = pmv[4]
+let pm_deg = vecmin(pmv)
+let ugf_mhz = vecmax(ugv)
+let ugf_slot1_mhz = ugv[0]
+if pm_deg > -900
+  print pm_slot1_deg pm_slot2_deg pm_slot3_deg pm_slot4_deg pm_slot5_deg pm_deg ugf_mhz ugf_slot1_mhz
+else
+  echo "ERROR: a slot's margin was not measured"
+end
+* integrator 2 from the last run (its circuit does not change)
+let t2 = -(v(s2p)-v(s2n))/(v(i2p)-v(i2n))
+let t2db = db(t2)
+let t2ph = 180/pi*cph(t2)
+let fu2 = -1
+meas ac fu2 when t2db=0 fall=1
+if fu2 > 0
+  meas ac ph2 find t2ph at=fu2
+  let pm_int2_deg = 180 + ph2
+  let ugf_int2_mhz = fu2/1e6
+  print pm_int2_deg ugf_int2_mhz
+else
+  echo "ERROR: int2 loop gain never crossed 0 dB"
+end
+* CMFB loop: AC on ctl, no differential injection
+alter vinjp ac = 0
+alter vinjn ac = 0
+alter vctl ac = 1
+while j < 2
+  alterparam nbr = 38
+  alterparam ncs2 = 0
+  alterparam cmon = $&j
+  reset
+  alter vinjp ac = 0
+  alter vinjn ac = 0
+  alter vctl ac = 1
+  op
+  let cg_ctl_ff = 1e15*8*@m.xa.xmp11a1.msky130_fd_pr__pfet_01v8[cgg]
+  print cg_ctl_ff
+  ac dec 40 1k 2g
+  let tc = -v(ctlc)/v(ctla)
+  let tcdb = db(tc)
+  let tcph = 180/pi*cph(tc)
+  let fuc = -1
+  meas ac fuc when tcdb=0 fall=1
+  if fuc > 0
+    meas ac phc find tcph at=fuc
+    let pmc[j] = 180 + phc
+    print fuc
+  else
+    echo "ERROR: CMFB loop gain never crossed 0 dB"
+    let pmc[j] = -999
+  end
+  let j = j + 1
+end
+let pm_cmfb_deg = vecmin(pmc)
+let pm_cmfb_cmlow_deg = pmc[0]
+let pm_cmfb_cmhigh_deg = pmc[1]
+if pm_cmfb_deg > -900
+  print pm_cmfb_deg pm_cmfb_cmlow_deg pm_cmfb_cmhigh_deg
+end
+.endc
+.end

@@ -1,0 +1,106 @@
+nonov: non-overlap driver, k = 1 and k = 2.4, 50 fF * k on every output
+* Two copies of cells/nonov.spice driven by one ideal 2 MHz phase (100 ns high,
+* 0.3 ns edges, as the clkgen_cosim outputs). Every output carries 50 fF * k
+* (the switch gates it drives, scaled as the branch). The driver keeps no
+* state beyond the level of in, so the first period after the operating
+* point is measured (in rises at 100 ns, falls at 200 ns); times are 50 %
+* crossings of {vdd}, edges 10-90 %.
+* Figures, k = 1 (suffix _k24 for k = 2.4):
+*   t_se_ns   in rise to se fall: the branch's sampling instant
+*   gap_min_ns  smallest non-overlap gap, of
+*     rise of in: se fall -> first of (s fall, sb rise)
+*                 last of (s fall, sb rise) -> first of (t rise, tb fall)
+*     fall of in: last of (t fall, tb rise) -> se rise
+*                 last of (t fall, tb rise) -> first of (s rise, sb fall)
+*   edge_ns   worst 10-90 % edge of the five outputs, both directions
+* t_se_skew_ps: t_se at k = 2.4 less t_se at k = 1 (equal sampling instants
+* across branch sizes, review R5).
+* power_uw: both copies with their loads at fs = 2 MHz, from the supply charge
+* of one period's two edges (50 ns to 300 ns; leakage of the rest of the
+* period left out).
+
+Vdd vdd 0 {vdd}
+Vin in  0 PULSE(0 {vdd} 100n 0.3n 0.3n 99.7n 500n)
+
+X1  in t1 tb1 s1 sb1 se1 vdd 0 nonov k=1
+X24 in t24 tb24 s24 sb24 se24 vdd 0 nonov k=2.4
+* 50 fF * k on every output
+Cse1 se1 0 50f
+Cs1  s1  0 50f
+Csb1 sb1 0 50f
+Ct1  t1  0 50f
+Ctb1 tb1 0 50f
+Cse24 se24 0 120f
+Cs24  s24  0 120f
+Csb24 sb24 0 120f
+Ct24  t24  0 120f
+Ctb24 tb24 0 120f
+
+* only what the measures read
+.save v(in) vdd#branch v(se1) v(s1) v(sb1) v(t1) v(tb1)
++ v(se24) v(s24) v(sb24) v(t24) v(tb24)
+.tran 10p 300n
+.meas tran tin_r when v(in)={vdd/2} rise=1 td=90n
+
+* ---- copy k = 1 ----
+.meas tran se_f1 when v(se1)={vdd/2} fall=1 td=90n
+.meas tran s_f1  when v(s1)={vdd/2}  fall=1 td=90n
+.meas tran sb_r1 when v(sb1)={vdd/2} rise=1 td=90n
+.meas tran t_r1  when v(t1)={vdd/2}  rise=1 td=90n
+.meas tran tb_f1 when v(tb1)={vdd/2} fall=1 td=90n
+.meas tran t_f1  when v(t1)={vdd/2}  fall=1 td=190n
+.meas tran tb_r1 when v(tb1)={vdd/2} rise=1 td=190n
+.meas tran se_r1 when v(se1)={vdd/2} rise=1 td=190n
+.meas tran s_r1  when v(s1)={vdd/2}  rise=1 td=190n
+.meas tran sb_f1 when v(sb1)={vdd/2} fall=1 td=190n
+.meas tran er_se1 trig v(se1) val={0.1*vdd} rise=1 td=90n targ v(se1) val={0.9*vdd} rise=1 td=90n
+.meas tran ef_se1 trig v(se1) val={0.9*vdd} fall=1 td=90n targ v(se1) val={0.1*vdd} fall=1 td=90n
+.meas tran er_s1 trig v(s1) val={0.1*vdd} rise=1 td=90n targ v(s1) val={0.9*vdd} rise=1 td=90n
+.meas tran ef_s1 trig v(s1) val={0.9*vdd} fall=1 td=90n targ v(s1) val={0.1*vdd} fall=1 td=90n
+.meas tran er_sb1 trig v(sb1) val={0.1*vdd} rise=1 td=90n targ v(sb1) val={0.9*vdd} rise=1 td=90n
+.meas tran ef_sb1 trig v(sb1) val={0.9*vdd} fall=1 td=90n targ v(sb1) val={0.1*vdd} fall=1 td=90n
+.meas tran er_t1 trig v(t1) val={0.1*vdd} rise=1 td=90n targ v(t1) val={0.9*vdd} rise=1 td=90n
+.meas tran ef_t1 trig v(t1) val={0.9*vdd} fall=1 td=90n targ v(t1) val={0.1*vdd} fall=1 td=90n
+.meas tran er_tb1 trig v(tb1) val={0.1*vdd} rise=1 td=90n targ v(tb1) val={0.9*vdd} rise=1 td=90n
+.meas tran ef_tb1 trig v(tb1) val={0.9*vdd} fall=1 td=90n targ v(tb1) val={0.1*vdd} fall=1 td=90n
+.meas tran g1_1 param='min(s_f1, sb_r1) - se_f1'
+.meas tran g2_1 param='min(t_r1, tb_f1) - max(s_f1, sb_r1)'
+.meas tran g3_1 param='se_r1 - max(t_f1, tb_r1)'
+.meas tran g4_1 param='min(s_r1, sb_f1) - max(t_f1, tb_r1)'
+.meas tran t_se_ns param='1e9*(se_f1 - tin_r)'
+.meas tran gap_min_ns param='1e9*min(min(g1_1, g2_1), min(g3_1, g4_1))'
+.meas tran edge_ns param='1e9*max(max(max(max(max(max(max(max(max(er_se1, er_s1), er_sb1), er_t1), er_tb1), ef_se1), ef_s1), ef_sb1), ef_t1), ef_tb1)'
+
+* ---- copy k = 2.4 ----
+.meas tran se_f24 when v(se24)={vdd/2} fall=1 td=90n
+.meas tran s_f24  when v(s24)={vdd/2}  fall=1 td=90n
+.meas tran sb_r24 when v(sb24)={vdd/2} rise=1 td=90n
+.meas tran t_r24  when v(t24)={vdd/2}  rise=1 td=90n
+.meas tran tb_f24 when v(tb24)={vdd/2} fall=1 td=90n
+.meas tran t_f24  when v(t24)={vdd/2}  fall=1 td=190n
+.meas tran tb_r24 when v(tb24)={vdd/2} rise=1 td=190n
+.meas tran se_r24 when v(se24)={vdd/2} rise=1 td=190n
+.meas tran s_r24  when v(s24)={vdd/2}  rise=1 td=190n
+.meas tran sb_f24 when v(sb24)={vdd/2} fall=1 td=190n
+.meas tran er_se24 trig v(se24) val={0.1*vdd} rise=1 td=90n targ v(se24) val={0.9*vdd} rise=1 td=90n
+.meas tran ef_se24 trig v(se24) val={0.9*vdd} fall=1 td=90n targ v(se24) val={0.1*vdd} fall=1 td=90n
+.meas tran er_s24 trig v(s24) val={0.1*vdd} rise=1 td=90n targ v(s24) val={0.9*vdd} rise=1 td=90n
+.meas tran ef_s24 trig v(s24) val={0.9*vdd} fall=1 td=90n targ v(s24) val={0.1*vdd} fall=1 td=90n
+.meas tran er_sb24 trig v(sb24) val={0.1*vdd} rise=1 td=90n targ v(sb24) val={0.9*vdd} rise=1 td=90n
+.meas tran ef_sb24 trig v(sb24) val={0.9*vdd} fall=1 td=90n targ v(sb24) val={0.1*vdd} fall=1 td=90n
+.meas tran er_t24 trig v(t24) val={0.1*vdd} rise=1 td=90n targ v(t24) val={0.9*vdd} rise=1 td=90n
+.meas tran ef_t24 trig v(t24) val={0.9*vdd} fall=1 td=90n targ v(t24) val={0.1*vdd} fall=1 td=90n
+.meas tran er_tb24 trig v(tb24) val={0.1*vdd} rise=1 td=90n targ v(tb24) val={0.9*vdd} rise=1 td=90n
+.meas tran ef_tb24 trig v(tb24) val={0.9*vdd} fall=1 td=90n targ v(tb24) val={0.1*vdd} fall=1 td=90n
+.meas tran g1_24 param='min(s_f24, sb_r24) - se_f24'
+.meas tran g2_24 param='min(t_r24, tb_f24) - max(s_f24, sb_r24)'
+.meas tran g3_24 param='se_r24 - max(t_f24, tb_r24)'
+.meas tran g4_24 param='min(s_r24, sb_f24) - max(t_f24, tb_r24)'
+.meas tran t_se_k24_ns param='1e9*(se_f24 - tin_r)'
+.meas tran gap_min_k24_ns param='1e9*min(min(g1_24, g2_24), min(g3_24, g4_24))'
+.meas tran edge_k24_ns param='1e9*max(max(max(max(max(max(max(max(max(er_se24, er_s24), er_sb24), er_t24), er_tb24), ef_se24), ef_s24), ef_sb24), ef_t24), ef_tb24)'
+
+.meas tran q_dd integ i(Vdd) from=50n to=300n
+.meas tran power_uw param='-q_dd*vdd*2e6*1e6'
+.meas tran t_se_skew_ps param='1e12*(se_f24 - se_f1)'
+.end

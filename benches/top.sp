@@ -1,0 +1,43 @@
+top: the whole modulator as transistors, clocked by clkgen through d_cosim
+* digsieve at half scale: 0.4 V diff DC (0.65/0.25 V) through 100 ohm per
+* side, REFP/REFN/VCM and IBIAS from the corner, 20 MHz master clock, rst_n low
+* for the first 100 ns. 72 periods of 500 ns. Bad start (review R3): both
+* OTAs' CMFB control nodes start at the VDD rail (.ic), every integrator node at 0.
+* benches/top_post.py reads top.txt and prints the ones density over periods
+* 9..72 (dout read 5 ns after each rise of fs, the 9th to the 72nd), the supply
+* power over the same periods (a transient average of VDD's current, the
+* IBIAS source included; the references are the bench's), the output common
+* modes at the end of period 8 (review R3), and the least time from d
+* changing to integrator 2's transfer ending (review R4: >= 40 ns).
+.include $ROOT/cells/dac.spice
+.include $ROOT/cells/int2.spice
+.include $ROOT/cells/clkgen_cosim.spice
+.include $ROOT/cells/digsieve.spice
+.model clkgen_vl d_cosim simulation="$ROOT/build/cosim/clkgen_cosim.so" delay=0.2n
+.options klu
+Vdd vdd 0 {vdd}
+Ibias vdd ibias {ibias}
+Vcm vcm 0 {vcm}
+Vrp refp 0 {vrefp}
+Vrn refn 0 {vrefn}
+Vinp sp 0 {vcm+0.2}
+Vinn sn 0 {vcm-0.2}
+Rsp sp inp 100
+Rsn sn inn 100
+* CLK edges of 10 ps: the adc_bridge acts at the first time point past the
+* threshold, so slow edges would move the phases by up to 0.1 ns.
+Vclk clk 0 PULSE(0 {vdd} 25n 10p 10p 24.99n 50n)
+Vrst rst_n 0 PWL(0 0 100n 0 100.2n {vdd})
+Xdut inp inn refp refn vcm ibias clk rst_n dout fs vdd 0 digsieve
+Cdout dout 0 100f
+Cfs fs 0 100f
+.ic v(xdut.xi1.xota.ctl)={vdd} v(xdut.xi2.xota.ctl)={vdd}
+.save v(dout) v(fs) i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(xdut.ti)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 36.2u 0 2n
+wrdata top.txt v(dout) v(fs) i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(xdut.ti)
+echo "top_runs = 1"
+.endc
+.end

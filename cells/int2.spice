@@ -1,0 +1,39 @@
+* int2: integrator 2 (architecture sections 2 and 4): Cs2 = 10 Cu, Ci2 = 16 Cu
+* per side, so v2 += 0.625*v1 per period; DAC2 (a `dac` with n = 4) joins
+* at sump/sumn. One `ota`.
+* Ports: v1p v1n (integrator 1's outputs), t tb s sb se (its nonov, driven by
+* ph_i2: s high tracks v1 in s4..s9, se opens at the end of s9 = the sampling
+* instant, t transfers in s0..s3), rst rstb, cm cmb, sump sumn, outp outn,
+* vcmi vocm ib vdd vss.
+* Deviation from architecture section 4: no vcm port. v1 sits at VOCM (about
+* 0.8 V), not at VCM; moving the left plates to VCM in transfer would put
+* (0.8 - 0.45)*Cs2 of common-mode charge on the summing nodes every period and
+* walk their common mode about 0.35 V below VCMI. The two left plates are
+* shorted together instead: only the differential charge Cs2*(v1p - v1n)/2
+* per side moves, the common mode stays where it was sampled.
+.subckt int2 v1p v1n t tb s sb se rst rstb cm cmb sump sumn outp outn vcmi vocm ib vdd vss
+* Input switches: v1 sits at VOCM +- 0.24 V (0.5..1.1 V over the corners),
+* the dead band of review R1 at ss_cold. A 4/8 um TG gave Ron*C = 77 ns at
+* 0.87 V; 16/40 um, 15 ns, still left a 40 ns tail on v1 in slots 3 to 5 as
+* Cs2 charged late (settle, ss_cold). The PMOS half sits in its own n-well on
+* the driven side (v1p/v1n): no body effect, 9.5 kohm at 0.85 V, 3.3 ns. The
+* left plate never sits more than 0.24 V above v1 (it starts at v1's common
+* mode), so the plate-to-well junction stays off.
+XSpn v1p s lp vss sky130_fd_pr__nfet_01v8 w=16 l=0.15     $ NMOS half: carries the range below 0.75 V
+XSpp v1p sb lp v1p sky130_fd_pr__pfet_01v8 w=40 l=0.15    $ PMOS half, n-well on v1p
+XSnn v1n s ln vss sky130_fd_pr__nfet_01v8 w=16 l=0.15     $ same, n side
+XSnp v1n sb ln v1n sky130_fd_pr__pfet_01v8 w=40 l=0.15    $ same
+XTL lp ln t tb vdd vss tgate wn=2 wp=4      $ left plates shorted in transfer (see header)
+XEp rp se vcmi vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15   $ early bottom plate to VCMI, 0.12 um/Cu as integrator 1
+XEn rn se vcmi vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15   $ same
+XTp rp t sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      $ transfer, 0.2 um/Cu as integrator 1
+XTn rn t sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      $ same
+XCSp rp lp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=10    $ Cs2 = 10 Cu: a = 10/16 = 0.625
+XCSn rn ln sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=10    $ same
+XCIp sump outp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=16   $ Ci2 = 16 Cu
+XCIn sumn outn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=16   $ same
+XQSp sump rst vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ reset: summing nodes to VCMI (review R3)
+XQSn sumn rst vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ same
+XQO outp outn rst rstb vdd vss tgate wn=2 wp=2              $ reset: outputs shorted, CM left to the CMFB
+XOTA sumn sump outp outn cm cmb vocm ib vdd vss ota        $ inverting input on sump: non-inverting integrator
+.ends int2
