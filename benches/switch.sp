@@ -16,14 +16,12 @@ Vx a 0 0.45
 Vb b a 1m
 Xin  a b  vdd 0 vdd 0 tgate wn=10.4 wp=15.6
 Vb2 b2 a 1m
-XRn a vdd b2 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15
-XRp a 0 b2 b2 sky130_fd_pr__pfet_01v8 w=20 l=0.15
+Xref b2 a vdd 0 0 tgwell wn=10 wp=20
 Vb4 b4 a 1m
 Xrfn a b4 vdd 0 vdd 0 tgate wn=10 wp=10
 Va3 a3 a 0.45
 Vb3 b3 a3 1m
-XI2n a3 vdd b3 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15
-XI2p a3 0 b3 a3 sky130_fd_pr__pfet_01v8 w=40 l=0.15
+Xi2 a3 b3 vdd 0 0 tgwell wn=16 wp=40
 * capacitance of 13, 25 and 10 units at this corner
 Vc1 c1 0 dc 0 ac 1
 XC13 c1 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=13

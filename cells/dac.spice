@@ -39,11 +39,9 @@ XNJ2 hnb hn   vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.08*n)} l=0.15 $ same
 XPJ2 hnb hn   vdd vdd sky130_fd_pr__pfet_01v8 w={0.16*n} l=0.15 $ same
 * ---- reference precharge, while tracking ----
 XPNp lp refn hp hpb vdd vss tgate wn={0.4*n} wp={0.4*n}     $ d = 1: p side to REFN; at 0.05 V the NMOS carries it
-XPPn ln hp refp vss sky130_fd_pr__nfet_01v8 w={0.4*n} l=0.15  $ d = 1: n side to REFP, NMOS half
-XPPnp ln hpb refp refp sky130_fd_pr__pfet_01v8 w={0.8*n} l=0.15 $ PMOS half in its own n-well on REFP: no body effect (15 ns for 25 Cu at ss_cold)
+XPPn refp ln hp hpb vss tgwell wn={0.4*n} wp={0.8*n}        $ d = 1: n side to REFP; PMOS in its own n-well on REFP: no body effect (15 ns for 25 Cu at ss_cold)
 XNNn ln refn hn hnb vdd vss tgate wn={0.4*n} wp={0.4*n}     $ d = 0: n side to REFN
-XNPp lp hn refp vss sky130_fd_pr__nfet_01v8 w={0.4*n} l=0.15  $ d = 0: p side to REFP, NMOS half
-XNPpp lp hnb refp refp sky130_fd_pr__pfet_01v8 w={0.8*n} l=0.15 $ PMOS half, n-well on REFP
+XNPp refp lp hn hnb vss tgwell wn={0.4*n} wp={0.8*n}        $ d = 0: p side to REFP, as above
 * ---- transfer: left plates shorted; they meet at VCM ----
 XTL lp ln t tb vdd vss tgate wn={0.3*n} wp={0.3*n}          $ at 0.45 V the NMOS is well on; 0.3 um/Cu as the branches' VCM switch
 * ---- right plates, as the branches' (0.12 and 0.2 um/Cu) ----

@@ -19,10 +19,8 @@
 * the driven side (v1p/v1n): no body effect, 9.5 kohm at 0.85 V, 3.3 ns. The
 * left plate never sits more than 0.24 V above v1 (it starts at v1's common
 * mode), so the plate-to-well junction stays off.
-XSpn v1p s lp vss sky130_fd_pr__nfet_01v8 w=16 l=0.15     $ NMOS half: carries the range below 0.75 V
-XSpp v1p sb lp v1p sky130_fd_pr__pfet_01v8 w=40 l=0.15    $ PMOS half, n-well on v1p
-XSnn v1n s ln vss sky130_fd_pr__nfet_01v8 w=16 l=0.15     $ same, n side
-XSnp v1n sb ln v1n sky130_fd_pr__pfet_01v8 w=40 l=0.15    $ same
+XSp v1p lp s sb vss tgwell wn=16 wp=40    $ NMOS half carries below 0.75 V; PMOS half in its own n-well on v1p
+XSn v1n ln s sb vss tgwell wn=16 wp=40    $ same, n side
 XTL lp ln t tb vdd vss tgate wn=2 wp=4      $ left plates shorted in transfer (see header)
 XEp rp se vcmi vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15   $ early bottom plate to VCMI, 0.12 um/Cu as integrator 1
 XEn rn se vcmi vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15   $ same

@@ -156,3 +156,14 @@ tolerances) per period. The full run at tt (schematic, no mismatch) gave
 4.6 and 6.9 uV against a 0.39 mV alias step. Fix: the defaults with KLU,
 and the 0.2 dB between the two runs is recorded as the bench's numerical
 uncertainty at tt.
+
+**The first planted fault went uncaught.** The fault that puts a plain TG's
+PMOS gate on en was aimed at the switch bench, whose integrator 2 and REFP
+switches had meanwhile become discrete devices written into the bench. In
+the fault's run the worst Ron*C moved only from 13.9 to 14.8 ns at ss_cold:
+the NMOS half alone carries every plain TG's range, the 0.85 V input
+included. Fixes: the well-tied switch became a cell of its own (`tgwell`),
+used by `dac` and `int2` and instantiated by the switch bench, so the bench
+measures the cells' switches and not copies; a second fault puts `tgwell`'s
+PMOS gate on en, and the bench sees 14,000 ns at ss_cold. The first fault
+stays in as a listed miss.

@@ -12,11 +12,11 @@ at the corners named; the figures are in the README's table and in
 |---|---|---|---|
 | R1 | mid-rail switches dead at ss_cold | `switch` (Ron*C 0.05-0.85 V, every corner; project row `switch_ronc`); `settle` and `alias` at ss_cold | shown: worst Ron*C 14.9 ns at ss_cold (limit of the project row 25 ns). The run found two more dead-band switches (DAC's REFP switch, integrator 2's input switch); both were changed, see design notes |
 | R2 | PMOS-input OTA headroom at ss_cold | `ota` prints tail_margin_mv | shown: 88 mV at ss_cold, 93 mV at tt. VCMI at ss_cold is 0.289 V, below the planned 0.3-0.6 V clamp (bias cell has no lower clamp): listed in `signoff/pending` as `plan-vcmi` |
-| R3 | reset and start-up set no CM point | `top` from both CMFB control nodes at VDD, prints v1_cm_p8_v and v2_cm_p8_v | shown at tt, ss_cold, ff_hot when CI runs `top` (figures in the README) |
-| R4 | comparator races DAC2 | `top` prints race_ns (time from integrator 2's transfer end to a change of d) | shown when CI runs `top`; the timing table puts 50 ns plus the decision time there |
+| R3 | reset and start-up set no CM point | `top` from both CMFB control nodes at VDD, prints v1_cm_p8_v and v2_cm_p8_v | shown: v1 CM at period 8 is 0.818 / 0.771 / 0.909 V at tt / ss_cold / ff_hot against VOCM 0.820 / 0.737 / 0.900 V |
+| R4 | comparator races DAC2 | `top` prints race_ns (time from integrator 2's transfer end to a change of d) | shown: 50.3 / 50.6 / 50.1 ns at tt / ss_cold / ff_hot (plan: at least 40 ns) |
 | R5 | sampling skew unchecked | `alias` applies +-10 ps in the worst sign pattern; `flow` prints phase_skew_ps | alias: shown. flow: not built (`flow`, `phase-skew` in pending) |
 | R6 | one IBIAS for two OTAs; no VCMI cell | `bias` cell in every bench | shown; each OTA's current is printed by `ota` (idd_ua), not by `top`: the OTAs share the VDD net in `top`, whose deck does not split it |
-| R7 | int2 had no summing-node ports | `int2` has sump/sumn; `top` ones density | shown by `top` |
+| R7 | int2 had no summing-node ports | `int2` has sump/sumn; `top` ones density | shown: 0.734 / 0.766 / 0.750 |
 | R8 | settle bench left out DAC1 | `settle` holds `dac`; slot 1 = branch 1 + DAC1; prints worst_slot | shown; DAC1 now adds to branch 1 (second review, case 3) |
 | R9 | AC benches had no DC point | `ota` and `loop` state their servo and print the operating point | shown |
 | R10 | offset drift corrupts the alias fit | `alias` fits DC + ramp + sine, prints al_ramp_uv | shown |
