@@ -46,7 +46,7 @@ ff_hot (1.98 V, 125 C, 12 uA, caps low). Limits are the specification's.
 
 | row (bench) | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| alias rejection at 1.9625 MHz, 3 fixed-seed mismatch samples (`alias`) | >= 40 dB | 44.51 / 46.12 / 46.98 | 45.10 / 46.57 / 47.73 | 44.84 / 46.66 / 48.16 | met on the schematic; extracted core not built |
+| alias rejection at 1.9625 MHz, 3 fixed-seed mismatch samples (`alias`) | >= 40 dB | 44.51 / 46.12 / 46.98 | 45.10 / 46.57 / 47.73 | 44.84 / 46.67 / 48.16 | met on the schematic; extracted core not built |
 | alias rejection, stretch (`alias`) | >= 45 dB | 44.51 worst | 45.10 worst | 44.84 worst | missed at tt and ff_hot sample 1 (stretch) |
 | charge transfer to 0.1 %, worst slot (`settle`) | <= 80 ns | 51.1 | 50.7 | 50.6 | met on the schematic; extracted core not built |
 | same, ss at 125 C, 1.62 V, 8 uA (`settle`, project row, second review case 2) | <= 80 ns | | 53.1 | | met |
@@ -105,15 +105,15 @@ sky130A kit under `$PDK_ROOT`.
 
 ## CI time
 
-`.ci/run` on a clean clone, 8 cores (this machine): about 24 minutes in all;
-`signoff run` took 1,370 s, of which the benches below, run eight at a time.
+`.ci/run` on a clean clone, 8 cores (this machine): about 23 minutes in all;
+`signoff run` took 1,312 s (spec check), the benches below run eight at a time.
 Wall seconds of each bench run (from its run folder), and seconds per
 simulated 500 ns period for the long transients:
 
 | bench | runs | wall time per run | per simulated period |
 |---|---|---|---|
-| `top` (72 periods, d_cosim, ~850 MOSFETs) | 3 corners | 814-940 s | 11-13 s |
-| `alias` (2 x 68 periods) | 3 corners x 3 samples | 347-453 s | 2.6-3.3 s |
+| `top` (72 periods, d_cosim, ~850 MOSFETs) | 3 corners | 772-891 s | 11-12 s |
+| `alias` (2 x 68 periods) | 3 corners x 3 samples | 334-432 s | 2.5-3.2 s |
 | `settle` (4.6 us) | 3 corners + the 125 C case | 57-68 s | |
 | `ota` | 3 | 6-7 s | |
 | `loop` | 3 | 3-4 s | |
