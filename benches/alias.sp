@@ -43,10 +43,10 @@ Xn3 ph3 t3 t3b s3 s3b se3 vdd vss nonov k=2.38
 Xn4 ph4 t4 t4b s4 s4b se4 vdd vss nonov k=1.23
 Xn5 ph5 t5 t5b s5 s5b se5 vdd vss nonov k=1
 Xnd ph1 td tdb sd sdb sed vdd vss nonov k=1.9
-Xncm phcm cm cmb nc1 nc2 nc3 vdd vss nonov k=1
+Xncm phcm cm cmb cms cmsb nc3 vdd vss nonov k=1
 Xi1 inp inn t1 t1b s1 s1b se1 t2 t2b s2 s2b se2 t3 t3b s3 s3b se3
-+ t4 t4b s4 s4b se4 t5 t5b s5 s5b se5 rst rstb cm cmb sump sumn v1p v1n
-+ vcm vcmi vocm ib1 vdd vss int1_core
++ t4 t4b s4 s4b se4 t5 t5b s5 s5b se5 rst rstb cm cmb cms cmsb sump sumn v1p v1n
++ vcmi vocm ib1 vdd vss int1_core
 Xd1 vss vdd td tdb sd sdb sed sump sumn refp refn vcmi vdd vss dac n=25
 * integrator 2's OTA bias output has a matching dummy load
 Vib2 ib2 vdd 0

@@ -46,13 +46,13 @@ Xn4 ph4 t4 t4b s4 s4b se4 vdd vss nonov k=1.23
 Xn5 ph5 t5 t5b s5 s5b se5 vdd vss nonov k=1
 Xnd ph1 td tdb sd sdb sed vdd vss nonov k=1.9
 Xni2 phi2 ti ti2b si si2b sei vdd vss nonov k=2.8
-Xncm phcm cm cmb nc1 nc2 nc3 vdd vss nonov k=1
+Xncm phcm cm cmb cms cmsb nc3 vdd vss nonov k=1
 Xi1 inp inn t1 t1b s1 s1b se1 t2 t2b s2 s2b se2 t3 t3b s3 s3b se3
-+ t4 t4b s4 s4b se4 t5 t5b s5 s5b se5 rst rstb cm cmb sump sumn v1p v1n
-+ vcm vcmi vocm ib1 vdd vss int1_core
++ t4 t4b s4 s4b se4 t5 t5b s5 s5b se5 rst rstb cm cmb cms cmsb sump sumn v1p v1n
++ vcmi vocm ib1 vdd vss int1_core
 * d = 0: DAC1's p side is precharged to REFP and falls to VCM in slot 1: it adds
 Xd1 vss vdd td tdb sd sdb sed sump sumn refp refn vcmi vdd vss dac n=25
-Xi2 v1p v1n ti ti2b si si2b sei rst rstb cm cmb s2p s2n v2p v2n vcmi vocm ib2 vdd vss int2
+Xi2 v1p v1n ti ti2b si si2b sei rst rstb cm cmb cms cmsb s2p s2n v2p v2n vcmi vocm ib2 vdd vss int2
 Xd2 vss vdd ti ti2b si si2b sei s2p s2n refp refn vcmi vdd vss dac n=4
 .save v(v1p) v(v1n)
 .control

@@ -22,7 +22,7 @@ Xn4 pt4 t4 t4b s4 s4b se4 vdd vss nonov k=1.23
 Xn5 pt5 t5 t5b s5 s5b se5 vdd vss nonov k=1
 Xnd pt1 td tdb sd sdb sed vdd vss nonov k=1.9
 Xni pi2 ti tib si sib sei vdd vss nonov k=2.8
-Xnc pcm cm cmb nc_s nc_sb nc_se vdd vss nonov k=1
+Xnc pcm cm cmb cms cmsb nc_se vdd vss nonov k=1
 * ---- reset phase: two inverters (rst for the NMOS and TG gates, rstb its
 * complement); reset lasts periods, its edges need no care ----
 XRN1 rstb prst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ drives 2 x 1 um reset NMOS + TG halves per integrator
@@ -31,11 +31,11 @@ XRN2 rst rstb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15    $ same
 XRP2 rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15    $ same
 * ---- integrator 1 and DAC1 ----
 Xi1 inp inn t1 t1b s1 s1b se1 t2 t2b s2 s2b se2 t3 t3b s3 s3b se3
-+ t4 t4b s4 s4b se4 t5 t5b s5 s5b se5 rst rstb cm cmb sum1p sum1n v1p v1n
-+ vcm vcmi vocm ib1 vdd vss int1_core
++ t4 t4b s4 s4b se4 t5 t5b s5 s5b se5 rst rstb cm cmb cms cmsb sum1p sum1n v1p v1n
++ vcmi vocm ib1 vdd vss int1_core
 Xd1 d db td tdb sd sdb sed sum1p sum1n refp refn vcmi vdd vss dac n=25
 * ---- integrator 2 and DAC2 ----
-Xi2 v1p v1n ti tib si sib sei rst rstb cm cmb sum2p sum2n v2p v2n vcmi vocm ib2 vdd vss int2
+Xi2 v1p v1n ti tib si sib sei rst rstb cm cmb cms cmsb sum2p sum2n v2p v2n vcmi vocm ib2 vdd vss int2
 Xd2 d db ti tib si sib sei sum2p sum2n refp refn vcmi vdd vss dac n=4
 * ---- quantizer ----
 Xq v2p v2n pcmp d db vdd vss comparator

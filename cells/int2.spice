@@ -11,7 +11,7 @@
 * walk their common mode about 0.35 V below VCMI. The two left plates are
 * shorted together instead: only the differential charge Cs2*(v1p - v1n)/2
 * per side moves, the common mode stays where it was sampled.
-.subckt int2 v1p v1n t tb s sb se rst rstb cm cmb sump sumn outp outn vcmi vocm ib vdd vss
+.subckt int2 v1p v1n t tb s sb se rst rstb cm cmb cms cmsb sump sumn outp outn vcmi vocm ib vdd vss
 * Input switches: v1 sits at VOCM +- 0.24 V (0.5..1.1 V over the corners),
 * the dead band of review R1 at ss_cold. A 4/8 um TG gave Ron*C = 77 ns at
 * 0.87 V; 16/40 um, 15 ns, still left a 40 ns tail on v1 in slots 3 to 5 as
@@ -33,5 +33,5 @@ XCIn sumn outn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=16   $ same
 XQSp sump rst vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ reset: summing nodes to VCMI (review R3)
 XQSn sumn rst vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ same
 XQO outp outn rst rstb vdd vss tgate wn=2 wp=2              $ reset: outputs shorted, CM left to the CMFB
-XOTA sumn sump outp outn cm cmb vocm ib vdd vss ota        $ inverting input on sump: non-inverting integrator
+XOTA sumn sump outp outn cm cmb cms cmsb vocm ib vdd vss ota        $ inverting input on sump: non-inverting integrator
 .ends int2

@@ -111,7 +111,7 @@ XMPC2 yp  vbcp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
 * Cs/Cc = 5: the stored error falls by about Cc/(Cc+Cs) = 0.17 per refresh
 * (Cs/Cc = 2.5 took 5 periods from a rail start at tt, Cs/Cc = 4 took 5 at
 * ss_cold; the controlled gates, ~45 fF on ctl, slow it a little).
-.subckt ota_cmfb outp outn ctl ctlnom cm cmb vocm vdd vss
+.subckt ota_cmfb outp outn ctl ctlnom cm cmb cms cmsb vocm vdd vss
 XCcp1 outp ctl sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 XCcn1 outn ctl sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 XCsp1 ap bp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
@@ -128,14 +128,14 @@ XCsn5 an bn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 * is off and the NMOS half carries (tens of kOhm at ss_cold on 0.15 pF:
 * tau < 30 ns in a 100 ns phase); minimum NMOS width because its channel
 * charge, dumped on Cc, sets the CM error left (W = 1 um left ~7 mV)
-XS1n ap cmb vocm   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XS1p ap cm  vocm   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XS2n bp cmb ctlnom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XS2p bp cm  ctlnom vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XS3n an cmb vocm   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XS3p an cm  vocm   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XS4n bn cmb ctlnom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XS4p bn cm  ctlnom vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XS1n ap cms vocm   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XS1p ap cmsb vocm   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XS2n bp cms ctlnom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XS2p bp cmsb ctlnom vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XS3n an cms vocm   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XS3p an cmsb vocm   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XS4n bn cms ctlnom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XS4p bn cmsb ctlnom vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XS5n ap cm  outp   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XS5p ap cmb outp   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XS6n bp cm  ctl    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -153,7 +153,7 @@ XS8p bn cmb ctl    vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 * (settle: 84 ns at ss, 1.62 V, 125 C, 8 uA with k = 1, second review case
 * 2); integrator 2, k = 1. The replica that sets ctlnom works at the same
 * densities and needs no scaling.
-.subckt ota inp inn outp outn cm cmb vocm ib vdd vss k=1
+.subckt ota inp inn outp outn cm cmb cms cmsb vocm ib vdd vss k=1
 XA inp inn outp outn ctl ctlnom ib vdd vss ota_amp k={k}
-XC outp outn ctl ctlnom cm cmb vocm vdd vss ota_cmfb
+XC outp outn ctl ctlnom cm cmb cms cmsb vocm vdd vss ota_cmfb
 .ends ota
