@@ -8,8 +8,8 @@
 #                 vlnggen script from rtl/clkgen.sv and rtl/clkgen_cosim.sv.
 #   make top      the main job: the whole modulator as transistors at the
 #                 typical corner (the top bench through signoff sim)
-#   make test     what CI runs: build, then `signoff run` whole on each
-#                 configuration in signoff/, then print signoff/pending
+#   make test     what CI runs: build, the measurement tests, then `signoff run`
+#                 whole on each configuration in signoff/, then print signoff/pending
 #   make sim BENCH=settle CORNER=ss_cold   one bench at one corner
 
 ROOT      := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
@@ -42,6 +42,8 @@ sim: all
 # signoff's verdict decides: SIGNOFF FAIL or ERROR exits non-zero and fails
 # this target; the pending list is printed either way.
 test: all
+	@echo "== measurement tests"
+	python3 tests/run.py
 	@python3 scripts/gen_int1_core.py build/int1_core.check.spice && \
 	    cmp -s build/int1_core.check.spice cells/int1_core.spice || \
 	    { echo "cells/int1_core.spice differs from what scripts/gen_int1_core.py writes"; exit 1; }

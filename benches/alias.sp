@@ -1,7 +1,7 @@
 alias: alias rejection of the front end and integrator 1 (specification, Product)
 * int1_core + dac (REFP = REFN = VCM, so it adds no net charge) + bias + six
-* nonov, driven by ideal phase sources at fs = 2 MHz. Two 64-period runs after
-* 4 periods of reset: 0.1 V diff at 31.25 kHz, then 0.4 V diff at 1.9625 MHz,
+* nonov, driven by ideal phase sources at fs = 2 MHz. Two runs of 64 fitted periods, the first one period after
+* the 4 periods of reset end: 0.1 V diff at 31.25 kHz, then 0.4 V diff at 1.9625 MHz,
 * each through 100 ohm per side (the datasheet's maximum source). The run keeps
 * its mismatch sample across alterparam and reset.
 * Sampling skew (review R5): the phases ph_t1..ph_t5 are shifted by
@@ -54,13 +54,13 @@ Vib2 ib2 vdd 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 34u 0 2n
+tran 1n 34.6u 0 2n
 let v1 = v(v1p) - v(v1n)
 wrdata alias_in.txt v1
 alterparam fin=1.9625meg
 alterparam ain=0.4
 reset
-tran 1n 34u 0 2n
+tran 1n 34.6u 0 2n
 let v1 = v(v1p) - v(v1n)
 wrdata alias_al.txt v1
 echo "alias_runs = 2"

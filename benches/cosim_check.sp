@@ -16,6 +16,7 @@ cosim_check: clkgen through d_cosim (Verilator), 8 periods after reset
 * so Verilator sees no falling edge of it and every output stays 0 until the
 * first CLK edge (25 ns) applies the reset state.
 
+.include $ROOT/cells/clkgen_cosim.spice
 * The d_cosim model: the shared object's path from the project root.
 .model clkgen_vl d_cosim simulation="$ROOT/build/cosim/clkgen_cosim.so"
 +    delay=0.2n queue_size=128
@@ -72,4 +73,6 @@ Xcg clk rst_n ph_t1 ph_t2 ph_t3 ph_t4 ph_t5 ph_i2 ph_cmp ph_cm ph_fs ph_rst vdd 
 .meas tran rst_fall_ns param='rstf_s*1e9'
 .meas tran t1_first_ns param='t1f_s*1e9'
 .meas tran rst_rise_ns param='rstr_s*1e9'
+* worst distance of any edge from the timing table, ns
+.meas tran phase_error_ns param='max(max(max(max(abs(spacing_min_ns-100), abs(spacing_max_ns-100)), max(abs(width_min_ns-100), abs(width_max_ns-100))), max(max(abs(i2_rise_ns), abs(i2_fall_ns-200)), max(abs(cmp_rise_ns-250), abs(cmp_fall_ns-400)))), max(max(abs(cm_rise_ns-300), abs(cm_fall_ns-450)), max(abs(fs_fall_ns-200), abs(fs_rise_ns-450))))'
 .end

@@ -1,0 +1,71 @@
+"""Top measure tests."""
+import os
+
+import top_post
+import waves
+
+
+def measure(rows, vdd=1.8):
+    return top_post.measure(rows, vdd, out=lambda line: None)
+
+
+def test_three_in_four_ones():
+    figures = measure(waves.top_columns([1, 1, 1, 0]))
+    assert figures["periods_seen"] >= 72
+    assert figures["ones"] == 48, figures["ones"]
+    assert abs(figures["ones_density"] - 0.75) < 1e-9
+
+
+def test_power_from_supply_current():
+    figures = measure(waves.top_columns([1, 0], idd=-0.5e-3))
+    assert abs(figures["power_mw"] - 0.9) < 0.01, figures["power_mw"]
+    assert abs(figures["v1_cm_p8_v"] - 0.8) < 1e-6
+
+
+def test_race_picks_the_early_change_first():
+    figures = measure(waves.top_columns([1, 0], early_change_period=10))
+    assert abs(figures["race_ns"] - 30) < 1.5, figures["race_ns"]
+
+
+def test_race_picks_the_early_change_last():
+    figures = measure(waves.top_columns([1, 0], early_change_period=60))
+    assert abs(figures["race_ns"] - 30) < 1.5, figures["race_ns"]
+
+
+def test_too_few_periods_fails():
+    try:
+        measure(waves.top_columns([1, 0], periods=60))
+    except top_post.MeasureError as err:
+        assert "rises of fs" in str(err)
+        return
+    raise AssertionError("a run of 60 periods passed")
+
+
+def test_missing_file_fails():
+    folder = waves.folder("top_missing")
+    path = os.path.join(folder, "top.txt")
+    if os.path.exists(path):
+        os.remove(path)
+    os.environ["SIGNOFF_DIR"] = folder
+    try:
+        top_post.main()
+    except SystemExit as err:
+        assert "top.txt" in str(err)
+        return
+    raise AssertionError("a missing top.txt passed")
+
+
+def test_short_row_fails():
+    folder = waves.folder("top_garbled")
+    rows = waves.top_columns([1, 0], periods=3)
+    with open(os.path.join(folder, "top.txt"), "w") as f:
+        for r in rows:
+            f.write(" ".join("%.6e" % x for x in r) + "\n")
+        f.write("1.5e-06 1.8 0\n")
+    os.environ["SIGNOFF_DIR"] = folder
+    try:
+        top_post.main()
+    except SystemExit as err:
+        assert "columns" in str(err)
+        return
+    raise AssertionError("a garbled top.txt passed")
