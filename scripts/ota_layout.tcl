@@ -132,7 +132,7 @@ proc ota_layout::mos {name type w l contacts gates body dir cx cy} {
         if {[lsearch $nets $n] < 0} {lappend nets $n}
     }
     set count [llength $nets]
-    set span [expr {$w - 0.32}]
+    set span [expr {$w - 0.42}]
     set pitch [expr {$count > 1 ? min(0.7, $span / ($count - 1)) : 0}]
     if {$count > 1 && $pitch < 0.46} {error "ota_layout: $name is too narrow for $count straps"}
     set side [expr {$dir > 0 ? "L" : "R"}]
@@ -210,15 +210,16 @@ proc ota_layout::swdev {name type w near far gate body dir cx cy ygate ybody yfa
     via1 $xj $yfar
     strap $far $side $xj $yfar
 
-    # Gate: up from the top pad
-    rect m1 [expr {$cx - 0.13}] [expr {$cy + $yt}] [expr {$cx + 0.13}] $ygate
+    # Gate: up from the top pad; the idle bottom pad grows to legal area
+    rect m1 [expr {$cx - 0.145}] [expr {$cy - $yt - 0.26}] [expr {$cx + 0.145}] [expr {$cy - $yt + 0.115}]
+    rect m1 [expr {$cx - 0.145}] [expr {$cy + $yt}] [expr {$cx + 0.145}] $ygate
     via1 $cx $ygate
     strap $gate $side $cx $ygate
 
-    # Ring: tapped on its bottom side, near the channel
+    # Ring: tapped on its bottom side, near the channel (the contact sits
+    # on the ring's own strip: a wider pad leaves notches at the corner)
     set yring [expr {$cy - $gy / 2.0}]
-    set xb [expr {$cx + $dir * 0.3}]
-    rect li [expr {$xb - 0.165}] [expr {$yring - 0.165}] [expr {$xb + 0.165}] [expr {$yring + 0.165}]
+    set xb [expr {$cx + $dir * 0.45}]
     rect mcon [expr {$xb - 0.085}] [expr {$yring - 0.085}] [expr {$xb + 0.085}] [expr {$yring + 0.085}]
     rect m1 [expr {$xb - 0.145}] $ybody [expr {$xb + 0.145}] [expr {$yring + 0.145}]
     via1 $xb $ybody
@@ -230,9 +231,9 @@ proc ota_layout::swdev {name type w near far gate body dir cx cy ygate ybody yfa
 # the joined tops leave beside the plate's west end
 proc ota_layout::caprow {top bottom n x0 cy} {
     set pitch 4.9
-    set xp0 [expr {$x0 + 2.6}]
+    set xp0 [expr {$x0 + 3.2}]
     set xp1 [expr {$xp0 + $n * $pitch - 1.2 + 0.4}]
-    rect m3 $xp0 [expr {$cy - 2.05}] $xp1 [expr {$cy + 2.05}]
+    rect m3 [expr {$xp0 - 0.7}] [expr {$cy - 2.05}] $xp1 [expr {$cy + 2.05}]
     for {set i 0} {$i < $n} {incr i} {
         set xc [expr {$xp0 + 2.05 + $i * $pitch}]
         rect mimcap [expr {$xc - 1.85}] [expr {$cy - 1.85}] [expr {$xc + 1.85}] [expr {$cy + 1.85}]
@@ -243,15 +244,14 @@ proc ota_layout::caprow {top bottom n x0 cy} {
     # Join the tops in met4 and bring them down west of the plate
     set xfirst [expr {$xp0 + 2.05}]
     set xlast [expr {$xfirst + ($n - 1) * $pitch}]
-    set xv [expr {$xp0 - 1.3}]
+    set xv [expr {$xp0 - 2.3}]
     rect m4 $xfirst [expr {$cy - 1.655}] $xlast [expr {$cy + 1.655}]
     rect m4 $xv [expr {$cy + 0.3}] $xfirst [expr {$cy + 1.0}]
     via3 $xv [expr {$cy + 0.6}]
     via2 $xv [expr {$cy + 0.6}]
     strap $top R $xv [expr {$cy + 0.6}]
 
-    # Bottom plate: a tab west of the plate, clear of the mimcap
-    rect m3 [expr {$xp0 - 0.7}] [expr {$cy - 1.65}] $xp0 [expr {$cy - 1.15}]
+    # Bottom plate: its west margin, clear of the mimcap
     via2 [expr {$xp0 - 0.4}] [expr {$cy - 1.4}]
     strap $bottom R [expr {$xp0 - 0.4}] [expr {$cy - 1.4}]
     return [list [expr {$cy - 2.05}] [expr {$cy + 2.05}]]
@@ -450,6 +450,13 @@ proc ota_layout::switch_band {type w list body xwest y} {
         set yfar [expr {$ylow + (2 * $i + 1) * $step}]
         swdev ${type}sw$i $type $w $near $far $gate $body -1 $cx $cy $ygate $ybody $yfar
         incr i
+    }
+    # One well for the PMOS band, so that no narrow gaps remain
+    if {$type eq "p"} {
+        set xa [expr {$xwest + 1.6 - 1.055}]
+        set xb [expr {$xwest + 1.6 + ($n - 1) * 2.2 + 1.055}]
+        rect nwell $xa [expr {$ybase - $gy / 2.0 - 0.265}] $xb \
+            [expr {$ybase + ($n - 1) * $step + $gy / 2.0 + 0.265}]
     }
     return [expr {$ymax + $n * $step + 0.4}]
 }
