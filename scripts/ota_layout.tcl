@@ -227,13 +227,26 @@ proc ota_layout::swdev {name type w near far gate body dir cx cy ygate ybody yfa
     return [list [expr {$cy - $gy / 2.0}] [expr {$cy + $gy / 2.0}]]
 }
 
-# A row of n MIM units on one bottom plate, east of a channel at x0;
-# the joined tops leave beside the plate's west end
-proc ota_layout::caprow {top bottom n x0 cy} {
+# Run a met4 strap from x to the net's east-half track
+proc ota_layout::strap4 {net x y} {
+    variable track
+    variable reach
+    set xt [dict get $track $net/R]
+    rect m4 $x [expr {$y - 0.2}] [expr {$xt + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$xt - 0.2}] [expr {$y - 0.3}] [expr {$xt + 0.2}] [expr {$y + 0.3}]
+    rect via3 [expr {$xt - 0.16}] [expr {$y - 0.16}] [expr {$xt + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$xt - 0.2}] [expr {$y - 0.3}] [expr {$xt + 0.2}] [expr {$y + 0.3}]
+    if {[dict exists $reach $net/R]} {set y [expr {min([dict get $reach $net/R], $y)}]}
+    dict set reach $net/R $y
+}
+
+# A row of n MIM units on one bottom plate that ends at xeast; the joined
+# tops and the plate leave east in met4
+proc ota_layout::caprow {top bottom n xeast cy} {
     set pitch 4.9
-    set xp0 [expr {$x0 + 3.2}]
-    set xp1 [expr {$xp0 + $n * $pitch - 1.2 + 0.4}]
-    rect m3 [expr {$xp0 - 0.7}] [expr {$cy - 2.05}] $xp1 [expr {$cy + 2.05}]
+    set xp1 $xeast
+    set xp0 [expr {$xp1 - $n * $pitch - 1.2}]
+    rect m3 $xp0 [expr {$cy - 2.05}] $xp1 [expr {$cy + 2.05}]
     for {set i 0} {$i < $n} {incr i} {
         set xc [expr {$xp0 + 2.05 + $i * $pitch}]
         rect mimcap [expr {$xc - 1.85}] [expr {$cy - 1.85}] [expr {$xc + 1.85}] [expr {$cy + 1.85}]
@@ -241,19 +254,17 @@ proc ota_layout::caprow {top bottom n x0 cy} {
         rect m4 [expr {$xc - 1.655}] [expr {$cy - 1.655}] [expr {$xc + 1.655}] [expr {$cy + 1.655}]
     }
 
-    # Join the tops in met4 and bring them down west of the plate
+    # Join the tops in met4
     set xfirst [expr {$xp0 + 2.05}]
     set xlast [expr {$xfirst + ($n - 1) * $pitch}]
-    set xv [expr {$xp0 - 2.3}]
     rect m4 $xfirst [expr {$cy - 1.655}] $xlast [expr {$cy + 1.655}]
-    rect m4 $xv [expr {$cy + 0.3}] $xfirst [expr {$cy + 1.0}]
-    via3 $xv [expr {$cy + 0.6}]
-    via2 $xv [expr {$cy + 0.6}]
-    strap $top R $xv [expr {$cy + 0.6}]
+    strap4 $top $xlast [expr {$cy + 0.8}]
 
-    # Bottom plate: its west margin, clear of the mimcap
-    via2 [expr {$xp0 - 0.4}] [expr {$cy - 1.4}]
-    strap $bottom R [expr {$xp0 - 0.4}] [expr {$cy - 1.4}]
+    # Plate: up through a via on its east margin
+    set xv [expr {$xp1 - 0.6}]
+    rect via3 [expr {$xv - 0.16}] [expr {$cy - 1.36}] [expr {$xv + 0.16}] [expr {$cy - 1.04}]
+    rect m4 [expr {$xv - 0.3}] [expr {$cy - 1.5}] [expr {$xv + 0.3}] [expr {$cy - 0.9}]
+    strap4 $bottom $xv [expr {$cy - 1.2}]
     return [list [expr {$cy - 2.05}] [expr {$cy + 2.05}]]
 }
 
@@ -262,32 +273,34 @@ proc ota_layout::draw {cellname} {
     variable top
     variable track
     variable reach
+    variable width
     set top $cellname
     set track [dict create]
     set reach [dict create]
+    set width [dict create vdd 1.0 vss 1.0]
     load $top
     box values 0 0 0 0
 
-    # Channel tracks: the west half serves the west column, the east half
-    # the east column; nets in both halves are linked over the devices
-    set west {inp inn cs fa fb outn outp rf vbn vbcn pa pb vbcp ib vdd vss}
-    set east {vdd vss ib vbn vbcn vbcp rf pa pb outp outn ri rp yp xn ctl ctlnom \
-        ap bp an bn vocm cm cmb cms cmsb}
-    set x0 61.0
+    # Lay out the channel: the west half serves the west column, the east
+    # half the east column, and nets in both are linked above the devices
+    set west {inp inn cs fa fb yp vss vdd ib vbn vbcn vbcp rf ri pa pb outp outn}
+    set east {outn outp pb pa ri rf vbcp vbcn vbn ib vdd vss rp xn ctl ctlnom \
+        ap bp an bn vocm cm cms cmb cmsb}
+    set x0 60.0
     set x $x0
-    foreach n $west {
-        dict set track $n/L $x
-        set x [expr {$x + 0.8}]
+    foreach half {L R} nets [list $west $east] {
+        foreach n $nets {
+            set half_width [expr {[dict exists $width $n] ? [dict get $width $n] / 2.0 : 0.2}]
+            set x [expr {$x + $half_width}]
+            dict set track $n/$half $x
+            set x [expr {$x + $half_width + 0.4}]
+        }
     }
-    foreach n $east {
-        dict set track $n/R $x
-        set x [expr {$x + 0.8}]
-    }
-    set xr [expr {$x + 0.6}]
-    set xl [expr {$x0 - 1.0}]
+    set xr [expr {$x + 0.2}]
+    set xl [expr {$x0 - 0.6}]
 
-    # West column, from the bottom: folding sinks, cascodes, pair, tail
-    set y 1.0
+    # West column: folding sinks in two mirrored rows, cascodes, pair, tail
+    set y 0.5
     set sinkA [list rf]
     set sinkB [list vss]
     foreach a {fa fb fb fa fa fb fb fa} b {fb fa fa fb fb fa fa fb} {
@@ -296,106 +309,125 @@ proc ota_layout::draw {cellname} {
     }
     lappend sinkA vss vss
     lappend sinkB vss vss
-    set gA [concat [lrepeat 17 vbn] -]
-    set gB [concat - [lrepeat 16 vbn] -]
-    set y [west_row sinka n 10 2 $sinkA $gA vss $xl $y]
-    set y [west_row sinkb n 10 2 $sinkB $gB vss $xl $y]
-    set y [west_row ncasa n 10 1 [alternate fa outn 8] [lrepeat 8 vbcn] vss $xl $y]
-    set y [west_row ncasb n 10 1 [alternate fb outp 8] [lrepeat 8 vbcn] vss $xl $y]
+    set y [row sinka n 10 2 $sinkA [concat [lrepeat 17 vbn] -] vss 1 $xl $y]
+    set y [row sinkb n 10 2 $sinkB [concat - [lrepeat 16 vbn] -] vss 1 $xl $y]
+    set y [row ncasa n 5 1 [alternate fa outn 16] [lrepeat 16 vbcn] vss 1 $xl $y]
+    set y [row ncasb n 5 1 [alternate fb outp 16] [lrepeat 16 vbcn] vss 1 $xl $y]
 
     # Input pair: ABBA drains between shared sources, a dummy at each end
     set pair {cs cs}
     set gp {-}
-    foreach d {fa fb fb fa fa fb fb fa fa fb fb fa fa fb fb fa} {
-        lappend pair $d cs
-        set g [expr {$d eq "fa" ? "inp" : "inn"}]
-        lappend gp $g $g
+    foreach quad [lrepeat 8 {fa fb fb fa}] {
+        foreach d $quad {
+            lappend pair $d cs
+            set g [expr {$d eq "fa" ? "inp" : "inn"}]
+            lappend gp $g $g
+        }
     }
     lappend pair cs
     lappend gp -
-    set y [west_row pair p 12 0.5 $pair $gp cs $xl $y]
-    set y [west_row pcasa p 10 1 [alternate pa outn 16] [lrepeat 16 vbcp] vdd $xl $y]
-    set y [west_row pcasb p 10 1 [alternate pb outp 16] [lrepeat 16 vbcp] vdd $xl $y]
+    set y [row pair p 6 0.5 $pair $gp cs 1 $xl $y]
+    set y [row pcasa p 5 1 [alternate pa outn 32] [lrepeat 32 vbcp] vdd 1 $xl $y]
+    set y [row pcasb p 5 1 [alternate pb outp 32] [lrepeat 32 vbcp] vdd 1 $xl $y]
 
-    # Tail and the reference-gated devices of width 10
+    # Tail, reference diode and the two bias mirrors on one gate line
     set tail {vbn vdd}
     for {set i 0} {$i < 10} {incr i} {lappend tail cs vdd}
     lappend tail ib vdd
     for {set i 0} {$i < 10} {incr i} {lappend tail cs vdd}
     lappend tail vbcn
-    set y [west_row tail p 10 1 $tail [lrepeat 44 ib] vdd $xl $y]
+    set y [row tail p 10 1 $tail [lrepeat 44 ib] vdd 1 $xl $y]
+
+    # PMOS cascode bias and the replica's cascode
+    set y [row rj p 8.3 1 {rf ri rf} {vbcp vbcp} vdd 1 $xl $y]
+    set y [row pc1 p 6.65 1 {vbcp yp vbcp} {vbcp vbcp} vdd 1 $xl $y]
+    set y [row pc2 p 2 1 {yp vdd} {vbcp} vdd 1 $xl $y]
     set ytopw $y
 
-    # East column: reference-gated width 2.5 row with the top sources
-    set y 1.0
+    # CMFB capacitors over the west column, strapped in met4 across the
+    # channel: Cs of each side on its own plate, then Cc
+    set y [expr {$ytopw - 22.0}]
+    foreach {t b n} {ap bp 5 an bn 5 outp ctl 1 outn ctl 1} {
+        set box [caprow $t $b $n [expr {$x0 - 2.0}] [expr {$y + 2.05}]]
+        set y [expr {[lindex $box 1] + 1.3}]
+    }
+
+    # East column: top sources, interdigitated, with the replica's
+    set y 0.5
     set row9 {ri vdd ri vdd ri vdd}
     foreach d {pa pb pb pa pa pb pb pa pa pb pb pa pa pb pb pa} {
         lappend row9 $d vdd
     }
     lappend row9 rp
-    set y [east_row top9 p 2.5 1 $row9 [lrepeat 38 ib] vdd $xr $y]
+    set y [row top9 p 2.5 1 $row9 [lrepeat 38 ib] vdd -1 $xr $y]
     set row11 {rp vdd}
     set g11 {ctlnom}
     foreach d {pa pb pb pa pa pb pb pa pa pb pb pa pa pb pb pa} {
         lappend row11 $d vdd
         lappend g11 ctl ctl
     }
-    set y [east_row top11 p 2 0.5 $row11 $g11 vdd $xr $y]
+    set y [row top11 p 2 0.5 $row11 $g11 vdd -1 $xr $y]
 
     # Bias and replica devices
-    set y [east_row nb n 5 2 {vbn vss vbcp} {vbn vbn} vss $xr $y]
-    set y [east_row rc n 5 1 {ctlnom rf} {vbcn} vss $xr $y]
-    set y [east_row nc1 n 6.6 1 {vbcn xn} {vbcn} vss $xr $y]
-    set y [east_row nc2 n 1 4 {xn vss} {vbcn} vss $xr $y]
-    set y [east_row rj p 8.3 1 {rf ri rf} {vbcp vbcp} vdd $xr $y]
-    set y [east_row rp p 5 1 {ctlnom rp ctlnom} {vbcp vbcp} vdd $xr $y]
-    set y [east_row pc1 p 6.65 1 {vbcp yp vbcp} {vbcp vbcp} vdd $xr $y]
-    set y [east_row pc2 p 2 1 {yp vdd} {vbcp} vdd $xr $y]
+    set y [row nb n 5 2 {vbn vss vbcp} {vbn vbn} vss -1 $xr $y]
+    set y [row rc n 5 1 {ctlnom rf} {vbcn} vss -1 $xr $y]
+    set y [row nc1 n 6.6 1 {vbcn xn} {vbcn} vss -1 $xr $y]
+    set y [row rp p 5 1 {ctlnom rp ctlnom} {vbcp vbcp} vdd -1 $xr $y]
+    set y [row nc2 n 1 4 {xn vss} {vbcn} vss -1 $xr $y]
 
-    # CMFB capacitors: Cs per side on its own plate, then Cc
-    set y [expr {$y + 0.5}]
-    foreach {t b n} {ap bp 5 an bn 5 outp ctl 1 outn ctl 1} {
-        set box [caprow $t $b $n $xr [expr {$y + 2.05}]]
-        set y [expr {[lindex $box 1] + 1.3}]
-    }
-
-    # CMFB switches: each band staggers its devices by one strap pitch
+    # CMFB switches
     set y [switch_band n 0.42 {
         {ap vocm cms} {bp ctlnom cms} {an vocm cms} {bn ctlnom cms}
-        {ap outp cm} {bp ctl cm} {an outn cm} {bn ctl cm}} vss $xr $y]
+        {ap outp cm} {bp ctl cm} {an outn cm} {bn ctl cm}} vss -1 $xr $y]
     set y [switch_band p 1 {
         {ap vocm cmsb} {bp ctlnom cmsb} {an vocm cmsb} {bn ctlnom cmsb}
-        {ap outp cmb} {bp ctl cmb} {an outn cmb} {bn ctl cmb}} vdd $xr $y]
+        {ap outp cmb} {bp ctl cmb} {an outn cmb} {bn ctl cmb}} vdd -1 $xr $y]
     set ytope $y
 
-    # Links between the halves, then the tracks up to the top edge
-    set ylink [expr {max($ytopw, $ytope) + 1.0}]
+    # Link the halves above the devices
+    set ylink [expr {max($ytopw, $ytope) + 0.6}]
     foreach n $west {
-        if {[dict exists $track $n/R]} {
-            set xa [dict get $track $n/L]
-            set xb [dict get $track $n/R]
-            rect m2 [expr {$xa - 0.2}] [expr {$ylink - 0.16}] [expr {$xb + 0.2}] [expr {$ylink + 0.16}]
-            via2 $xa $ylink
-            via2 $xb $ylink
-            foreach key [list $n/L $n/R] {
-                dict set reach $key [expr {min([dict get $reach $key], $ylink)}]
-            }
-            set ylink [expr {$ylink + 0.6}]
-        }
-    }
-    set ytop [expr {$ylink + 1.0}]
-    dict for {key ylow} $reach {
-        set xt [dict get $track $key]
-        rect m3 [expr {$xt - 0.2}] [expr {$ylow - 0.2}] [expr {$xt + 0.2}] $ytop
+        if {![dict exists $track $n/R] || ![dict exists $reach $n/L] || ![dict exists $reach $n/R]} continue
+        set xa [dict get $track $n/L]
+        set xb [dict get $track $n/R]
+        rect m2 [expr {$xa - 0.2}] [expr {$ylink - 0.16}] [expr {$xb + 0.2}] [expr {$ylink + 0.16}]
+        via2 $xa $ylink
+        via2 $xb $ylink
+        set ylink [expr {$ylink + 0.5}]
     }
 
-    # Ports at the top ends of their tracks
+    # Run the tracks up to the top edge
+    set ytop [expr {$ylink + 0.6}]
+    dict for {key ylow} $reach {
+        set xt [dict get $track $key]
+        set half_width [expr {[dict exists $width [lindex [split $key /] 0]] ? [dict get $width [lindex [split $key /] 0]] / 2.0 : 0.2}]
+        rect m3 [expr {$xt - $half_width}] [expr {$ylow - 0.2}] [expr {$xt + $half_width}] $ytop
+    }
+
+    # Label the ports at the top ends of their tracks
     set ports [dict create]
     foreach n {inp inn outp outn cm cmb cms cmsb vocm ib vdd vss} {
-        set key [expr {[dict exists $track $n/L] ? "$n/L" : "$n/R"}]
-        dict set ports $n [list [q [dict get $track $key]] [q [expr {$ytop - 0.2}]] metal3]
+        set key [expr {[dict exists $reach $n/L] ? "$n/L" : "$n/R"}]
+        set xt [q [dict get $track $key]]
+        set yp [q [expr {$ytop - 0.2}]]
+        box values ${xt}um ${yp}um ${xt}um ${yp}um
+        label $n FreeSans 0.1um 0 0 0 c metal3
+        dict set ports $n [list $xt $yp metal3]
     }
+
+    # Declare the outline from the origin
+    set xmax [expr {int(ceil([lindex [bbox_um] 2] * 10)) / 10.0}]
+    set ymax [expr {int(ceil($ytop * 10)) / 10.0}]
+    property FIXED_BBOX "0 0 [expr {round($xmax * 200)}] [expr {round($ymax * 200)}]"
     return $ports
+}
+
+# Bounding box of the edit cell in um
+proc ota_layout::bbox_um {} {
+    select top cell
+    set b [box values]
+    select clear
+    return [lmap v $b {expr {$v * 0.005}}]
 }
 
 proc ota_layout::alternate {s d nf} {
@@ -407,32 +439,22 @@ proc ota_layout::alternate {s d nf} {
     return $out
 }
 
-# Stack a device in the west column (channel east) above height y
-proc ota_layout::west_row {name type w l contacts gates body xeast y} {
+# Stack a device above height y, beside the channel edge xedge; dir is
+# +1 for the west column (channel east) and -1 for the east column
+proc ota_layout::row {name type w l contacts gates body dir xedge y} {
     set nf [expr {[llength $contacts] - 1}]
     set gtp [expr {$type eq "p" ? 0.32 : 0.275}]
     set gx [expr {$nf * ($l + 0.29) + 1.14}]
     set gy [expr {$w + 2 * $gtp + 1.02}]
-    set cx [expr {$xeast - $gx / 2.0 - 1.0}]
-    set cy [expr {$y + $gy / 2.0 + 1.2}]
-    set box [mos $name $type $w $l $contacts $gates $body 1 $cx $cy]
-    return [expr {[lindex $box 1] + 0.6}]
+    set cx [expr {$xedge - $dir * ($gx / 2.0 + 1.0)}]
+    set cy [expr {$y + $gy / 2.0 + 1.0}]
+    set box [mos $name $type $w $l $contacts $gates $body $dir $cx $cy]
+    return [expr {[lindex $box 1] + 0.45}]
 }
 
-proc ota_layout::east_row {name type w l contacts gates body xwest y} {
-    set nf [expr {[llength $contacts] - 1}]
-    set gtp [expr {$type eq "p" ? 0.32 : 0.275}]
-    set gx [expr {$nf * ($l + 0.29) + 1.14}]
-    set gy [expr {$w + 2 * $gtp + 1.02}]
-    set cx [expr {$xwest + $gx / 2.0 + 1.0}]
-    set cy [expr {$y + $gy / 2.0 + 1.2}]
-    set box [mos $name $type $w $l $contacts $gates $body -1 $cx $cy]
-    return [expr {[lindex $box 1] + 0.6}]
-}
-
-# A band of switches side by side east of the channel; each list item is
+# A band of switches side by side beside the channel; each list item is
 # {near far gate}
-proc ota_layout::switch_band {type w list body xwest y} {
+proc ota_layout::switch_band {type w list body dir xedge y} {
     set n [llength $list]
     set gtp [expr {$type eq "p" ? 0.32 : 0.275}]
     set gy [expr {$w + 2 * $gtp + 1.02}]
@@ -443,20 +465,21 @@ proc ota_layout::switch_band {type w list body xwest y} {
     set i 0
     foreach item $list {
         lassign $item near far gate
-        set cx [expr {$xwest + 1.6 + $i * 2.2}]
+        set cx [expr {$xedge - $dir * (1.6 + $i * 2.2)}]
         set cy [expr {$ybase + $i * $step}]
         set ygate [expr {$ymax + $i * $step}]
         set ybody [expr {$ylow + (2 * $i) * $step}]
         set yfar [expr {$ylow + (2 * $i + 1) * $step}]
-        swdev ${type}sw$i $type $w $near $far $gate $body -1 $cx $cy $ygate $ybody $yfar
+        swdev ${type}sw$i $type $w $near $far $gate $body $dir $cx $cy $ygate $ybody $yfar
         incr i
     }
+
     # One well for the PMOS band, so that no narrow gaps remain
     if {$type eq "p"} {
-        set xa [expr {$xwest + 1.6 - 1.055}]
-        set xb [expr {$xwest + 1.6 + ($n - 1) * 2.2 + 1.055}]
-        rect nwell $xa [expr {$ybase - $gy / 2.0 - 0.265}] $xb \
-            [expr {$ybase + ($n - 1) * $step + $gy / 2.0 + 0.265}]
+        set xa [expr {$xedge - $dir * 1.6}]
+        set xb [expr {$xedge - $dir * (1.6 + ($n - 1) * 2.2)}]
+        rect nwell [expr {min($xa, $xb) - 1.055}] [expr {$ybase - $gy / 2.0 - 0.265}] \
+            [expr {max($xa, $xb) + 1.055}] [expr {$ybase + ($n - 1) * $step + $gy / 2.0 + 0.265}]
     }
     return [expr {$ymax + $n * $step + 0.4}]
 }
