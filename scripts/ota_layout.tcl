@@ -55,10 +55,17 @@ proc ota_layout::strap {net side x y} {
     set xt [dict get $track $key]
     rect m2 $x [expr {$y - 0.16}] [expr {$xt + ($xt > $x ? 0.2 : -0.2)}] [expr {$y + 0.16}]
     via2 $xt $y
+    touch $key $y
+}
+
+# Note the span of heights that a track has to cover
+proc ota_layout::touch {key y} {
+    variable reach
     if {[dict exists $reach $key]} {
-        dict set reach $key [expr {min([dict get $reach $key], $y)}]
+        lassign [dict get $reach $key] low high
+        dict set reach $key [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
     } else {
-        dict set reach $key $y
+        dict set reach $key [list $y $y]
     }
 }
 
@@ -236,8 +243,7 @@ proc ota_layout::strap4 {net x y} {
     rect m3 [expr {$xt - 0.2}] [expr {$y - 0.3}] [expr {$xt + 0.2}] [expr {$y + 0.3}]
     rect via3 [expr {$xt - 0.16}] [expr {$y - 0.16}] [expr {$xt + 0.16}] [expr {$y + 0.16}]
     rect m4 [expr {$xt - 0.2}] [expr {$y - 0.3}] [expr {$xt + 0.2}] [expr {$y + 0.3}]
-    if {[dict exists $reach $net/R]} {set y [expr {min([dict get $reach $net/R], $y)}]}
-    dict set reach $net/R $y
+    touch $net/R $y
 }
 
 # A row of n MIM units on one bottom plate that ends at xeast; the joined
@@ -366,6 +372,8 @@ proc ota_layout::draw {cellname} {
         lappend row11 $d vdd
         lappend g11 ctl ctl
     }
+    lappend row11 vdd
+    lappend g11 -
     set y [row top11 p 2 0.5 $row11 $g11 vdd -1 $xr $y]
 
     # Bias and replica devices
@@ -393,20 +401,27 @@ proc ota_layout::draw {cellname} {
         rect m2 [expr {$xa - 0.2}] [expr {$ylink - 0.16}] [expr {$xb + 0.2}] [expr {$ylink + 0.16}]
         via2 $xa $ylink
         via2 $xb $ylink
+        touch $n/L $ylink
+        touch $n/R $ylink
         set ylink [expr {$ylink + 0.5}]
     }
 
-    # Run the tracks up to the top edge
+    # Run the port tracks up to the top edge; the others end at their
+    # last strap, so that no inner net is exposed to the level above
+    set portnets {inp inn outp outn cm cmb cms cmsb vocm ib vdd vss}
     set ytop [expr {$ylink + 0.6}]
-    dict for {key ylow} $reach {
+    dict for {key span} $reach {
+        lassign [split $key /] n
+        lassign $span ylow yhigh
         set xt [dict get $track $key]
-        set half_width [expr {[dict exists $width [lindex [split $key /] 0]] ? [dict get $width [lindex [split $key /] 0]] / 2.0 : 0.2}]
-        rect m3 [expr {$xt - $half_width}] [expr {$ylow - 0.2}] [expr {$xt + $half_width}] $ytop
+        set half_width [expr {[dict exists $width $n] ? [dict get $width $n] / 2.0 : 0.2}]
+        set yend [expr {[lsearch $portnets $n] >= 0 ? $ytop : $yhigh + 0.3}]
+        rect m3 [expr {$xt - $half_width}] [expr {$ylow - 0.3}] [expr {$xt + $half_width}] $yend
     }
 
     # Label the ports at the top ends of their tracks
     set ports [dict create]
-    foreach n {inp inn outp outn cm cmb cms cmsb vocm ib vdd vss} {
+    foreach n $portnets {
         set key [expr {[dict exists $reach $n/L] ? "$n/L" : "$n/R"}]
         set xt [q [dict get $track $key]]
         set yp [q [expr {$ytop - 0.2}]]
