@@ -4,8 +4,7 @@ namespace eval ota_layout {
     variable top ""
     variable track [dict create]
     variable reach [dict create]
-    variable halves {}
-    variable channel {}
+    variable width [dict create]
 }
 
 # Snap a coordinate to the 5 nm grid
@@ -69,11 +68,20 @@ proc ota_layout::touch {key y} {
     }
 }
 
-# Draw a kit device in its own cell and place its centre at (cx, cy)
-proc ota_layout::devcell {name type params cx cy} {
+# Load a cell and clear whatever an earlier run left in it
+proc ota_layout::fresh {cell} {
+    load $cell
+    box values -1000um -1000um 1000um 1000um
+    select area
+    delete
+    select clear
+}
+
+# Draw a kit device in its own cell, centred on its origin
+proc ota_layout::devcell {name type params} {
     variable top
     set cell ${top}_$name
-    load $cell
+    fresh $cell
     set base [sky130::sky130_fd_pr__${type}_01v8_defaults]
     set p [dict merge $base $params]
     sky130::sky130_fd_pr__${type}_01v8_draw $p
@@ -110,7 +118,7 @@ proc ota_layout::mos {name type w l contacts gates body dir cx cy} {
 
     # Draw the device and strip the pads that the other row owns
     set cell [devcell $name $kind [list w $w l $l nf $nf guard 1 topc 1 botc 1 \
-        full_metal 1 viasrc 100 viadrn 100 viagate 100] $cx $cy]
+        full_metal 1 viasrc 100 viadrn 100 viagate 100]]
     for {set j 0} {$j < $nf} {incr j} {
         set xf [expr {($j + 0.5 - $nf / 2.0) * $dx}]
         set g [lindex $gates $j]
@@ -200,7 +208,7 @@ proc ota_layout::swdev {name type w near far gate body dir cx cy ygate ybody yfa
     set gy [expr {$w + 2 * $gtp + 1.02}]
     set kind [expr {$type eq "p" ? "pfet" : "nfet"}]
     set cell [devcell $name $kind [list w $w l $l nf 1 guard 1 topc 1 botc 1 \
-        full_metal 1 viasrc 100 viadrn 100 viagate 100] $cx $cy]
+        full_metal 1 viasrc 100 viadrn 100 viagate 100]]
     place $cell $cx $cy
     set side [expr {$dir > 0 ? "L" : "R"}]
 
@@ -284,8 +292,7 @@ proc ota_layout::draw {cellname} {
     set track [dict create]
     set reach [dict create]
     set width [dict create vdd 1.0 vss 1.0]
-    load $top
-    box values 0 0 0 0
+    fresh $top
 
     # Lay out the channel: the west half serves the west column, the east
     # half the east column, and nets in both are linked above the devices
@@ -352,7 +359,7 @@ proc ota_layout::draw {cellname} {
 
     # CMFB capacitors over the west column, strapped in met4 across the
     # channel: Cs of each side on its own plate, then Cc
-    set y [expr {$ytopw - 22.0}]
+    set y [expr {$ytopw - 4 * 4.1 - 3 * 1.3 - 0.5}]
     foreach {t b n} {ap bp 5 an bn 5 outp ctl 1 outn ctl 1} {
         set box [caprow $t $b $n [expr {$x0 - 2.0}] [expr {$y + 2.05}]]
         set y [expr {[lindex $box 1] + 1.3}]
