@@ -296,7 +296,7 @@ proc ota_layout::draw {cellname} {
 
     # Lay out the channel: the west half serves the west column, the east
     # half the east column, and nets in both are linked above the devices
-    set west {inp inn cs fa fb yp vss vdd ib vbn vbcn vbcp rf ri pa pb outp outn}
+    set west {fa inp cs inn fb yp vss vdd ib vbn vbcn vbcp rf ri pa pb outp outn}
     set east {outn outp pb pa ri rf vbcp vbcn vbn ib vdd vss rp xn ctl ctlnom \
         ap bp an bn vocm cm cms cmb cmsb}
     set x0 60.0
