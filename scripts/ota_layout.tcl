@@ -296,8 +296,8 @@ proc ota_layout::draw {cellname} {
 
     # Lay out the channel: the west half serves the west column, the east
     # half the east column, and nets in both are linked above the devices
-    set west {fa inp cs inn fb yp vss vdd ib vbn vbcn vbcp rf ri pa pb outp outn}
-    set east {outn outp pb pa ri rf vbcp vbcn vbn ib vdd vss rp xn ctl ctlnom \
+    set west {fa inp cs inn fb vss vdd ib vbn vbcn vbcp rf yp ri pa pb outp outn}
+    set east {outn outp pb pa ri yp rf vbcp vbcn vbn ib vdd vss rp xn ctl ctlnom \
         ap bp an bn vocm cm cms cmb cmsb}
     set x0 60.0
     set x $x0
@@ -324,13 +324,13 @@ proc ota_layout::draw {cellname} {
     lappend sinkB vss vss
     set y [row sinka n 10 2 $sinkA [concat [lrepeat 17 vbn] -] vss 1 $xl $y]
     set y [row sinkb n 10 2 $sinkB [concat - [lrepeat 16 vbn] -] vss 1 $xl $y]
-    set y [row ncasa n 5 1 [alternate fa outn 16] [lrepeat 16 vbcn] vss 1 $xl $y]
-    set y [row ncasb n 5 1 [alternate fb outp 16] [lrepeat 16 vbcn] vss 1 $xl $y]
+    set y [row ncasa n 8 1 [alternate fa outn 10] [lrepeat 10 vbcn] vss 1 $xl $y]
+    set y [row ncasb n 8 1 [alternate fb outp 10] [lrepeat 10 vbcn] vss 1 $xl $y]
 
     # Input pair: ABBA drains between shared sources, a dummy at each end
     set pair {cs cs}
     set gp {-}
-    foreach quad [lrepeat 8 {fa fb fb fa}] {
+    foreach quad [lrepeat 6 {fa fb fb fa}] {
         foreach d $quad {
             lappend pair $d cs
             set g [expr {$d eq "fa" ? "inp" : "inn"}]
@@ -339,9 +339,9 @@ proc ota_layout::draw {cellname} {
     }
     lappend pair cs
     lappend gp -
-    set y [row pair p 6 0.5 $pair $gp cs 1 $xl $y]
-    set y [row pcasa p 5 1 [alternate pa outn 32] [lrepeat 32 vbcp] vdd 1 $xl $y]
-    set y [row pcasb p 5 1 [alternate pb outp 32] [lrepeat 32 vbcp] vdd 1 $xl $y]
+    set y [row pair p 8 0.5 $pair $gp cs 1 $xl $y]
+    set y [row pcasa p 8 1 [alternate pa outn 20] [lrepeat 20 vbcp] vdd 1 $xl $y]
+    set y [row pcasb p 8 1 [alternate pb outp 20] [lrepeat 20 vbcp] vdd 1 $xl $y]
 
     # Tail, reference diode and the two bias mirrors on one gate line
     set tail {vbn vdd}
@@ -351,9 +351,8 @@ proc ota_layout::draw {cellname} {
     lappend tail vbcn
     set y [row tail p 10 1 $tail [lrepeat 44 ib] vdd 1 $xl $y]
 
-    # PMOS cascode bias and the replica's cascode
-    set y [row rj p 8.3 1 {rf ri rf} {vbcp vbcp} vdd 1 $xl $y]
-    set y [row pc1 p 6.65 1 {vbcp yp vbcp} {vbcp vbcp} vdd 1 $xl $y]
+    # Replica's input-current source, and the PMOS cascode bias's triode
+    set y [row ri p 12.5 1 {vdd ri} {ib} vdd 1 $xl $y]
     set y [row pc2 p 2 1 {yp vdd} {vbcp} vdd 1 $xl $y]
     set ytopw $y
 
@@ -367,12 +366,12 @@ proc ota_layout::draw {cellname} {
 
     # East column: top sources, interdigitated, with the replica's
     set y 0.5
-    set row9 {ri vdd ri vdd ri vdd}
+    set row9 {vdd vdd}
     foreach d {pa pb pb pa pa pb pb pa pa pb pb pa pa pb pb pa} {
         lappend row9 $d vdd
     }
     lappend row9 rp
-    set y [row top9 p 2.5 1 $row9 [lrepeat 38 ib] vdd -1 $xr $y]
+    set y [row top9 p 2.5 1 $row9 [concat - [lrepeat 33 ib]] vdd -1 $xr $y]
     set row11 {rp vdd}
     set g11 {ctlnom}
     foreach d {pa pb pb pa pa pb pb pa pa pb pb pa pa pb pb pa} {
@@ -387,8 +386,10 @@ proc ota_layout::draw {cellname} {
     set y [row nb n 5 2 {vbn vss vbcp} {vbn vbn} vss -1 $xr $y]
     set y [row rc n 5 1 {ctlnom rf} {vbcn} vss -1 $xr $y]
     set y [row nc1 n 6.6 1 {vbcn xn} {vbcn} vss -1 $xr $y]
-    set y [row rp p 5 1 {ctlnom rp ctlnom} {vbcp vbcp} vdd -1 $xr $y]
     set y [row nc2 n 1 4 {xn vss} {vbcn} vss -1 $xr $y]
+    set y [row rj p 8.3 1 {rf ri rf} {vbcp vbcp} vdd -1 $xr $y]
+    set y [row rp p 10 1 {ctlnom rp} {vbcp} vdd -1 $xr $y]
+    set y [row pc1 p 13.3 1 {vbcp yp} {vbcp} vdd -1 $xr $y]
 
     # CMFB switches
     set y [switch_band n 0.42 {
