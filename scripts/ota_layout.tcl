@@ -95,6 +95,36 @@ proc ota_layout::place {cell cx cy} {
     getcell $cell child 0 0
 }
 
+proc ota_layout::distinct {items} {
+    set out {}
+    foreach i $items {
+        if {$i ne "-" && [lsearch $out $i] < 0} {lappend out $i}
+    }
+    return $out
+}
+
+# Heights of a device's straps from its centre: diffusion nets, gate
+# rows, then the ring's strap below
+proc ota_layout::rows {type w contacts gates} {
+    set gtp [expr {$type eq "p" ? 0.32 : 0.275}]
+    set yt [expr {$w / 2.0 + $gtp}]
+    set gy [expr {$w + 2 * $gtp + 1.02}]
+    set count [llength [distinct $contacts]]
+    set pitch [expr {$count > 1 ? min(0.7, ($w - 0.42) / ($count - 1)) : 0}]
+    if {$count > 1 && $pitch < 0.46} {error "ota_layout: w = $w is too narrow for $count straps"}
+    set out {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend out [expr {-($count - 1) * $pitch / 2.0 + $k * $pitch}]
+    }
+    set r 0
+    foreach g [distinct $gates] {
+        lappend out [expr {$r == 0 ? $yt : -$yt}]
+        incr r
+    }
+    lappend out [expr {-$gy / 2.0 - 0.75}]
+    return $out
+}
+
 # Multi-finger device: contacts lists the nf+1 diffusion nets from west to
 # east, gates the nf finger gates ("-" ties a dummy to its outer contact).
 # dir is +1 with the channel east of the device, -1 with it west.
@@ -142,18 +172,11 @@ proc ota_layout::mos {name type w l contacts gates body dir cx cy} {
     place $cell $cx $cy
 
     # Strap each diffusion net on its own height across the fingers
-    set nets {}
-    foreach n $contacts {
-        if {[lsearch $nets $n] < 0} {lappend nets $n}
-    }
-    set count [llength $nets]
-    set span [expr {$w - 0.42}]
-    set pitch [expr {$count > 1 ? min(0.7, $span / ($count - 1)) : 0}]
-    if {$count > 1 && $pitch < 0.46} {error "ota_layout: $name is too narrow for $count straps"}
+    set nets [distinct $contacts]
     set side [expr {$dir > 0 ? "L" : "R"}]
     set k 0
-    foreach n $nets {
-        set y [expr {$cy - ($count - 1) * $pitch / 2.0 + $k * $pitch}]
+    foreach n $nets dy [lrange [rows $type $w $contacts $gates] 0 [llength $nets]-1] {
+        set y [expr {$cy + $dy}]
         set xs {}
         for {set i 0} {$i <= $nf} {incr i} {
             if {[lindex $contacts $i] ne $n} continue
@@ -254,8 +277,9 @@ proc ota_layout::strap4 {net x y} {
     touch $net/R $y
 }
 
-# A row of n MIM units on one bottom plate that ends at xeast; the joined
-# tops and the plate leave east in met4
+# A row of n MIM units on one bottom plate that ends at xeast; the plate
+# and the joined tops leave east in met4. Two top nets split the row: the
+# west unit's top then leaves over the row.
 proc ota_layout::caprow {top bottom n xeast cy} {
     set pitch 4.9
     set xp1 $xeast
@@ -271,8 +295,15 @@ proc ota_layout::caprow {top bottom n xeast cy} {
     # Join the tops in met4
     set xfirst [expr {$xp0 + 2.05}]
     set xlast [expr {$xfirst + ($n - 1) * $pitch}]
-    rect m4 $xfirst [expr {$cy - 1.655}] $xlast [expr {$cy + 1.655}]
-    strap4 $top $xlast [expr {$cy + 0.8}]
+    if {[llength $top] == 2} {
+        set yover [expr {$cy + 2.65}]
+        rect m4 [expr {$xfirst - 0.2}] $cy [expr {$xfirst + 0.2}] [expr {$yover + 0.2}]
+        strap4 [lindex $top 0] $xfirst $yover
+        strap4 [lindex $top 1] $xlast [expr {$cy + 0.8}]
+    } else {
+        rect m4 $xfirst [expr {$cy - 1.655}] $xlast [expr {$cy + 1.655}]
+        strap4 $top $xlast [expr {$cy + 0.8}]
+    }
 
     # Plate: up through a via on its east margin
     set xv [expr {$xp1 - 0.6}]
@@ -296,9 +327,9 @@ proc ota_layout::draw {cellname} {
 
     # Lay out the channel: the west half serves the west column, the east
     # half the east column, and nets in both are linked above the devices
-    set west {fa inp cs inn fb vss vdd ib vbn vbcn vbcp rf yp ri pa pb outp outn}
-    set east {outn outp pb pa ri yp rf vbcp vbcn vbn ib vdd vss rp xn ctl ctlnom \
-        ap bp an bn vocm cm cms cmb cmsb}
+    set west {fa inp cs inn fb vss vdd ib vbn vbcn vbcp rf pa outn outp pb}
+    set east {pa outn outp pb rf vbcp vbcn vbn ib vdd vss ri yp rp xn ctl \
+        ap bp bn an ctlnom vocm cm cms cmb cmsb}
     set x0 60.0
     set x $x0
     foreach half {L R} nets [list $west $east] {
@@ -350,18 +381,14 @@ proc ota_layout::draw {cellname} {
     for {set i 0} {$i < 10} {incr i} {lappend tail cs vdd}
     lappend tail vbcn
     set y [row tail p 10 1 $tail [lrepeat 44 ib] vdd 1 $xl $y]
-
-    # Replica's input-current source, and the PMOS cascode bias's triode
-    set y [row ri p 12.5 1 {vdd ri} {ib} vdd 1 $xl $y]
-    set y [row pc2 p 2 1 {yp vdd} {vbcp} vdd 1 $xl $y]
     set ytopw $y
 
-    # CMFB capacitors over the west column, strapped in met4 across the
-    # channel: Cs of each side on its own plate, then Cc
-    set y [expr {$ytopw - 4 * 4.1 - 3 * 1.3 - 0.5}]
-    foreach {t b n} {ap bp 5 an bn 5 outp ctl 1 outn ctl 1} {
+    # CMFB capacitors over the tail, whose nets are quiet, strapped in met4
+    # across the channel: Cc on one plate, then Cs of each side on its own
+    set y [expr {$ytopw - 14.0}]
+    foreach {t b n} {{outp outn} ctl 2 ap bp 5 an bn 5} {
         set box [caprow $t $b $n [expr {$x0 - 2.0}] [expr {$y + 2.05}]]
-        set y [expr {[lindex $box 1] + 1.3}]
+        set y [expr {[lindex $box 1] + ([llength $t] == 2 ? 2.3 : 1.3)}]
     }
 
     # East column: top sources, interdigitated, with the replica's
@@ -382,22 +409,25 @@ proc ota_layout::draw {cellname} {
     lappend g11 -
     set y [row top11 p 2 0.5 $row11 $g11 vdd -1 $xr $y]
 
-    # Bias and replica devices
-    set y [row nb n 5 2 {vbn vss vbcp} {vbn vbn} vss -1 $xr $y]
-    set y [row rc n 5 1 {ctlnom rf} {vbcn} vss -1 $xr $y]
-    set y [row nc1 n 6.6 1 {vbcn xn} {vbcn} vss -1 $xr $y]
-    set y [row nc2 n 1 4 {xn vss} {vbcn} vss -1 $xr $y]
-    set y [row rj p 8.3 1 {rf ri rf} {vbcp vbcp} vdd -1 $xr $y]
-    set y [row rp p 10 1 {ctlnom rp} {vbcp} vdd -1 $xr $y]
-    set y [row pc1 p 13.3 1 {vbcp yp} {vbcp} vdd -1 $xr $y]
+    # Bias and replica devices side by side, tallest nearest the channel
+    set y [band {
+        {pc1 p 13.3 1 {vbcp yp} {vbcp} vdd}
+        {ri p 12.5 1 {vdd ri} {ib} vdd}
+        {rp p 10 1 {ctlnom rp} {vbcp} vdd}
+        {rj p 8.3 1 {rf ri rf} {vbcp vbcp} vdd}
+        {pc2 p 2 1 {yp vdd} {vbcp} vdd}
+        {nc1 n 6.6 1 {vbcn xn} {vbcn} vss}
+        {rc n 5 1 {ctlnom rf} {vbcn} vss}
+        {nb n 5 2 {vbn vss vbcp} {vbn vbn} vss}
+        {nc2 n 1 4 {xn vss} {vbcn} vss}} -1 $xr $y]
 
     # CMFB switches
     set y [switch_band n 0.42 {
-        {ap vocm cms} {bp ctlnom cms} {an vocm cms} {bn ctlnom cms}
-        {ap outp cm} {bp ctl cm} {an outn cm} {bn ctl cm}} vss -1 $xr $y]
+        {ap vocm cms} {bp ctlnom cms} {bn ctlnom cms} {an vocm cms}
+        {ap outp cm} {bp ctl cm} {bn ctl cm} {an outn cm}} vss -1 $xr $y]
     set y [switch_band p 1 {
-        {ap vocm cmsb} {bp ctlnom cmsb} {an vocm cmsb} {bn ctlnom cmsb}
-        {ap outp cmb} {bp ctl cmb} {an outn cmb} {bn ctl cmb}} vdd -1 $xr $y]
+        {ap vocm cmsb} {bp ctlnom cmsb} {bn ctlnom cmsb} {an vocm cmsb}
+        {ap outp cmb} {bp ctl cmb} {bn ctl cmb} {an outn cmb}} vdd -1 $xr $y]
     set ytope $y
 
     # Link the halves above the devices
@@ -473,6 +503,40 @@ proc ota_layout::row {name type w l contacts gates body dir xedge y} {
     set cy [expr {$y + $gy / 2.0 + 1.0}]
     set box [mos $name $type $w $l $contacts $gates $body $dir $cx $cy]
     return [expr {[lindex $box 1] + 0.45}]
+}
+
+# Devices side by side outward from the channel edge xedge; each one
+# rises until its straps clear those of the devices it crosses
+proc ota_layout::band {specs dir xedge y} {
+    set taken {}
+    set top $y
+    foreach spec $specs {
+        lassign $spec name type w l contacts gates body
+        set nf [expr {[llength $contacts] - 1}]
+        set gtp [expr {$type eq "p" ? 0.32 : 0.275}]
+        set gx [expr {$nf * ($l + 0.29) + 1.14}]
+        set gy [expr {$w + 2 * $gtp + 1.02}]
+        set cx [expr {$xedge - $dir * ($gx / 2.0 + 1.0)}]
+        set cy [expr {$y + $gy / 2.0 + 1.0}]
+        set rel [rows $type $w $contacts $gates]
+        while {![clear $rel $cy $taken]} {
+            set cy [expr {$cy + 0.05}]
+        }
+        set box [mos $name $type $w $l $contacts $gates $body $dir $cx $cy]
+        foreach r $rel {lappend taken [expr {$cy + $r}]}
+        set top [expr {max($top, [lindex $box 1] + 0.45)}]
+        set xedge [expr {$cx - $dir * ($gx / 2.0 + 1.2)}]
+    }
+    return $top
+}
+
+proc ota_layout::clear {rel cy taken} {
+    foreach r $rel {
+        foreach t $taken {
+            if {abs($cy + $r - $t) < 0.5} {return 0}
+        }
+    }
+    return 1
 }
 
 # A band of switches side by side beside the channel; each list item is
