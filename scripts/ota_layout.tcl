@@ -330,7 +330,7 @@ proc ota_layout::draw {cellname} {
     set west {fa inp cs inn fb vss vdd ib vbn vbcn vbcp rf pa outn outp pb}
     set east {pa outn outp pb rf vbcp vbcn vbn ib vdd vss ri yp rp xn ctl \
         ap bp bn an ctlnom vocm cm cms cmb cmsb}
-    set x0 60.0
+    set x0 46.0
     set x $x0
     foreach half {L R} nets [list $west $east] {
         foreach n $nets {
@@ -374,13 +374,12 @@ proc ota_layout::draw {cellname} {
     set y [row pcasa p 8 1 [alternate pa outn 20] [lrepeat 20 vbcp] vdd 1 $xl $y]
     set y [row pcasb p 8 1 [alternate pb outp 20] [lrepeat 20 vbcp] vdd 1 $xl $y]
 
-    # Tail, reference diode and the two bias mirrors on one gate line
-    set tail {vbn vdd}
+    # Tail beside its reference diode, fingers as wide as the schematic's:
+    # the replica's input source tracks the tail only at equal widths
+    set tail {ib vdd}
     for {set i 0} {$i < 10} {incr i} {lappend tail cs vdd}
-    lappend tail ib vdd
-    for {set i 0} {$i < 10} {incr i} {lappend tail cs vdd}
-    lappend tail vbcn
-    set y [row tail p 10 1 $tail [lrepeat 44 ib] vdd 1 $xl $y]
+    lappend tail vdd
+    set y [row tail p 20 1 $tail [concat [lrepeat 21 ib] -] vdd 1 $xl $y]
     set ytopw $y
 
     # CMFB capacitors over the tail, whose nets are quiet, strapped in met4
@@ -412,6 +411,7 @@ proc ota_layout::draw {cellname} {
     # Bias and replica devices side by side, tallest nearest the channel
     set y [band {
         {pc1 p 13.3 1 {vbcp yp} {vbcp} vdd}
+        {pb p 10 1 {vbn vdd vbcn} {ib ib} vdd}
         {ri p 12.5 1 {vdd ri} {ib} vdd}
         {rp p 10 1 {ctlnom rp} {vbcp} vdd}
         {rj p 8.3 1 {rf ri rf} {vbcp vbcp} vdd}
