@@ -167,3 +167,19 @@ used by `dac` and `int2` and instantiated by the switch bench, so the bench
 measures the cells' switches and not copies; a second fault puts `tgwell`'s
 PMOS gate on en, and the bench sees 14,000 ns at ss_cold. The first fault
 stays in as a listed miss.
+
+## Drawn OTA
+
+**Finger widths moved the drawn OTA's output common mode.** The first drawn
+OTA split devices into fingers of other widths than the schematic's. Its
+extraction, closed loop with the CMFB running at tt (a check deck that holds
+the schematic `ota` at k = 4 beside the extracted cell, not a project bench),
+settled the output common mode 83 mV below VOCM: the replica's input source,
+drawn as five 2.5 um fingers instead of one 12.5 um device, fell into another
+model bin and raised ctlnom by 85 mV. Drawn as one finger, it left 0.827 V
+against VOCM 0.818 V (schematic: 0.816 V). The schematic given the drawn
+widths reproduced 0.826 V, and its tail alone back at 20 um fingers gave
+0.818 V: the replica's input source follows the tail's current density only
+at the schematic's width, since the model's width terms differ inside a bin.
+Fix: every drawn finger stays in its schematic device's model bin, and the
+tail is drawn in 20 um fingers. The extracted OTA then settles at 0.818 V.
