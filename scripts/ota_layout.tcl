@@ -39,12 +39,6 @@ proc ota_layout::via2 {x y} {
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-proc ota_layout::via3 {x y} {
-    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-}
-
 # Run a met2 strap from x to the net's channel track, and note its height
 proc ota_layout::strap {net side x y} {
     variable track
@@ -103,13 +97,26 @@ proc ota_layout::distinct {items} {
     return $out
 }
 
+# Diffusion nets in strap order; on a wide device the supplies and the
+# tail node get three straps, for the current they carry
+proc ota_layout::strapnets {w contacts} {
+    set nets [distinct $contacts]
+    if {$w < 8} {return $nets}
+    set heavy {}
+    set light {}
+    foreach n $nets {
+        if {$n in {vdd vss cs}} {lappend heavy $n} else {lappend light $n}
+    }
+    return [concat $heavy $light $heavy $heavy]
+}
+
 # Heights of a device's straps from its centre: diffusion nets, gate
 # rows, then the ring's strap below
 proc ota_layout::rows {type w contacts gates} {
     set gtp [expr {$type eq "p" ? 0.32 : 0.275}]
     set yt [expr {$w / 2.0 + $gtp}]
     set gy [expr {$w + 2 * $gtp + 1.02}]
-    set count [llength [distinct $contacts]]
+    set count [llength [strapnets $w $contacts]]
     set pitch [expr {$count > 1 ? min(0.7, ($w - 0.42) / ($count - 1)) : 0}]
     if {$count > 1 && $pitch < 0.46} {error "ota_layout: w = $w is too narrow for $count straps"}
     set out {}
@@ -172,7 +179,7 @@ proc ota_layout::mos {name type w l contacts gates body dir cx cy} {
     place $cell $cx $cy
 
     # Strap each diffusion net on its own height across the fingers
-    set nets [distinct $contacts]
+    set nets [strapnets $w $contacts]
     set side [expr {$dir > 0 ? "L" : "R"}]
     set k 0
     foreach n $nets dy [lrange [rows $type $w $contacts $gates] 0 [llength $nets]-1] {
@@ -313,7 +320,9 @@ proc ota_layout::caprow {top bottom n xeast cy} {
     return [list [expr {$cy - 2.05}] [expr {$cy + 2.05}]]
 }
 
-# Draw the whole ota (k = 4) into cellname; returns port -> {x y layer}
+# Draw the whole ota (k = 4) into cellname, its devices into cells named
+# cellname_*; cellname is the edit cell on return. Returns port -> {x y
+# layer} in um from the cell's origin.
 proc ota_layout::draw {cellname} {
     variable top
     variable track
