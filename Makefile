@@ -3,6 +3,7 @@
 #   make          everything that is built from source: the generated cell and
 #                 the clock generator's shared object
 #   make cells    cells/int1_core.spice from scripts/gen_int1_core.py
+#   make layout   build/layout/int1_core.gds, drawn by scripts/int1_core.tcl in Magic
 #   make cosim    Verilator shared object of the clock generator for ngspice's
 #                 d_cosim (build/cosim/clkgen_cosim.so), made by ngspice's
 #                 vlnggen script from rtl/clkgen.sv and rtl/clkgen_cosim.sv.
@@ -18,7 +19,7 @@ COSIM_DIR := build/cosim
 COSIM_SO  := $(COSIM_DIR)/clkgen_cosim.so
 CLKGEN_SV := rtl/clkgen.sv rtl/clkgen_cosim.sv
 
-.PHONY: all cells cosim top sim test clean clean-cosim
+.PHONY: all cells layout cosim top sim test clean clean-cosim
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH     ?= top
@@ -32,6 +33,19 @@ cells: cells/int1_core.spice
 
 cells/int1_core.spice: scripts/gen_int1_core.py
 	python3 scripts/gen_int1_core.py $@
+
+LAYOUT_GDS := build/layout/int1_core.gds
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_GDS)
+
+# The OTA's drawing procedure is sourced when present, so it is a dependency
+# only once it exists.
+$(LAYOUT_GDS): scripts/int1_core.tcl $(wildcard scripts/ota_layout.tcl)
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/int1_core.tcl \
+	    < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@test -f $@ || { cat build/layout/magic.log; echo "make layout: no GDS written"; exit 1; }
 
 top: all
 	signoff sim signoff/digsieve.toml top --corner tt

@@ -1,0 +1,478 @@
+# int1_core layout
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out_dir [file join $root build layout]
+file mkdir $out_dir
+cd $out_dir
+
+snap internal
+drc off
+load int1_core -force
+box values 0 0 0 0
+
+# ---------------------------------------------------------------------------
+# drawing primitives, coordinates in um
+
+proc grid {v} { expr {round($v * 200.0)} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1,$x2)}]] [grid [expr {min($y1,$y2)}]] \
+        [grid [expr {max($x1,$x2)}]] [grid [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+# Draw a centred square of a layer
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Contact with its landing pads on both metals
+array set via_spec {
+    mcon {0.17 locali 0.17 metal1 0.35}
+    via1 {0.26 metal1 0.32 metal2 0.32}
+    via2 {0.28 metal2 0.40 metal3 0.50}
+    via3 {0.32 metal3 0.50 metal4 0.50}
+    via4 {1.18 metal4 1.40 metal5 2.00}
+}
+proc via {type x y} {
+    global via_spec
+    lassign $via_spec($type) size lower lower_pad upper upper_pad
+    square $lower $x $y $lower_pad
+    square $upper $x $y $upper_pad
+    square $type $x $y $size
+    if {$type eq "via1"} {
+        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+        rect metal2 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    }
+}
+
+# Stack contacts from one metal to another
+set metal_order {metal1 metal2 metal3 metal4 metal5}
+set via_between {via1 via2 via3 via4}
+proc stack {from to x y} {
+    global metal_order via_between
+    set a [lsearch $metal_order $from]
+    set b [lsearch $metal_order $to]
+    if {$a > $b} { lassign [list $a $b] b a }
+    for {set i $a} {$i < $b} {incr i} { via [lindex $via_between $i] $x $y }
+}
+
+array set wire_width {metal1 0.23 metal2 0.3 metal3 0.5 metal4 0.5 metal5 1.6}
+proc vwire {layer x y1 y2} {
+    global wire_width
+    set h [expr {$wire_width($layer) / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+proc hwire {layer y x1 x2} {
+    global wire_width
+    set h [expr {$wire_width($layer) / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+# Place a kit device with its origin at (x, y)
+set device_count 0
+proc device {generator x y params} {
+    global device_count
+    incr device_count
+    box values [grid -400] [grid -400] [grid -400] [grid -400]
+    magic::gencell sky130::$generator tmp_$device_count {*}$params
+    select cell tmp_$device_count
+    set cell [lindex [lindex [what -list] 2] 0 1]
+    delete
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    getcell $cell child 0 0
+    select clear
+    return $cell
+}
+
+proc label_port {name layer x y} {
+    square $layer $x $y 0.3
+    box values [grid [expr {$x - 0.15}]] [grid [expr {$y - 0.15}]] \
+        [grid [expr {$x + 0.15}]] [grid [expr {$y + 0.15}]]
+    label $name c $layer
+}
+
+# ---------------------------------------------------------------------------
+# switch transistor: fingers strapped on metal2, gate ring on metal1
+#   returns pins s, d (metal2 strap ends), g (metal2 over the top gate strap)
+#   and the centre line of the guard ring's bottom side
+proc mos {kind w nf xc ybottom} {
+    set wf [expr {round($w / $nf * 100.0) / 100.0}]
+    if {$kind eq "n"} {
+        set generator sky130_fd_pr__nfet_01v8
+        set gate_off 0.275
+        set ring_off 0.785
+    } else {
+        set generator sky130_fd_pr__pfet_01v8
+        set gate_off 0.32
+        set ring_off 0.83
+    }
+    set yc [expr {round(($ybottom + $wf / 2.0 + $ring_off) * 200.0) / 200.0}]
+    device $generator $xc $yc [list w $wf l 0.15 nf $nf guard 1 full_metal 1 \
+        viasrc 100 viadrn 100 viagate 100]
+    set half [expr {$nf * 0.24}]
+    set ring_x [expr {$half + 0.57}]
+
+    # strap sources and drains
+    set strap_off [expr {max($wf / 4.0, 0.265)}]
+    set ys [expr {round(($yc - $strap_off) * 200.0) / 200.0}]
+    set yd [expr {round(($yc + $strap_off) * 200.0) / 200.0}]
+    set xs [expr {$xc - $half - 1.1}]
+    set xd [expr {$xc + $half + 1.1}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$xc + ($i - $nf / 2.0) * 0.48}]
+        set y [expr {$i % 2 == 0 ? $ys : $yd}]
+        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+        via via1 $x $y
+    }
+    rect metal2 [expr {$xs - 0.19}] [expr {$ys - 0.19}] [expr {$xc + $half + 0.16}] [expr {$ys + 0.19}]
+    rect metal2 [expr {$xc - $half - 0.16}] [expr {$yd - 0.19}] [expr {$xd + 0.19}] [expr {$yd + 0.19}]
+
+    # join the gate contacts above and below through the right side
+    set yt [expr {$yc + $wf / 2.0 + $gate_off}]
+    set yb [expr {$yc - $wf / 2.0 - $gate_off}]
+    set xg [expr {$xc + $half + 0.435}]
+    set x0 [expr {$xc - $half + 0.24 - 0.145}]
+    rect metal1 $x0 [expr {$yt - 0.115}] [expr {$xg + 0.115}] [expr {$yt + 0.115}]
+    rect metal1 $x0 [expr {$yb - 0.115}] [expr {$xg + 0.115}] [expr {$yb + 0.115}]
+    rect metal1 [expr {$xg - 0.115}] [expr {$yb - 0.115}] [expr {$xg + 0.115}] [expr {$yt + 0.115}]
+    set yg [expr {$yt + 0.05}]
+    via via1 $xg $yg
+
+    # tap the guard ring's bottom side
+    set yr [expr {$yc - $wf / 2.0 - $ring_off}]
+    for {set x [expr {$xc - $ring_x + 0.3}]} {$x < $xc + $ring_x - 0.2} {set x [expr {$x + 0.5}]} {
+        square mcon $x $yr 0.17
+    }
+    rect metal1 [expr {$xc - $ring_x + 0.1}] [expr {$yr - 0.145}] [expr {$xc + $ring_x - 0.1}] [expr {$yr + 0.145}]
+    return [dict create s [list $xs $ys] d [list $xd $yd] g [list $xg $yg] \
+        rail $yr left [expr {$xs - 0.4}] right [expr {$xd + 0.4}] \
+        top [expr {$yc + $wf / 2.0 + $ring_off + 0.3}]]
+}
+
+# ---------------------------------------------------------------------------
+# tap array: 12 columns of 16 rows inside a ring of dummies
+#   column -> net, first and last row; each branch's columns mirror about the
+#   centre, so every tap's centroid is the array's centre
+
+set unit_pitch_x 9.0
+set unit_pitch_y 6.8
+set columns {
+    1 {5p 2 14}  2 {1n 3 15}  3 {4p 1 16}  4 {2n 1 16}  5 {3p 1 15}  6 {3n 1 16}
+    7 {3p 1 16}  8 {3n 2 16}  9 {2p 1 16} 10 {4n 1 16} 11 {1p 2 14} 12 {5n 3 15}
+}
+set array_columns 14
+set array_rows 18
+
+proc unit_x {i} { global unit_pitch_x; expr {$i * $unit_pitch_x} }
+proc unit_y {j} { global unit_pitch_y; expr {$j * $unit_pitch_y} }
+
+# Return the net of a unit, or "" for a dummy
+proc unit_net {i j} {
+    global columns
+    if {![dict exists $columns $i]} { return "" }
+    lassign [dict get $columns $i] net first last
+    if {$j < $first || $j > $last} { return "" }
+    return $net
+}
+
+# Draw the units and their straps
+proc draw_array {} {
+    global array_columns array_rows unit_pitch_y
+    set cell [device sky130_fd_pr__cap_mim_m3_1 0 0 {w 5.2 l 5.2}]
+    # the first unit stays where it is placed: at column 0, row 0
+    for {set i 0} {$i < $array_columns} {incr i} {
+        for {set j 0} {$j < $array_rows} {incr j} {
+            set x [unit_x $i]
+            set y [unit_y $j]
+            if {$i > 0 || $j > 0} {
+                box values [grid $x] [grid $y] [grid $x] [grid $y]
+                getcell $cell child 0 0
+            }
+            set net [unit_net $i $j]
+
+            # join the plates of the unit above when it is of the same net
+            if {$j + 1 < $array_rows && [unit_net $i [expr {$j + 1}]] eq $net} {
+                rect metal3 [expr {$x + 2.0}] [expr {$y + 2.7}] [expr {$x + 3.53}] [expr {$y + $unit_pitch_y - 2.7}]
+                rect metal4 [expr {$x - 3.135}] [expr {$y + 2.3}] [expr {$x - 1.635}] [expr {$y + $unit_pitch_y - 2.3}]
+            }
+
+            # tie both plates of a dummy to the guards beside it
+            if {$net eq ""} {
+                rect metal4 [expr {$x - 3.85}] [expr {$y - 0.5}] [expr {$x - 3.0}] [expr {$y + 0.5}]
+                rect metal4 [expr {$x + 3.4}] [expr {$y - 0.5}] [expr {$x + 4.0}] [expr {$y + 0.5}]
+            }
+        }
+    }
+}
+
+# Draw the guard strips between the columns and their straps
+proc draw_guards {} {
+    global array_columns array_rows guard_top guard_bottom
+    set guard_bottom [expr {[unit_y 0] - 4.3}]
+    set guard_top [expr {[unit_y [expr {$array_rows - 1}]] + 4.3}]
+    set x_left [expr {[unit_x -1] + 3.91}]
+    set x_right [expr {[unit_x [expr {$array_columns - 1}]] + 5.2}]
+    for {set i -1} {$i < $array_columns} {incr i} {
+        set x [unit_x $i]
+        rect metal4 [expr {$x + 3.91}] [expr {$guard_bottom - 0.5}] [expr {$x + 5.2}] [expr {$guard_top + 0.5}]
+        rect metal3 [expr {$x + 3.93}] [expr {$guard_bottom - 0.5}] [expr {$x + 4.33}] [expr {$guard_top + 0.5}]
+        foreach y [list $guard_bottom $guard_top] { via via3 [expr {$x + 4.13}] $y }
+    }
+    foreach y [list $guard_bottom $guard_top] {
+        rect metal4 $x_left [expr {$y - 0.5}] $x_right [expr {$y + 0.5}]
+    }
+}
+
+# Bring each column's plates out: bottom plates up on metal2, top plates down on metal5
+proc draw_exits {} {
+    global columns exit_x
+    set exit_x {}
+    dict for {i spec} $columns {
+        lassign $spec net first last
+        set x [unit_x $i]
+        set xl [expr {$x + 2.34}]
+        via via2 $xl [unit_y $last]
+        pin l$net m2 $xl [unit_y $last]
+        lappend exit_x $xl
+        set xr [expr {$x - 0.73}]
+        set yr [expr {[unit_y $first] - 3.26}]
+        rect metal4 [expr {$xr - 0.7}] [expr {$yr - 0.59}] [expr {$xr + 0.7}] [expr {[unit_y $first] - 2.3}]
+        via via4 $xr $yr
+        pin r$net m5 $xr $yr
+    }
+}
+
+# ---------------------------------------------------------------------------
+# channels: one metal3 track a net, vertical stubs from the pins
+#   pin kinds: m2 (a metal2 stub), m4 (a metal4 stub over other rows),
+#   m5 (an array exit on metal5)
+
+set net_pins [dict create]
+proc pin {net kind x y} {
+    global net_pins
+    dict lappend net_pins $net [list $kind $x $y]
+}
+
+# Draw the tracks of a channel from its top down, 1 um apart; label the
+# listed nets at x_label, where their tracks begin
+proc channel {nets y_top {labelled {}} {x_label 0}} {
+    global net_pins track_y
+    set y $y_top
+    foreach net $nets {
+        set y [expr {$y - 1.0}]
+        set track_y($net) $y
+        set xs {}
+        foreach p [dict get $net_pins $net] {
+            lassign $p kind x py
+            lappend xs $x
+            switch $kind {
+                tap {
+                    via via2 $x $y
+                }
+                m2 {
+                    vwire metal2 $x $py $y
+                    via via2 $x $y
+                }
+                m4 {
+                    stack metal2 metal4 $x $py
+                    vwire metal4 $x $py $y
+                    via via3 $x $y
+                }
+                plate {
+                    vwire metal4 $x $py $y
+                    via via3 $x $y
+                }
+                m5 {
+                    vwire metal5 $x $py $y
+                    stack metal5 metal3 $x $y
+                }
+            }
+        }
+        dict unset net_pins $net
+        set is_port [expr {[lsearch $labelled $net] >= 0}]
+        if {$is_port} { lappend xs $x_label }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+        hwire metal3 $y $x1 $x2
+        if {$is_port} { label_port $net metal3 [expr {$x_label + 0.2}] $y }
+    }
+    return [expr {$y - 0.5}]
+}
+
+# Place a row of switches left to right, keeping clear of given x positions
+#   each entry: name kind w nf s_net d_net g_net s_dir d_dir g_dir
+#   dir: the pin kind, or "" where the net is left for later
+proc switch_row {entries x_start y_rail avoid} {
+    global switch_pins
+    set x $x_start
+    set rail_left $x_start
+    foreach entry $entries {
+        lassign $entry name kind w nf s_net d_net g_net s_kind d_kind g_kind
+        set half [expr {$nf * 0.24}]
+        set xc [expr {$x + $half + 1.5}]
+        # move right until no stub lands on an exit
+        while 1 {
+            set clear 1
+            foreach px [list [expr {$xc - $half - 1.1}] [expr {$xc + $half + 1.1}] [expr {$xc + $half + 0.435}]] {
+                foreach a $avoid { if {abs($px - $a) < 0.8} { set clear 0 } }
+            }
+            if {$clear} break
+            set xc [expr {$xc + 0.1}]
+        }
+        set xc [expr {round($xc * 200.0) / 200.0}]
+        set p [mos $kind $w $nf $xc $y_rail]
+        set switch_pins($name) $p
+        foreach {net k key} [list $s_net $s_kind s $d_net $d_kind d $g_net $g_kind g] {
+            if {$k ne ""} { pin $net $k {*}[dict get $p $key] }
+        }
+        set x [expr {[dict get $p right] + 0.3}]
+    }
+    hwire metal1 $y_rail [expr {$rail_left}] $x
+    return $x
+}
+
+# ---------------------------------------------------------------------------
+# branches: units, input source of the p side, and switch widths with fingers
+#   XS n and p, XE, XR, XT (each as {w nf})
+set branches {
+    1 {13 inp {20.8 5} {31.2 7} {3.12 2} {5.2 2} {3.9 2}}
+    2 {16 inn {25.6 6} {38.4 8} {3.84 2} {6.4 2} {4.8 2}}
+    3 {31 inp {49.6 10} {74.4 15} {7.44 2} {12.4 3} {9.3 2}}
+    4 {16 inn {25.6 6} {38.4 8} {3.84 2} {6.4 2} {4.8 2}}
+    5 {13 inp {20.8 5} {31.2 7} {3.12 2} {5.2 2} {3.9 2}}
+}
+set x_label -14.0
+set x_vss 140.0
+set x_vdd 142.0
+proc x_t {k} { expr {-6.0 - ($k - 1) * 0.8} }
+
+draw_array
+draw_guards
+draw_exits
+set array_top [expr {$guard_top + 0.5}]
+set array_bottom [expr {$guard_bottom - 0.5}]
+
+# ---- input side, above the array ----
+# switch order follows the columns; each row: XS of each net, then XT
+set input_order {5p 1n 4p 2n 3n 3p 2p 4n 1p 5n}
+set n_row {}
+set p_row {}
+foreach net $input_order {
+    set k [string index $net 0]
+    set side [string index $net 1]
+    lassign [dict get $branches $k] units source sn sp se sr st
+    if {$side eq "n"} { set source [expr {$source eq "inp" ? "inn" : "inp"}] }
+    lappend n_row [list XS$net n {*}$sn $source l$net s$k m2 m2 m2]
+    lappend p_row [list XS$net p {*}$sp $source l$net s${k}b m4 m4 m2]
+}
+foreach k {1 2 3 4 5} {
+    lassign [dict get $branches $k] units source sn sp se sr st
+    lappend n_row [list XT$k n {*}$st l${k}p l${k}n t$k m2 m2 m2]
+    lappend p_row [list XT$k p {*}$st l${k}p l${k}n t${k}b m4 m4 m2]
+}
+
+set rail_n [expr {$array_top + 14.0}]
+set n_end [switch_row $n_row 0.0 $rail_n $exit_x]
+set rail_p [expr {$rail_n + 18.3}]
+set p_end [switch_row $p_row 0.0 $rail_p {}]
+set d1_nets {}
+foreach net $input_order { lappend d1_nets l$net }
+channel [concat $d1_nets inp inn] [expr {$rail_n - 0.5}] {inp inn} $x_label
+foreach k {1 2 3 4 5} { pin t$k tap [x_t $k] 0 }
+channel {s1 s2 s3 s4 s5 t1 t2 t3 t4 t5} [expr {$rail_p - 1.0}] {s1 s2 s3 s4 s5} $x_label
+channel {s1b s2b s3b s4b s5b t1b t2b t3b t4b t5b} [expr {$rail_p + 17.3}] \
+    {s1b s2b s3b s4b s5b t1b t2b t3b t4b t5b} $x_label
+set top_edge [expr {$rail_p + 17.3}]
+
+# ---- summing side, below the array ----
+set summing_order {5p 1n 4p 2n 3n 3p 2p 4n 1p 5n}
+set r_row {}
+foreach net $summing_order {
+    set k [string index $net 0]
+    set sum [expr {[string index $net 1] eq "p" ? "sump" : "sumn"}]
+    lassign [dict get $branches $k] units source sn sp se sr st
+    lappend r_row [list XE$net n {*}$se vcmi r$net se$k m2 m2 m2]
+    lappend r_row [list XR$net n {*}$sr r$net $sum t$k m2 m2 m2]
+}
+lappend r_row {XQSp n 2 2 vcmi sump rst m2 m2 m2}
+lappend r_row {XQSn n 2 2 vcmi sumn rst m2 m2 m2}
+lappend r_row {XQOn n 4 2 outp outn rst m2 m2 m2}
+
+set a_nets {}
+foreach net $summing_order { lappend a_nets r$net }
+set gate_nets {t1 t2 t3 t4 t5 se1 se2 se3 se4 se5 rst}
+set a_bottom [expr {$array_bottom - 0.3 - 10.0}]
+set rail_r [expr {$a_bottom - 11.0 - 7.0}]
+set r_end [switch_row $r_row 0.0 $rail_r {}]
+
+# the switches' pins split by direction: r nets and gates up, the rest down
+foreach k {1 2 3 4 5} { pin t$k m2 [x_t $k] $track_y(t$k) }
+channel $a_nets [expr {$array_bottom - 0.3}]
+channel $gate_nets $a_bottom $gate_nets $x_label
+set rail_rp [expr {$rail_r - 0.8 - 6.5 - 5.0}]
+set rp_end [switch_row {{XQOp p 4 2 outp outn rstb m2 m2 m2}} 100.0 $rail_rp {}]
+
+# ---- Ci1: a row of five plates a side below the switches ----
+set ci_pitch 31.0
+set ci_x0 -3.5
+set ci_yp [expr {$rail_rp - 18.0}]
+set ci_yn [expr {$ci_yp - 30.0}]
+set ci_cell ""
+foreach {side yc strap_dy} [list p $ci_yp 14.6 n $ci_yn -14.6] {
+    for {set m 0} {$m < 5} {incr m} {
+        set x [expr {$ci_x0 + $m * $ci_pitch}]
+        if {$ci_cell eq ""} {
+            set ci_cell [device sky130_fd_pr__cap_mim_m3_1 $x $yc {w 26.74 l 26.74}]
+        } else {
+            box values [grid $x] [grid $yc] [grid $x] [grid $yc]
+            getcell $ci_cell child 0 0
+        }
+        # top plate out through a tab beyond the plate, onto a metal5 strap
+        set ytab [expr {$yc + $strap_dy}]
+        rect metal4 [expr {$x - 0.7}] [expr {$strap_dy > 0 ? $yc + 13.0 : $ytab - 0.7}] \
+            [expr {$x + 0.7}] [expr {$strap_dy > 0 ? $ytab + 0.7 : $yc - 13.0}]
+        via via4 $x $ytab
+        if {$m < 4} {
+            rect metal3 [expr {$x + 14.2}] [expr {$yc - 1.0}] [expr {$x + $ci_pitch - 14.2}] [expr {$yc + 1.0}]
+        }
+    }
+    set x_end [expr {$ci_x0 + 4 * $ci_pitch}]
+    hwire metal5 [expr {$yc + $strap_dy}] [expr {$ci_x0 - ($side eq "n" ? 17.8 : 1.0)}] [expr {$x_end + 1.0}]
+}
+pin sump m5 $ci_x0 [expr {$ci_yp + 14.6}]
+pin sumn m5 [expr {$ci_x0 - 17.0}] [expr {$ci_yn - 14.6}]
+pin outp plate [expr {$ci_x0 + 14.04}] [expr {$ci_yp + 13.3}]
+set x_outn [expr {$ci_x0 + 4 * $ci_pitch + 16.5}]
+pin outn plate $x_outn [expr {$ci_yn + 12.75}]
+hwire metal4 [expr {$ci_yn + 13.0}] [expr {$ci_x0 + 4 * $ci_pitch + 13.8}] [expr {$x_outn + 0.25}]
+
+channel {vcmi sump sumn outp outn rstb} [expr {$rail_r - 0.8}] {vcmi sump sumn outp outn rstb} $x_label
+
+# ---- supplies ----
+foreach {rail end} [list $rail_n $n_end $rail_r $r_end] {
+    hwire metal1 $rail $end $x_vss
+    via via1 $x_vss $rail
+}
+foreach {rail end} [list $rail_p $p_end $rail_rp $rp_end] {
+    hwire metal1 $rail $end $x_vdd
+    via via1 $x_vdd $rail
+}
+vwire metal2 $x_vss $rail_r $rail_n
+vwire metal2 $x_vdd $rail_rp $rail_p
+foreach y [list $guard_bottom $guard_top] {
+    hwire metal4 $y [expr {[unit_x 13] + 5.0}] $x_vss
+    stack metal4 metal2 $x_vss $y
+}
+label_port vss metal2 $x_vss [expr {($rail_r + $rail_n) / 2.0}]
+label_port vdd metal2 $x_vdd [expr {($rail_rp + $rail_p) / 2.0}]
+
+puts "int1_core: rows end at $n_end $p_end $r_end; Ci1 bottom at [expr {$ci_yn - 15.6}]"
+
+# ---- write ----
+select top cell
+writeall force
+gds write int1_core.gds
+puts "int1_core: wrote [file join [pwd] int1_core.gds]"
+quit -noprompt
