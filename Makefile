@@ -43,9 +43,12 @@ layout: $(LAYOUT_GDS)
 # only once it exists.
 $(LAYOUT_GDS): scripts/int1_core.tcl $(wildcard scripts/ota_layout.tcl)
 	mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/int1_core.tcl \
 	    < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
-	@test -f $@ || { cat build/layout/magic.log; echo "make layout: no GDS written"; exit 1; }
+	@if grep -q "^Error" build/layout/magic.log || ! test -f $@; then \
+	    rm -f $@; grep -B2 -A2 "^Error" build/layout/magic.log; \
+	    echo "make layout: the script failed, no GDS"; exit 1; fi
 
 top: all
 	signoff sim signoff/digsieve.toml top --corner tt

@@ -5,9 +5,12 @@ set out_dir [file join $root build layout]
 file mkdir $out_dir
 cd $out_dir
 
+# Start from nothing: an old view on disk would be read back under the new one
+foreach old [glob -nocomplain *.mag *.ext] { file delete $old }
+
 snap internal
 drc off
-load int1_core -force
+load int1_core
 box values 0 0 0 0
 
 # ---------------------------------------------------------------------------
@@ -469,6 +472,46 @@ label_port vss metal2 $x_vss [expr {($rail_r + $rail_n) / 2.0}]
 label_port vdd metal2 $x_vdd [expr {($rail_rp + $rail_p) / 2.0}]
 
 puts "int1_core: rows end at $n_end $p_end $r_end; Ci1 bottom at [expr {$ci_yn - 15.6}]"
+
+# ---- amplifier below Ci1, when its drawing procedure exists ----
+set ota_script [file join $root scripts ota_layout.tcl]
+set ota_top [expr {$ci_yn - 15.6 - 1.0}]
+if {[file exists $ota_script]} {
+    source $ota_script
+    set ota_pins [ota_layout::draw int1_ota]
+    load int1_ota
+    select top cell
+    set ota_height [expr {[lindex [box values] 3] / 200.0}]
+    load int1_core
+    set ota_x 0.0
+    set ota_y [expr {round($ota_top - 14.0 - $ota_height)}]
+    box values [grid $ota_x] [grid $ota_y] [grid $ota_x] [grid $ota_y]
+    getcell int1_ota child 0 0
+
+    # the amplifier's ports meet their nets in a channel above it
+    set ota_nets {inp sumn inn sump outp outp outn outn cm cm cmb cmb cms cms \
+        cmsb cmsb vocm vocm ib ib vdd vdd vss vss}
+    dict for {port spec} $ota_pins {
+        lassign $spec x y layer
+        set x [expr {$ota_x + $x}]
+        set y [expr {$ota_y + $y}]
+        via via2 $x $y
+        pin [dict get $ota_nets $port] m2 $x $y
+    }
+    set x 145.0
+    foreach net {sump sumn outp outn} {
+        hwire metal3 $track_y($net) 0.0 [expr {$x + 0.25}]
+        via via3 $x $track_y($net)
+        pin $net plate $x $track_y($net)
+        set x [expr {$x + 1.0}]
+    }
+    pin vdd m2 $x_vdd $rail_rp
+    pin vss m2 $x_vss $rail_r
+    channel {sump sumn outp outn vdd vss vocm ib cm cmb cms cmsb} $ota_top \
+        {vocm ib cm cmb cms cmsb} $x_label
+} else {
+    puts "int1_core: $ota_script not found; the amplifier's area is left empty"
+}
 
 # ---- write ----
 select top cell
