@@ -4,6 +4,10 @@
 #                 the clock generator's shared object
 #   make cells    cells/int1_core.spice from scripts/gen_int1_core.py
 #   make layout   build/layout/int1_core.gds, drawn by scripts/int1_core.tcl in Magic
+#   make coupling the drawn core's summing-side coupling and summing-node
+#                 wiring, from its extraction (signoff extract)
+#   make picture  doc/int1_core_layout.png from the GDS
+#   make unit     the tests of the project's own scripts
 #   make cosim    Verilator shared object of the clock generator for ngspice's
 #                 d_cosim (build/cosim/clkgen_cosim.so), made by ngspice's
 #                 vlnggen script from rtl/clkgen.sv and rtl/clkgen_cosim.sv.
@@ -19,13 +23,13 @@ COSIM_DIR := build/cosim
 COSIM_SO  := $(COSIM_DIR)/clkgen_cosim.so
 CLKGEN_SV := rtl/clkgen.sv rtl/clkgen_cosim.sv
 
-.PHONY: all cells layout cosim top sim test clean clean-cosim
+.PHONY: all cells layout coupling picture unit cosim top sim test clean clean-cosim
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH     ?= top
 CORNER    ?= tt
 
-all: cells cosim
+all: cells layout cosim
 
 # The tap array is written by a script (178 unit-capacitor lines); the
 # committed cell must equal what the script writes.
@@ -50,6 +54,16 @@ $(LAYOUT_GDS): scripts/int1_core.tcl $(wildcard scripts/ota_layout.tcl)
 	    rm -f $@; grep -B2 -A2 "^Error" build/layout/magic.log; \
 	    echo "make layout: the script failed, no GDS"; exit 1; fi
 
+coupling: layout
+	signoff extract signoff/int1_core.toml int1_core
+	python3 scripts/coupling.py build/extracted/int1_core.spice
+
+picture: layout
+	$(PYTHON_EXE) scripts/layout_picture.py $(LAYOUT_GDS) doc/int1_core_layout.png
+
+unit:
+	python3 tests/test_coupling.py
+
 top: all
 	signoff sim signoff/digsieve.toml top --corner tt
 
@@ -58,7 +72,7 @@ sim: all
 
 # signoff's verdict decides: SIGNOFF FAIL or ERROR exits non-zero and fails
 # this target; the pending list is printed either way.
-test: all
+test: all unit
 	@python3 scripts/gen_int1_core.py build/int1_core.check.spice && \
 	    cmp -s build/int1_core.check.spice cells/int1_core.spice || \
 	    { echo "cells/int1_core.spice differs from what scripts/gen_int1_core.py writes"; exit 1; }
