@@ -451,7 +451,8 @@ set x_outn [expr {$ci_x0 + 4 * $ci_pitch + 16.5}]
 pin outn plate $x_outn [expr {$ci_yn + 12.75}]
 hwire metal4 [expr {$ci_yn + 13.0}] [expr {$ci_x0 + 4 * $ci_pitch + 13.8}] [expr {$x_outn + 0.25}]
 
-channel {vcmi sump sumn outp outn rstb} [expr {$rail_r - 0.8}] {vcmi sump sumn outp outn rstb} $x_label
+# keep the two summing tracks apart: each runs beside its own output only
+channel {sump outp vcmi rstb outn sumn} [expr {$rail_r - 0.8}] {sump outp vcmi rstb outn sumn} $x_label
 
 # ---- supplies ----
 foreach {rail end} [list $rail_n $n_end $rail_r $r_end] {
@@ -499,7 +500,7 @@ if {[file exists $ota_script]} {
         pin [dict get $ota_nets $port] m2 $x $y
     }
     set x 145.0
-    foreach net {sump sumn outp outn} {
+    foreach net {sump outp outn sumn} {
         hwire metal3 $track_y($net) 0.0 [expr {$x + 0.25}]
         via via3 $x $track_y($net)
         pin $net plate $x $track_y($net)
@@ -507,7 +508,7 @@ if {[file exists $ota_script]} {
     }
     pin vdd m2 $x_vdd $rail_rp
     pin vss m2 $x_vss $rail_r
-    channel {sump sumn outp outn vdd vss vocm ib cm cmb cms cmsb} $ota_top \
+    channel {sump outp vdd vss vocm ib cm cmb cms cmsb outn sumn} $ota_top \
         {vocm ib cm cmb cms cmsb} $x_label
 } else {
     puts "int1_core: $ota_script not found; the amplifier's area is left empty"

@@ -167,3 +167,31 @@ used by `dac` and `int2` and instantiated by the switch bench, so the bench
 measures the cells' switches and not copies; a second fault puts `tgwell`'s
 PMOS gate on en, and the bench sees 14,000 ns at ss_cold. The first fault
 stays in as a listed miss.
+
+## Drawn first integrator
+
+**The MIM units failed Magic's capm.11 at the first pitch.** With the units
+8.4 x 6.6 um apart and a metal3 guard between the columns, each top plate sat
+0.6 um from the guard and 1.2 um from the next row's bottom plate, where the
+kit asks 1.34 um from a MIM plate to any metal3 that is not its own. Fix: a
+pitch of 9.0 x 6.8 um, a 0.4 um metal3 guard, and the guard straps 4.3 um off
+the ring.
+
+**A via4 on a top plate cannot sit over the plate's contact.** Magic refuses
+a via4 painted in the parent over the via3 field of a generated MIM cell.
+Fix: each column leaves the array on metal5 through a via4 on a metal4 tab
+that runs beyond the plate into the gap below it, and Ci1's plates do the
+same.
+
+**A second run of the script drew over the first.** Magic read back the
+int1_core view that the previous run had written, so old geometry and an old
+amplifier stayed under the new one and the extraction showed nonsense
+devices. Fix: the script deletes its old views before it loads the cell, and
+`make layout` deletes the GDS first and fails on any script error.
+
+**The amplifier's inputs were open in the core's LVS.** The amplifier passed
+its own LVS, but in the core its input pair and its CMFB output were loose:
+the channel below Ci1 was joined to the summing and output tracks by metal3
+extensions that began at x = 130 um, where those tracks had already ended.
+Fix: the extensions start at the tracks' beginning. LVS then matched 321
+devices and 42 ports.
