@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Summing-side coupling of the drawn first integrator.
-
-Usage: coupling.py [EXTRACTED]   (default build/extracted/int1_core.spice)
-
-Reads the extracted core and prints, for each branch, the capacitance from its
-summing-side nets (r1p, r1n, ...) to the other branches' input-side nets
-(l1p, l1n, ...), gross and differential, against 0.5 fF a branch; then the
-summing nodes' coupling to any input-side net and their wiring capacitance.
-Exits 1 when a branch is over budget, 2 when the input can't be read.
-"""
+"""Summing-side coupling of the drawn core"""
 import re
 import sys
 
@@ -98,6 +89,7 @@ def node_wiring(caps, net):
     return sum(c for key, c in caps.items() if net in key) * 1e15
 
 
+# Report each branch against the budget; exit 1 over it, 2 on bad input
 def main(argv):
     path = argv[1] if len(argv) > 1 else "build/extracted/int1_core.spice"
     print("coupling: reading %s" % path)

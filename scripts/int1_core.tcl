@@ -16,11 +16,11 @@ box values 0 0 0 0
 # ---------------------------------------------------------------------------
 # drawing primitives, coordinates in um
 
-proc grid {v} { expr {round($v * 200.0)} }
+proc internal {v} { expr {round($v * 200.0)} }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1,$x2)}]] [grid [expr {min($y1,$y2)}]] \
-        [grid [expr {max($x1,$x2)}]] [grid [expr {max($y1,$y2)}]]
+    box values [internal [expr {min($x1,$x2)}]] [internal [expr {min($y1,$y2)}]] \
+        [internal [expr {max($x1,$x2)}]] [internal [expr {max($y1,$y2)}]]
     paint $layer
 }
 
@@ -78,12 +78,12 @@ set device_count 0
 proc device {generator x y params} {
     global device_count
     incr device_count
-    box values [grid -400] [grid -400] [grid -400] [grid -400]
+    box values [internal -400] [internal -400] [internal -400] [internal -400]
     magic::gencell sky130::$generator tmp_$device_count {*}$params
     select cell tmp_$device_count
     set cell [lindex [lindex [what -list] 2] 0 1]
     delete
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    box values [internal $x] [internal $y] [internal $x] [internal $y]
     getcell $cell child 0 0
     select clear
     return $cell
@@ -91,8 +91,8 @@ proc device {generator x y params} {
 
 proc label_port {name layer x y} {
     square $layer $x $y 0.3
-    box values [grid [expr {$x - 0.15}]] [grid [expr {$y - 0.15}]] \
-        [grid [expr {$x + 0.15}]] [grid [expr {$y + 0.15}]]
+    box values [internal [expr {$x - 0.15}]] [internal [expr {$y - 0.15}]] \
+        [internal [expr {$x + 0.15}]] [internal [expr {$y + 0.15}]]
     label $name c $layer
 }
 
@@ -190,7 +190,7 @@ proc draw_array {} {
             set x [unit_x $i]
             set y [unit_y $j]
             if {$i > 0 || $j > 0} {
-                box values [grid $x] [grid $y] [grid $x] [grid $y]
+                box values [internal $x] [internal $y] [internal $x] [internal $y]
                 getcell $cell child 0 0
             }
             set net [unit_net $i $j]
@@ -429,7 +429,7 @@ foreach {side yc strap_dy} [list p $ci_yp 14.6 n $ci_yn -14.6] {
         if {$ci_cell eq ""} {
             set ci_cell [device sky130_fd_pr__cap_mim_m3_1 $x $yc {w 26.74 l 26.74}]
         } else {
-            box values [grid $x] [grid $yc] [grid $x] [grid $yc]
+            box values [internal $x] [internal $yc] [internal $x] [internal $yc]
             getcell $ci_cell child 0 0
         }
         # top plate out through a tab beyond the plate, onto a metal5 strap
@@ -486,7 +486,7 @@ if {[file exists $ota_script]} {
     load int1_core
     set ota_x 0.0
     set ota_y [expr {round($ota_top - 14.0 - $ota_height)}]
-    box values [grid $ota_x] [grid $ota_y] [grid $ota_x] [grid $ota_y]
+    box values [internal $ota_x] [internal $ota_y] [internal $ota_x] [internal $ota_y]
     getcell int1_ota child 0 0
 
     # the amplifier's ports meet their nets in a channel above it

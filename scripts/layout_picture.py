@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Render the drawn core to a small PNG for the documentation.
-
-Usage: layout_picture.py GDS PNG
-
-Runs in KLayout's Python ($PYTHON_EXE), whose LayoutView draws without a
-display. The picture shows the metals, the MIM plates and the devices.
-"""
+"""Layout picture of the drawn core"""
 import struct
 import sys
 import zlib
@@ -36,6 +30,7 @@ def mark_generated(png):
     open(png, "wb").write(data[:header_end] + chunk + data[header_end:])
 
 
+# Render GDS to PNG with KLayout's LayoutView, which needs no display
 def main(argv):
     if len(argv) != 3:
         print("usage: layout_picture.py GDS PNG")

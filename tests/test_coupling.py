@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tests of scripts/coupling.py on the netlists in tests/cases."""
+"""Coupling script tests"""
 import os
 import subprocess
 import sys
