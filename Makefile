@@ -41,18 +41,17 @@ cells/int1_core.spice: scripts/gen_int1_core.py
 LAYOUT_GDS := build/layout/int1_core.gds
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(LAYOUT_GDS)
-
-# The OTA's drawing procedure is sourced when present, so it is a dependency
-# only once it exists.
-$(LAYOUT_GDS): scripts/int1_core.tcl $(wildcard scripts/ota_layout.tcl)
+# Always redrawn (about 10 s): the amplifier's drawing procedure is sourced
+# when present, so the GDS depends on a file that may come or go.
+layout:
 	mkdir -p build/layout
-	rm -f $@
+	rm -f $(LAYOUT_GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/int1_core.tcl \
 	    < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
-	@if grep -q "^Error" build/layout/magic.log || ! test -f $@; then \
-	    rm -f $@; grep -B2 -A2 "^Error" build/layout/magic.log; \
+	@if grep -q "^Error" build/layout/magic.log || ! test -f $(LAYOUT_GDS); then \
+	    rm -f $(LAYOUT_GDS); grep -B2 -A2 "^Error" build/layout/magic.log; \
 	    echo "make layout: the script failed, no GDS"; exit 1; fi
+	@grep "^int1_core:" build/layout/magic.log
 
 coupling: layout
 	signoff extract signoff/int1_core.toml int1_core

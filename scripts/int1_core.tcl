@@ -472,7 +472,7 @@ foreach y [list $guard_bottom $guard_top] {
 label_port vss metal2 $x_vss [expr {($rail_r + $rail_n) / 2.0}]
 label_port vdd metal2 $x_vdd [expr {($rail_rp + $rail_p) / 2.0}]
 
-puts "int1_core: rows end at $n_end $p_end $r_end; Ci1 bottom at [expr {$ci_yn - 15.6}]"
+puts [format "int1_core: switch rows end at %.1f, %.1f and %.1f um; Ci1 ends at %.1f um" $n_end $p_end $r_end [expr {$ci_yn - 15.6}]]
 
 # ---- amplifier below Ci1, when its drawing procedure exists ----
 set ota_script [file join $root scripts ota_layout.tcl]
