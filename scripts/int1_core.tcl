@@ -305,16 +305,18 @@ proc channel {nets y_top {labelled {}} {x_label 0}} {
 }
 
 # Place a row of switches left to right, keeping clear of given x positions
-#   each entry: name kind w nf s_net d_net g_net s_dir d_dir g_dir
-#   dir: the pin kind, or "" where the net is left for later
+#   each entry: name kind w nf s_net d_net g_net s_kind d_kind g_kind [x]
+#   kind: the pin's stub, or "" where the net is left for later; x: the
+#   centre wanted, beside the switch's column
 proc switch_row {entries x_start y_rail avoid} {
     global switch_pins
     set x $x_start
     set rail_left $x_start
     foreach entry $entries {
-        lassign $entry name kind w nf s_net d_net g_net s_kind d_kind g_kind
+        lassign $entry name kind w nf s_net d_net g_net s_kind d_kind g_kind target
         set half [expr {$nf * 0.24}]
         set xc [expr {$x + $half + 1.5}]
+        if {$target ne "" && $target > $xc} { set xc $target }
         # move right until no stub lands on an exit
         while 1 {
             set clear 1
@@ -359,21 +361,25 @@ set array_bottom [expr {$guard_bottom - 0.5}]
 
 # ---- input side, above the array ----
 # switch order follows the columns; each row: XS of each net, then XT
+#   each net's XS over its column, each branch's XT after its first XS
+set switch_column {5p 1 1n 2 4p 3 2n 4 3n 6 3p 7 2p 9 4n 10 1p 11 5n 12}
 set input_order {5p 1n 4p 2n 3n 3p 2p 4n 1p 5n}
 set n_row {}
 set p_row {}
+set shorted {}
 foreach net $input_order {
     set k [string index $net 0]
     set side [string index $net 1]
     lassign [dict get $branches $k] units source sn sp se sr st
     if {$side eq "n"} { set source [expr {$source eq "inp" ? "inn" : "inp"}] }
-    lappend n_row [list XS$net n {*}$sn $source l$net s$k m2 m2 m2]
-    lappend p_row [list XS$net p {*}$sp $source l$net s${k}b m4 m4 m2]
-}
-foreach k {1 2 3 4 5} {
-    lassign [dict get $branches $k] units source sn sp se sr st
-    lappend n_row [list XT$k n {*}$st l${k}p l${k}n t$k m2 m2 m2]
-    lappend p_row [list XT$k p {*}$st l${k}p l${k}n t${k}b m4 m4 m2]
+    set x [unit_x [dict get $switch_column $net]]
+    lappend n_row [list XS$net n {*}$sn $source l$net s$k m2 m2 m2 $x]
+    lappend p_row [list XS$net p {*}$sp $source l$net s${k}b m4 m4 m2 $x]
+    if {[lsearch $shorted $k] < 0} {
+        lappend shorted $k
+        lappend n_row [list XT$k n {*}$st l${k}p l${k}n t$k m2 m2 m2]
+        lappend p_row [list XT$k p {*}$st l${k}p l${k}n t${k}b m4 m4 m2]
+    }
 }
 
 set rail_n [expr {$array_top + 14.0}]
@@ -396,7 +402,8 @@ foreach net $summing_order {
     set k [string index $net 0]
     set sum [expr {[string index $net 1] eq "p" ? "sump" : "sumn"}]
     lassign [dict get $branches $k] units source sn sp se sr st
-    lappend r_row [list XE$net n {*}$se vcmi r$net se$k m2 m2 m2]
+    set x [unit_x [dict get $switch_column $net]]
+    lappend r_row [list XE$net n {*}$se vcmi r$net se$k m2 m2 m2 [expr {$x - 2.2}]]
     lappend r_row [list XR$net n {*}$sr r$net $sum t$k m2 m2 m2]
 }
 lappend r_row {XQSp n 2 2 vcmi sump rst m2 m2 m2}
