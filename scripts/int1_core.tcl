@@ -360,8 +360,7 @@ set array_top [expr {$guard_top + 0.5}]
 set array_bottom [expr {$guard_bottom - 0.5}]
 
 # ---- input side, above the array ----
-# switch order follows the columns; each row: XS of each net, then XT
-#   each net's XS over its column, each branch's XT after its first XS
+# each net's XS over its column, each branch's XT after its first XS
 set switch_column {5p 1 1n 2 4p 3 2n 4 3n 6 3p 7 2p 9 4n 10 1p 11 5n 12}
 set input_order {5p 1n 4p 2n 3n 3p 2p 4n 1p 5n}
 set n_row {}
@@ -393,7 +392,6 @@ foreach k {1 2 3 4 5} { pin t$k tap [x_t $k] 0 }
 channel {s1 s2 s3 s4 s5 t1 t2 t3 t4 t5} [expr {$rail_p - 1.0}] {s1 s2 s3 s4 s5} $x_label
 channel {s1b s2b s3b s4b s5b t1b t2b t3b t4b t5b} [expr {$rail_p + 17.3}] \
     {s1b s2b s3b s4b s5b t1b t2b t3b t4b t5b} $x_label
-set top_edge [expr {$rail_p + 17.3}]
 
 # ---- summing side, below the array ----
 set summing_order {5p 1n 4p 2n 3n 3p 2p 4n 1p 5n}
@@ -417,7 +415,7 @@ set a_bottom [expr {$array_bottom - 0.3 - 10.0}]
 set rail_r [expr {$a_bottom - 11.0 - 7.0}]
 set r_end [switch_row $r_row 0.0 $rail_r {}]
 
-# the switches' pins split by direction: r nets and gates up, the rest down
+# route r nets and gates above the row, the rest below it
 foreach k {1 2 3 4 5} { pin t$k m2 [x_t $k] $track_y(t$k) }
 channel $a_nets [expr {$array_bottom - 0.3}]
 channel $gate_nets $a_bottom $gate_nets $x_label
