@@ -501,7 +501,7 @@ if {[file exists $ota_script]} {
         lassign $spec x y layer
         set x [expr {$ota_x + $x}]
         set y [expr {$ota_y + $y}]
-        via via2 $x $y
+        if {$layer ne "metal2"} { stack $layer metal2 $x $y }
         pin [dict get $ota_nets $port] m2 $x $y
     }
     set x 145.0
