@@ -3,6 +3,11 @@
 #   make          everything that is built from source: the generated cell and
 #                 the clock generator's shared object
 #   make cells    cells/int1_core.spice from scripts/gen_int1_core.py
+#   make layout   build/layout/int1_core.gds, drawn by scripts/int1_core.tcl in Magic
+#   make coupling the drawn core's summing-side coupling and summing-node
+#                 wiring, from its extraction (signoff extract)
+#   make picture  doc/int1_core_layout.png from the GDS
+#   make unit     the tests of the project's own scripts
 #   make cosim    Verilator shared object of the clock generator for ngspice's
 #                 d_cosim (build/cosim/clkgen_cosim.so), made by ngspice's
 #                 vlnggen script from rtl/clkgen.sv and rtl/clkgen_cosim.sv.
@@ -18,13 +23,13 @@ COSIM_DIR := build/cosim
 COSIM_SO  := $(COSIM_DIR)/clkgen_cosim.so
 CLKGEN_SV := rtl/clkgen.sv rtl/clkgen_cosim.sv
 
-.PHONY: all cells cosim top sim test clean clean-cosim
+.PHONY: all cells layout coupling picture cosim top sim test clean clean-cosim
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH     ?= top
 CORNER    ?= tt
 
-all: cells cosim
+all: cells layout cosim
 
 # The tap array is written by a script (178 unit-capacitor lines); the
 # committed cell must equal what the script writes.
@@ -32,6 +37,28 @@ cells: cells/int1_core.spice
 
 cells/int1_core.spice: scripts/gen_int1_core.py
 	python3 scripts/gen_int1_core.py $@
+
+LAYOUT_GDS := build/layout/int1_core.gds
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Always redrawn (about 10 s): the amplifier's drawing procedure is sourced
+# when present, so the GDS depends on a file that may come or go.
+layout:
+	mkdir -p build/layout
+	rm -f $(LAYOUT_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/int1_core.tcl \
+	    < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@if grep -q "^Error" build/layout/magic.log || ! test -f $(LAYOUT_GDS); then \
+	    rm -f $(LAYOUT_GDS); grep -B2 -A2 "^Error" build/layout/magic.log; \
+	    echo "make layout: the script failed, no GDS"; exit 1; fi
+	@grep "^int1_core:" build/layout/magic.log
+
+coupling: layout
+	signoff extract signoff/int1_core.toml int1_core
+	python3 scripts/coupling.py build/extracted/int1_core.spice
+
+picture: layout
+	$(PYTHON_EXE) scripts/layout_picture.py $(LAYOUT_GDS) doc/int1_core_layout.png
 
 top: all
 	signoff sim signoff/digsieve.toml top --corner tt

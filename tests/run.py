@@ -6,6 +6,7 @@ import io
 import os
 import sys
 import traceback
+import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -17,6 +18,15 @@ def load(path):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def as_call(test):
+    def call():
+        result = unittest.TestResult()
+        test.run(result)
+        for _, text in result.failures + result.errors:
+            raise AssertionError(text)
+    return call
 
 
 def known_misses():
@@ -43,15 +53,19 @@ def main():
     seen = set()
     for f in files:
         module = load(os.path.join(HERE, f))
-        tests = [n for n in sorted(dir(module)) if n.startswith("test_")]
-        for name in tests:
+        tests = [(n, getattr(module, n)) for n in sorted(dir(module))
+                 if n.startswith("test_") and callable(getattr(module, n))]
+        for case in unittest.defaultTestLoader.loadTestsFromModule(module):
+            for test in case:
+                tests.append((test.id().split(".", 1)[1], as_call(test)))
+        for name, call in tests:
             full = "%s.%s" % (f[:-3], name)
             seen.add(full)
             print("run %s ... " % full, end="", flush=True)
             captured = io.StringIO()
             try:
                 with contextlib.redirect_stdout(captured), contextlib.redirect_stderr(captured):
-                    getattr(module, name)()
+                    call()
             except Exception:
                 print(captured.getvalue(), end="")
                 if full in misses:

@@ -1,0 +1,203 @@
+Design review
+=============
+
+Every fault that the design reviews found, with the run that shows it and
+where it stands. R1 to R15 come from the review of the plan, S1 to S3 from the
+second review of the plan, and C1 to C9 from reading the first cut. Severity
+is high where a binding row fails without the fix, medium where a figure
+reads wrong or a check is missing, and low where only a margin is affected.
+Figures name their bench, corner and netlist. "Schematic" means the schematic
+with junction areas and wire loads, and "extracted" means the drawn core's
+capacitance-only extraction in the same bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+     - Status
+   * - R1
+     - Mid-rail transmission gates are dead at ss_cold: Ron of 100 kOhm at
+       0.9 V for a 10/0.15 um gate.
+     - high
+     - VCM = 0.45 V, references 0.85 and 0.05 V, NMOS switches at VCMI. The
+       DAC takes its reference while tracking, and the REFP and integrator 2
+       input switches have their PMOS well on the driven side.
+     - ``switch`` rows ``switch_ronc`` and ``switch_off``, every corner
+     - @R1
+   * - R2
+     - The PMOS-input OTA's tail leaves saturation at ss_cold.
+     - high
+     - VCMI from a replica in ``bias``; the pair's well on its common source.
+     - ``ota`` prints ``tail_margin_mv``
+     - @R2
+   * - R3
+     - Reset sets no common-mode point, and the CMFB starts from a rail.
+     - high
+     - Reset ties the summing nodes to VCMI and shorts the outputs; every
+       phase runs during reset.
+     - ``top`` from CMFB nodes at VDD; row ``cmfb_startup``
+     - @R3
+   * - R4
+     - The comparator races DAC2 at ff_hot.
+     - high
+     - DAC2 transfers in s0 to s3, the comparator fires at s5.
+     - ``top`` prints ``race_ns``
+     - @R4
+   * - R5
+     - Sampling skew between branches is never checked.
+     - medium
+     - Every phase is a flop output, the first gate of every driver is the
+       same, and the alias bench applies 20 ps in the worst sign pattern.
+     - ``alias``; the flow's ``phase_skew_ps``
+     - @R5
+   * - R6
+     - One IBIAS pin feeds two OTAs, and no cell makes VCMI.
+     - high
+     - ``bias`` cell with a mirror per OTA and the VCMI and VOCM outputs.
+     - every bench holds ``bias``
+     - closed: no bench feeds an OTA except through ``bias``
+   * - R7
+     - Integrator 2 has no summing-node ports, so DAC2 cannot reach it.
+     - high
+     - ``int2`` carries sump and sumn.
+     - ``top`` ones density
+     - @R7
+   * - R8
+     - The settle bench leaves out DAC1, the largest step.
+     - medium
+     - ``settle`` holds ``dac``; slot 1 is branch 1 plus DAC1.
+     - ``settle`` names its worst slot
+     - @R8
+   * - R9
+     - AC benches have no DC operating point with an SC CMFB.
+     - medium
+     - DC servo to VOCM and a DC equivalent of the CMFB.
+     - ``ota`` and ``loop`` print their operating point
+     - closed
+   * - R10
+     - Offset drift corrupts the alias fit.
+     - medium
+     - The fit takes DC, a ramp and the sine at the known frequency.
+     - ``alias`` prints ``al_ramp_uv``; the fit's tests
+     - closed
+   * - R11
+     - The alias budget did not add up, and summing-side coupling to other
+       branches acts as an extra tap pair (1.84e-3 of the DC gain per fF).
+     - high
+     - Budget rebuilt; summing-side plates and wires see only their own
+       branch or a guard.
+     - ``alias`` on the extracted core; the coupling report of the extraction
+     - @R11
+   * - R12
+     - The benches would overrun CI's time.
+     - medium
+     - Ideal phases into ``nonov`` in alias and settle, d_cosim in ``top``
+       only, capacitance-only extraction.
+     - README's CI time table
+     - @R12
+   * - R13
+     - Integrator swings were understated.
+     - medium
+     - a1 = 0.2; the OTA's gain read at the peak swing.
+     - ``ota`` prints ``gain_swing_db``
+     - @R13
+   * - R14
+     - The noise stretch row has no room for 1/f noise.
+     - low
+     - Larger unit capacitor (C1) and the input pair sized for 1/f.
+     - ``noise`` at every corner
+     - @R14
+   * - R15
+     - The SNDR tone choice moves the answer by 4 dB.
+     - medium
+     - The model bench uses 10.1 kHz, 2^16 periods, Blackman window.
+     - ``model``
+     - open: the model is not built (``model`` in the pending list)
+   * - S1
+     - No row limits the clock generator's phase skew.
+     - medium
+     - A project row holds ``phase_skew_ps`` to 20 ps over the flow's slow and
+       fast corners at the five ph_t outputs with their loads.
+     - ``flow``
+     - open: the flow is not built (``phase-skew`` in the pending list)
+   * - S2
+     - Slow process, low bias and 125 C together is never run.
+     - high
+     - Project row ``transfer_settling_hot``.
+     - ``settle`` at ss_cold with 125 C
+     - @S2
+   * - S3
+     - The settle bench leaves out the largest step and integrator 2's load.
+     - medium
+     - Slot 1 with DAC1 adding to branch 1, integrator 2 and DAC2 on v1.
+     - ``settle``
+     - @S3
+   * - C1
+     - The kit varies a MIM unit by 2.8 % / sqrt(W L): 0.76 % for the
+       3.7 um unit, and about one part in five misses 45 dB.
+     - high
+     - 5.2 um unit (0.54 %); the OTA of integrator 1 at k = 4, the branch
+       switches and drivers scaled with it.
+     - ``make mismatch``: ``alias`` at tt on 30 fixed-seed samples
+     - @C1
+   * - C2
+     - Schematics run with no junction areas and no wire loads.
+     - medium
+     - ad, as, pd and ps on every MOSFET; wire-load estimates in the cells,
+       dropped by the drawn core.
+     - every row rerun; README gives both columns
+     - @C2
+   * - C3
+     - No run covers the corner crossings.
+     - medium
+     - Each block's shortest bench at the crossings, outside CI.
+     - ``make crossings``, ``doc/crossings.md``
+     - @C3
+   * - C4
+     - A planted switch fault goes uncaught, since the switch bench measures
+       only the on state.
+     - medium
+     - The switch bench reads its sizes from the cells and measures each
+       switch off at both ends of its range.
+     - row ``switch_off``; fault ``tgate_pmos_gate``
+     - @C4
+   * - C5
+     - The project's measurements have no tests.
+     - medium
+     - Tests of each measurement: a known answer, both orders where a worst
+       is picked, a missing or garbled input that fails.
+     - ``tests/run.py`` in CI
+     - @C5
+   * - C6
+     - The summing nodes' common mode follows the input's: the OTA's tail is
+       25 mV into triode at ss_cold with the input 0.15 V above VCM.
+     - high
+     - Each branch's p and n left plates are shorted in transfer.
+     - ``settle`` and ``ota`` at ss_cold with the input common mode at
+       VCM - 0.15 V and VCM + 0.15 V
+     - @C6
+   * - C7
+     - The alias fit takes in the reset release, an outlier of up to 2.3 mV.
+     - medium
+     - The fitted periods start one period after reset; the fit fails the run
+       when its residual passes 5 % of the alias step.
+     - ``alias`` prints ``al_resid_ratio``; the fit's tests plant an outlier
+     - @C7
+   * - C8
+     - The CMFB's refresh and connect phases overlap at each edge.
+     - low
+     - The precharge side runs from the driver's s pair, the connect side
+       from its t pair.
+     - ``settle`` (kick at slot 4)
+     - @C8
+   * - C9
+     - ph_t1 drives two first gates, so branch 1 samples 30 to 40 ps late.
+     - medium
+     - Each ph_t output drives one first gate.
+     - the flow's ``phase_skew_ps`` with the real loads
+     - open: the flow is not built
