@@ -85,16 +85,22 @@ def solve(a, b):
 
 
 def fit(y, freq):
-    """Least squares of y[n] = a + b n + c cos(w t_n) + s sin(w t_n)."""
+    """Least squares of y[n] = a + b n + tone at freq + tone at 3 freq.
+
+    The input switches' resistance moves with the signal, which puts a third
+    harmonic in the step; fitting it keeps the residual for what no tone explains.
+    """
     w = 2 * math.pi * freq
-    rows = [[1.0, float(n), math.cos(w * (FIT_START + n * T)), math.sin(w * (FIT_START + n * T))]
-            for n in range(len(y))]
-    ata = [[sum(r[i] * r[j] for r in rows) for j in range(4)] for i in range(4)]
-    aty = [sum(r[i] * yy for r, yy in zip(rows, y)) for i in range(4)]
-    a, b, c, s = solve(ata, aty)
-    res = [yy - (a + b * r[1] + c * r[2] + s * r[3]) for r, yy in zip(rows, y)]
+    times = [FIT_START + n * T for n in range(len(y))]
+    rows = [[1.0, float(n), math.cos(w * t), math.sin(w * t), math.cos(3 * w * t), math.sin(3 * w * t)]
+            for n, t in enumerate(times)]
+    size = len(rows[0])
+    ata = [[sum(r[i] * r[j] for r in rows) for j in range(size)] for i in range(size)]
+    aty = [sum(r[i] * yy for r, yy in zip(rows, y)) for i in range(size)]
+    a, b, c, s, c3, s3 = solve(ata, aty)
+    res = [yy - sum(k * x for k, x in zip((a, b, c, s, c3, s3), r)) for r, yy in zip(rows, y)]
     rms = math.sqrt(sum(e * e for e in res) / len(res))
-    return a, b, complex(s, c), rms
+    return a, b, complex(s, c), rms, complex(s3, c3)
 
 
 def analyse(waves, out=print):
@@ -112,11 +118,12 @@ def analyse(waves, out=print):
         times = [FIT_START + j * T / 5 - SAMPLE_BEFORE for j in range(5 * PERIODS + 1)]
         v1 = sample(t, v, times)
         step = [v1[5 * (n + 1)] - v1[5 * n] for n in range(PERIODS)]
-        a, b, phasor, rms = fit(step, freq)
+        a, b, phasor, rms, third = fit(step, freq)
         gains[tag] = phasor / amp
         put("%s_step_uv" % tag, abs(phasor) * 1e6)
         put("%s_ramp_uv" % tag, b * 1e6)
         put("%s_dc_uv" % tag, a * 1e6)
+        put("%s_h3_uv" % tag, abs(third) * 1e6)
         put("%s_resid_uv" % tag, rms * 1e6)
         if abs(phasor) == 0:
             raise FitError("%s run: no tone in the step" % tag)

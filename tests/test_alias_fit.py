@@ -52,6 +52,15 @@ def test_reset_release_is_left_out():
     assert figures["al_resid_ratio"] < 0.01, figures["al_resid_ratio"]
 
 
+def test_third_harmonic_is_fitted_apart():
+    in_wave = waves.integrator_wave(31.25e3, 0.1)
+    al_wave = waves.integrator_wave(1.9625e6, 0.4, third=40e-6)
+    figures = alias_fit.analyse({"in": in_wave, "al": al_wave}, out=lambda line: None)
+    assert abs(figures["al_h3_uv"] - 40) < 1, figures["al_h3_uv"]
+    assert figures["al_resid_ratio"] < 0.01, figures["al_resid_ratio"]
+    assert abs(figures["rejection_db"] - waves.ideal_rejection_db()) < 0.05
+
+
 def test_outlier_inside_the_fit_fails_the_run():
     in_wave = waves.integrator_wave(31.25e3, 0.1)
     al_wave = waves.integrator_wave(1.9625e6, 0.4, outliers=[(8.2e-6, 2.3e-3)])

@@ -13,10 +13,11 @@ def ideal_rejection_db(f_in=31.25e3, f_al=1.9625e6):
     return 20 * math.log10(gain(f_in) / gain(f_al))
 
 
-def integrator_wave(freq, amp, a1=0.2, stop=34.6e-6, outliers=(), dc_step=0.0, dt=1e-9):
+def integrator_wave(freq, amp, a1=0.2, stop=34.6e-6, outliers=(), dc_step=0.0, third=0.0, dt=1e-9):
     """v1 of an ideal five-tap integrator: slot k adds a1*c_k*vin at its sampling instant.
 
     outliers: (time, volts) pairs added as one extra step at that time.
+    third: amplitude of a third-harmonic step added once a period.
     """
     events = []
     n_slots = int(stop / (T / 5)) + 1
@@ -25,7 +26,7 @@ def integrator_wave(freq, amp, a1=0.2, stop=34.6e-6, outliers=(), dc_step=0.0, d
         ts = j * T / 5
         step = a1 * TAPS[k] * amp * math.sin(2 * math.pi * freq * ts)
         if k == 0:
-            step += dc_step
+            step += dc_step + third * math.sin(3 * 2 * math.pi * freq * ts)
         events.append((ts + T / 5 - 10e-9, step))
     events += list(outliers)
     events.sort()
