@@ -18,11 +18,15 @@ COSIM_DIR := build/cosim
 COSIM_SO  := $(COSIM_DIR)/clkgen_cosim.so
 CLKGEN_SV := rtl/clkgen.sv rtl/clkgen_cosim.sv
 
-.PHONY: all cells cosim top sim test clean clean-cosim
+.PHONY: all cells cosim top sim test crossings mismatch clean clean-cosim
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH     ?= top
 CORNER    ?= tt
+
+# Estimated wiring of the tap array, until the drawn core's extraction
+# replaces it: set INT1_WIRE_LOADS= (empty) once the core is drawn.
+INT1_WIRE_LOADS ?= --wire-loads
 
 all: cells cosim
 
@@ -31,7 +35,7 @@ all: cells cosim
 cells: cells/int1_core.spice
 
 cells/int1_core.spice: scripts/gen_int1_core.py
-	python3 scripts/gen_int1_core.py $@
+	python3 scripts/gen_int1_core.py $(INT1_WIRE_LOADS) $@
 
 top: all
 	signoff sim signoff/digsieve.toml top --corner tt
@@ -42,7 +46,7 @@ sim: all
 # signoff's verdict decides: SIGNOFF FAIL or ERROR exits non-zero and fails
 # this target; the pending list is printed either way.
 test: all
-	@python3 scripts/gen_int1_core.py build/int1_core.check.spice && \
+	@mkdir -p build && python3 scripts/gen_int1_core.py $(INT1_WIRE_LOADS) build/int1_core.check.spice && \
 	    cmp -s build/int1_core.check.spice cells/int1_core.spice || \
 	    { echo "cells/int1_core.spice differs from what scripts/gen_int1_core.py writes"; exit 1; }
 	@status=0; \
@@ -52,6 +56,33 @@ test: all
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# Corner crossings, outside CI: each block's shortest bench once at each
+# crossing corner, four runs at a time; the table goes to doc/crossings.md.
+CROSS_CONFIG  := build/crossings.toml
+CROSS_OUT     := build/signoff/crossings
+CROSS_BENCHES := switch nonov comparator ota loop settle kick
+CROSS_CORNERS := x_ss_cold_typrc,x_ff_hot_lowv,x_ss_cold_lowrc,x_ff_hot_highrc
+CROSS_CMD      = signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $(CROSS_CORNERS) -j 4 --out $(CROSS_OUT)
+
+crossings: all
+	@mkdir -p build
+	@printf '%s\n' \
+	    'include = "signoff/digsieve.toml"' \
+	    '[[corner]]' 'name = "x_ss_cold_typrc"' 'process = "ss"' 'vdd = 1.62' 'temp = -40' \
+	    'params = {vcm = 0.45, vrefp = 0.85, vrefn = 0.05, ibias = 8e-6}' \
+	    '[[corner]]' 'name = "x_ff_hot_lowv"' 'process = "ff"' 'vdd = 1.62' 'temp = 125' \
+	    'res = "low"' 'cap = "low"' \
+	    'params = {vcm = 0.45, vrefp = 0.85, vrefn = 0.05, ibias = 12e-6}' \
+	    '[[corner]]' 'name = "x_ss_cold_lowrc"' 'process = "ss"' 'vdd = 1.62' 'temp = -40' \
+	    'res = "low"' 'cap = "low"' \
+	    'params = {vcm = 0.45, vrefp = 0.85, vrefn = 0.05, ibias = 8e-6}' \
+	    '[[corner]]' 'name = "x_ff_hot_highrc"' 'process = "ff"' 'vdd = 1.98' 'temp = 125' \
+	    'res = "high"' 'cap = "high"' \
+	    'params = {vcm = 0.45, vrefp = 0.85, vrefn = 0.05, ibias = 12e-6}' \
+	    > $(CROSS_CONFIG)
+	$(CROSS_CMD) | tee build/crossings.log
+	python3 scripts/crossings_table.py $(CROSS_OUT) '$(CROSS_CMD)' > doc/crossings.md
 
 clean: clean-cosim
 	rm -rf build/signoff build/int1_core.check.spice

@@ -37,19 +37,59 @@ Vcmp phcm 0 PULSE(0 {vdd} 300n 0.5n 0.5n 149.5n 500n)
 Vrst rst 0 PWL(0 {vdd} 2000n {vdd} 2000.5n 0)
 Vrstb rstb 0 PWL(0 0 2000n 0 2000.5n {vdd})
 Xbias ibias vcmi vocm ib1 ib2 vdd vss bias
-Xn1 ph1 t1 t1b s1 s1b se1 vdd vss nonov k=1
-Xn2 ph2 t2 t2b s2 s2b se2 vdd vss nonov k=1.23
-Xn3 ph3 t3 t3b s3 s3b se3 vdd vss nonov k=2.38
-Xn4 ph4 t4 t4b s4 s4b se4 vdd vss nonov k=1.23
-Xn5 ph5 t5 t5b s5 s5b se5 vdd vss nonov k=1
-Xnd ph1 td tdb sd sdb sed vdd vss nonov k=1.9
+Xn1 ph1 t1 t1b s1 s1b se1 vdd vss nonov k=2
+Xn2 ph2 t2 t2b s2 s2b se2 vdd vss nonov k=2.46
+Xn3 ph3 t3 t3b s3 s3b se3 vdd vss nonov k=4.77
+Xn4 ph4 t4 t4b s4 s4b se4 vdd vss nonov k=2.46
+Xn5 ph5 t5 t5b s5 s5b se5 vdd vss nonov k=2
+Xnd ph1 td tdb sd sdb sed vdd vss nonov k=3.8
 Xncm phcm cm cmb cms cmsb nc3 vdd vss nonov k=1
 Xi1 inp inn t1 t1b s1 s1b se1 t2 t2b s2 s2b se2 t3 t3b s3 s3b se3
 + t4 t4b s4 s4b se4 t5 t5b s5 s5b se5 rst rstb cm cmb cms cmsb sump sumn v1p v1n
 + vcmi vocm ib1 vdd vss int1_core
-Xd1 vss vdd td tdb sd sdb sed sump sumn refp refn vcmi vdd vss dac n=25
+Xd1 vss vdd td tdb sd sdb sed sump sumn refp refn vcmi vdd vss dac n=25 cu=5.2
 * integrator 2's OTA bias output has a matching dummy load
 Vib2 ib2 vdd 0
+* phase lines to the core's edge, as in digsieve: 50 um of met1 at 0.1 fF/um
+CWt1 t1 vss 5f
+CWt1b t1b vss 5f
+CWs1 s1 vss 5f
+CWs1b s1b vss 5f
+CWse1 se1 vss 5f
+CWt2 t2 vss 5f
+CWt2b t2b vss 5f
+CWs2 s2 vss 5f
+CWs2b s2b vss 5f
+CWse2 se2 vss 5f
+CWt3 t3 vss 5f
+CWt3b t3b vss 5f
+CWs3 s3 vss 5f
+CWs3b s3b vss 5f
+CWse3 se3 vss 5f
+CWt4 t4 vss 5f
+CWt4b t4b vss 5f
+CWs4 s4 vss 5f
+CWs4b s4b vss 5f
+CWse4 se4 vss 5f
+CWt5 t5 vss 5f
+CWt5b t5b vss 5f
+CWs5 s5 vss 5f
+CWs5b s5b vss 5f
+CWse5 se5 vss 5f
+* DAC1's phase lines: 150 um of met1 at 0.1 fF/um
+CWtd td vss 15f
+CWtdb tdb vss 15f
+CWsd sd vss 15f
+CWsdb sdb vss 15f
+CWsed sed vss 15f
+* CMFB phase lines, from the core's edge to integrator 2: 200 um of met1 at 0.1 fF/um
+CWcm cm vss 20f
+CWcmb cmb vss 20f
+CWcms cms vss 20f
+CWcmsb cmsb vss 20f
+* DAC1 to the summing nodes: 100 um of met2 at 0.1 fF/um
+CWd1p sump vss 10f
+CWd1n sumn vss 10f
 .save v(v1p) v(v1n)
 .control
 set wr_singlescale

@@ -31,23 +31,25 @@ Ibias vdd ibias {ibias}
 Xb ibias vcmi vocm ib1 ib2 vdd 0 bias
 Vcm cm 0 {cmon*vdd}
 Vcmb cmb 0 {vdd-cmon*vdd}
+Vcms cms 0 {vdd-cmon*vdd}
+Vcmsb cmsb 0 {cmon*vdd}
 * ---------------- integrator 1
-Xa inp inn outp outn ctla cnom ib1 vdd 0 ota_amp k=2
-Xc outp outn ctlc cnom cm cmb vocm vdd 0 ota_cmfb
+Xa inp inn outp outn ctla cnom ib1 vdd 0 ota_amp k=4
+Xc outp outn ctlc cnom cm cmb cms cmsb vocm vdd 0 ota_cmfb
 Vctl ctla ctlc dc 0 ac 0
 Vinjp inp sump dc 0 ac 0.5
 Vinjn inn sumn dc 0 ac 0.5 180
-XCip outn sump sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=125
-XCin outp sumn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=125
-XCbp sump 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m={nbr}
-XCbn sumn 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m={nbr}
+XCip outn sump sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=125
+XCin outp sumn sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=125
+XCbp sump 0 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m={nbr}
+XCbn sumn 0 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m={nbr}
 CPp sump 0 0.2p
 CPn sumn 0 0.2p
 XC2p outp 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m={10*ncs2+1e-3}
 XC2n outn 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m={10*ncs2+1e-3}
 CWp outp 0 0.2p
 CWn outn 0 0.2p
-Cgrep ctlc 0 50f
+Cgrep ctlc 0 180f
 * DC servos
 Eerr nerr 0 outp outn 1
 Lsv nerr nflt 1e9
@@ -60,7 +62,7 @@ Bcm nctl 0 v='max(0.1, min(v(vdd)-0.1, v(cnom) + 20*((v(outp)+v(outn))/2 - v(voc
 Lcm nctl ctlc 1e9
 .nodeset v(ctla)=1.0 v(ctlc)=1.0
 * ---------------- integrator 2 (whole ota cell)
-X2 i2p i2n o2p o2n 0 vdd vocm ib2 vdd 0 ota
+X2 i2p i2n o2p o2n 0 vdd vdd 0 vocm ib2 vdd 0 ota
 Vi2p i2p s2p dc 0 ac 0.5
 Vi2n i2n s2n dc 0 ac 0.5 180
 XCi2p o2n s2p sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=16
@@ -69,8 +71,8 @@ XCs2p s2p 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=14
 XCs2n s2n 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=14
 CP2p s2p 0 50f
 CP2n s2n 0 50f
-CK2p o2p 0 30f
-CK2n o2n 0 30f
+CK2p o2p 0 60f
+CK2n o2n 0 60f
 Eerr2 nerr2 0 o2p o2n 1
 Lsv2 nerr2 nflt2 1e9
 Csv2 nflt2 0 1e9

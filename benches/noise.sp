@@ -25,13 +25,13 @@ noise: input-referred in-band noise of integrator 1 (stretch row), estimated fro
 Vdd vdd 0 {vdd}
 Ibias vdd ibias {ibias}
 Xb ibias vcmi vocm ib1 ib2 vdd 0 bias
-X1 inp inn outp outn 0 vdd vocm ib1 vdd 0 ota k=2
+X1 inp inn outp outn 0 vdd vdd 0 vocm ib1 vdd 0 ota k=4
 Vinjp inp sump dc 0 ac 1
 Vinjn inn sumn dc 0
-XCip outn sump sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=125
-XCin outp sumn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=125
-XCbp sump 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m={nbr}
-XCbn sumn 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m={nbr}
+XCip outn sump sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=125
+XCin outp sumn sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=125
+XCbp sump 0 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m={nbr}
+XCbn sumn 0 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m={nbr}
 CPp sump 0 0.2p
 CPn sumn 0 0.2p
 XC2p outp 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m={10*ncs2+1e-3}
@@ -50,7 +50,7 @@ Lcm nctl x1.ctl 1e9
 .nodeset v(x1.ctl)=1.0
 * unit capacitor at this corner, and the temperature
 Vcu cu 0 dc 0 ac 1
-XCu cu 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=100
+XCu cu 0 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=100
 Btk tk 0 v='temper+273.15'
 .control
 save all

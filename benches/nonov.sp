@@ -1,11 +1,11 @@
-nonov: non-overlap driver, k = 1 and k = 2.4, 50 fF * k on every output
+nonov: non-overlap driver, k = 1, 2.4 and 4.77, 50 fF * k on every output
 * Two copies of cells/nonov.spice driven by one ideal 2 MHz phase (100 ns high,
 * 0.3 ns edges, as the clkgen_cosim outputs). Every output carries 50 fF * k
 * (the switch gates it drives, scaled as the branch). The driver keeps no
 * state beyond the level of in, so the first period after the operating
 * point is measured (in rises at 100 ns, falls at 200 ns); times are 50 %
 * crossings of {vdd}, edges 10-90 %.
-* Figures, k = 1 (suffix _k24 for k = 2.4):
+* Figures, k = 1 (suffix _k24 for k = 2.4, _k48 for k = 4.77, branch 3's driver):
 *   t_se_ns   in rise to se fall: the branch's sampling instant
 *   gap_min_ns  smallest non-overlap gap, of
 *     rise of in: se fall -> first of (s fall, sb rise)
@@ -14,8 +14,8 @@ nonov: non-overlap driver, k = 1 and k = 2.4, 50 fF * k on every output
 *                 last of (t fall, tb rise) -> first of (s rise, sb fall)
 *   edge_ns   worst 10-90 % edge of the five outputs, both directions
 * t_se_skew_ps: t_se at k = 2.4 less t_se at k = 1 (equal sampling instants
-* across branch sizes, review R5).
-* power_uw: both copies with their loads at fs = 2 MHz, from the supply charge
+* across branch sizes, review R5); t_se_skew48_ps the same for k = 4.77.
+* power_uw: the first two copies with their loads at fs = 2 MHz, from the supply charge
 * of one period's two edges (50 ns to 300 ns; leakage of the rest of the
 * period left out).
 
@@ -24,6 +24,7 @@ Vin in  0 PULSE(0 {vdd} 100n 0.3n 0.3n 99.7n 500n)
 
 X1  in t1 tb1 s1 sb1 se1 vdd 0 nonov k=1
 X24 in t24 tb24 s24 sb24 se24 vdd 0 nonov k=2.4
+X48 in t48 tb48 s48 sb48 se48 vdd 0 nonov k=4.77
 * 50 fF * k on every output
 Cse1 se1 0 50f
 Cs1  s1  0 50f
@@ -35,10 +36,16 @@ Cs24  s24  0 120f
 Csb24 sb24 0 120f
 Ct24  t24  0 120f
 Ctb24 tb24 0 120f
+Cse48 se48 0 238.5f
+Cs48  s48  0 238.5f
+Csb48 sb48 0 238.5f
+Ct48  t48  0 238.5f
+Ctb48 tb48 0 238.5f
 
 * only what the measures read
 .save v(in) vdd#branch v(se1) v(s1) v(sb1) v(t1) v(tb1)
 + v(se24) v(s24) v(sb24) v(t24) v(tb24)
++ v(se48) v(s48) v(sb48) v(t48) v(tb48)
 .tran 10p 300n
 .meas tran tin_r when v(in)={vdd/2} rise=1 td=90n
 
@@ -100,7 +107,37 @@ Ctb24 tb24 0 120f
 .meas tran gap_min_k24_ns param='1e9*min(min(g1_24, g2_24), min(g3_24, g4_24))'
 .meas tran edge_k24_ns param='1e9*max(max(max(max(max(max(max(max(max(er_se24, er_s24), er_sb24), er_t24), er_tb24), ef_se24), ef_s24), ef_sb24), ef_t24), ef_tb24)'
 
+* ---- copy k = 4.77 ----
+.meas tran se_f48 when v(se48)={vdd/2} fall=1 td=90n
+.meas tran s_f48  when v(s48)={vdd/2}  fall=1 td=90n
+.meas tran sb_r48 when v(sb48)={vdd/2} rise=1 td=90n
+.meas tran t_r48  when v(t48)={vdd/2}  rise=1 td=90n
+.meas tran tb_f48 when v(tb48)={vdd/2} fall=1 td=90n
+.meas tran t_f48  when v(t48)={vdd/2}  fall=1 td=190n
+.meas tran tb_r48 when v(tb48)={vdd/2} rise=1 td=190n
+.meas tran se_r48 when v(se48)={vdd/2} rise=1 td=190n
+.meas tran s_r48  when v(s48)={vdd/2}  rise=1 td=190n
+.meas tran sb_f48 when v(sb48)={vdd/2} fall=1 td=190n
+.meas tran er_se48 trig v(se48) val={0.1*vdd} rise=1 td=90n targ v(se48) val={0.9*vdd} rise=1 td=90n
+.meas tran ef_se48 trig v(se48) val={0.9*vdd} fall=1 td=90n targ v(se48) val={0.1*vdd} fall=1 td=90n
+.meas tran er_s48 trig v(s48) val={0.1*vdd} rise=1 td=90n targ v(s48) val={0.9*vdd} rise=1 td=90n
+.meas tran ef_s48 trig v(s48) val={0.9*vdd} fall=1 td=90n targ v(s48) val={0.1*vdd} fall=1 td=90n
+.meas tran er_sb48 trig v(sb48) val={0.1*vdd} rise=1 td=90n targ v(sb48) val={0.9*vdd} rise=1 td=90n
+.meas tran ef_sb48 trig v(sb48) val={0.9*vdd} fall=1 td=90n targ v(sb48) val={0.1*vdd} fall=1 td=90n
+.meas tran er_t48 trig v(t48) val={0.1*vdd} rise=1 td=90n targ v(t48) val={0.9*vdd} rise=1 td=90n
+.meas tran ef_t48 trig v(t48) val={0.9*vdd} fall=1 td=90n targ v(t48) val={0.1*vdd} fall=1 td=90n
+.meas tran er_tb48 trig v(tb48) val={0.1*vdd} rise=1 td=90n targ v(tb48) val={0.9*vdd} rise=1 td=90n
+.meas tran ef_tb48 trig v(tb48) val={0.9*vdd} fall=1 td=90n targ v(tb48) val={0.1*vdd} fall=1 td=90n
+.meas tran g1_48 param='min(s_f48, sb_r48) - se_f48'
+.meas tran g2_48 param='min(t_r48, tb_f48) - max(s_f48, sb_r48)'
+.meas tran g3_48 param='se_r48 - max(t_f48, tb_r48)'
+.meas tran g4_48 param='min(s_r48, sb_f48) - max(t_f48, tb_r48)'
+.meas tran t_se_k48_ns param='1e9*(se_f48 - tin_r)'
+.meas tran gap_min_k48_ns param='1e9*min(min(g1_48, g2_48), min(g3_48, g4_48))'
+.meas tran edge_k48_ns param='1e9*max(max(max(max(max(max(max(max(max(er_se48, er_s48), er_sb48), er_t48), er_tb48), ef_se48), ef_s48), ef_sb48), ef_t48), ef_tb48)'
+
 .meas tran q_dd integ i(Vdd) from=50n to=300n
 .meas tran power_uw param='-q_dd*vdd*2e6*1e6'
 .meas tran t_se_skew_ps param='1e12*(se_f24 - se_f1)'
+.meas tran t_se_skew48_ps param='1e12*(se_f48 - se_f1)'
 .end

@@ -1,36 +1,48 @@
 ota: open-loop gain, GBW, operating point, CMFB settling and start-up of the integrator OTA
 * Three circuits share the corner's VDD and IBIAS:
-* A) bias + ota_amp (k = 2, integrator 1's) on ib1, open loop. DC servo (review R9): the
+* A) bias + ota_amp (k = 4, integrator 1's) on ib1, open loop. DC servo (review R9): the
 *    differential output is held at its target by a servo from (outp - outn)
 *    through a 1 GH inductor to a 1 GF capacitor that drives the input
 *    difference: closed at DC, open for every AC frequency of the run. The
 *    SC CMFB is replaced by its DC equivalent: ctl is driven through a 1 GH
 *    inductor by a servo that holds the output CM at vocm; for AC the ctl
 *    node is held only by the CMFB's own capacitors (ota_cmfb instance with
-*    cm low, cmb high: Cc from each output to ctl, Cs on vocm / ctlnom).
-*    Load: CL = 1.6 pF per side (architecture section 5) plus the CMFB caps.
+*    cm low, cms high: Cc from each output to ctl, Cs on vocm / ctlnom).
+*    Load: CL = 3.2 pF per side (twice the first cut's 1.6 pF, as Cu doubled)
+*    plus the CMFB caps.
 *    gain_db at the output CM = vocm and zero differential output;
 *    gain_swing_db at +0.47 and -0.47 V differential output (+-0.235 V per
 *    side, review R13), the lower of the two.
-* B) the whole ota cell on ib2, differential unity feedback by ideal VCVS
-*    (CM left free), ph_cm running (high 300-450 ns of each 500 ns period, s6-s8),
+*    ib1_ratio, ib2_ratio: the currents that bias sinks out of each OTA's ib
+*    pin, over IBIAS.
+* B) the whole ota cell (k = 4) on ib2, differential unity feedback by ideal VCVS
+*    (CM left free), ph_cm running (connect pair high 300-450 ns of each 500 ns
+*    period, s6-s8; precharge pair high outside it with 2 ns gaps),
 *    control node started at the low rail (.ic 0 V): cmfb_settle_periods is
 *    the first period end from which |output CM - vocm| <= 10 mV holds.
 * C) start-up: a second bias + ota on their own supply ramped 0 -> VDD in
 *    1 us with IBIAS ramped with it, from all nodes at 0 V; prints the OTA's
 *    supply current and its output CM error at 4 us (startup_*).
+* Input common mode (review C6): the input pair sits at VCMI plus the share
+* of the modulator input's common-mode offset that reaches integrator 1's
+* summing nodes (sum_cm_share, read from the settle bench).
+.param vin_cm_offset=0 sum_cm_share=0
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
-Ibias vdd ibias {ibias}
-Xb ibias vcmi vocm ib1 ib2 vdd 0 bias
+Ibias vdd ibm {ibias}
+Vmib ibm ibias 0
+Xb ibias vcmi vocm ib1m ib2m vdd 0 bias
+Vmi1 ib1 ib1m 0
+Vmi2 ib2 ib2m 0
+Vcmx vcmx vcmi {vin_cm_offset*sum_cm_share}
 * --- A
-Xa inp inn outp outn ctl cnom ib1 vdda 0 ota_amp k=2
-Xc outp outn ctl cnom 0 vdd vocm vdd 0 ota_cmfb
-CLp outp 0 1.6p
-CLn outn 0 1.6p
-Ep inp1 vcmi nflt 0 -0.5
+Xa inp inn outp outn ctl cnom ib1 vdda 0 ota_amp k=4
+Xc outp outn ctl cnom 0 vdd vdd 0 vocm vdd 0 ota_cmfb
+CLp outp 0 3.2p
+CLn outn 0 3.2p
+Ep inp1 vcmx nflt 0 -0.5
 Vap inp inp1 dc 0 ac 0.5
-En inn1 vcmi nflt 0 0.5
+En inn1 vcmx nflt 0 0.5
 Van inn inn1 dc 0 ac 0.5 180
 Eerr nerr 0 outp outn 1
 Vtgt nerr nerr2 dc 0
@@ -40,27 +52,32 @@ Bcm nctl 0 v='max(0.1, min(v(vdd)-0.1, v(cnom) + 20*((v(outp)+v(outn))/2 - v(voc
 Lcm nctl ctl 1e9
 .nodeset v(ctl)=1.0
 * --- B
-X2 i2p i2n o2p o2n cm cmb vocm ib2 vdd 0 ota k=2
-C2p o2p 0 1.6p
-C2n o2n 0 1.6p
+X2 i2p i2n o2p o2n cm cmb cms cmsb vocm ib2 vdd 0 ota k=4
+C2p o2p 0 3.2p
+C2n o2n 0 3.2p
 E2p i2p vcmi o2p o2n -0.5
 E2n i2n vcmi o2p o2n 0.5
 Vcm cm 0 pulse(0 {vdd} 300n 0.2n 0.2n 149.6n 500n)
 Vcmb cmb 0 pulse({vdd} 0 300n 0.2n 0.2n 149.6n 500n)
+* precharge pair, 2 ns clear of the connect pair on each side (C8)
+Vcms cms 0 pulse({vdd} 0 298n 0.2n 0.2n 153.6n 500n)
+Vcmsb cmsb 0 pulse(0 {vdd} 298n 0.2n 0.2n 153.6n 500n)
 .ic v(x2.ctl)=0
 * --- C
 Vr vddr 0 pwl(0 0 1u {vdd})
 Gr vddr ibr vddr 0 {ibias/vdd}
 Xbr ibr vcmir vocmr ib1r ib2r vddr 0 bias
-XMdr ib2r ib2r vddr vddr sky130_fd_pr__pfet_01v8 w=20 l=1
+XMdr ib2r ib2r vddr vddr sky130_fd_pr__pfet_01v8 w=20 l=1 ad=2.9 as=4.35 pd=21.16 ps=31.74
 Vro vddro vddr 0
-X3 i3p i3n o3p o3n cmr cmbr vocmr ib1r vddro 0 ota k=2
-C3p o3p 0 1.6p
-C3n o3n 0 1.6p
+X3 i3p i3n o3p o3n cmr cmbr cmsr cmsbr vocmr ib1r vddro 0 ota k=4
+C3p o3p 0 3.2p
+C3n o3n 0 3.2p
 E3p i3p vcmir o3p o3n -0.5
 E3n i3n vcmir o3p o3n 0.5
 Bcmr cmr 0 v='v(cm)*v(vddr)/{vdd}'
 Bcmbr cmbr 0 v='v(cmb)*v(vddr)/{vdd}'
+Bcmsr cmsr 0 v='v(cms)*v(vddr)/{vdd}'
+Bcmsbr cmsbr 0 v='v(cmsb)*v(vddr)/{vdd}'
 .control
 save all
 op
@@ -71,7 +88,10 @@ let idd_ua = -i(vdda)*1e6
 let tail_margin_mv = 1000*(@m.xa.xmpt1.msky130_fd_pr__pfet_01v8[vds] - @m.xa.xmpt1.msky130_fd_pr__pfet_01v8[vdsat])
 let gm1_ms = 1000*@m.xa.xm1.msky130_fd_pr__pfet_01v8[gm]
 let cgg1_ff = 1e15*@m.xa.xm1.msky130_fd_pr__pfet_01v8[cgg]
-print vout_cm_v vcmi_v vocm_v idd_ua tail_margin_mv gm1_ms cgg1_ff
+let ib1_ratio = i(vmi1)/i(vmib)
+let ib2_ratio = i(vmi2)/i(vmib)
+let vin_cm_v = v(vcmx)
+print vout_cm_v vcmi_v vin_cm_v vocm_v idd_ua tail_margin_mv gm1_ms cgg1_ff ib1_ratio ib2_ratio
 echo "info: ctl cnom" $&v(ctl) $&v(cnom)
 ac dec 20 10 1g
 let gdb = db(v(outp)-v(outn))

@@ -1,52 +1,98 @@
-* digsieve: the modulator (architecture sections 2 to 4).
-* Ports: inp inn (input, common mode VCM), refp refn vcm (references from the
-* bench: 0.85, 0.05, 0.45 V), ibias (10 uA pushed in), clk (20 MHz master
-* clock), rst_n, dout (the bit stream, valid at the rise of fs), fs (frame
-* clock out, ph_fs), vdd vss.
-* The clock generator runs as Verilog through d_cosim (clkgen_cosim); the deck
-* that holds this cell supplies the d_cosim .model line (see clkgen_cosim).
-* Integrator 1 with its five branches (int1_core) and DAC1 (25 Cu) integrate
-* v1 += 0.2*(u - d); integrator 2 (int2) with DAC2 (4 Cu) v2 += 0.625*v1 - 0.25*d;
-* the StrongARM decides d = sign(v2) at the rise of ph_cmp (s5) and holds it.
+* digsieve: the modulator
 .subckt digsieve inp inn refp refn vcm ibias clk rst_n dout fs vdd vss
+
+* The deck that holds this cell supplies clkgen_cosim's d_cosim .model line.
+
+* bias and clock generator
 Xbias ibias vcmi vocm ib1 ib2 vdd vss bias
 Xclk clk rst_n pt1 pt2 pt3 pt4 pt5 pi2 pcmp pcm pfs prst vdd vss clkgen_cosim
-* ---- non-overlap drivers: the same first gate in each; k scales the stage
-* after it to the switches it drives (branches 13:16:31 Cu -> k = 1, 1.23, 2.38;
-* DAC1's switches are about 1.9x branch 1's; int2's 16/40 um input TGs and
-* DAC2 about 3x, held at 2.8, nonov's largest; the CMFB's switches about branch 1's) ----
-Xn1 pt1 t1 t1b s1 s1b se1 vdd vss nonov k=1
-Xn2 pt2 t2 t2b s2 s2b se2 vdd vss nonov k=1.23
-Xn3 pt3 t3 t3b s3 s3b se3 vdd vss nonov k=2.38
-Xn4 pt4 t4 t4b s4 s4b se4 vdd vss nonov k=1.23
-Xn5 pt5 t5 t5b s5 s5b se5 vdd vss nonov k=1
-Xnd pt1 td tdb sd sdb sed vdd vss nonov k=1.9
+
+* non-overlap drivers
+* k follows each driver's switch gates: 2 um of branch 1's switch per Cu at
+* k = 2/13, so 13:16:31 Cu give 2, 2.46, 4.77; DAC1 3.8 (25 Cu, twice the
+* first cut's 1.9); integrator 2 and DAC2 2.8; the CMFB's switches 1.
+Xn1 pt1 t1 t1b s1 s1b se1 vdd vss nonov k=2
+Xn2 pt2 t2 t2b s2 s2b se2 vdd vss nonov k=2.46
+Xn3 pt3 t3 t3b s3 s3b se3 vdd vss nonov k=4.77
+Xn4 pt4 t4 t4b s4 s4b se4 vdd vss nonov k=2.46
+Xn5 pt5 t5 t5b s5 s5b se5 vdd vss nonov k=2
+Xnd pt1 td tdb sd sdb sed vdd vss nonov k=3.8
 Xni pi2 ti tib si sib sei vdd vss nonov k=2.8
 Xnc pcm cm cmb cms cmsb nc_se vdd vss nonov k=1
-* ---- reset phase: two inverters (rst for the NMOS and TG gates, rstb its
-* complement); reset lasts periods, its edges need no care ----
-XRN1 rstb prst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ drives 2 x 1 um reset NMOS + TG halves per integrator
-XRP1 rstb prst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15   $ PMOS 2x
-XRN2 rst rstb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15    $ same
-XRP2 rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15    $ same
-* ---- integrator 1 and DAC1 ----
+
+* phase lines to the core's edge, dropped once drawn: 50 um of met1 at 0.1 fF/um
+CWt1 t1 vss 5f
+CWt1b t1b vss 5f
+CWs1 s1 vss 5f
+CWs1b s1b vss 5f
+CWse1 se1 vss 5f
+CWt2 t2 vss 5f
+CWt2b t2b vss 5f
+CWs2 s2 vss 5f
+CWs2b s2b vss 5f
+CWse2 se2 vss 5f
+CWt3 t3 vss 5f
+CWt3b t3b vss 5f
+CWs3 s3 vss 5f
+CWs3b s3b vss 5f
+CWse3 se3 vss 5f
+CWt4 t4 vss 5f
+CWt4b t4b vss 5f
+CWs4 s4 vss 5f
+CWs4b s4b vss 5f
+CWse4 se4 vss 5f
+CWt5 t5 vss 5f
+CWt5b t5b vss 5f
+CWs5 s5 vss 5f
+CWs5b s5b vss 5f
+CWse5 se5 vss 5f
+* DAC1's phase lines: 150 um of met1 at 0.1 fF/um
+CWtd td vss 15f
+CWtdb tdb vss 15f
+CWsd sd vss 15f
+CWsdb sdb vss 15f
+CWsed sed vss 15f
+* integrator 2's and DAC2's phase lines: 150 um of met1 at 0.1 fF/um
+CWti ti vss 15f
+CWtib tib vss 15f
+CWsi si vss 15f
+CWsib sib vss 15f
+CWsei sei vss 15f
+* CMFB phase lines, from the core's edge to integrator 2: 200 um of met1 at 0.1 fF/um
+CWcm cm vss 20f
+CWcmb cmb vss 20f
+CWcms cms vss 20f
+CWcmsb cmsb vss 20f
+
+* reset phase
+XRN1 rstb prst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives 2 x 1 um reset NMOS + TG halves per integrator
+XRP1 rstb prst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ PMOS 2x
+XRN2 rst rstb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ same
+XRP2 rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ same
+
+* integrator 1 and DAC1
 Xi1 inp inn t1 t1b s1 s1b se1 t2 t2b s2 s2b se2 t3 t3b s3 s3b se3
 + t4 t4b s4 s4b se4 t5 t5b s5 s5b se5 rst rstb cm cmb cms cmsb sum1p sum1n v1p v1n
 + vcmi vocm ib1 vdd vss int1_core
-Xd1 d db td tdb sd sdb sed sum1p sum1n refp refn vcmi vdd vss dac n=25
-* ---- integrator 2 and DAC2 ----
+Xd1 d db td tdb sd sdb sed sum1p sum1n refp refn vcmi vdd vss dac n=25 cu=5.2
+* DAC1 to the summing nodes: 100 um of met2 at 0.1 fF/um
+CWd1p sum1p vss 10f
+CWd1n sum1n vss 10f
+
+* integrator 2 and DAC2
 Xi2 v1p v1n ti tib si sib sei rst rstb cm cmb cms cmsb sum2p sum2n v2p v2n vcmi vocm ib2 vdd vss int2
-Xd2 d db ti tib si sib sei sum2p sum2n refp refn vcmi vdd vss dac n=4
-* ---- quantizer ----
+Xd2 d db ti tib si sib sei sum2p sum2n refp refn vcmi vdd vss dac n=4 cu=3.7
+
+* quantizer
 Xq v2p v2n pcmp d db vdd vss comparator
-* ---- outputs: dout = d, fs = ph_fs, each through two inverters sized for
-* a 100 fF pad-side load ----
-XON1 doutb d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15   $ small first stage: light load on d
-XOP1 doutb d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15     $ PMOS 2x
-XON2 dout doutb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15  $ 100 fF in about 1 ns
-XOP2 dout doutb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15  $ PMOS 2x
-XFN1 fsb pfs vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15   $ as dout's
-XFP1 fsb pfs vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15     $ same
-XFN2 fs fsb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      $ same
-XFP2 fs fsb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15      $ same
+
+* output buffers, for 100 fF at the pad
+XON1 doutb d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ small first stage: light load on d
+XOP1 doutb d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ PMOS 2x
+XON2 dout doutb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF in about 1 ns
+XOP2 dout doutb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS 2x
+XFN1 fsb pfs vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ as dout's
+XFP1 fsb pfs vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ same
+XFN2 fs fsb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ same
+XFP2 fs fsb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ same
 .ends digsieve

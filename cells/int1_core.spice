@@ -247,4 +247,63 @@ XQO outp outn rst rstb vdd vss tgate wn=4 wp=4
 
 * amplifier, inverting input on sump: a non-inverting integrator
 XOTA sumn sump outp outn cm cmb cms cmsb vocm ib vdd vss ota k=4
+
+* estimated wiring, dropped once drawn
+* plates: 8 um of met3 or met4 a unit at 0.1 fF/um, and 50 um to the switches
+CWL1p l1p vss 15.4f
+CWR1p r1p vss 15.4f
+CWL1n l1n vss 15.4f
+CWR1n r1n vss 15.4f
+CWL2p l2p vss 17.8f
+CWR2p r2p vss 17.8f
+CWL2n l2n vss 17.8f
+CWR2n r2n vss 17.8f
+CWL3p l3p vss 29.8f
+CWR3p r3p vss 29.8f
+CWL3n l3n vss 29.8f
+CWR3n r3n vss 29.8f
+CWL4p l4p vss 17.8f
+CWR4p r4p vss 17.8f
+CWL4n l4n vss 17.8f
+CWR4n r4n vss 17.8f
+CWL5p l5p vss 15.4f
+CWR5p r5p vss 15.4f
+CWL5n l5n vss 15.4f
+CWR5n r5n vss 15.4f
+* phase lines: 150 um of met1 across the array to each branch's switches at 0.1 fF/um
+CWGt1 t1 vss 15f
+CWGt1b t1b vss 15f
+CWGs1 s1 vss 15f
+CWGs1b s1b vss 15f
+CWGse1 se1 vss 15f
+CWGt2 t2 vss 15f
+CWGt2b t2b vss 15f
+CWGs2 s2 vss 15f
+CWGs2b s2b vss 15f
+CWGse2 se2 vss 15f
+CWGt3 t3 vss 15f
+CWGt3b t3b vss 15f
+CWGs3 s3 vss 15f
+CWGs3b s3b vss 15f
+CWGse3 se3 vss 15f
+CWGt4 t4 vss 15f
+CWGt4b t4b vss 15f
+CWGs4 s4 vss 15f
+CWGs4b s4b vss 15f
+CWGse4 se4 vss 15f
+CWGt5 t5 vss 15f
+CWGt5b t5b vss 15f
+CWGs5 s5 vss 15f
+CWGs5b s5b vss 15f
+CWGse5 se5 vss 15f
+CWGcm cm vss 15f
+CWGcmb cmb vss 15f
+CWGcms cms vss 15f
+CWGcmsb cmsb vss 15f
+* summing nodes: about 500 um of met2 from five branches, Ci1 and the OTA at 0.2 fF/um
+CWSp sump vss 100f
+CWSn sumn vss 100f
+* outputs: Ci1's plates, the CMFB and the line to integrator 2, about 100 fF
+CWOp outp vss 100f
+CWOn outn vss 100f
 .ends int1_core

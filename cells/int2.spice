@@ -22,16 +22,28 @@
 XSp v1p lp s sb vss tgwell wn=16 wp=40    $ NMOS half carries below 0.75 V; PMOS half in its own n-well on v1p
 XSn v1n ln s sb vss tgwell wn=16 wp=40    $ same, n side
 XTL lp ln t tb vdd vss tgate wn=2 wp=4      $ left plates shorted in transfer (see header)
-XEp rp se vcmi vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15   $ early bottom plate to VCMI, 0.12 um/Cu as integrator 1
-XEn rn se vcmi vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15   $ same
-XTp rp t sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      $ transfer, 0.2 um/Cu as integrator 1
-XTn rn t sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      $ same
+XEp rp se vcmi vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ early bottom plate to VCMI, 0.12 um/Cu as integrator 1
+XEn rn se vcmi vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ same
+XTp rp t sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ transfer, 0.2 um/Cu as integrator 1
+XTn rn t sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ same
 XCSp rp lp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=10    $ Cs2 = 10 Cu: a = 10/16 = 0.625
 XCSn rn ln sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=10    $ same
 XCIp sump outp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=16   $ Ci2 = 16 Cu
 XCIn sumn outn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=16   $ same
-XQSp sump rst vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ reset: summing nodes to VCMI (review R3)
-XQSn sumn rst vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ same
+XQSp sump rst vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ reset: summing nodes to VCMI (review R3)
+XQSn sumn rst vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same
 XQO outp outn rst rstb vdd vss tgate wn=2 wp=2              $ reset: outputs shorted, CM left to the CMFB
 XOTA sumn sump outp outn cm cmb cms cmsb vocm ib vdd vss ota        $ inverting input on sump: non-inverting integrator
+* estimated wiring, dropped once drawn
+* summing nodes: 100 um of met2 from Cs2, DAC2, Ci2 and the reset switch to the OTA at 0.2 fF/um
+CWSp sump vss 20f
+CWSn sumn vss 20f
+* outputs: Ci2's plates, the CMFB and 150 um to the comparator at 0.2 fF/um
+CWOp outp vss 30f
+CWOn outn vss 30f
+* plates: 0.6 fF a unit of met3 or met4 and 5 fF to the switches
+CWLp lp vss 11f
+CWLn ln vss 11f
+CWRp rp vss 11f
+CWRn rn vss 11f
 .ends int2

@@ -5,8 +5,9 @@ Usage: gen_int1_core.py [--wire-loads] [OUT]
 
 The tap array has 89 units per side, each on its own line so that each takes
 its own mismatch draw. With --wire-loads the cell also carries the estimated
-wiring of the array, for schematic runs before the core is drawn; the committed
-cell has none, since the drawn core's extraction carries its own.
+wiring of the array, for schematic runs before the core is drawn; the drawn
+core's extraction carries its own, so the Makefile drops the option then
+(INT1_WIRE_LOADS).
 """
 import math
 import sys
@@ -134,6 +135,14 @@ def main(argv):
                 fF = 0.8 * n + 5
                 add("CWL%d%s l%d%s vss %sf" % (k, s_name, k, s_name, fmt(fF)))
                 add("CWR%d%s r%d%s vss %sf" % (k, s_name, k, s_name, fmt(fF)))
+        add("* phase lines: 150 um of met1 across the array to each branch's switches at 0.1 fF/um")
+        for k in range(1, 6):
+            for line in ("t%d" % k, "t%db" % k, "s%d" % k, "s%db" % k, "se%d" % k):
+                add("CWG%s %s vss 15f" % (line, line))
+        add("CWGcm cm vss 15f")
+        add("CWGcmb cmb vss 15f")
+        add("CWGcms cms vss 15f")
+        add("CWGcmsb cmsb vss 15f")
         add("* summing nodes: about 500 um of met2 from five branches, Ci1 and the OTA at 0.2 fF/um")
         add("CWSp sump vss 100f")
         add("CWSn sumn vss 100f")

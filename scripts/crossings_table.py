@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Write doc/crossings.md from a `signoff sim` run of the crossing corners.
+
+Usage: crossings_table.py OUT_FOLDER COMMAND > doc/crossings.md
+"""
+import csv
+import os
+import re
+import sys
+
+CORNERS = {
+    "x_ss_cold_typrc": "ss, 1.62 V, -40 C, typical R and C, 8 uA",
+    "x_ff_hot_lowv": "ff, 1.62 V, 125 C, low R and C, 12 uA",
+    "x_ss_cold_lowrc": "ss, 1.62 V, -40 C, low R and C, 8 uA",
+    "x_ff_hot_highrc": "ff, 1.98 V, 125 C, high R and C, 12 uA",
+}
+
+FIGURES = {
+    "switch": ["ronc_ns", "ronc_in_ns", "ronc_ref_ns", "ronc_i2_ns"],
+    "nonov": ["t_se_ns", "gap_min_ns", "gap_min_k24_ns", "gap_min_k48_ns", "edge_ns",
+              "edge_k48_ns", "t_se_skew48_ps"],
+    "comparator": ["errors", "tdec_ns", "kick_fc", "hold_ok"],
+    "ota": ["gain_db", "gain_swing_db", "tail_margin_mv", "vcmi_v", "vocm_v", "ib1_ratio",
+            "ib2_ratio", "cmfb_settle_periods", "startup_cm_err_mv"],
+    "loop": ["pm_deg", "pm_int2_deg", "pm_cmfb_deg"],
+    "settle": ["time_ns", "worst_slot", "tail_margin_min_mv", "v1cm_kick_open_mv"],
+    "kick": ["kick_diff_dec_uv", "kick_diff_uv", "kick_cm_mv"],
+}
+
+LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def read_log(path):
+    found = {}
+    with open(path, errors="replace") as f:
+        for line in f:
+            m = LINE.match(line)
+            if m:
+                found[m.group(1)] = float(m.group(2))
+    return found
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise SystemExit(__doc__)
+    out, command = argv[1], argv[2]
+    spec = os.path.join(out, "spec")
+    values = os.path.join(spec, "values.csv")
+    if not os.path.isfile(values):
+        raise SystemExit("crossings_table: no %s" % values)
+
+    print("# Corner crossings\n")
+    print("Each block's shortest bench, run once outside CI at the crossings that the")
+    print("ranges allow, on the schematic with junction areas and estimated wire loads.")
+    print("The table was written by this command:\n")
+    print("    %s\n" % command)
+    print("| corner | process, supply, temperature, passives, IBIAS |")
+    print("|---|---|")
+    for name, text in CORNERS.items():
+        print("| %s | %s |" % (name, text))
+
+    print("\n## Rows\n")
+    print("| row | where | value | unit | netlist |")
+    print("|---|---|---|---|---|")
+    with open(values) as f:
+        for row in csv.DictReader(f):
+            print("| %s | %s | %s | %s | %s |" % (row["row"], row["where"], row["value"],
+                                                  row["unit"], row["netlist"]))
+
+    print("\n## Bench figures\n")
+    missing = 0
+    for bench, names in FIGURES.items():
+        folder = os.path.join(spec, bench)
+        if not os.path.isdir(folder):
+            print("%s: not run\n" % bench)
+            missing += 1
+            continue
+        print("| %s | %s |" % (bench, " | ".join(names)))
+        print("|---" * (len(names) + 1) + "|")
+        for where in sorted(os.listdir(folder)):
+            log = os.path.join(folder, where, "run.log")
+            if not os.path.isfile(log):
+                continue
+            found = read_log(log)
+            post = os.path.join(folder, where, "post.log")
+            if os.path.isfile(post):
+                found.update(read_log(post))
+            cells = ["%.4g" % found[n] if n in found else "none" for n in names]
+            print("| %s | %s |" % (where, " | ".join(cells)))
+        print()
+    if missing:
+        print("%d benches did not run." % missing)
+        sys.stdout.flush()
+        raise SystemExit(1)
+
+
+if __name__ == "__main__":
+    main(sys.argv)
