@@ -11,6 +11,10 @@
 #   make test     what CI runs: build, then `signoff run` whole on each
 #                 configuration in signoff/, then print signoff/pending
 #   make sim BENCH=settle CORNER=ss_cold   one bench at one corner
+#   make crossings  each block's shortest bench at the corner crossings,
+#                 outside CI; writes doc/crossings.md
+#   make mismatch   alias on 30 and the comparator on 20 mismatch samples
+#                 at tt, outside CI
 
 ROOT      := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
@@ -46,6 +50,7 @@ sim: all
 # signoff's verdict decides: SIGNOFF FAIL or ERROR exits non-zero and fails
 # this target; the pending list is printed either way.
 test: all
+	python3 -m unittest discover -s tests -p 'test_*.py'
 	@mkdir -p build && python3 scripts/gen_int1_core.py $(INT1_WIRE_LOADS) build/int1_core.check.spice && \
 	    cmp -s build/int1_core.check.spice cells/int1_core.spice || \
 	    { echo "cells/int1_core.spice differs from what scripts/gen_int1_core.py writes"; exit 1; }
@@ -83,6 +88,23 @@ crossings: all
 	    > $(CROSS_CONFIG)
 	$(CROSS_CMD) | tee build/crossings.log
 	python3 scripts/crossings_table.py $(CROSS_OUT) '$(CROSS_CMD)' > doc/crossings.md
+
+# Mismatch, outside CI: alias at tt on 30 fixed-seed samples and the
+# comparator's offset on 20, four runs at a time.
+MISMATCH_CONFIG := build/mismatch.toml
+
+mismatch: all
+	@mkdir -p build
+	@printf '%s\n' \
+	    'include = "signoff/digsieve.toml"' \
+	    '[[spec]]' 'name = "comparator_offset_sigma"' \
+	    'about = "Comparator input offset over fixed-seed mismatch samples"' \
+	    'figure = "cmp_offset.offset_mv"' 'statistic = "sigma"' 'max = 5' 'unit = "mV"' \
+	    'samples = 20' 'corners = ["tt"]' 'reason = "a make target outside CI"' \
+	    > $(MISMATCH_CONFIG)
+	signoff sim $(MISMATCH_CONFIG) alias --corner tt --samples 30 -j 4 --out build/signoff/mismatch_alias | tee build/mismatch_alias.log
+	signoff sim $(MISMATCH_CONFIG) cmp_offset --corner tt --samples 20 -j 4 --out build/signoff/mismatch_cmp | tee build/mismatch_cmp.log
+	python3 scripts/mismatch_summary.py build/signoff/mismatch_alias build/signoff/mismatch_cmp
 
 clean: clean-cosim
 	rm -rf build/signoff build/int1_core.check.spice

@@ -167,3 +167,77 @@ used by `dac` and `int2` and instantiated by the switch bench, so the bench
 measures the cells' switches and not copies; a second fault puts `tgwell`'s
 PMOS gate on en, and the bench sees 14,000 ns at ss_cold. The first fault
 stays in as a listed miss.
+
+## Second cut
+
+The second cut takes the 5.2 um unit for integrator 1 (taps, DAC1, Ci1),
+doubles every switch per unit and gives integrator 1's OTA k = 4. Every
+MOSFET now carries its junction areas (0.29 um of diffusion beside each gate,
+fingers of at most 5 um), the well-tied switch carries its n-well's junction
+to the substrate, and the nets listed in the cells carry estimated wire loads.
+Figures below are from the schematic with these loads (int1_core written
+with `--wire-loads`), run with `signoff sim`.
+
+**Summing nodes held 0.13 V above VCMI after reset.** Charge transfer at
+ss_cold took 83.5 ns (slot 4, `settle`, ss_cold), and the OTA's tail went
+54 mV into triode during the transfers. Cause: in reset the outputs'
+common mode rises from about 0.06 V to VOCM, and Ci1 pushes that step (about
+9 pC for the two sides) through the summing nodes and the reset switches into
+VCMI. The replica that made VCMI can only sink its IBIAS, so VCMI rose from
+0.29 to 0.415 V and was still 0.11 V high when reset ended; the summing
+nodes kept that level, since only the branches' small share of charge pulls
+them back. The larger Ci1 of the second cut doubled the charge. Fix: VCMI
+comes from a unity-gain buffer in `bias` (a copy of the OTA's pair and tail
+on an NMOS mirror, 20 uA), the replica only sets its input. Settling at
+ss_cold went to 40.96 ns (slot 3), the summing nodes end each window within
+10 to 38 mV of VCMI, and the tail stays out of triode (`settle`, ss_cold).
+The buffer adds 30 uA from VDD.
+
+**Input common mode (review C6).** With each branch's left plates shorted in
+transfer, an input common mode 0.15 V below VCM leaves settling at 42.51 ns
+and the summing nodes' common mode within 0.5 mV of the run at VCM (`settle`,
+ss_cold, `vin_cm_offset` = -0.15 V).
+
+**Integrator 2's well-tied switch kicks v1's common mode.** Measured before
+sizing any dummy, with integrator 2's phase moved 50 ns ahead of slot 1 so
+that nothing else moves v1 (a copy of the settle deck at ss_cold): v1's
+common mode jumps +66 mV when the switch opens and -63 mV when it closes,
+is within 11 mV after 10 ns, 3.7 mV after 20 ns and 1.1 mV after 50 ns.
+The differential output moves by 1.6 mV at the opening. In the product the
+opening falls on slot 1's transfer and the closing on slot 3's; both slots
+settle in 34 and 41 ns at ss_cold. No dummy is needed: the kick is common
+mode, the bottom plate has already opened, and no row moves.
+
+**Comparator kickback from integrator 2.** With integrator 2 as its source
+(`kick`, int2 with DAC2 and the comparator, v1 held at VOCM +- 25 mV), the
+decision moves v2's differential output by up to 8.0 / 7.4 / 13.3 mV while
+the latch regenerates and precharges (tt / ss_cold / ff_hot) and by -1.33 /
++0.93 / -0.76 mV 2 ns after clk rises, when d is decided. What is left 5 ns
+before integrator 2's next transfer is 1.8 to 2.6 uV: the OTA absorbs the
+kick and no charge stays on Ci2. The 1 mV at the decision instant acts as a
+quantizer offset, which the loop shapes, and is smaller than the
+comparator's 3 mV offset sigma.
+
+**Bias currents against IBIAS.** The mirrors of `bias` deliver 0.999 /
+0.982 / 1.010 of IBIAS to each OTA's ib pin (tt / ss_cold / ff_hot, `ota`,
+`ib1_ratio` and `ib2_ratio`); the low one at ss_cold comes from the mirror's
+lower Vds against its diode.
+
+**VCMI below 0.3 V at ss_cold.** VCMI reads 0.294 V at ss_cold (`ota`),
+under the 0.3 V that the plan gave as its lower end. What binds is the
+tail's margin, so a project row holds it: `ota_tail_margin`, at least 80 mV
+at every corner (91.3 / 83.3 / 380 mV at tt / ss_cold / ff_hot, `ota`). A
+lower clamp would raise VCMI and cut that margin.
+
+**Nonov drivers with twice the load.** Doubling the switches per unit
+put branch 3's driver at k = 4.8, past the cell's range of 2.8, since the
+first gate's dummy was 3 - k. Fix: the dummy is 5 - k and the first gate is
+3.33/6.67 um (from 2/4 um), so the first gate keeps its fan-out of 2.4 and
+loads its flop alike in every copy; the stages after it keep m = k. Branches
+take k = 2, 2.46, 4.77, 2.46, 2, DAC1 3.8. The `nonov` bench with 50 fF * k
+on each output gives, at ff_hot, gaps of 2.39 / 2.37 / 2.42 ns (k = 1 / 2.4
+/ 4.77), edges of 0.19 ns and 0.1 ps between the sampling instants of k = 1
+and 4.77; the first cut's cell in the same deck gave 2.30 / 2.29 ns and
+0.18 ns. At ss_cold the new cell gives 3.29 ns gaps and 0.32 ns edges
+(first cut 3.06 ns, 0.31 ns). The gaps grew by the junction areas now on the
+delay elements.
