@@ -8,8 +8,8 @@
 #                 vlnggen script from rtl/clkgen.sv and rtl/clkgen_cosim.sv.
 #   make top      the main job: the whole modulator as transistors at the
 #                 typical corner (the top bench through signoff sim)
-#   make test     what CI runs: build, then `signoff run` whole on each
-#                 configuration in signoff/, then print signoff/pending
+#   make test     what CI runs: build, the measurement tests, then `signoff run`
+#                 whole on each configuration in signoff/, then print signoff/pending
 #   make sim BENCH=settle CORNER=ss_cold   one bench at one corner
 #   make crossings  each block's shortest bench at the corner crossings,
 #                 outside CI; writes doc/crossings.md
@@ -50,7 +50,8 @@ sim: all
 # signoff's verdict decides: SIGNOFF FAIL or ERROR exits non-zero and fails
 # this target; the pending list is printed either way.
 test: all
-	python3 -m unittest discover -s tests -p 'test_*.py'
+	@echo "== measurement tests"
+	python3 tests/run.py
 	@mkdir -p build && python3 scripts/gen_int1_core.py $(INT1_WIRE_LOADS) build/int1_core.check.spice && \
 	    cmp -s build/int1_core.check.spice cells/int1_core.spice || \
 	    { echo "cells/int1_core.spice differs from what scripts/gen_int1_core.py writes"; exit 1; }

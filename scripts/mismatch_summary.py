@@ -63,11 +63,13 @@ def main(argv):
     try:
         rejection = samples(argv[1], "alias", "rejection_db")
         offset = samples(argv[2], "cmp_offset", "offset_mv")
+        alias_stats = stats(rejection)
+        offset_stats = stats(offset)
     except ValueError as err:
         raise SystemExit("mismatch_summary: %s" % err)
 
     print("alias samples read: %d" % len(rejection))
-    mean, sigma, worst = stats(rejection)
+    mean, sigma, worst = alias_stats
     print("rejection_mean_db = %.2f" % mean)
     print("rejection_sigma_db = %.2f" % sigma)
     print("rejection_worst_db = %.2f" % worst)
@@ -75,7 +77,7 @@ def main(argv):
     print("under_45_db = %d" % sum(1 for v in rejection if v < 45))
 
     print("comparator samples read: %d" % len(offset))
-    mean, sigma, _ = stats(offset)
+    mean, sigma, _ = offset_stats
     print("offset_mean_mv = %.2f" % mean)
     print("offset_sigma_mv = %.2f" % sigma)
 
