@@ -15,9 +15,6 @@
 .func jps(w) {(nfg(w) + 1 - ceil(nfg(w)/2))*2*(w/nfg(w) + 0.29)}
 .param wgn={max(0.42, 0.08*n*su)}
 .param wgp={max(0.42, 0.16*n*su)}
-.param wrf={0.4*n*su}
-.param wrp={0.8*n*su}
-.param wsh={0.3*n*su}
 .param we={0.12*n*su}
 .param wt={0.2*n*su}
 
@@ -44,13 +41,13 @@ XPJ2 hnb hn   vdd vdd sky130_fd_pr__pfet_01v8 w={wgp} l=0.15 ad={jad(wgp)} as={j
 * reference precharge
 * The REFP switches' PMOS sits in its own n-well on REFP, free of body
 * effect: 15 ns for 25 units of 3.7 um at ss_cold.
-XPNp lp refn hp hpb vdd vss tgate wn={wrf} wp={wrf}
-XPPn refp ln hp hpb vss tgwell wn={wrf} wp={wrp}
-XNNn ln refn hn hnb vdd vss tgate wn={wrf} wp={wrf}
-XNPp refp lp hn hnb vss tgwell wn={wrf} wp={wrp}
+XPNp lp refn hp hpb vdd vss tgate wn={0.4*n*cu*cu/13.69} wp={0.4*n*cu*cu/13.69}
+XPPn refp ln hp hpb vss tgwell wn={0.4*n*cu*cu/13.69} wp={0.8*n*cu*cu/13.69}
+XNNn ln refn hn hnb vdd vss tgate wn={0.4*n*cu*cu/13.69} wp={0.4*n*cu*cu/13.69}
+XNPp refp lp hn hnb vss tgwell wn={0.4*n*cu*cu/13.69} wp={0.8*n*cu*cu/13.69}
 
 * transfer, left plates shorted
-XTL lp ln t tb vdd vss tgate wn={wsh} wp={wsh}
+XTL lp ln t tb vdd vss tgate wn={0.3*n*cu*cu/13.69} wp={0.3*n*cu*cu/13.69}
 
 * right plates
 XEp rp se vcmi vss sky130_fd_pr__nfet_01v8 w={we} l=0.15 ad={jad(we)} as={jas(we)} pd={jpd(we)} ps={jps(we)}
