@@ -25,8 +25,10 @@ ota: open-loop gain, GBW, operating point, CMFB settling and start-up of the int
 *    supply current and its output CM error at 4 us (startup_*).
 * Input common mode (review C6): the input pair sits at VCMI plus the share
 * of the modulator input's common-mode offset that reaches integrator 1's
-* summing nodes (sum_cm_share, read from the settle bench).
-.param vin_cm_offset=0 sum_cm_share=0
+* summing nodes. sum_cm_share = 0.001: the settle bench at ss_cold moved the
+* summing nodes' common mode by 0.29 mV for inputs at VCM - 0.15 V and
+* VCM + 0.15 V, with each branch's left plates shorted in transfer.
+.param vin_cm_offset=0 sum_cm_share=0.001
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
 Ibias vdd ibm {ibias}

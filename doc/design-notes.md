@@ -210,9 +210,13 @@ ss_cold went to 40.96 ns (slot 3), the summing nodes end each window within
 The buffer adds 30 uA from VDD.
 
 **Input common mode (review C6).** With each branch's left plates shorted in
-transfer, an input common mode 0.15 V below VCM leaves settling at 42.51 ns
-and the summing nodes' common mode within 0.5 mV of the run at VCM (`settle`,
-ss_cold, `vin_cm_offset` = -0.15 V).
+transfer, the input common mode no longer reaches the summing nodes. At
+ss_cold, with the input 0.15 V below and above VCM, settling takes 42.51 and
+41.69 ns (40.96 ns at VCM) and the summing nodes' common mode moves by
+0.29 mV between the two (`settle`, ss_cold, `vin_cm_offset` = -0.15 and
++0.15 V). The OTA's tail margin with that shift on its inputs is 83.5 and
+83.2 mV (`ota`, ss_cold). The worse case of each is kept as a project row
+(`transfer_settling_input_cm`, `ota_tail_margin_input_cm`).
 
 **Integrator 2's well-tied switch kicks v1's common mode.** Measured before
 sizing any dummy, with integrator 2's phase moved 50 ns ahead of slot 1 so
