@@ -2,8 +2,8 @@ loop: phase margin of the integration-phase loops (integrator 1 per slot, integr
 * Loop break: Middlebrook voltage injection in series between each summing
 * node and its OTA input gate, differential (+0.5 / -0.5), so the CM loop is
 * not excited; T = -(v(sump)-v(sumn))/(v(inp)-v(inn)). The gate side (about
-* 0.11 pF) is ~30x the impedance of the summing side (Ci1, branch, parasitic:
-* 3-5 pF), so T reads high by about 3 % and its phase by under 2 deg.
+* 0.45 pF with k = 4) is ~20x the impedance of the summing side (Ci1, branch,
+* parasitic: 8-10 pF), so T reads high by about 5 % and its phase by under 3 deg.
 * DC paths (review R9): each summing node is tied through a 1 GH inductor to a
 * servo source (VCMI -+ half the low-passed differential output), so the
 * summing nodes sit at VCMI and the outputs at zero differential, while for
@@ -17,9 +17,11 @@ loop: phase margin of the integration-phase loops (integrator 1 per slot, integr
 * wiring of a 89-unit array); output load: Cs2 = 10 Cu in slots 3-5, 0.2 pF
 * wiring (estimate), and the OTA's own CMFB capacitors with cm high in
 * slots 4-5 (s6-s8 fall in them) and low in slots 1-3. Caps are kit MIM
-* units (3.7 x 3.7 um), so the cap corner applies.
+* units (5.2 x 5.2 um for integrator 1, 3.7 x 3.7 um for integrator 2 and
+* Cs2), so the cap corner applies. Integrator 1's OTA is k = 4.
 * Integrator 2: Ci2 = 16 Cu, Cs2 + Cdac2 = 14 Cu to AC ground, 0.05 pF
-* summing-node parasitic (estimate), load: comparator input 30 fF, CMFB caps.
+* summing-node parasitic (estimate), load: comparator input 30 fF and 30 fF
+* of wiring, CMFB caps.
 * CMFB loop (integrator 1, slot 1 load): broken at ctl between ota_cmfb and
 * ota_amp; the amplifier's ctl is driven (AC 1) and the CMFB side is loaded
 * by the controlled gates' capacitance, Cgrep (8 gates, read from the

@@ -1,6 +1,6 @@
 noise: input-referred in-band noise of integrator 1 (stretch row), estimated from .noise
 * Configuration: integrator 1's integration-phase loop of each slot, as in the
-* loop bench (Ci1 = 125 Cu, branch k to AC ground, slot 1 plus DAC1,
+* loop bench (Cu of 5.2 um, OTA k = 4; Ci1 = 125 Cu, branch k to AC ground, slot 1 plus DAC1,
 * 0.2 pF summing-node parasitic, Cs2 and 0.2 pF on the outputs), with the
 * same DC paths (1 GH inductors; the CMFB's DC equivalent drives the
 * cell's control node x1.ctl), cm low (Cc only). Noise input source: Vinjp, in series
