@@ -88,7 +88,7 @@ crossings: all
 	    'params = {vcm = 0.45, vrefp = 0.85, vrefn = 0.05, ibias = 12e-6}' \
 	    > $(CROSS_CONFIG)
 	$(CROSS_CMD) | tee build/crossings.log
-	python3 scripts/crossings_table.py $(CROSS_OUT) '$(CROSS_CMD)' > doc/crossings.md
+	python3 scripts/crossings_table.py '$(CROSS_CMD)' $(CROSS_OUT) > doc/crossings.md
 
 # Mismatch, outside CI: alias at tt on 30 fixed-seed samples and the
 # comparator's offset on 20, four runs at a time.

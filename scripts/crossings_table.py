@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Write doc/crossings.md from a `signoff sim` run of the crossing corners.
 
-Usage: crossings_table.py OUT_FOLDER COMMAND > doc/crossings.md
+Usage: crossings_table.py COMMAND OUT_FOLDER [OUT_FOLDER ...] > doc/crossings.md
 """
 import csv
 import os
@@ -16,7 +16,7 @@ CORNERS = {
 }
 
 FIGURES = {
-    "switch": ["ronc_ns", "ronc_in_ns", "ronc_ref_ns", "ronc_i2_ns"],
+    "switch": ["ronc_ns", "off_decades"],
     "nonov": ["t_se_ns", "gap_min_ns", "gap_min_k24_ns", "gap_min_k48_ns", "edge_ns",
               "edge_k48_ns", "t_se_skew48_ps"],
     "comparator": ["errors", "tdec_ns", "kick_fc", "hold_ok"],
@@ -41,19 +41,21 @@ def read_log(path):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) < 3:
         raise SystemExit(__doc__)
-    out, command = argv[1], argv[2]
-    spec = os.path.join(out, "spec")
-    values = os.path.join(spec, "values.csv")
-    if not os.path.isfile(values):
-        raise SystemExit("crossings_table: no %s" % values)
+    command, outs = argv[1], argv[2:]
+    specs = [os.path.join(out, "spec") for out in outs]
+    for spec in specs:
+        if not os.path.isfile(os.path.join(spec, "values.csv")):
+            raise SystemExit("crossings_table: no %s" % os.path.join(spec, "values.csv"))
 
     print("# Corner crossings\n")
     print("Each block's shortest bench, run once outside CI at the crossings that the")
     print("ranges allow, on the schematic with junction areas and estimated wire loads.")
-    print("The table was written by this command:\n")
-    print("    %s\n" % command)
+    print("The table was written from the runs of this command:\n")
+    for part in command.split(" && "):
+        print("    %s" % part)
+    print()
     print("| corner | process, supply, temperature, passives, IBIAS |")
     print("|---|---|")
     for name, text in CORNERS.items():
@@ -62,16 +64,18 @@ def main(argv):
     print("\n## Rows\n")
     print("| row | where | value | unit | netlist |")
     print("|---|---|---|---|---|")
-    with open(values) as f:
-        for row in csv.DictReader(f):
-            print("| %s | %s | %s | %s | %s |" % (row["row"], row["where"], row["value"],
-                                                  row["unit"], row["netlist"]))
+    for spec in specs:
+        with open(os.path.join(spec, "values.csv")) as f:
+            for row in csv.DictReader(f):
+                print("| %s | %s | %s | %s | %s |" % (row["row"], row["where"], row["value"],
+                                                      row["unit"], row["netlist"]))
 
     print("\n## Bench figures\n")
     missing = 0
     for bench, names in FIGURES.items():
-        folder = os.path.join(spec, bench)
-        if not os.path.isdir(folder):
+        folders = [os.path.join(spec, bench) for spec in specs if os.path.isdir(os.path.join(spec, bench))]
+        folder = folders[0] if folders else None
+        if folder is None:
             print("%s: not run\n" % bench)
             missing += 1
             continue
