@@ -261,3 +261,21 @@ and 4.77; the first cut's cell in the same deck gave 2.30 / 2.29 ns and
 0.18 ns. At ss_cold the new cell gives 3.29 ns gaps and 0.32 ns edges
 (first cut 3.06 ns, 0.31 ns). The gaps grew by the junction areas now on the
 delay elements.
+
+**Settling of the second cut.** Worst slot to 0.1 %: 50.93 ns at tt, 40.96 ns
+at ss_cold, 51.25 ns at ff_hot, 50.50 ns at ss, 1.62 V, 125 C, 8 uA (`settle`,
+schematic with wire loads). Slots 1 to 4 settle in 12 to 44 ns; slot 5 reads
+about 51 ns at every corner but ss_cold because the CMFB's disconnection
+50 ns into it is its last disturbance, as in the first cut. k = 4 and the
+doubled switches need no change.
+
+**Alias fit residual at ss_cold is the third harmonic.** The alias run at
+ss_cold, sample 1, left a residual of 26.2 uV against a 446 uV alias step
+(5.9 %, over the fit's 5 % bound), against 3.5 uV (0.8 %) at tt (`alias`,
+schematic with wire loads). The residual is a clean tone: fitted at three
+times 1.9625 MHz it has 37.0 uV at ss_cold and 4.9 uV at tt, and the residual
+left after it is 4.0 and 0.6 uV. Cause: the input switches' resistance moves
+with the signal where only their NMOS half conducts, so the 0.4 V alias tone
+is tracked with a slightly signal-dependent delay, about -67 dB of third
+harmonic in the step; it aliases to 112.5 kHz, outside the band. The
+rejection figure itself is unaffected (45.22 dB with or without the term).
