@@ -278,4 +278,4 @@ left after it is 4.0 and 0.6 uV. Cause: the input switches' resistance moves
 with the signal where only their NMOS half conducts, so the 0.4 V alias tone
 is tracked with a slightly signal-dependent delay, about -67 dB of third
 harmonic in the step; it aliases to 112.5 kHz, outside the band. The
-rejection figure itself is unaffected (45.22 dB with or without the term).
+rejection figure moves little: 45.22 dB without the term, 45.16 dB with it.
