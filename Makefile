@@ -16,6 +16,10 @@
 #   make test     what CI runs: build, the measurement tests, then `signoff run`
 #                 whole on each configuration in signoff/, then print signoff/pending
 #   make sim BENCH=settle CORNER=ss_cold   one bench at one corner
+#   make crossings  each block's shortest bench at the corner crossings,
+#                 outside CI; writes doc/crossings.md
+#   make mismatch   alias on 30 and the comparator on 20 mismatch samples
+#                 at tt, outside CI
 
 ROOT      := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
@@ -23,11 +27,15 @@ COSIM_DIR := build/cosim
 COSIM_SO  := $(COSIM_DIR)/clkgen_cosim.so
 CLKGEN_SV := rtl/clkgen.sv rtl/clkgen_cosim.sv
 
-.PHONY: all cells layout coupling picture cosim top sim test clean clean-cosim
+.PHONY: all cells layout coupling picture cosim top sim test crossings mismatch clean clean-cosim
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH     ?= top
 CORNER    ?= tt
+
+# The drawn core's extraction carries its wiring; INT1_WIRE_LOADS=--wire-loads
+# writes the schematic with the estimates instead, for schematic-only runs.
+INT1_WIRE_LOADS ?=
 
 all: cells layout cosim
 
@@ -36,7 +44,7 @@ all: cells layout cosim
 cells: cells/int1_core.spice
 
 cells/int1_core.spice: scripts/gen_int1_core.py
-	python3 scripts/gen_int1_core.py $@
+	python3 scripts/gen_int1_core.py $(INT1_WIRE_LOADS) $@
 
 LAYOUT_GDS := build/layout/int1_core.gds
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -71,7 +79,7 @@ sim: all
 test: all
 	@echo "== measurement tests"
 	python3 tests/run.py
-	@python3 scripts/gen_int1_core.py build/int1_core.check.spice && \
+	@mkdir -p build && python3 scripts/gen_int1_core.py $(INT1_WIRE_LOADS) build/int1_core.check.spice && \
 	    cmp -s build/int1_core.check.spice cells/int1_core.spice || \
 	    { echo "cells/int1_core.spice differs from what scripts/gen_int1_core.py writes"; exit 1; }
 	@status=0; \
@@ -81,6 +89,50 @@ test: all
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# Corner crossings, outside CI: each block's shortest bench once at each
+# crossing corner, four runs at a time; the table goes to doc/crossings.md.
+CROSS_CONFIG  := build/crossings.toml
+CROSS_OUT     := build/signoff/crossings
+CROSS_BENCHES := switch nonov comparator ota loop settle kick
+CROSS_CORNERS := x_ss_cold_typrc,x_ff_hot_lowv,x_ss_cold_lowrc,x_ff_hot_highrc
+CROSS_CMD      = signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $(CROSS_CORNERS) -j 4 --out $(CROSS_OUT)
+
+crossings: all
+	@mkdir -p build
+	@printf '%s\n' \
+	    'include = "signoff/digsieve.toml"' \
+	    '[[corner]]' 'name = "x_ss_cold_typrc"' 'process = "ss"' 'vdd = 1.62' 'temp = -40' \
+	    'params = {vcm = 0.45, vrefp = 0.85, vrefn = 0.05, ibias = 8e-6}' \
+	    '[[corner]]' 'name = "x_ff_hot_lowv"' 'process = "ff"' 'vdd = 1.62' 'temp = 125' \
+	    'res = "low"' 'cap = "low"' \
+	    'params = {vcm = 0.45, vrefp = 0.85, vrefn = 0.05, ibias = 12e-6}' \
+	    '[[corner]]' 'name = "x_ss_cold_lowrc"' 'process = "ss"' 'vdd = 1.62' 'temp = -40' \
+	    'res = "low"' 'cap = "low"' \
+	    'params = {vcm = 0.45, vrefp = 0.85, vrefn = 0.05, ibias = 8e-6}' \
+	    '[[corner]]' 'name = "x_ff_hot_highrc"' 'process = "ff"' 'vdd = 1.98' 'temp = 125' \
+	    'res = "high"' 'cap = "high"' \
+	    'params = {vcm = 0.45, vrefp = 0.85, vrefn = 0.05, ibias = 12e-6}' \
+	    > $(CROSS_CONFIG)
+	$(CROSS_CMD) | tee build/crossings.log
+	python3 scripts/crossings_table.py '$(CROSS_CMD)' $(CROSS_OUT) > doc/crossings.md
+
+# Mismatch, outside CI: alias at tt on 30 fixed-seed samples and the
+# comparator's offset on 20, four runs at a time.
+MISMATCH_CONFIG := build/mismatch.toml
+
+mismatch: all
+	@mkdir -p build
+	@printf '%s\n' \
+	    'include = "signoff/digsieve.toml"' \
+	    '[[spec]]' 'name = "comparator_offset_sigma"' \
+	    'about = "Comparator input offset over fixed-seed mismatch samples"' \
+	    'figure = "cmp_offset.offset_mv"' 'statistic = "sigma"' 'max = 5' 'unit = "mV"' \
+	    'samples = 20' 'corners = ["tt"]' 'reason = "a make target outside CI"' \
+	    > $(MISMATCH_CONFIG)
+	signoff sim $(MISMATCH_CONFIG) alias --corner tt --samples 30 -j 4 --out build/signoff/mismatch_alias | tee build/mismatch_alias.log
+	signoff sim $(MISMATCH_CONFIG) cmp_offset --corner tt --samples 20 -j 4 --out build/signoff/mismatch_cmp | tee build/mismatch_cmp.log
+	python3 scripts/mismatch_summary.py build/signoff/mismatch_alias build/signoff/mismatch_cmp
 
 clean: clean-cosim
 	rm -rf build/signoff build/int1_core.check.spice

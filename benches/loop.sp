@@ -2,8 +2,8 @@ loop: phase margin of the integration-phase loops (integrator 1 per slot, integr
 * Loop break: Middlebrook voltage injection in series between each summing
 * node and its OTA input gate, differential (+0.5 / -0.5), so the CM loop is
 * not excited; T = -(v(sump)-v(sumn))/(v(inp)-v(inn)). The gate side (about
-* 0.11 pF) is ~30x the impedance of the summing side (Ci1, branch, parasitic:
-* 3-5 pF), so T reads high by about 3 % and its phase by under 2 deg.
+* 0.45 pF with k = 4) is ~20x the impedance of the summing side (Ci1, branch,
+* parasitic: 8-10 pF), so T reads high by about 5 % and its phase by under 3 deg.
 * DC paths (review R9): each summing node is tied through a 1 GH inductor to a
 * servo source (VCMI -+ half the low-passed differential output), so the
 * summing nodes sit at VCMI and the outputs at zero differential, while for
@@ -17,9 +17,11 @@ loop: phase margin of the integration-phase loops (integrator 1 per slot, integr
 * wiring of a 89-unit array); output load: Cs2 = 10 Cu in slots 3-5, 0.2 pF
 * wiring (estimate), and the OTA's own CMFB capacitors with cm high in
 * slots 4-5 (s6-s8 fall in them) and low in slots 1-3. Caps are kit MIM
-* units (3.7 x 3.7 um), so the cap corner applies.
+* units (5.2 x 5.2 um for integrator 1, 3.7 x 3.7 um for integrator 2 and
+* Cs2), so the cap corner applies. Integrator 1's OTA is k = 4.
 * Integrator 2: Ci2 = 16 Cu, Cs2 + Cdac2 = 14 Cu to AC ground, 0.05 pF
-* summing-node parasitic (estimate), load: comparator input 30 fF, CMFB caps.
+* summing-node parasitic (estimate), load: comparator input 30 fF and 30 fF
+* of wiring, CMFB caps.
 * CMFB loop (integrator 1, slot 1 load): broken at ctl between ota_cmfb and
 * ota_amp; the amplifier's ctl is driven (AC 1) and the CMFB side is loaded
 * by the controlled gates' capacitance, Cgrep (8 gates, read from the
@@ -31,23 +33,25 @@ Ibias vdd ibias {ibias}
 Xb ibias vcmi vocm ib1 ib2 vdd 0 bias
 Vcm cm 0 {cmon*vdd}
 Vcmb cmb 0 {vdd-cmon*vdd}
+Vcms cms 0 {vdd-cmon*vdd}
+Vcmsb cmsb 0 {cmon*vdd}
 * ---------------- integrator 1
-Xa inp inn outp outn ctla cnom ib1 vdd 0 ota_amp k=2
-Xc outp outn ctlc cnom cm cmb vocm vdd 0 ota_cmfb
+Xa inp inn outp outn ctla cnom ib1 vdd 0 ota_amp k=4
+Xc outp outn ctlc cnom cm cmb cms cmsb vocm vdd 0 ota_cmfb
 Vctl ctla ctlc dc 0 ac 0
 Vinjp inp sump dc 0 ac 0.5
 Vinjn inn sumn dc 0 ac 0.5 180
-XCip outn sump sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=125
-XCin outp sumn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=125
-XCbp sump 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m={nbr}
-XCbn sumn 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m={nbr}
+XCip outn sump sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=125
+XCin outp sumn sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=125
+XCbp sump 0 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m={nbr}
+XCbn sumn 0 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m={nbr}
 CPp sump 0 0.2p
 CPn sumn 0 0.2p
 XC2p outp 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m={10*ncs2+1e-3}
 XC2n outn 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m={10*ncs2+1e-3}
 CWp outp 0 0.2p
 CWn outn 0 0.2p
-Cgrep ctlc 0 50f
+Cgrep ctlc 0 180f
 * DC servos
 Eerr nerr 0 outp outn 1
 Lsv nerr nflt 1e9
@@ -60,7 +64,7 @@ Bcm nctl 0 v='max(0.1, min(v(vdd)-0.1, v(cnom) + 20*((v(outp)+v(outn))/2 - v(voc
 Lcm nctl ctlc 1e9
 .nodeset v(ctla)=1.0 v(ctlc)=1.0
 * ---------------- integrator 2 (whole ota cell)
-X2 i2p i2n o2p o2n 0 vdd vocm ib2 vdd 0 ota
+X2 i2p i2n o2p o2n 0 vdd vdd 0 vocm ib2 vdd 0 ota
 Vi2p i2p s2p dc 0 ac 0.5
 Vi2n i2n s2n dc 0 ac 0.5 180
 XCi2p o2n s2p sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=16
@@ -69,8 +73,8 @@ XCs2p s2p 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=14
 XCs2n s2n 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=14
 CP2p s2p 0 50f
 CP2n s2n 0 50f
-CK2p o2p 0 30f
-CK2n o2n 0 30f
+CK2p o2p 0 60f
+CK2n o2n 0 60f
 Eerr2 nerr2 0 o2p o2n 1
 Lsv2 nerr2 nflt2 1e9
 Csv2 nflt2 0 1e9
