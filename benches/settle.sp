@@ -107,20 +107,18 @@ CWsei sei vss 15f
 set wr_singlescale
 set wr_vecnames
 
-* read the tail's saturation voltage at the operating point
-op
-let vdsat_tail = abs(@m.xi1.xota.xa.xmpt1.msky130_fd_pr__pfet_01v8[vdsat])
-
 tran 0.5n 4600n 0 0.5n
 let v1 = v(v1p) - v(v1n)
 wrdata settle.txt v1
 echo "settle_runs = 1"
 
-* tail margin of integrator 1's OTA over the five windows
+* least source-drain voltage of integrator 1's OTA tail over the five windows
+* (its saturation voltage comes from the ota bench: the drawn core's devices
+* carry no schematic names)
 let tail_sd = v(vdd) - v(xi1.xota.xa.cs)
 meas tran tail_sd_min min tail_sd from=2100n to=4600n
-let tail_margin_min_mv = 1000*(tail_sd_min - op1.vdsat_tail)
-print tail_margin_min_mv
+let tail_sd_min_mv = 1000*tail_sd_min
+print tail_sd_min_mv
 
 * summing nodes' common mode against VCMI at the end of each window
 let sum_cm = (v(sump) + v(sumn))/2 - v(vcmi)
