@@ -101,7 +101,7 @@ sky130A kit under `$PDK_ROOT`.
 | `benches/` | plain ngspice decks, one a bench, and the post scripts that fit their output |
 | `signoff/` | `digsieve.toml` (cells, benches, the project's own rows, faults), `digsieve.limits.toml` (locked), `pending` |
 | `tests/faults/` | planted faults (patches that signoff applies to a copy) |
-| `docs/` | `design-notes.md` (each design failure: what, cause, fix), `design-review.md` (review findings and their runs) |
+| `doc/` | `design-notes.md` (each design failure: what, cause, fix), `design_review.rst` (review findings and their runs), `int1_core_layout.md` (the drawn core) |
 
 ## CI time
 
