@@ -269,9 +269,9 @@ about 51 ns at every corner but ss_cold because the CMFB's disconnection
 50 ns into it is its last disturbance, as in the first cut. k = 4 and the
 doubled switches need no change.
 
-**Alias fit residual at ss_cold is the third harmonic.** The alias run at
-ss_cold, sample 1, left a residual of 26.2 uV against a 446 uV alias step
-(5.9 %, over the fit's 5 % bound), against 3.5 uV (0.8 %) at tt (`alias`,
+**Alias fit residual at ss_cold is the third harmonic.** The alias runs at
+ss_cold left a residual of 26.2 uV against a 446 uV alias step in sample 1
+(5.9 %, over the fit's 5 % bound) and 6.1 % in sample 2, against 3.5 uV (0.8 %) at tt (`alias`,
 schematic with wire loads). The residual is a clean tone: fitted at three
 times 1.9625 MHz it has 37.0 uV at ss_cold and 4.9 uV at tt, and the residual
 left after it is 4.0 and 0.6 uV. Cause: the input switches' resistance moves
@@ -279,3 +279,11 @@ with the signal where only their NMOS half conducts, so the 0.4 V alias tone
 is tracked with a slightly signal-dependent delay, about -67 dB of third
 harmonic in the step; it aliases to 112.5 kHz, outside the band. The
 rejection figure moves little: 45.22 dB without the term, 45.16 dB with it.
+
+**Run time of the second cut.** The benches that hold integrator 1 run about
+three and a half times longer than in the first cut: `settle` about 3.3
+minutes a run (57 to 68 s), `alias` about 23 minutes a sample (334 to 432 s),
+and `top` passed the 40 minutes that its bench allowed at tt, so it now has
+100. The junction areas are not the cause: the settle deck cut to 2.6 us ran
+69.5 s with them and 70.3 s with every ad, as, pd, ps and the well diodes
+removed (tt, schematic, one run each). The cause is not found yet.
