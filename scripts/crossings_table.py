@@ -83,12 +83,11 @@ def main(argv):
         print("|---" * (len(names) + 1) + "|")
         for where in sorted(os.listdir(folder)):
             log = os.path.join(folder, where, "run.log")
-            if not os.path.isfile(log):
-                continue
-            found = read_log(log)
-            post = os.path.join(folder, where, "post.log")
-            if os.path.isfile(post):
-                found.update(read_log(post))
+            found = read_log(log) if os.path.isfile(log) else {}
+            for extra in ("post.log", "command.log"):
+                path = os.path.join(folder, where, extra)
+                if os.path.isfile(path):
+                    found.update(read_log(path))
             cells = ["%.4g" % found[n] if n in found else "none" for n in names]
             print("| %s | %s |" % (where, " | ".join(cells)))
         print()
