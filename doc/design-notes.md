@@ -287,3 +287,12 @@ and `top` passed the 40 minutes that its bench allowed at tt, so it now has
 100. The junction areas are not the cause: the settle deck cut to 2.6 us ran
 69.5 s with them and 70.3 s with every ad, as, pd, ps and the well diodes
 removed (tt, schematic, one run each). The cause is not found yet.
+
+**OTA gain at the swing drops at ff, 1.62 V, 125 C.** At the crossing of
+fast transistors, heat and the low supply, integrator 1's OTA keeps 67.7 dB
+at VOCM but gives 52.9 dB at +-0.235 V a side, against 68.1 to 68.8 dB at
+the three corners (`ota`, crossing x_ff_hot_lowv, schematic). VOCM sits at
+0.736 V there, so the outputs reach 0.50 and 0.97 V. The gain row, read at
+VOCM, holds; the plan's 66 dB at the peak swing does not. Not mended: the
+OTA is being drawn and its sizes are frozen. The fix belongs to the OTA's
+cascode bias or to VOCM with the supply, and is listed for the next round.
