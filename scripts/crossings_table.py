@@ -46,8 +46,8 @@ def main(argv):
     command, outs = argv[1], argv[2:]
     specs = [os.path.join(out, "spec") for out in outs]
     for spec in specs:
-        if not os.path.isfile(os.path.join(spec, "values.csv")):
-            raise SystemExit("crossings_table: no %s" % os.path.join(spec, "values.csv"))
+        if not os.path.isdir(spec):
+            raise SystemExit("crossings_table: no %s" % spec)
 
     print("# Corner crossings\n")
     print("Each block's shortest bench, run once outside CI at the crossings that the")
@@ -64,24 +64,32 @@ def main(argv):
     print("\n## Rows\n")
     print("| row | where | value | unit | netlist |")
     print("|---|---|---|---|---|")
+    unfinished = []
     for spec in specs:
+        if not os.path.isfile(os.path.join(spec, "values.csv")):
+            unfinished.append(spec)
+            continue
         with open(os.path.join(spec, "values.csv")) as f:
             for row in csv.DictReader(f):
                 print("| %s | %s | %s | %s | %s |" % (row["row"], row["where"], row["value"],
                                                       row["unit"], row["netlist"]))
 
+    for spec in unfinished:
+        print("\nThe run in %s was stopped before signoff wrote its rows; its figures"
+              " are in the tables below, where each one that did not print reads none." % spec)
+
     print("\n## Bench figures\n")
     missing = 0
     for bench, names in FIGURES.items():
         folders = [os.path.join(spec, bench) for spec in specs if os.path.isdir(os.path.join(spec, bench))]
-        folder = folders[0] if folders else None
-        if folder is None:
+        if not folders:
             print("%s: not run\n" % bench)
             missing += 1
             continue
         print("| %s | %s |" % (bench, " | ".join(names)))
         print("|---" * (len(names) + 1) + "|")
-        for where in sorted(os.listdir(folder)):
+        wheres = sorted((where, folder) for folder in folders for where in os.listdir(folder))
+        for where, folder in wheres:
             log = os.path.join(folder, where, "run.log")
             found = read_log(log) if os.path.isfile(log) else {}
             for extra in ("post.log", "command.log"):
