@@ -270,11 +270,13 @@ about 51 ns at every corner but ss_cold because the CMFB's disconnection
 doubled switches need no change.
 
 **Alias fit residual at ss_cold is the third harmonic.** The alias runs at
-ss_cold left a residual of 26.2 uV against a 446 uV alias step in sample 1
-(5.9 %, over the fit's 5 % bound) and 6.1 % in sample 2, against 3.5 uV (0.8 %) at tt (`alias`,
+ss_cold left residuals of 5.9, 6.1 and 6.3 % of the alias step in samples 1
+to 3 (26.2 uV against 446 uV in sample 1), over the fit's 5 % bound, so
+signoff voids the three runs (rejection 45.22, 45.64 and 45.59 dB as the
+fit prints them), against 3.5 uV (0.8 %) at tt (`alias`,
 schematic with wire loads). The residual is a clean tone: fitted at three
-times 1.9625 MHz it has 37.0 uV at ss_cold and 4.9 uV at tt, and the residual
-left after it is 4.0 and 0.6 uV. Cause: the input switches' resistance moves
+times 1.9625 MHz it has 36.4 to 37.9 uV at ss_cold and 4.9 uV at tt, and the
+residual left after it is 4.0 to 4.2 uV (under 1 %) and 0.6 uV. Cause: the input switches' resistance moves
 with the signal where only their NMOS half conducts, so the 0.4 V alias tone
 is tracked with a slightly signal-dependent delay, about -67 dB of third
 harmonic in the step; it aliases to 112.5 kHz, outside the band. The
