@@ -236,7 +236,8 @@ the latch regenerates and precharges (tt / ss_cold / ff_hot) and by -1.33 /
 before integrator 2's next transfer is 1.8 to 2.6 uV: the OTA absorbs the
 kick and no charge stays on Ci2. The 1 mV at the decision instant acts as a
 quantizer offset, which the loop shapes, and is smaller than the
-comparator's 3 mV offset sigma.
+comparator's offset sigma of 3.9 mV (`cmp_offset`, tt, 20 fixed-seed
+samples, 0.5 mV steps, -8.25 to +7.25 mV).
 
 **Bias currents against IBIAS.** The mirrors of `bias` deliver 0.999 /
 0.982 / 1.010 of IBIAS to each OTA's ib pin (tt / ss_cold / ff_hot, `ota`,
