@@ -50,6 +50,8 @@ def main(argv):
             raise SystemExit("crossings_table: no %s" % spec)
 
     print("# Corner crossings\n")
+    print("Written by scripts/crossings_table.py (make crossings); the crossing corners")
+    print("are those that `make crossings` writes into build/crossings.toml.\n")
     print("Each block's shortest bench, run once outside CI at the crossings that the")
     print("ranges allow, on the schematic with junction areas and estimated wire loads.")
     print("The table was written from the runs of this command:\n")
