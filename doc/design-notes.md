@@ -264,7 +264,8 @@ the latch regenerates and precharges (tt / ss_cold / ff_hot) and by -1.33 /
 before integrator 2's next transfer is 1.8 to 2.6 uV: the OTA absorbs the
 kick and no charge stays on Ci2. The 1 mV at the decision instant acts as a
 quantizer offset, which the loop shapes, and is smaller than the
-comparator's 3 mV offset sigma.
+comparator's offset sigma of 3.9 mV (`cmp_offset`, tt, 20 fixed-seed
+samples, 0.5 mV steps, -8.25 to +7.25 mV).
 
 **Bias currents against IBIAS.** The mirrors of `bias` deliver 0.999 /
 0.982 / 1.010 of IBIAS to each OTA's ib pin (tt / ss_cold / ff_hot, `ota`,
@@ -297,13 +298,32 @@ about 51 ns at every corner but ss_cold because the CMFB's disconnection
 50 ns into it is its last disturbance, as in the first cut. k = 4 and the
 doubled switches need no change.
 
-**Alias fit residual at ss_cold is the third harmonic.** The alias run at
-ss_cold, sample 1, left a residual of 26.2 uV against a 446 uV alias step
-(5.9 %, over the fit's 5 % bound), against 3.5 uV (0.8 %) at tt (`alias`,
+**Alias fit residual at ss_cold is the third harmonic.** The alias runs at
+ss_cold left residuals of 5.9, 6.1 and 6.3 % of the alias step in samples 1
+to 3 (26.2 uV against 446 uV in sample 1), over the fit's 5 % bound, so
+signoff voids the three runs (rejection 45.22, 45.64 and 45.59 dB as the
+fit prints them), against 3.5 uV (0.8 %) at tt (`alias`,
 schematic with wire loads). The residual is a clean tone: fitted at three
-times 1.9625 MHz it has 37.0 uV at ss_cold and 4.9 uV at tt, and the residual
-left after it is 4.0 and 0.6 uV. Cause: the input switches' resistance moves
+times 1.9625 MHz it has 36.4 to 37.9 uV at ss_cold and 4.9 uV at tt, and the
+residual left after it is 4.0 to 4.2 uV (under 1 %) and 0.6 uV. Cause: the input switches' resistance moves
 with the signal where only their NMOS half conducts, so the 0.4 V alias tone
 is tracked with a slightly signal-dependent delay, about -67 dB of third
 harmonic in the step; it aliases to 112.5 kHz, outside the band. The
 rejection figure moves little: 45.22 dB without the term, 45.16 dB with it.
+
+**Run time of the second cut.** The benches that hold integrator 1 run about
+three and a half times longer than in the first cut: `settle` about 3.3
+minutes a run (57 to 68 s), `alias` about 23 minutes a sample (334 to 432 s),
+and `top` passed the 40 minutes that its bench allowed at tt, so it now has
+100. The junction areas are not the cause: the settle deck cut to 2.6 us ran
+69.5 s with them and 70.3 s with every ad, as, pd, ps and the well diodes
+removed (tt, schematic, one run each). The cause is not found yet.
+
+**OTA gain at the swing drops at ff, 1.62 V, 125 C.** At the crossing of
+fast transistors, heat and the low supply, integrator 1's OTA keeps 67.7 dB
+at VOCM but gives 52.9 dB at +-0.235 V a side, against 68.1 to 68.8 dB at
+the three corners (`ota`, crossing x_ff_hot_lowv, schematic). VOCM sits at
+0.736 V there, so the outputs reach 0.50 and 0.97 V. The gain row, read at
+VOCM, holds; the plan's 66 dB at the peak swing does not. Not mended: the
+OTA is being drawn and its sizes are frozen. The fix belongs to the OTA's
+cascode bias or to VOCM with the supply, and is listed for the next round.
