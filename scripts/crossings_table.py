@@ -23,7 +23,7 @@ FIGURES = {
     "ota": ["gain_db", "gain_swing_db", "tail_margin_mv", "vcmi_v", "vocm_v", "ib1_ratio",
             "ib2_ratio", "cmfb_settle_periods", "startup_cm_err_mv"],
     "loop": ["pm_deg", "pm_int2_deg", "pm_cmfb_deg"],
-    "settle": ["time_ns", "worst_slot", "tail_margin_min_mv", "v1cm_kick_open_mv"],
+    "settle": ["time_ns", "worst_slot", "tail_sd_min_mv", "v1cm_kick_open_mv"],
     "kick": ["kick_diff_dec_uv", "kick_diff_uv", "kick_cm_mv"],
 }
 

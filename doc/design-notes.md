@@ -317,7 +317,15 @@ minutes a run (57 to 68 s), `alias` about 23 minutes a sample (334 to 432 s),
 and `top` passed the 40 minutes that its bench allowed at tt, so it now has
 100. The junction areas are not the cause: the settle deck cut to 2.6 us ran
 69.5 s with them and 70.3 s with every ad, as, pd, ps and the well diodes
-removed (tt, schematic, one run each). The cause is not found yet.
+removed (tt, schematic, one run each). Most of the rest is the machine's
+load, not the circuit: the first cut's settle deck, run again beside the
+second cut's runs with the load average at 6 to 8, took 392 s against its
+57 to 68 s in the first cut's CI, and the second cut's deck took 315 s in the
+same conditions (tt, schematic: 9,900 time points and 31,000 iterations, and
+the same within 1 % with the junction areas or the well diodes removed). The drawn core's
+extraction adds about 1.7 times on top (`settle`, tt: 8.7 minutes extracted
+against 5 minutes on the schematic, side by side). The CI time table in the
+README has the figures of a whole run.
 
 **OTA gain at the swing drops at ff, 1.62 V, 125 C.** At the crossing of
 fast transistors, heat and the low supply, integrator 1's OTA keeps 67.7 dB
