@@ -75,17 +75,27 @@ sim: all
 	signoff sim signoff/digsieve.toml $(BENCH) --corner $(CORNER)
 
 # signoff's verdict decides: SIGNOFF FAIL or ERROR exits non-zero and fails
-# this target; the pending list is printed either way.
+# this target; the pending list is printed either way. The configurations run
+# side by side: the drawn core's fills the cores that the modulator's long
+# whole-circuit runs leave idle.
 test: all
 	@echo "== measurement tests"
 	python3 tests/run.py
 	@mkdir -p build && python3 scripts/gen_int1_core.py $(INT1_WIRE_LOADS) build/int1_core.check.spice && \
 	    cmp -s build/int1_core.check.spice cells/int1_core.spice || \
 	    { echo "cells/int1_core.spice differs from what scripts/gen_int1_core.py writes"; exit 1; }
-	@status=0; \
+	@mkdir -p build/ci; status=0; \
 	for c in $(CONFIGS); do \
-	    echo "== signoff run $$c"; \
-	    signoff run $$c || status=$$?; \
+	    name=$$(basename $$c .toml); \
+	    echo "== signoff run $$c started, log in build/ci/$$name.log"; \
+	    { signoff run $$c > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.status; } & \
+	done; \
+	wait; \
+	for c in $(CONFIGS); do \
+	    name=$$(basename $$c .toml); \
+	    echo "== signoff run $$c"; cat build/ci/$$name.log; \
+	    code=$$(cat build/ci/$$name.status 2>/dev/null || echo 1); \
+	    [ "$$code" = 0 ] || status=$$code; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
