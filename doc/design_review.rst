@@ -28,33 +28,33 @@ capacitance-only extraction in the same bench.
        DAC takes its reference while tracking, and the REFP and integrator 2
        input switches have their PMOS well on the driven side.
      - ``switch`` rows ``switch_ronc`` and ``switch_off``, every corner
-     - @R1
+     - closed: worst Ron*C 0.27 / 14.2 / 0.12 ns against 25 ns, and each switch off by at least 4.48 decades (``switch``, schematic)
    * - R2
      - The PMOS-input OTA's tail leaves saturation at ss_cold.
      - high
      - VCMI from a replica in ``bias``; the pair's well on its common source.
      - ``ota`` prints ``tail_margin_mv``
-     - @R2
+     - closed: tail margin 91.3 / 83.3 / 380 mV, held at 80 mV by the project row ``ota_tail_margin`` (``ota``, schematic)
    * - R3
      - Reset sets no common-mode point, and the CMFB starts from a rail.
      - high
      - Reset ties the summing nodes to VCMI and shorts the outputs; every
        phase runs during reset.
      - ``top`` from CMFB nodes at VDD; row ``cmfb_startup``
-     - @R3
+     - closed: v1's common mode at period 8 is 0.817 / 0.752 V at tt / ss_cold (``top``, schematic); CMFB settles in 4 / 6 / 4 periods against 8 (``ota``)
    * - R4
      - The comparator races DAC2 at ff_hot.
      - high
      - DAC2 transfers in s0 to s3, the comparator fires at s5.
      - ``top`` prints ``race_ns``
-     - @R4
+     - closed: 50.2 / 50.6 ns at tt / ss_cold (``top``, schematic)
    * - R5
      - Sampling skew between branches is never checked.
      - medium
      - Every phase is a flop output, the first gate of every driver is the
        same, and the alias bench applies 20 ps in the worst sign pattern.
      - ``alias``; the flow's ``phase_skew_ps``
-     - @R5
+     - alias: closed. flow: open, not built (``phase-skew`` in the pending list)
    * - R6
      - One IBIAS pin feeds two OTAs, and no cell makes VCMI.
      - high
@@ -66,13 +66,13 @@ capacitance-only extraction in the same bench.
      - high
      - ``int2`` carries sump and sumn.
      - ``top`` ones density
-     - @R7
+     - closed: ones density 0.734 at tt and ss_cold (``top``, schematic)
    * - R8
      - The settle bench leaves out DAC1, the largest step.
      - medium
      - ``settle`` holds ``dac``; slot 1 is branch 1 plus DAC1.
      - ``settle`` names its worst slot
-     - @R8
+     - closed: slot 1 carries DAC1; the worst slot is printed by each run
    * - R9
      - AC benches have no DC operating point with an SC CMFB.
      - medium
@@ -92,26 +92,26 @@ capacitance-only extraction in the same bench.
      - Budget rebuilt; summing-side plates and wires see only their own
        branch or a guard.
      - ``alias`` on the extracted core; the coupling report of the extraction
-     - @R11
+     - closed on the drawn core: worst branch 0.096 fF against 0.5 fF (``make coupling``, Magic extraction); rejection on the extraction in the README
    * - R12
      - The benches would overrun CI's time.
      - medium
      - Ideal phases into ``nonov`` in alias and settle, d_cosim in ``top``
        only, capacitance-only extraction.
      - README's CI time table
-     - @R12
+     - open: the sum of CPU time is above the three hours that a machine of two cores allows; the README's CI time table gives each bench's cost
    * - R13
      - Integrator swings were understated.
      - medium
      - a1 = 0.2; the OTA's gain read at the peak swing.
      - ``ota`` prints ``gain_swing_db``
-     - @R13
+     - shown: 68.8 / 68.1 / 68.8 dB at +-0.235 V a side (``ota``, schematic); 52.9 dB at the ff, 1.62 V, 125 C crossing, listed as ``plan-gain-swing``
    * - R14
      - The noise stretch row has no room for 1/f noise.
      - low
      - Larger unit capacitor (C1) and the input pair sized for 1/f.
      - ``noise`` at every corner
-     - @R14
+     - stretch met: 91.3 / 72.4 / 88.1 uV against 100 uV (``noise``, schematic)
    * - R15
      - The SNDR tone choice moves the answer by 4 dB.
      - medium
@@ -130,13 +130,13 @@ capacitance-only extraction in the same bench.
      - high
      - Project row ``transfer_settling_hot``.
      - ``settle`` at ss_cold with 125 C
-     - @S2
+     - closed: 50.5 ns on the schematic; the extracted figure is in the README
    * - S3
      - The settle bench leaves out the largest step and integrator 2's load.
      - medium
      - Slot 1 with DAC1 adding to branch 1, integrator 2 and DAC2 on v1.
      - ``settle``
-     - @S3
+     - closed: int2's switch kick on v1 is common mode, within 3.7 mV after 20 ns (design notes)
    * - C1
      - The kit varies a MIM unit by 2.8 % / sqrt(W L): 0.76 % for the
        3.7 um unit, and about one part in five misses 45 dB.
@@ -144,20 +144,20 @@ capacitance-only extraction in the same bench.
      - 5.2 um unit (0.54 %); the OTA of integrator 1 at k = 4, the branch
        switches and drivers scaled with it.
      - ``make mismatch``: ``alias`` at tt on 30 fixed-seed samples
-     - @C1
+     - fixed in the cells. The 30-sample record has not been run (``mismatch-alias`` in the pending list); three samples a corner run in CI
    * - C2
      - Schematics run with no junction areas and no wire loads.
      - medium
      - ad, as, pd and ps on every MOSFET; wire-load estimates in the cells,
        dropped by the drawn core.
      - every row rerun; README gives both columns
-     - @C2
+     - closed: the README gives the first cut, the second cut's schematic and the extraction side by side
    * - C3
      - No run covers the corner crossings.
      - medium
      - Each block's shortest bench at the crossings, outside CI.
      - ``make crossings``, ``doc/crossings.md``
-     - @C3
+     - closed: every row met at the four crossings; one plan figure missed (``plan-gain-swing``)
    * - C4
      - A planted switch fault goes uncaught, since the switch bench measures
        only the on state.
@@ -165,14 +165,14 @@ capacitance-only extraction in the same bench.
      - The switch bench reads its sizes from the cells and measures each
        switch off at both ends of its range.
      - row ``switch_off``; fault ``tgate_pmos_gate``
-     - @C4
+     - closed: the switch bench reads its sizes from the cells; ``tgate_pmos_gate`` reads 0.81 to 1.52 decades against 3 and is caught
    * - C5
      - The project's measurements have no tests.
      - medium
      - Tests of each measurement: a known answer, both orders where a worst
        is picked, a missing or garbled input that fails.
      - ``tests/run.py`` in CI
-     - @C5
+     - closed: 38 tests, run by ``make test``
    * - C6
      - The summing nodes' common mode follows the input's: the OTA's tail is
        25 mV into triode at ss_cold with the input 0.15 V above VCM.
@@ -180,21 +180,21 @@ capacitance-only extraction in the same bench.
      - Each branch's p and n left plates are shorted in transfer.
      - ``settle`` and ``ota`` at ss_cold with the input common mode at
        VCM - 0.15 V and VCM + 0.15 V
-     - @C6
+     - closed: 42.5 / 41.7 ns at -0.15 / +0.15 V and tail margin 83.5 / 83.2 mV (ss_cold, schematic); the worse of each is a project row
    * - C7
      - The alias fit takes in the reset release, an outlier of up to 2.3 mV.
      - medium
      - The fitted periods start one period after reset; the fit fails the run
        when its residual passes 5 % of the alias step.
      - ``alias`` prints ``al_resid_ratio``; the fit's tests plant an outlier
-     - @C7
+     - closed: the fit starts one period after reset, takes the tone's third harmonic as its own term, and fails the run above 5 % of the alias step
    * - C8
      - The CMFB's refresh and connect phases overlap at each edge.
      - low
      - The precharge side runs from the driver's s pair, the connect side
        from its t pair.
      - ``settle`` (kick at slot 4)
-     - @C8
+     - closed: the CMFB's precharge pair comes from its driver's s and sb
    * - C9
      - ph_t1 drives two first gates, so branch 1 samples 30 to 40 ps late.
      - medium

@@ -335,3 +335,33 @@ the three corners (`ota`, crossing x_ff_hot_lowv, schematic). VOCM sits at
 VOCM, holds; the plan's 66 dB at the peak swing does not. Not mended: the
 OTA is being drawn and its sizes are frozen. The fix belongs to the OTA's
 cascode bias or to VOCM with the supply, and is listed for the next round.
+
+## The drawn core in the modulator's benches
+
+**A device probe voids the settle run on the extraction.** With the drawn
+core in `signoff/digsieve.toml`, every settle run stopped with "no such
+device or model name m.xi1.xota.xa.xmpt1" (`settle`, tt, extracted). Cause:
+the deck read the OTA tail's saturation voltage from its schematic device,
+and the extraction renumbers devices. Fix: the settle bench prints the
+tail's least source-drain voltage from its net, which signoff maps to the
+extraction; the margin itself is held by the `ota` bench's rows.
+
+**The design bench of the clock generator never ran.** `cosim_check` had no
+`.include` of `clkgen_cosim`, so ngspice stopped on an unknown subcircuit
+the first time a row asked for it (`cosim_check`, tt). Fix: the include, and
+the row `cosim_phases` that holds every edge within 1 ns of the timing table.
+
+**Planted faults no longer applied.** The switch faults were patches of the
+first cut's `tgate` and `tgwell`; the junction areas changed the lines they
+edit, so `patch` refused both, which signoff counts as a failed fault, not a
+catch. Fix: both patches written again against the current cells, and each
+checked at the three corners: `tgate_pmos_gate` reads 0.81 to 1.52 decades
+on `switch_off` (limit 3), `tgwell_pmos_gate` 127 us of Ron*C at ss_cold
+(`switch`, schematic).
+
+**The switch bench could not see a switch that never opens.** With the
+plain TG's PMOS gate on en, the on-state Ron*C moved only from 13.9 to
+14.8 ns at ss_cold (first cut). Fix: the bench measures each switch off at
+both ends of its range, with the sizes it reads from the cells; a clean
+switch is off by 4.5 to 6.9 decades over its worst on resistance, the
+faulty one by 0.8 to 1.5.
