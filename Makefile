@@ -33,18 +33,23 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH     ?= top
 CORNER    ?= tt
 
-# The drawn core's extraction carries its wiring; INT1_WIRE_LOADS=--wire-loads
-# writes the schematic with the estimates instead, for schematic-only runs.
+# The committed cell is the drawn core's LVS reference and carries no wiring;
+# the modulator's benches simulate build/int1_core_wired.spice, the same cell
+# with the estimated wiring of its tap array.
 INT1_WIRE_LOADS ?=
 
 all: cells layout cosim
 
 # The tap array is written by a script (178 unit-capacitor lines); the
 # committed cell must equal what the script writes.
-cells: cells/int1_core.spice
+cells: cells/int1_core.spice build/int1_core_wired.spice
 
 cells/int1_core.spice: scripts/gen_int1_core.py
 	python3 scripts/gen_int1_core.py $(INT1_WIRE_LOADS) $@
+
+build/int1_core_wired.spice: scripts/gen_int1_core.py
+	@mkdir -p build
+	python3 scripts/gen_int1_core.py --wire-loads $@
 
 LAYOUT_GDS := build/layout/int1_core.gds
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

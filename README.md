@@ -12,9 +12,11 @@ hand-written SPICE on the kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1; the
 ten-phase clock generator is SystemVerilog, run in ngspice through d_cosim
 and Verilator.
 
-This is the first cut: every block as schematic transistors, working
-together at the three corners. The drawn core, the model, the logic's own
-benches and the flow are not built yet (`signoff/pending` lists them).
+This is the second cut. The first integrator, `int1_core`, is drawn in
+Magic and signed off on its extraction (DRC, LVS and settling); the
+modulator's benches still hold its schematic with estimated wiring. The
+model, the clock generator's own benches and its flow are not built yet
+(`signoff/pending` lists them).
 
 ## Block diagram
 
@@ -37,60 +39,93 @@ benches and the flow are not built yet (`signoff/pending` lists them).
 Loop (architecture section 2): v1 += 0.2 (u - d), v2 += 0.625 v1 - 0.25 d,
 d = sign(v2); NTF (1 - z^-1)^2.
 
+
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from
-`signoff run signoff/digsieve.toml` as CI runs it (bench named in each row),
-at tt (1.8 V, 27 C, 10 uA), ss_cold (1.62 V, -40 C, 8 uA, caps high) and
-ff_hot (1.98 V, 125 C, 12 uA, caps low). Limits are the specification's.
+You find three sources side by side below. The first cut is the schematic
+of the previous round, with no junction areas and no wire loads. The second
+cut's schematic carries junction areas on every MOSFET and estimated wire
+loads (figures from `signoff sim` of each bench). The extracted column runs
+the same benches with the drawn core's capacitance-only extraction in place
+of its schematic, from `signoff run` as CI runs it. Each cell gives tt /
+ss_cold / ff_hot: tt is 1.8 V, 27 C, 10 uA; ss_cold 1.62 V, -40 C, 8 uA,
+caps high; ff_hot 1.98 V, 125 C, 12 uA, caps low. Limits are the
+specification's.
 
-| row (bench) | limit | tt | ss_cold | ff_hot | status |
+| row (bench) | limit | first cut, schematic | second cut, schematic | extracted core | status |
 |---|---|---|---|---|---|
-| alias rejection at 1.9625 MHz, 3 fixed-seed mismatch samples (`alias`) | >= 40 dB | 44.51 / 46.12 / 46.98 | 45.10 / 46.57 / 47.73 | 44.84 / 46.67 / 48.16 | met on the schematic; extracted core not built |
-| alias rejection, stretch (`alias`) | >= 45 dB | 44.51 worst | 45.10 worst | 44.84 worst | missed at tt and ff_hot sample 1 (stretch) |
-| charge transfer to 0.1 %, worst slot (`settle`) | <= 80 ns | 51.1 | 50.7 | 50.6 | met on the schematic; extracted core not built |
-| same, ss at 125 C, 1.62 V, 8 uA (`settle`, project row, second review case 2) | <= 80 ns | | 53.1 | | met |
-| OTA DC gain at VOCM (`ota`, integrator 1's OTA) | >= 60 dB | 69.9 | 69.1 | 70.7 | met |
-| OTA gain at +-0.235 V per side (`ota`, review R13) | (plan 66 dB) | 68.8 | 68.1 | 68.8 | |
-| phase margin, integration loop, worst slot (`loop`) | >= 55 deg | 86.5 | 86.0 | 85.9 | met |
-| phase margin, integrator 2 / CMFB (`loop`) | (shown) | 88.1 / 97.3 | 87.6 / 106.9 | 87.6 / 97.4 | |
-| ones density, 0.4 V diff DC, periods 9-72 of 72 (`top`, whole modulator with clkgen through d_cosim) | 0.72..0.78 | 0.734 (47/64) | 0.766 (49/64) | 0.750 (48/64) | met |
-| total power from VDD, periods 9-72 (`top`, transient) | <= 1.5 mW at tt | 0.652 mW | 0.463 mW | 0.988 mW | met at tt (the row's only corner) |
-| output CM at period 8 from a rail start, v1 / v2 (`top`, review R3) | (shown) | 0.818 / 0.813 V | 0.771 / 0.760 V | 0.909 / 0.900 V | |
-| d change to DAC2's transfer end (`top`, review R4) | (plan >= 40 ns) | 50.3 ns | 50.6 ns | 50.1 ns | |
-| switch Ron*C, worst over its range (`switch`, project row, review R1) | <= 25 ns | 0.28 | 14.9 | 0.10 | met |
-| in-band noise, stretch (`noise`) | <= 100 uV | 195 | 126 | 113 | missed (stretch) |
-| SNDR (`model`) | >= 46 dB | | | | model not built |
-| model against transistors (`model`) | <= 3 dB | | | | model not built |
-| clock generator bench, reset test, flow | | | | | not built |
+| alias rejection at 1.9625 MHz, 3 fixed-seed mismatch samples a corner, worst (`alias`) | >= 40 dB | 44.51 / 45.10 / 44.84 | 45.30 / 45.16 / @AFF@ | not run in CI (see below) | met on the schematic |
+| the same, stretch | >= 45 dB | missed at tt and ff_hot | @ASTRETCH@ | | |
+| charge transfer to 0.1 %, worst slot (`settle`) | <= 80 ns | 51.1 / 50.7 / 50.6 | 50.93 / 40.96 / 51.25 | 60.50 / 63.46 / 58.47 | met |
+| the same at ss, 1.62 V, 8 uA, 125 C (`settle`, project row) | <= 80 ns | 53.1 | 50.50 | | met |
+| the same at ss_cold, input common mode VCM -0.15 / +0.15 V (`settle`, project row, C6) | <= 80 ns | | 42.51 / 41.69 | | met |
+| OTA DC gain at VOCM (`ota`) | >= 60 dB | 69.9 / 69.1 / 70.7 | 69.91 / 69.04 / 70.72 | | met |
+| OTA tail margin (`ota`, project row; ss_cold also at input CM +0.15 V) | >= 80 mV | 93 / 88 / 381 | 91.3 / 83.3 / 380; 83.2 | | met |
+| phase margin, integration loop, worst slot (`loop`) | >= 55 deg | 86.5 / 86.0 / 85.9 | 83.7 / 83.1 / 82.8 | | met |
+| phase margin, integrator 2 (`loop`) | >= 55 deg | 88.1 / 87.6 / 87.6 | 88.0 / 87.4 / 87.7 | | met |
+| phase margin, CMFB (`loop`) | >= 45 deg | 97.3 / 106.9 / 97.4 | 108 / 94.3 / 107 | | met |
+| CMFB start-up from a rail (`ota`) | <= 8 periods | 4 / 5 / 4 | 4 / 6 / 4 | | met |
+| ones density, 0.4 V diff DC, periods 9-72 (`top`) | 0.72..0.78 | 0.734 / 0.766 / 0.750 | 0.734 / 0.734 / @TFF@ | not run | met |
+| total power, periods 9-72 (`top`) | <= 1.5 mW at tt | 0.652 | 1.029 | | met |
+| in-band noise, stretch (`noise`, estimate from .noise) | <= 100 uV | 195 / 126 / 113 | 91.3 / 72.4 / 88.1 | | met |
+| switch Ron*C, worst (`switch`, project row) | <= 25 ns | 0.28 / 14.9 / 0.10 | 0.272 / 14.2 / 0.122 | | met |
+| switch off, decades over its on resistance, worst (`switch`, project row, C4) | >= 3 | | 5.99 / 4.48 / 4.88 | | met |
+| nonov gaps, smallest / largest copy (`nonov`, project rows) | >= 2 ns | | 2.59 / 3.29 / 2.39 (k = 1) | | met |
+| comparator errors and decision time (`comparator`, project rows) | 0, <= 20 ns | | 0 and 1.2 / 2.25 / 0.91 ns | | met |
+| kickback left on integrator 2 (`kick`, project row) | <= 100 uV | | 1.8 to 2.6 uV | | met |
+| clock generator phases through d_cosim (`cosim_check`, project row) | <= 1 ns | | 1e-12 ns | | met |
+| SNDR, model against transistors, clock generator bench, reset test, flow | | | | | not built |
 
-Other figures from the same run: OTA supply current 207 / 164 / 249 uA for
-integrator 1's OTA (k = 2), tail margin 93 / 88 / 381 mV, VCMI 0.562 /
-0.289 / 0.594 V, VOCM 0.820 / 0.737 / 0.900 V, CMFB settled from a rail in
-4 / 5 / 4 periods (`ota`). The alias bench prints each tap's complex share:
-at tt, sample 1 (the worst), the in-band shares are 0.517, -0.645, 1.248, -0.644, 0.522
-(ideal 0.52, -0.64, 1.24, -0.64, 0.52).
+The second cut's schematic figures come from `signoff sim` of each bench with
+the cells as committed; the alias figures at tt and ss_cold were fitted again
+with the committed fit, which takes the tone's third harmonic as its own
+term. The extracted settling figures come from `signoff run
+signoff/int1_core.toml` (SIGNOFF PASS, DRC and LVS clean, the planted layout
+fault caught). The modulator's benches run on the core's schematic with its
+estimated wiring, because on the extraction the nine alias runs and the
+three whole-circuit runs take longer than CI's two hours on this machine;
+`signoff/pending` (row `drawn-core-benches`) gives what was measured on the
+extraction. @EXTALIAS@
+
+Other figures: integrator 1's OTA draws 378 / 299 / 454 uA (k = 4), VCMI is
+0.563 / 0.294 / 0.595 V, the bias mirrors deliver 0.999 / 0.982 / 1.010 of
+IBIAS (`ota`). The comparator's offset sigma is 3.88 mV over 20 seeds at tt
+(`make mismatch`, `cmp_offset`, schematic); the 30-sample alias record of
+`make mismatch` has not been run. Every row also holds at the four corner
+crossings (`doc/crossings.md`), where one plan figure is missed: the OTA's
+gain at +-0.235 V a side falls to 52.9 dB at ff, 1.62 V, 125 C.
+
+The drawn core is described in `doc/int1_core_layout.md`. Its worst branch
+couples 0.096 fF from its summing side to other branches' input side,
+against 0.5 fF (`make coupling`), and each summing node carries about 450 fF
+of wiring, most of it the edges of Ci1's plates.
 
 ## Set-up and use
 
 Two commands, from the project's root, on a machine with the tools below:
 
     make top     # the main job: the whole modulator as transistors at the typical corner
-    make test    # the tests: builds everything, runs `signoff run` on each configuration, prints signoff/pending
+    make test    # the tests: builds everything, runs the measurement tests and `signoff run` on each configuration, prints signoff/pending
 
 `make test` is what CI (`.ci/run`) calls. `make sim BENCH=settle
-CORNER=ss_cold` runs one bench at one corner.
+CORNER=ss_cold` runs one bench at one corner. `make layout` draws the core,
+`make coupling` prints its summing-side coupling, `make picture` renders
+`doc/int1_core_layout.png`. Two records run outside CI: `make crossings`
+writes `doc/crossings.md`, and `make mismatch` runs the alias bench on 30
+and the comparator on 20 fixed-seed mismatch samples.
 
 **signoff** is a tool this project needs: the machine's tested sign-off
 command (`signoff help`). It simulates the benches at the corners of the
-locked limits (`signoff/digsieve.limits.toml`, an exact copy of the
-specification's lock) and judges each figure. Its last line is the verdict;
-only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means all that failed is
-on `signoff/pending`, the project's one list of what is not met or not built.
+locked limits (`signoff/digsieve.limits.toml` and
+`signoff/int1_core.limits.toml`, exact copies of the specification's lock),
+checks the drawn core's DRC and LVS, and judges each figure. Its last line is
+the verdict; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means all that
+failed is on `signoff/pending`, the project's one list of what is not met or
+not built.
 
 Other tools used where they lie: ngspice 45 (with XSPICE d_cosim and its
-vlnggen script), Verilator, g++, make, python3 (standard library only), the
-sky130A kit under `$PDK_ROOT`.
+vlnggen script), Verilator, Magic, Netgen, KLayout, g++, make, python3
+(standard library only), the sky130A kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -98,28 +133,31 @@ sky130A kit under `$PDK_ROOT`.
 |---|---|
 | `cells/` | one block a file: `tgate`, `tgwell` (TG with its PMOS well on one terminal), `nonov`, `bias`, `ota`, `int1_core` (written by `scripts/gen_int1_core.py`), `dac`, `int2`, `comparator`, `clkgen_cosim`, `digsieve` (top) |
 | `rtl/` | `clkgen.sv` (the ten-phase clock generator), `clkgen_cosim.sv` (its d_cosim wrapper) |
-| `benches/` | plain ngspice decks, one a bench, and the post scripts that fit their output |
-| `signoff/` | `digsieve.toml` (cells, benches, the project's own rows, faults), `digsieve.limits.toml` (locked), `pending` |
-| `tests/faults/` | planted faults (patches that signoff applies to a copy) |
-| `doc/` | `design-notes.md` (each design failure: what, cause, fix), `design_review.rst` (review findings and their runs), `int1_core_layout.md` (the drawn core) |
+| `benches/` | plain ngspice decks, one a bench, the post scripts that measure their output, and the switch bench's command |
+| `scripts/` | `gen_int1_core.py`, `int1_core.tcl` and `ota_layout.tcl` (the drawn core), `coupling.py`, `layout_picture.py`, the crossings and mismatch summaries |
+| `signoff/` | `digsieve.toml` (the modulator: cells, the drawn core's layout, benches, the project's own rows, faults), `int1_core.toml` (the drawn core: DRC, LVS, extraction, settling, its layout fault), the two locked limits files, `pending` |
+| `tests/` | `run.py` and the tests of every measurement the project writes; `cases/` their inputs; `faults/` the planted faults (patches that signoff applies to a copy) |
+| `doc/` | `design-notes.md` (each design failure: what, cause, fix), `design_review.rst` (review findings and their runs), `int1_core_layout.md` (the drawn core), `crossings.md` |
 
 ## CI time
 
-`.ci/run` on a clean clone, 8 cores (this machine): about 23 minutes in all;
-`signoff run` took 1,312 s (spec check), the benches below run eight at a time.
-Wall seconds of each bench run (from its run folder), and seconds per
-simulated 500 ns period for the long transients:
+No whole CI run finished in this session. The sign-off runs were timed
+from a CI run that was stopped and from single runs (8 cores, this
+machine):
 
-| bench | runs | wall time per run | per simulated period |
-|---|---|---|---|
-| `top` (72 periods, d_cosim, ~850 MOSFETs) | 3 corners | 772-891 s | 11-12 s |
-| `alias` (2 x 68 periods) | 3 corners x 3 samples | 334-432 s | 2.5-3.2 s |
-| `settle` (4.6 us) | 3 corners + the 125 C case | 57-68 s | |
-| `ota` | 3 | 6-7 s | |
-| `loop` | 3 | 3-4 s | |
-| `noise` | 3 | 2 s | |
-| `switch` | 3, and again for each planted fault | 0-1 s | |
+| run | time |
+|---|---|
+| `signoff run signoff/int1_core.toml`: DRC, LVS, extraction, 3 settle runs on the extraction, the layout fault | about 13 minutes beside the modulator's runs (spec check 750 s) |
+| `alias`, one run on the extracted core, eight side by side | about 62 minutes |
+| `alias`, 6 us of one run on an idle machine, extracted / schematic | 110 s / 68 s |
+| `alias`, one run on the schematic, eight side by side (estimate from the 6 us runs) | about 31 minutes |
+| `top`, one run on the schematic, beside other runs | about 52 minutes |
+| `settle`, one run on the schematic, beside other runs | 3 to 5 minutes |
 
-The nonov drivers are more than half of `top`'s devices. On a machine of two
-cores the same work takes about (9 x 400 + 3 x 870 + 300) / 2 s, near 55
-minutes: over the 30-minute aim, inside CI's limit.
+With the modulator on the schematic, `make test` should take about 90
+minutes on 8 cores: one wave of eight alias runs, then the ninth with the
+three whole-circuit runs, while the drawn core's configuration runs beside
+them. This is over the 30-minute aim and far over what a machine of two cores
+can do in CI's two hours. The CPU time goes to the transistor count: the
+nonov drivers are about half of `top`'s devices, and the extraction's
+fingers add 1.6 times to every step of the benches that hold the core.
