@@ -92,14 +92,14 @@ capacitance-only extraction in the same bench.
      - Budget rebuilt; summing-side plates and wires see only their own
        branch or a guard.
      - ``alias`` on the extracted core; the coupling report of the extraction
-     - closed on the drawn core: worst branch 0.096 fF against 0.5 fF (``make coupling``, Magic extraction); rejection on the extraction in the README
+     - coupling closed: worst branch 0.096 fF against 0.5 fF (``make coupling``, Magic extraction). Rejection on the extraction: open, outside CI (``drawn-core-benches`` in the pending list)
    * - R12
      - The benches would overrun CI's time.
      - medium
      - Ideal phases into ``nonov`` in alias and settle, d_cosim in ``top``
        only, capacitance-only extraction.
      - README's CI time table
-     - open: the sum of CPU time is above the three hours that a machine of two cores allows; the README's CI time table gives each bench's cost
+     - open: the sum of CPU time is far above the three hours that a machine of two cores allows, and the extraction does not fit CI at all; the README's CI time table gives each bench's cost
    * - R13
      - Integrator swings were understated.
      - medium
@@ -130,7 +130,7 @@ capacitance-only extraction in the same bench.
      - high
      - Project row ``transfer_settling_hot``.
      - ``settle`` at ss_cold with 125 C
-     - closed: 50.5 ns on the schematic; the extracted figure is in the README
+     - closed: 50.5 ns (``settle``, schematic)
    * - S3
      - The settle bench leaves out the largest step and integrator 2's load.
      - medium

@@ -365,3 +365,18 @@ plain TG's PMOS gate on en, the on-state Ron*C moved only from 13.9 to
 both ends of its range, with the sizes it reads from the cells; a clean
 switch is off by 4.5 to 6.9 decades over its worst on resistance, the
 faulty one by 0.8 to 1.5.
+
+**The drawn core's extraction does not fit CI's time.** With `int1_core`'s
+layout in the modulator's configuration, each alias run took about 62
+minutes with eight side by side (a CI run on this 8-core machine, stopped
+after the first of each run's two transients had taken 31 minutes), against
+the bench's 60-minute allowance and CI's 120 minutes for the whole run, the
+three whole-circuit runs still to come. Cause: Magic extracts every finger as
+its own MOSFET, 489 in the core against 130 in its schematic, and each step
+of the alias deck costs 1.6 times the schematic's (6 us of the deck on an
+idle machine: 110 s against 68 s, the same 8,300 time points and 36,000
+iterations). The machine's eight threads also give only about 3.3 runs'
+worth of throughput: the same 6 us took 264 s with eight runs side by side.
+Not mended yet: the modulator's benches hold the core's schematic with its
+estimated wiring, the extraction is signed off in its own configuration, and
+the next step is fewer, wider switch fingers (listed as `drawn-core-benches`).
