@@ -374,8 +374,8 @@ the bench's 60-minute allowance and CI's 120 minutes for the whole run, the
 three whole-circuit runs still to come. Cause: Magic extracts every finger as
 its own MOSFET, 489 in the core against 130 in its schematic, and each step
 of the alias deck costs 1.6 times the schematic's (6 us of the deck on an
-idle machine: 110 s against 68 s, the same 8,300 time points and 36,000
-iterations). The machine's eight threads also give only about 3.3 runs'
+idle machine: 110 s against 68 s, with 8,300 and 8,500 time points and 36,000
+and 37,000 iterations). The machine's eight threads also give only about 3.3 runs'
 worth of throughput: the same 6 us took 264 s with eight runs side by side.
 Not mended yet: the modulator's benches hold the core's schematic with its
 estimated wiring, the extraction is signed off in its own configuration, and
