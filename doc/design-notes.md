@@ -372,7 +372,7 @@ minutes with eight side by side (a CI run on this 8-core machine, stopped
 after the first of each run's two transients had taken 31 minutes), against
 the bench's 60-minute allowance and CI's 120 minutes for the whole run, the
 three whole-circuit runs still to come. Cause: the extraction holds every finger as
-its own MOSFET, 489 in the core against 130 in its schematic, and each step
+its own MOSFET, 489 in the core against 121 instances in its schematic, and each step
 of the alias deck costs 1.6 times the schematic's (6 us of the deck on an
 idle machine: 110 s against 68 s, with 8,300 and 8,500 time points and 36,000
 and 37,000 iterations). The machine's eight threads also give only about 3.3 runs'
