@@ -6,6 +6,8 @@ import math
 import os
 import sys
 
+from columns import ColumnError, read_rows
+
 T = 500e-9
 RESET_END = 2000e-9
 # The period after reset carries the release's charge: leave it out.
@@ -36,23 +38,13 @@ def skew_pattern(skew=10e-12, f_in=31.25e3, f_al=1.9625e6):
 
 
 def read(path):
-    t, v = [], []
-    with open(path) as f:
-        for number, line in enumerate(f, start=1):
-            parts = line.split()
-            if not parts:
-                continue
-            try:
-                tt, vv = float(parts[0]), float(parts[1])
-            except (ValueError, IndexError):
-                if number == 1:
-                    continue
-                raise FitError("%s line %d unreadable: %r" % (path, number, line.strip()))
-            t.append(tt)
-            v.append(vv)
-    if len(t) < 1000:
-        raise FitError("%s holds %d points" % (path, len(t)))
-    return t, v
+    try:
+        rows = read_rows(path, 2)
+    except ColumnError as err:
+        raise FitError(str(err))
+    if len(rows) < 1000:
+        raise FitError("%s holds %d points" % (path, len(rows)))
+    return [r[0] for r in rows], [r[1] for r in rows]
 
 
 def sample(t, v, times):

@@ -3,6 +3,8 @@
 import os
 import sys
 
+from columns import ColumnError, read_rows
+
 # Each window opens at the ideal phase's edge, so the driver's delay counts.
 WINDOWS = [2100e-9, 2600e-9, 3100e-9, 3600e-9, 4100e-9]
 HOLD = 395e-9
@@ -14,20 +16,11 @@ class MeasureError(Exception):
 
 
 def read(path):
-    t, v = [], []
-    with open(path) as f:
-        for number, line in enumerate(f, start=1):
-            p = line.split()
-            if not p:
-                continue
-            try:
-                t.append(float(p[0]))
-                v.append(float(p[1]))
-            except (ValueError, IndexError):
-                if number == 1:
-                    continue
-                raise MeasureError("%s line %d unreadable: %r" % (path, number, line.strip()))
-    return t, v
+    try:
+        rows = read_rows(path, 2)
+    except ColumnError as err:
+        raise MeasureError(str(err))
+    return [r[0] for r in rows], [r[1] for r in rows]
 
 
 def measure(t, v, out=print):

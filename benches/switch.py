@@ -6,6 +6,8 @@ import re
 import subprocess
 import sys
 
+from columns import ColumnError, read_rows
+
 # switch instances: (cell file, instance, what it serves, units, range in V)
 INT1 = "cells/int1_core.spice"
 DAC = "cells/dac.spice"
@@ -150,20 +152,13 @@ def deck(switches, header, netlist):
 
 
 def read_sweep(path):
-    rows = []
-    with open(path) as f:
-        for number, line in enumerate(f, start=1):
-            p = line.split()
-            if not p:
-                continue
-            try:
-                v, ron, _, roff = (float(x) for x in p[:4])
-            except ValueError:
-                raise BenchError("%s line %d unreadable: %r" % (path, number, line.strip()))
-            rows.append((v, ron, roff))
+    try:
+        rows = read_rows(path, 4)
+    except ColumnError as err:
+        raise BenchError(str(err))
     if len(rows) < 2:
         raise BenchError("%s holds %d points" % (path, len(rows)))
-    return rows
+    return [(r[0], r[1], r[3]) for r in rows]
 
 
 def figures(switches, caps, sweeps, out=print):

@@ -3,6 +3,8 @@
 import os
 import sys
 
+from columns import ColumnError, read_rows
+
 PERIODS = 72
 FIRST_COUNTED = 9
 
@@ -12,23 +14,10 @@ class MeasureError(Exception):
 
 
 def read(path):
-    rows, width = [], None
-    with open(path) as f:
-        for number, line in enumerate(f, start=1):
-            p = line.split()
-            if not p:
-                continue
-            try:
-                row = [float(x) for x in p]
-            except ValueError:
-                if number == 1:
-                    continue
-                raise MeasureError("%s line %d unreadable: %r" % (path, number, line.strip()))
-            if width is None:
-                width = len(row)
-            if len(row) != width or width < 10:
-                raise MeasureError("%s line %d has %d columns, 10 expected" % (path, number, len(row)))
-            rows.append(row)
+    try:
+        rows = read_rows(path, 10)
+    except ColumnError as err:
+        raise MeasureError(str(err))
     if len(rows) < 1000:
         raise MeasureError("%s holds %d rows" % (path, len(rows)))
     return rows
