@@ -44,7 +44,7 @@ stubs to its pins. The ports are labelled on their tracks at the left edge,
 | LVS against `cells/int1_core.spice` with `tgate` and `ota` | same run | 321 devices and 42 ports match |
 | summing-side coupling | `make coupling` | see below |
 | planted fault (a dummy wired into branch 1) | `signoff run signoff/int1_core.toml --only faults` | caught by LVS |
-| charge transfer to 0.1 %, worst slot, extracted core | `signoff run signoff/int1_core.toml` (settle bench) | 59.2 ns at tt, 72.1 ns at ss_cold, 58.0 ns at ff_hot, limit 80 ns |
+| charge transfer to 0.1 %, worst slot, extracted core | `signoff run signoff/int1_core.toml` (settle bench) | 60.50 ns at tt, 63.46 ns at ss_cold, 58.47 ns at ff_hot, limit 80 ns (with the second cut's bias cell) |
 
 `make coupling` extracts the core with `signoff extract` and runs
 `scripts/coupling.py`. For each branch it prints the capacitance from the
