@@ -66,7 +66,7 @@ capacitance-only extraction in the same bench.
      - high
      - ``int2`` carries sump and sumn.
      - ``top`` ones density
-     - closed: ones density 0.734 at tt and ss_cold (``top``, schematic)
+     - closed: ones density 0.734 at every corner (``top``, schematic)
    * - R8
      - The settle bench leaves out DAC1, the largest step.
      - medium
@@ -92,7 +92,7 @@ capacitance-only extraction in the same bench.
      - Budget rebuilt; summing-side plates and wires see only their own
        branch or a guard.
      - ``alias`` on the extracted core; the coupling report of the extraction
-     - coupling closed: worst branch 0.096 fF against 0.5 fF (``make coupling``, Magic extraction). Rejection on the extraction: open, outside CI (``drawn-core-benches`` in the pending list)
+     - coupling closed: worst branch 0.096 fF against 0.5 fF (``make coupling``, Magic extraction). Rejection on the extraction, outside CI: 45.27 and 45.93 dB at tt, samples 1 and 2; in CI it stays open (``drawn-core-benches`` in the pending list)
    * - R12
      - The benches would overrun CI's time.
      - medium
