@@ -7,7 +7,6 @@
 #   make coupling the drawn core's summing-side coupling and summing-node
 #                 wiring, from its extraction (signoff extract)
 #   make picture  doc/int1_core_layout.png from the GDS
-#   make unit     the tests of the project's own scripts
 #   make cosim    Verilator shared object of the clock generator for ngspice's
 #                 d_cosim (build/cosim/clkgen_cosim.so), made by ngspice's
 #                 vlnggen script from rtl/clkgen.sv and rtl/clkgen_cosim.sv.
@@ -36,7 +35,6 @@ CORNER    ?= tt
 # The committed cell is the drawn core's LVS reference and carries no wiring;
 # the modulator's benches simulate build/int1_core_wired.spice, the same cell
 # with the estimated wiring of its tap array.
-INT1_WIRE_LOADS ?=
 
 all: cells layout cosim
 
@@ -45,7 +43,7 @@ all: cells layout cosim
 cells: cells/int1_core.spice build/int1_core_wired.spice
 
 cells/int1_core.spice: scripts/gen_int1_core.py
-	python3 scripts/gen_int1_core.py $(INT1_WIRE_LOADS) $@
+	python3 scripts/gen_int1_core.py $@
 
 build/int1_core_wired.spice: scripts/gen_int1_core.py
 	@mkdir -p build
@@ -86,7 +84,7 @@ sim: all
 test: all
 	@echo "== measurement tests"
 	python3 tests/run.py
-	@mkdir -p build && python3 scripts/gen_int1_core.py $(INT1_WIRE_LOADS) build/int1_core.check.spice && \
+	@mkdir -p build && python3 scripts/gen_int1_core.py build/int1_core.check.spice && \
 	    cmp -s build/int1_core.check.spice cells/int1_core.spice || \
 	    { echo "cells/int1_core.spice differs from what scripts/gen_int1_core.py writes"; exit 1; }
 	@mkdir -p build/ci; status=0; \
