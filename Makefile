@@ -26,7 +26,7 @@ COSIM_DIR := build/cosim
 COSIM_SO  := $(COSIM_DIR)/clkgen_cosim.so
 CLKGEN_SV := rtl/clkgen.sv rtl/clkgen_cosim.sv
 
-.PHONY: all cells layout coupling picture cosim top sim test crossings mismatch clean clean-cosim
+.PHONY: all cells layout merged coupling picture cosim top sim test crossings mismatch clean clean-cosim
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH     ?= top
@@ -63,6 +63,16 @@ layout:
 	    rm -f $(LAYOUT_GDS); grep -B2 -A2 "^Error" build/layout/magic.log; \
 	    echo "make layout: the script failed, no GDS"; exit 1; fi
 	@grep "^int1_core:" build/layout/magic.log
+
+# The core's extraction (signoff extract: flat, with the schematic's net
+# names) with each MOSFET's parallel fingers as one instance (m = fingers),
+# so that the modulator's benches step 104 devices of the core, not 489.
+MERGED := build/merged/int1_core.spice
+
+merged: layout
+	signoff extract signoff/int1_core.toml int1_core
+	mkdir -p build/merged
+	python3 scripts/merge_fingers.py build/extracted/int1_core.spice cells/int1_core.spice $(MERGED)
 
 coupling: layout
 	signoff extract signoff/int1_core.toml int1_core

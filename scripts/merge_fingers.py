@@ -1,0 +1,106 @@
+"""Merge the parallel fingers of a Magic extraction."""
+import argparse
+import re
+import sys
+from collections import OrderedDict
+
+PARAM = re.compile(r"^(\w+)=([-+0-9.eE]+)$")
+SUMMED = ("ad", "as", "pd", "ps")
+
+
+class MergeError(Exception):
+    pass
+
+
+def ports_of(schematic, cell):
+    with open(schematic) as f:
+        text = f.read().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            ports = [w for w in words[2:] if "=" not in w]
+            if not ports:
+                raise MergeError("%s: .subckt %s has no ports" % (schematic, cell))
+            return ports
+    raise MergeError("%s holds no .subckt %s" % (schematic, cell))
+
+
+def parse_device(line):
+    words = line.split()
+    terms, params = [], OrderedDict()
+    for word in words[1:]:
+        match = PARAM.match(word)
+        if match:
+            params[match.group(1).lower()] = float(match.group(2))
+        elif params:
+            raise MergeError("unparsed device line: %s" % line.strip())
+        else:
+            terms.append(word)
+    if len(terms) != 5 or not all(k in params for k in SUMMED + ("w", "l")):
+        raise MergeError("unparsed device line: %s" % line.strip())
+    return terms, params
+
+
+def merge(lines):
+    """Group MOSFET fingers by model, W, L, gate, bulk and the drain-source pair."""
+    groups = OrderedDict()
+    others = []
+    for line in lines:
+        if line.startswith("X") and "fet_" in line:
+            terms, params = parse_device(line)
+            d, g, s, b, model = terms
+            key = (model, params["w"], params["l"], g, b, tuple(sorted((d, s))))
+            group = groups.setdefault(key, {"terms": terms, "count": 0,
+                                            "sums": dict.fromkeys(SUMMED, 0.0)})
+            group["count"] += 1
+
+            # a finger drawn the other way round adds its drain to the source
+            swapped = d != group["terms"][0]
+            for name in SUMMED:
+                target = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[name] if swapped else name
+                group["sums"][target] += params[name]
+        elif line.startswith(("X", "C")):
+            others.append(line.rstrip("\n"))
+        elif line.strip() and not line.startswith(("*", ".subckt", ".ends", ".end")):
+            raise MergeError("unexpected line: %s" % line.strip())
+    devices = []
+    for index, ((model, w, l, _, _, _), group) in enumerate(groups.items()):
+        n = group["count"]
+        each = " ".join("%s=%.9g" % (k, group["sums"][k] / n) for k in SUMMED)
+        devices.append("XM%d %s %s %s w=%.6g l=%.6g m=%d mult=%d"
+                       % (index, " ".join(group["terms"][:4]), model, each, w, l, n, n))
+    return devices, others
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("flat", help="the flat extraction, one line a finger")
+    parser.add_argument("schematic", help="the cell's schematic, for its port order")
+    parser.add_argument("output")
+    parser.add_argument("--cell", default="int1_core")
+    args = parser.parse_args(argv)
+    try:
+        ports = ports_of(args.schematic, args.cell)
+        with open(args.flat) as f:
+            lines = f.readlines()
+        devices, others = merge(lines)
+    except (OSError, MergeError) as err:
+        print("merge_fingers: %s" % err, file=sys.stderr)
+        return 1
+    fingers = sum(1 for l in lines if l.startswith("X") and "fet_" in l)
+    if not fingers:
+        print("merge_fingers: %s holds no MOSFET" % args.flat, file=sys.stderr)
+        return 1
+    with open(args.output, "w") as out:
+        out.write("* %s, extracted, parallel fingers merged by "
+                  "scripts/merge_fingers.py (generated)\n" % args.cell)
+        out.write(".subckt %s %s\n" % (args.cell, " ".join(ports)))
+        out.write("\n".join(devices + others) + "\n")
+        out.write(".ends %s\n" % args.cell)
+    print("merge_fingers: %d fingers into %d MOSFETs, %d other elements"
+          % (fingers, len(devices), len(others)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

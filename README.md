@@ -111,7 +111,9 @@ Two commands, from the project's root, on a machine with the tools below:
 
 `make test` is what CI (`.ci/run`) calls. `make sim BENCH=settle
 CORNER=ss_cold` runs one bench at one corner. `make layout` draws the core,
-`make coupling` prints its summing-side coupling, `make picture` renders
+`make coupling` prints its summing-side coupling, `make merged` writes its
+extraction with each transistor's fingers as one instance
+(build/merged/int1_core.spice, not used by sign-off yet), `make picture` renders
 `doc/int1_core_layout.png`. Two records run outside CI: `make crossings`
 writes `doc/crossings.md`, and `make mismatch` runs the alias bench on 30
 and the comparator on 20 fixed-seed mismatch samples.
@@ -155,6 +157,7 @@ machine):
 | `alias`, one run on the schematic, eight side by side (estimate from the 6 us runs) | about 31 minutes |
 | `top`, one run on the schematic, beside other runs | about 52 minutes |
 | `settle`, one run on the schematic, beside other runs | 3 to 5 minutes |
+| `alias`, one run on the extracted core at tt without mismatch, three side by side (CPU time) | 2,215 s at a 2 ns step, 1,976 s at 10 ns |
 
 With the modulator on the schematic, `make test` should take about 90
 minutes on 8 cores: one wave of eight alias runs, then the ninth with the

@@ -380,3 +380,21 @@ worth of throughput: the same 6 us took 264 s with eight runs side by side.
 Not mended yet: the modulator's benches hold the core's schematic with its
 estimated wiring, the extraction is signed off in its own configuration, and
 the next step is fewer, wider switch fingers (listed as `drawn-core-benches`).
+
+**A longer time step does not pay for the extraction.** With the alias
+deck's largest step raised from 2 ns to 5 ns and 10 ns, one run on the
+extraction at tt (no mismatch, three runs side by side) took 2,032 s and
+1,976 s of CPU against 2,215 s, and the alias step moved by 0.14 %
+(425.4, 426.0 and 425.4 uV; `alias`, tt, extracted). Cause: the time points
+follow the drivers' edges, not the step limit. The deck keeps 2 ns.
+
+**Fewer devices in the extracted core.** The OTA holds 148 of the 489
+extracted fingers, so wider switch fingers alone would save little. Each
+finger of one transistor shares its gate, bulk and drain-source pair with
+the others, so `make merged` takes the core's extraction from `signoff extract`
+(flat, with the schematic's net names) and writes each such group as one
+instance (m = fingers, junction areas and perimeters summed and
+shared out, capacitors untouched): 104 MOSFETs where the extraction has 489
+(`scripts/merge_fingers.py`, with its tests). Not yet in the modulator's
+configuration: it waits for a settle run against the signed-off extraction
+and one whole CI run.
