@@ -395,6 +395,8 @@ the others, so `make merged` takes the core's extraction from `signoff extract`
 (flat, with the schematic's net names) and writes each such group as one
 instance (m = fingers, junction areas and perimeters summed and
 shared out, capacitors untouched): 104 MOSFETs where the extraction has 489
-(`scripts/merge_fingers.py`, with its tests). Not yet in the modulator's
-configuration: it waits for a settle run against the signed-off extraction
-and one whole CI run.
+(`scripts/merge_fingers.py`, with its tests). On it the settle bench gives
+60.5 ns at tt, the figure of the signed-off extraction (60.50 ns; `settle`, tt,
+merged and extracted), 61.43 ns at 125 C and 60.27 ns with the input common
+mode 0.15 V low. Not yet in the modulator's configuration: it waits for its
+alias time and one whole CI run.
