@@ -72,7 +72,7 @@ MERGED := build/merged/int1_core.spice
 merged: layout
 	signoff extract signoff/int1_core.toml int1_core
 	mkdir -p build/merged
-	python3 scripts/merge_fingers.py build/extracted/int1_core.spice cells/int1_core.spice $(MERGED)
+	python3 scripts/merge_fingers.py build/extracted/int1_core.spice $(MERGED)
 
 coupling: layout
 	signoff extract signoff/int1_core.toml int1_core

@@ -12,19 +12,6 @@ class MergeError(Exception):
     pass
 
 
-def ports_of(schematic, cell):
-    with open(schematic) as f:
-        text = f.read().replace("\n+", " ")
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            ports = [w for w in words[2:] if "=" not in w]
-            if not ports:
-                raise MergeError("%s: .subckt %s has no ports" % (schematic, cell))
-            return ports
-    raise MergeError("%s holds no .subckt %s" % (schematic, cell))
-
-
 def parse_device(line):
     words = line.split()
     terms, params = [], OrderedDict()
@@ -45,8 +32,11 @@ def merge(lines):
     """Group MOSFET fingers by model, W, L, gate, bulk and the drain-source pair."""
     groups = OrderedDict()
     others = []
+    header = None
     for line in lines:
-        if line.startswith("X") and "fet_" in line:
+        if line.lower().startswith(".subckt"):
+            header = line.strip()
+        elif line.startswith("X") and "fet_" in line:
             terms, params = parse_device(line)
             d, g, s, b, model = terms
             key = (model, params["w"], params["l"], g, b, tuple(sorted((d, s))))
@@ -61,29 +51,28 @@ def merge(lines):
                 group["sums"][target] += params[name]
         elif line.startswith(("X", "C")):
             others.append(line.rstrip("\n"))
-        elif line.strip() and not line.startswith(("*", ".subckt", ".ends", ".end")):
+        elif line.strip() and not line.startswith(("*", ".ends", ".end")):
             raise MergeError("unexpected line: %s" % line.strip())
+    if header is None or len(header.split()) < 3:
+        raise MergeError("no .subckt line with ports")
     devices = []
     for index, ((model, w, l, _, _, _), group) in enumerate(groups.items()):
         n = group["count"]
         each = " ".join("%s=%.9g" % (k, group["sums"][k] / n) for k in SUMMED)
         devices.append("XM%d %s %s %s w=%.6g l=%.6g m=%d mult=%d"
                        % (index, " ".join(group["terms"][:4]), model, each, w, l, n, n))
-    return devices, others
+    return header, devices, others
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("flat", help="the flat extraction, one line a finger")
-    parser.add_argument("schematic", help="the cell's schematic, for its port order")
     parser.add_argument("output")
-    parser.add_argument("--cell", default="int1_core")
     args = parser.parse_args(argv)
     try:
-        ports = ports_of(args.schematic, args.cell)
         with open(args.flat) as f:
             lines = f.readlines()
-        devices, others = merge(lines)
+        header, devices, others = merge(lines)
     except (OSError, MergeError) as err:
         print("merge_fingers: %s" % err, file=sys.stderr)
         return 1
@@ -92,11 +81,11 @@ def main(argv=None):
         print("merge_fingers: %s holds no MOSFET" % args.flat, file=sys.stderr)
         return 1
     with open(args.output, "w") as out:
-        out.write("* %s, extracted, parallel fingers merged by "
-                  "scripts/merge_fingers.py (generated)\n" % args.cell)
-        out.write(".subckt %s %s\n" % (args.cell, " ".join(ports)))
+        out.write("* %s, parallel fingers merged by scripts/merge_fingers.py "
+                  "(generated)\n" % args.flat)
+        out.write(header + "\n")
         out.write("\n".join(devices + others) + "\n")
-        out.write(".ends %s\n" % args.cell)
+        out.write(".ends\n")
     print("merge_fingers: %d fingers into %d MOSFETs, %d other elements"
           % (fingers, len(devices), len(others)))
     return 0

@@ -12,10 +12,9 @@ SCRIPT = os.path.join(ROOT, "scripts", "merge_fingers.py")
 CASES = os.path.join(ROOT, "tests", "cases", "merge")
 
 
-def run(flat, schematic="schematic.spice"):
+def run(flat):
     out = os.path.join(tempfile.mkdtemp(), "core.spice")
-    done = subprocess.run([sys.executable, SCRIPT, os.path.join(CASES, flat),
-                           os.path.join(CASES, schematic), out, "--cell", "core"],
+    done = subprocess.run([sys.executable, SCRIPT, os.path.join(CASES, flat), out],
                           capture_output=True, text=True)
     text = open(out).read() if os.path.exists(out) else ""
     return done.returncode, text
@@ -54,8 +53,8 @@ class KnownAnswer(unittest.TestCase):
         self.assertIn("C0 a vss 1.5f", text)
         self.assertIn("X4 a b sky130_fd_pr__cap_mim_m3_1", text)
 
-    def test_ports_follow_the_schematic(self):
-        print("merge test: port order from the schematic")
+    def test_ports_kept(self):
+        print("merge test: the extraction's port line kept")
         code, text = run("flat.spice")
         self.assertIn(".subckt core a b g vss\n", text)
 
@@ -70,8 +69,8 @@ class BadInput(unittest.TestCase):
         self.assertEqual(run("garbled.spice")[0], 1)
 
     def test_cell_without_ports(self):
-        print("merge test: a schematic cell without ports fails")
-        self.assertEqual(run("flat.spice", "garbled.spice")[0], 1)
+        print("merge test: an extraction without ports fails")
+        self.assertEqual(run("noports.spice")[0], 1)
 
 
 if __name__ == "__main__":

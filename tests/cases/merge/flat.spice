@@ -1,6 +1,6 @@
 * merge_fingers test input: three fingers of one switch, the middle one drawn
 * the other way round, one finger of another length, a capacitor
-.subckt core
+.subckt core a b g vss
 X0 a g b vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=3 ps=8 w=2 l=0.15
 X1 b g a vss sky130_fd_pr__nfet_01v8 ad=5 pd=12 as=0 ps=0 w=2 l=0.15
 X2 a g b vss sky130_fd_pr__nfet_01v8 ad=0 pd=0 as=0 ps=0 w=2 l=0.15
