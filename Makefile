@@ -1,9 +1,15 @@
 # digsieve: build targets. Run from the project root.
 #
-#   make          everything that is built from source: the generated cell and
-#                 the clock generator's shared object
+#   make          everything that is built from source: the generated cell,
+#                 the drawn core, its extraction with merged fingers and the
+#                 clock generator's shared object
 #   make cells    cells/int1_core.spice from scripts/gen_int1_core.py
 #   make layout   build/layout/int1_core.gds, drawn by scripts/int1_core.tcl in Magic
+#   make extract  the drawn core's extraction (signoff extract), flat, with the
+#                 schematic's net names: build/extracted/int1_core.spice
+#   make merged   that extraction with each transistor's fingers as one
+#                 instance: build/merged/int1_core.spice, which the modulator's
+#                 benches simulate
 #   make coupling the drawn core's summing-side coupling and summing-node
 #                 wiring, from its extraction (signoff extract)
 #   make picture  doc/int1_core_layout.png from the GDS
@@ -26,17 +32,19 @@ COSIM_DIR := build/cosim
 COSIM_SO  := $(COSIM_DIR)/clkgen_cosim.so
 CLKGEN_SV := rtl/clkgen.sv rtl/clkgen_cosim.sv
 
-.PHONY: all cells layout merged coupling picture cosim top sim test crossings mismatch clean clean-cosim
+.PHONY: all cells layout extract merged coupling picture cosim top sim test crossings mismatch clean clean-cosim
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH     ?= top
 CORNER    ?= tt
 
 # The committed cell is the drawn core's LVS reference and carries no wiring;
-# the modulator's benches simulate build/int1_core_wired.spice, the same cell
-# with the estimated wiring of its tap array.
+# the modulator's benches simulate its extraction with merged fingers
+# (build/merged/int1_core.spice). build/int1_core_wired.spice, the same cell
+# with the estimated wiring of its tap array, is what the benches ran before
+# the core was drawn, kept for comparing the two.
 
-all: cells layout cosim
+all: cells layout merged cosim
 
 # The tap array is written by a script (178 unit-capacitor lines); the
 # committed cell must equal what the script writes.
@@ -65,18 +73,23 @@ layout:
 	@grep "^int1_core:" build/layout/magic.log
 
 # The core's extraction (signoff extract: flat, with the schematic's net
-# names) with each MOSFET's parallel fingers as one instance (m = fingers),
-# so that the modulator's benches step 104 devices of the core, not 489.
+# names), shared by the two targets below. Always rerun, since `layout` is.
+EXTRACTED := build/extracted/int1_core.spice
+
+extract: layout
+	signoff extract signoff/int1_core.toml int1_core
+
+# The extraction with each MOSFET's parallel fingers as one instance
+# (m = fingers), so that the modulator's benches step 104 devices of the
+# core, not 489.
 MERGED := build/merged/int1_core.spice
 
-merged: layout
-	signoff extract signoff/int1_core.toml int1_core
+merged: extract
 	mkdir -p build/merged
-	python3 scripts/merge_fingers.py build/extracted/int1_core.spice $(MERGED)
+	python3 scripts/merge_fingers.py $(EXTRACTED) $(MERGED)
 
-coupling: layout
-	signoff extract signoff/int1_core.toml int1_core
-	python3 scripts/coupling.py build/extracted/int1_core.spice
+coupling: extract
+	python3 scripts/coupling.py $(EXTRACTED)
 
 picture: layout
 	$(PYTHON_EXE) scripts/layout_picture.py $(LAYOUT_GDS) doc/int1_core_layout.png

@@ -31,7 +31,11 @@ Vrst rst_n 0 PWL(0 0 100n 0 100.2n {vdd})
 Xdut inp inn refp refn vcm ibias clk rst_n dout fs vdd 0 digsieve
 Cdout dout 0 100f
 Cfs fs 0 100f
-.ic v(xdut.xi1.xota.ctl)={vdd} v(xdut.xi2.xota.ctl)={vdd}
+* Integrator 1 is the drawn core's extraction, which is flat: its OTA's
+* control node is xota_ctl there, and signoff maps schematic names only on a
+* cell that the deck itself instantiates. ngspice 45 stops on an .ic whose
+* node is missing when its value is a parameter, so a wrong name is caught.
+.ic v(xdut.xi1.xota_ctl)={vdd} v(xdut.xi2.xota.ctl)={vdd}
 .save v(dout) v(fs) i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(xdut.ti)
 .control
 set wr_singlescale

@@ -144,7 +144,7 @@ capacitance-only extraction in the same bench.
      - 5.2 um unit (0.54 %); the OTA of integrator 1 at k = 4, the branch
        switches and drivers scaled with it.
      - ``make mismatch``: ``alias`` at tt on 30 fixed-seed samples
-     - fixed in the cells. The 30-sample record has not been run (``mismatch-alias`` in the pending list); three samples a corner run in CI
+     - fixed in the cells. Record (``make mismatch``, ``alias``, tt, merged extraction, 30 samples): mean 45.46 dB, sigma 0.24 dB, worst 45.00 dB, none under 40 dB, one under 45 dB. The spread is smaller than planned: the kit on this machine varies the 5.2 um unit by 0.090 % (``sw_mm_cmim`` = 4.7e-3 over sqrt(W L)), not 0.54 %. Three samples a corner run in CI
    * - C2
      - Schematics run with no junction areas and no wire loads.
      - medium

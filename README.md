@@ -13,9 +13,9 @@ ten-phase clock generator is SystemVerilog, run in ngspice through d_cosim
 and Verilator.
 
 This is the second cut. The first integrator, `int1_core`, is drawn in
-Magic and signed off on its extraction (DRC, LVS and settling); the
-modulator's benches still hold its schematic with estimated wiring. The
-model, the clock generator's own benches and its flow are not built yet
+Magic and signed off on its extraction (DRC, LVS and settling), and the
+modulator's benches simulate that extraction, with each transistor's
+fingers merged into one instance. The model, the clock generator's own benches and its flow are not built yet
 (`signoff/pending` lists them).
 
 ## Block diagram
@@ -91,9 +91,14 @@ layout key, read 45.27 and 45.93 dB (fit residual 0.3 % of the alias step).
 
 Other figures: integrator 1's OTA draws 378 / 299 / 454 uA (k = 4), VCMI is
 0.563 / 0.294 / 0.595 V, the bias mirrors deliver 0.999 / 0.982 / 1.010 of
-IBIAS (`ota`). The comparator's offset sigma is 3.88 mV over 20 seeds at tt
-(`make mismatch`, `cmp_offset`, schematic); the 30-sample alias record of
-`make mismatch` has not been run. Every row also holds at the four corner
+IBIAS (`ota`).
+
+Mismatch record (`make mismatch`, tt, outside CI): alias rejection over 30
+fixed-seed samples on the merged extraction has a mean of 45.46 dB, a sigma
+of 0.24 dB and a worst of 45.00 dB, none under 40 dB and one under 45 dB
+(architecture section 5 planned 42.2 dB at the 0.1 % point, at 0.54 % a
+unit; the kit's model gives the 5.2 um unit 0.090 %). The comparator's offset
+sigma is 3.88 mV over 20 seeds (`cmp_offset`, schematic). Every row also holds at the four corner
 crossings (`doc/crossings.md`), where one plan figure is missed: the OTA's
 gain at +-0.235 V a side falls to 52.9 dB at ff, 1.62 V, 125 C.
 
@@ -111,9 +116,10 @@ Two commands, from the project's root, on a machine with the tools below:
 
 `make test` is what CI (`.ci/run`) calls. `make sim BENCH=settle
 CORNER=ss_cold` runs one bench at one corner. `make layout` draws the core,
-`make coupling` prints its summing-side coupling, `make merged` writes its
-extraction with each transistor's fingers as one instance
-(build/merged/int1_core.spice, not used by sign-off yet), `make picture` renders
+`make coupling` prints its summing-side coupling, `make merged` (part of
+`make`) writes its extraction with each transistor's fingers as one instance
+(build/merged/int1_core.spice, which the modulator's benches simulate),
+`make picture` renders
 `doc/int1_core_layout.png`. Two records run outside CI: `make crossings`
 writes `doc/crossings.md`, and `make mismatch` runs the alias bench on 30
 and the comparator on 20 fixed-seed mismatch samples.

@@ -398,5 +398,31 @@ shared out, capacitors untouched): 104 MOSFETs where the extraction has 489
 (`scripts/merge_fingers.py`, with its tests). On it the settle bench gives
 60.5 ns at tt, the figure of the signed-off extraction (60.50 ns; `settle`, tt,
 merged and extracted), 61.43 ns at 125 C and 60.27 ns with the input common
-mode 0.15 V low. Not yet in the modulator's configuration: it waits for its
-alias time and one whole CI run.
+mode 0.15 V low. One alias run on it at tt, with no mismatch, took 453 s of
+CPU with six other runs beside it, against 2,215 s on the extraction as drawn
+(`alias`, tt, merged), and read 45.43 dB with the same alias step
+(425.3 uV against 425.4 uV). The merged extraction is now what the
+modulator's benches simulate (`signoff/digsieve.toml`, built by `make`).
+
+**The whole-circuit bench could not start on the extraction.** The first
+`top` run on the merged extraction stopped at once with ".ic syntax error"
+(`top`, tt, merged). Cause: the bench set the CMFB control node of
+integrator 1's OTA by its schematic name, `xdut.xi1.xota.ctl`. The
+extraction is flat, so that node is `xota_ctl`, and signoff maps schematic
+names only on a cell that the deck instantiates itself, not on one inside
+`digsieve`. ngspice 45 then stops on an `.ic` whose node is missing when its
+value is a parameter (a literal value only warns). Fix: the bench names the
+extraction's node, `xdut.xi1.xota_ctl`; a wrong name still stops the run.
+
+**The mismatch record is tighter than the plan.** Thirty fixed-seed samples
+of `alias` at tt on the merged extraction read a mean of 45.46 dB, a sigma of
+0.24 dB and a worst of 45.00 dB: none under 40 dB and one under 45 dB
+(`make mismatch`, 14,858 s of CPU, six runs side by side). The plan
+(architecture, section 5) expected a median of 46.8 dB with 16 % of parts
+under 45 dB, at 0.54 % a unit. Cause: the kit's MIM model on this machine
+draws each unit with a sigma of `sw_mm_cmim` / sqrt(W L) with `sw_mm_cmim` =
+4.7e-3, which is 0.090 % for the 5.2 um unit; three units in one operating
+point read 57.22, 57.28 and 57.29 fF. The mean sits 2 dB under the ideal
+taps' 47.4 dB, and the run without mismatch reads 45.43 dB: that loss is
+the same in every sample, and this record does not tell its cause. No change: the unit stays at
+5.2 um, the size that the plan's figure asks for.
