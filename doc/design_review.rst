@@ -92,14 +92,14 @@ capacitance-only extraction in the same bench.
      - Budget rebuilt; summing-side plates and wires see only their own
        branch or a guard.
      - ``alias`` on the extracted core; the coupling report of the extraction
-     - coupling closed: worst branch 0.096 fF against 0.5 fF (``make coupling``, Magic extraction). Rejection on the extraction, outside CI: 45.27 and 45.93 dB at tt, samples 1 and 2; in CI it stays open (``drawn-core-benches`` in the pending list)
+     - coupling closed: worst branch 0.096 fF against 0.5 fF (``make coupling``, Magic extraction). closed: rejection on the core's extraction (fingers merged) in CI, worst of 3 samples: 45.48 / 45.27 / 46.37 dB at tt / ss_cold / ff_hot (``alias``, CI run of commit bd7ec27)
    * - R12
      - The benches would overrun CI's time.
      - medium
      - Ideal phases into ``nonov`` in alias and settle, d_cosim in ``top``
        only, capacitance-only extraction.
      - README's CI time table
-     - open: the sum of CPU time is far above the three hours that a machine of two cores allows, and the extraction does not fit CI at all; the README's CI time table gives each bench's cost
+     - closed: with the core's extraction and its fingers merged, CI took 27 minutes on 8 cores and 8,408 s of CPU in all, under the three hours that a machine of two cores allows (CI run of commit bd7ec27); the README's CI time table gives each bench's cost
    * - R13
      - Integrator swings were understated.
      - medium

@@ -47,26 +47,28 @@ of the previous round, with no junction areas and no wire loads. The second
 cut's schematic carries junction areas on every MOSFET and estimated wire
 loads (figures from `signoff sim` of each bench). The extracted column runs
 the same benches with the drawn core's capacitance-only extraction in place
-of its schematic, from `signoff run` as CI runs it. Each cell gives tt /
+of its schematic (`signoff extract`, fingers merged by `make merged`), from
+the CI run of commit bd7ec27; the benches that do not hold the core have no
+figure there. Each cell gives tt /
 ss_cold / ff_hot: tt is 1.8 V, 27 C, 10 uA; ss_cold 1.62 V, -40 C, 8 uA,
 caps high; ff_hot 1.98 V, 125 C, 12 uA, caps low. Limits are the
 specification's.
 
 | row (bench) | limit | first cut, schematic | second cut, schematic | extracted core | status |
 |---|---|---|---|---|---|
-| alias rejection at 1.9625 MHz, 3 fixed-seed mismatch samples a corner, worst (`alias`) | >= 40 dB | 44.51 / 45.10 / 44.84 | 45.30 / 45.16 / 46.05 | tt, 2 samples: 45.27 / 45.93 (outside CI) | met |
-| the same, stretch | >= 45 dB | missed at tt and ff_hot | met: 45.30 / 45.16 / 46.05 | | |
+| alias rejection at 1.9625 MHz, 3 fixed-seed mismatch samples a corner, worst (`alias`) | >= 40 dB | 44.51 / 45.10 / 44.84 | 45.30 / 45.16 / 46.05 | 45.48 / 45.27 / 46.37 | met |
+| the same, stretch | >= 45 dB | missed at tt and ff_hot | met: 45.30 / 45.16 / 46.05 | met: 45.48 / 45.27 / 46.37 | met |
 | charge transfer to 0.1 %, worst slot (`settle`) | <= 80 ns | 51.1 / 50.7 / 50.6 | 50.93 / 40.96 / 51.25 | 60.50 / 63.46 / 58.47 | met |
-| the same at ss, 1.62 V, 8 uA, 125 C (`settle`, project row) | <= 80 ns | 53.1 | 50.50 | | met |
-| the same at ss_cold, input common mode VCM -0.15 / +0.15 V (`settle`, project row, C6) | <= 80 ns | | 42.51 / 41.69 | | met |
+| the same at ss, 1.62 V, 8 uA, 125 C (`settle`, project row) | <= 80 ns | 53.1 | 50.50 | 65.59 | met |
+| the same at ss_cold, input common mode VCM -0.15 / +0.15 V (`settle`, project row, C6) | <= 80 ns | | 42.51 / 41.69 | 63.46 / not run | met |
 | OTA DC gain at VOCM (`ota`) | >= 60 dB | 69.9 / 69.1 / 70.7 | 69.91 / 69.04 / 70.72 | | met |
 | OTA tail margin (`ota`, project row; ss_cold also at input CM +0.15 V) | >= 80 mV | 93 / 88 / 381 | 91.3 / 83.3 / 380; 83.2 | | met |
 | phase margin, integration loop, worst slot (`loop`) | >= 55 deg | 86.5 / 86.0 / 85.9 | 83.7 / 83.1 / 82.8 | | met |
 | phase margin, integrator 2 (`loop`) | >= 55 deg | 88.1 / 87.6 / 87.6 | 88.0 / 87.4 / 87.7 | | met |
 | phase margin, CMFB (`loop`) | >= 45 deg | 97.3 / 106.9 / 97.4 | 108 / 94.3 / 107 | | met |
 | CMFB start-up from a rail (`ota`) | <= 8 periods | 4 / 5 / 4 | 4 / 6 / 4 | | met |
-| ones density, 0.4 V diff DC, periods 9-72 (`top`) | 0.72..0.78 | 0.734 / 0.766 / 0.750 | 0.734 / 0.734 / 0.734 | not run | met |
-| total power, periods 9-72 (`top`) | <= 1.5 mW at tt | 0.652 | 1.029 (1.551 at ff_hot, where no row applies) | | met |
+| ones density, 0.4 V diff DC, periods 9-72 (`top`) | 0.72..0.78 | 0.734 / 0.766 / 0.750 | 0.734 / 0.734 / 0.734 | 0.766 / 0.750 / 0.766 | met |
+| total power, periods 9-72 (`top`) | <= 1.5 mW at tt | 0.652 | 1.029 (1.551 at ff_hot, where no row applies) | 1.032 (0.735 / 1.555 at ss_cold / ff_hot) | met |
 | in-band noise, stretch (`noise`, estimate from .noise) | <= 100 uV | 195 / 126 / 113 | 91.3 / 72.4 / 88.1 | | met |
 | switch Ron*C, worst (`switch`, project row) | <= 25 ns | 0.28 / 14.9 / 0.10 | 0.272 / 14.2 / 0.122 | | met |
 | switch off, decades over its on resistance, worst (`switch`, project row, C4) | >= 3 | | 5.99 / 4.48 / 4.88 | | met |
@@ -79,15 +81,13 @@ specification's.
 The second cut's schematic figures come from `signoff sim` of each bench with
 the cells as committed; the alias figures at tt and ss_cold were fitted again
 with the committed fit, which takes the tone's third harmonic as its own
-term. The extracted settling figures come from `signoff run
-signoff/int1_core.toml` (SIGNOFF PASS, DRC and LVS clean, the planted layout
-fault caught). The modulator's benches run on the core's schematic with its
-estimated wiring, because on the extraction the nine alias runs and the
-three whole-circuit runs take longer than CI's two hours on this machine;
-`signoff/pending` (row `drawn-core-benches`) gives what was measured on the
-extraction. Two alias samples at tt on the extraction, run outside CI with
-`signoff sim` and a copy of the configuration that gives the core its
-layout key, read 45.27 and 45.93 dB (fit residual 0.3 % of the alias step).
+term. In the extracted column, `signoff/digsieve.toml` simulates the core's
+extraction with merged fingers, and `signoff run signoff/int1_core.toml`
+judges the drawn core itself in the same CI run: SIGNOFF PASS, DRC and LVS
+clean, settling on its extraction as drawn 60.50 / 63.46 / 58.47 ns, the
+same as on the merged one, and the planted layout fault caught. On the
+merged extraction at tt without mismatch, `alias` reads 45.43 dB, and on the
+schematic with its estimated wiring 45.46 dB (`signoff sim`, outside CI).
 
 Other figures: integrator 1's OTA draws 378 / 299 / 454 uA (k = 4), VCMI is
 0.563 / 0.294 / 0.595 V, the bias mirrors deliver 0.999 / 0.982 / 1.010 of
@@ -144,31 +144,31 @@ vlnggen script), Verilator, Magic, Netgen, KLayout, g++, make, python3
 | `cells/` | one block a file: `tgate`, `tgwell` (TG with its PMOS well on one terminal), `nonov`, `bias`, `ota`, `int1_core` (written by `scripts/gen_int1_core.py`), `dac`, `int2`, `comparator`, `clkgen_cosim`, `digsieve` (top) |
 | `rtl/` | `clkgen.sv` (the ten-phase clock generator), `clkgen_cosim.sv` (its d_cosim wrapper) |
 | `benches/` | plain ngspice decks, one a bench, the post scripts that measure their output, and the switch bench's command |
-| `scripts/` | `gen_int1_core.py`, `int1_core.tcl` and `ota_layout.tcl` (the drawn core), `coupling.py`, `layout_picture.py`, the crossings and mismatch summaries |
+| `scripts/` | `gen_int1_core.py`, `int1_core.tcl` and `ota_layout.tcl` (the drawn core), `merge_fingers.py` (its extraction with merged fingers), `coupling.py`, `layout_picture.py`, the crossings and mismatch summaries |
 | `signoff/` | `digsieve.toml` (the modulator: cells, the drawn core's layout, benches, the project's own rows, faults), `int1_core.toml` (the drawn core: DRC, LVS, extraction, settling, its layout fault), the two locked limits files, `pending` |
 | `tests/` | `run.py` and the tests of every measurement the project writes; `cases/` their inputs; `faults/` the planted faults (patches that signoff applies to a copy) |
 | `doc/` | `design-notes.md` (each design failure: what, cause, fix), `design_review.rst` (review findings and their runs), `int1_core_layout.md` (the drawn core), `crossings.md` |
 
 ## CI time
 
-No whole CI run finished in this session. The sign-off runs were timed
-from a CI run that was stopped and from single runs (8 cores, this
-machine):
+`.ci/run` on a clean clone of commit bd7ec27 (this machine, 8 cores): CI
+passed in 27 minutes (1,620 s), with 8,408 s of CPU in all (`/usr/bin/time`
+of `.ci/run`). That is 2.3 hours of CPU, under the 3 hours that a machine of
+two cores can give in CI's 120 minutes. Each bench's cost in that run, as
+wall time a run with up to eight side by side:
 
-| run | time |
-|---|---|
-| `signoff run signoff/int1_core.toml`: DRC, LVS, extraction, 3 settle runs on the extraction, the layout fault | about 13 minutes beside the modulator's runs (spec check 750 s) |
-| `alias`, one run on the extracted core, eight side by side | about 62 minutes |
-| `alias`, 6 us of one run on an idle machine, extracted / schematic | 110 s / 68 s |
-| `alias`, one run on the schematic, eight side by side (estimate from the 6 us runs) | about 31 minutes |
-| `top`, one run on the schematic, beside other runs | about 52 minutes |
-| `settle`, one run on the schematic, beside other runs | 3 to 5 minutes |
-| `alias`, one run on the extracted core at tt without mismatch, three side by side (CPU time) | 2,215 s at a 2 ns step, 1,976 s at 10 ns |
+| run | runs | time a run |
+|---|---|---|
+| `alias`, merged extraction, 3 samples at each of 3 corners | 9 | 415 to 601 s |
+| `top`, the whole modulator, merged extraction | 3 | 877 to 1,006 s |
+| `settle`, merged extraction, three corners and two project rows | 5 | 77 to 91 s |
+| `signoff run signoff/int1_core.toml`: DRC, LVS, extraction, 3 settle runs on the extraction as drawn, the layout fault | 1 | spec check 253 s, the rest 35 s |
+| `ota`, `loop`, `noise`, `switch`, `nonov`, `comparator`, `kick`, `cosim_check` | 25 | short; all runs of `signoff/digsieve.toml` took 1,600 s of wall time in all |
 
-With the modulator on the schematic, `make test` should take about 90
-minutes on 8 cores: one wave of eight alias runs, then the ninth with the
-three whole-circuit runs, while the drawn core's configuration runs beside
-them. This is over the 30-minute aim and far over what a machine of two cores
-can do in CI's two hours. The CPU time goes to the transistor count: the
-nonov drivers are about half of `top`'s devices, and the extraction's
-fingers add 1.6 times to every step of the benches that hold the core.
+What was done about the cost: the extraction's 489 MOSFET fingers are merged
+into 104 instances (`make merged`). One `alias` run at tt on the merged
+extraction took 453 s of CPU and one on the schematic with estimated wiring
+496 s (`signoff sim`, one thread, with five or six other runs beside each);
+one on the extraction as drawn took 2,215 s in the previous round, with two
+beside it. The nonov drivers, 58 MOSFETs each, are now the
+largest share of the devices in `alias` and `top`.

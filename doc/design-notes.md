@@ -377,9 +377,8 @@ of the alias deck costs 1.6 times the schematic's (6 us of the deck on an
 idle machine: 110 s against 68 s, with 8,300 and 8,500 time points and 36,000
 and 37,000 iterations). The machine's eight threads also give only about 3.3 runs'
 worth of throughput: the same 6 us took 264 s with eight runs side by side.
-Not mended yet: the modulator's benches hold the core's schematic with its
-estimated wiring, the extraction is signed off in its own configuration, and
-the next step is fewer, wider switch fingers (listed as `drawn-core-benches`).
+Fix: the fingers merged, two notes below; until then the modulator's
+benches held the core's schematic with its estimated wiring.
 
 **A longer time step does not pay for the extraction.** With the alias
 deck's largest step raised from 2 ns to 5 ns and 10 ns, one run on the
