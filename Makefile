@@ -4,6 +4,8 @@
 #                 the drawn core, its extraction with merged fingers and the
 #                 clock generator's shared object
 #   make cells    cells/int1_core.spice from scripts/gen_int1_core.py
+#   make wired    build/int1_core_wired.spice: that cell with the estimated
+#                 wiring of its tap array, for comparing with the extraction
 #   make layout   build/layout/int1_core.gds, drawn by scripts/int1_core.tcl in Magic
 #   make extract  the drawn core's extraction (signoff extract), flat, with the
 #                 schematic's net names: build/extracted/int1_core.spice
@@ -32,7 +34,7 @@ COSIM_DIR := build/cosim
 COSIM_SO  := $(COSIM_DIR)/clkgen_cosim.so
 CLKGEN_SV := rtl/clkgen.sv rtl/clkgen_cosim.sv
 
-.PHONY: all cells layout extract merged coupling picture cosim top sim test crossings mismatch clean clean-cosim
+.PHONY: all cells wired layout extract merged coupling picture cosim top sim test crossings mismatch clean clean-cosim
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH     ?= top
@@ -40,18 +42,21 @@ CORNER    ?= tt
 
 # The committed cell is the drawn core's LVS reference and carries no wiring;
 # the modulator's benches simulate its extraction with merged fingers
-# (build/merged/int1_core.spice). build/int1_core_wired.spice, the same cell
-# with the estimated wiring of its tap array, is what the benches ran before
-# the core was drawn, kept for comparing the two.
+# (build/merged/int1_core.spice). `make wired` writes the same cell with the
+# estimated wiring of its tap array, the netlist that the benches ran before
+# the core was drawn (the README's second-cut schematic column); no target
+# of the build or of CI uses it.
 
 all: cells layout merged cosim
 
 # The tap array is written by a script (178 unit-capacitor lines); the
 # committed cell must equal what the script writes.
-cells: cells/int1_core.spice build/int1_core_wired.spice
+cells: cells/int1_core.spice
 
 cells/int1_core.spice: scripts/gen_int1_core.py
 	python3 scripts/gen_int1_core.py $@
+
+wired: build/int1_core_wired.spice
 
 build/int1_core_wired.spice: scripts/gen_int1_core.py
 	@mkdir -p build

@@ -32,9 +32,11 @@ Xdut inp inn refp refn vcm ibias clk rst_n dout fs vdd 0 digsieve
 Cdout dout 0 100f
 Cfs fs 0 100f
 * Integrator 1 is the drawn core's extraction, which is flat: its OTA's
-* control node is xota_ctl there, and signoff maps schematic names only on a
-* cell that the deck itself instantiates. ngspice 45 stops on an .ic whose
-* node is missing when its value is a parameter, so a wrong name is caught.
+* control node is xota_ctl there. signoff did not map the schematic's name
+* to it inside digsieve (it does in settle, where the deck holds the core
+* itself), so this bench runs on the extraction only. ngspice 45 stops on an
+* .ic whose node is missing when its value is a parameter, so a wrong name
+* is caught.
 .ic v(xdut.xi1.xota_ctl)={vdd} v(xdut.xi2.xota.ctl)={vdd}
 .save v(dout) v(fs) i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(xdut.ti)
 .control

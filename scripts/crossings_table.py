@@ -53,7 +53,8 @@ def main(argv):
     print("Written by scripts/crossings_table.py (make crossings); the crossing corners")
     print("are those that `make crossings` writes into build/crossings.toml.\n")
     print("Each block's shortest bench, run once outside CI at the crossings that the")
-    print("ranges allow, on the schematic with junction areas and estimated wire loads.")
+    print("ranges allow, on the netlists that signoff/digsieve.toml named when it ran")
+    print("(the rows table gives each row's netlist).")
     print("The table was written from the runs of this command:\n")
     for part in command.split(" && "):
         print("    %s" % part)

@@ -35,6 +35,8 @@ def merge(lines):
     header = None
     for line in lines:
         if line.lower().startswith(".subckt"):
+            if header is not None:
+                raise MergeError("more than one .subckt: %s" % line.strip())
             header = line.strip()
         elif line.startswith("X") and "fet_" in line:
             terms, params = parse_device(line)

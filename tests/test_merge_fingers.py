@@ -68,6 +68,10 @@ class BadInput(unittest.TestCase):
         print("merge test: a device line without its areas fails")
         self.assertEqual(run("garbled.spice")[0], 1)
 
+    def test_two_cells_fail(self):
+        print("merge test: an extraction with two cells fails")
+        self.assertEqual(run("twocells.spice")[0], 1)
+
     def test_cell_without_ports(self):
         print("merge test: an extraction without ports fails")
         self.assertEqual(run("noports.spice")[0], 1)

@@ -98,9 +98,12 @@ fixed-seed samples on the merged extraction has a mean of 45.46 dB, a sigma
 of 0.24 dB and a worst of 45.00 dB, none under 40 dB and one under 45 dB
 (architecture section 5 planned 42.2 dB at the 0.1 % point, at 0.54 % a
 unit; the kit's model gives the 5.2 um unit 0.090 %). The comparator's offset
-sigma is 3.88 mV over 20 seeds (`cmp_offset`, schematic). Every row also holds at the four corner
-crossings (`doc/crossings.md`), where one plan figure is missed: the OTA's
-gain at +-0.235 V a side falls to 52.9 dB at ff, 1.62 V, 125 C.
+sigma is 3.88 mV over 20 seeds (`cmp_offset`, schematic).
+
+Every row also holds at the four corner crossings (`doc/crossings.md`, run
+on the second cut's schematic with the core's estimated wiring, before the
+extraction went into the benches), where one plan figure is missed: the
+OTA's gain at +-0.235 V a side falls to 52.9 dB at ff, 1.62 V, 125 C.
 
 The drawn core is described in `doc/int1_core_layout.md`. Its worst branch
 couples 0.096 fF from its summing side to other branches' input side,
@@ -119,7 +122,8 @@ CORNER=ss_cold` runs one bench at one corner. `make layout` draws the core,
 `make coupling` prints its summing-side coupling, `make merged` (part of
 `make`) writes its extraction with each transistor's fingers as one instance
 (build/merged/int1_core.spice, which the modulator's benches simulate),
-`make picture` renders
+`make wired` writes the core's schematic with its estimated wiring (the
+netlist of the second-cut schematic column), `make picture` renders
 `doc/int1_core_layout.png`. Two records run outside CI: `make crossings`
 writes `doc/crossings.md`, and `make mismatch` runs the alias bench on 30
 and the comparator on 20 fixed-seed mismatch samples.

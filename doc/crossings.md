@@ -4,7 +4,8 @@ Written by scripts/crossings_table.py (make crossings); the crossing corners
 are those that `make crossings` writes into build/crossings.toml.
 
 Each block's shortest bench, run once outside CI at the crossings that the
-ranges allow, on the schematic with junction areas and estimated wire loads.
+ranges allow, on the netlists that signoff/digsieve.toml named when it ran
+(the rows table gives each row's netlist).
 The table was written from the runs of this command:
 
     signoff sim build/crossings.toml switch nonov comparator ota loop kick --corner x_ss_cold_typrc,x_ff_hot_lowv,x_ss_cold_lowrc,x_ff_hot_highrc -j 1 --out build/signoff/crossings_b

@@ -407,11 +407,12 @@ modulator's benches simulate (`signoff/digsieve.toml`, built by `make`).
 `top` run on the merged extraction stopped at once with ".ic syntax error"
 (`top`, tt, merged). Cause: the bench set the CMFB control node of
 integrator 1's OTA by its schematic name, `xdut.xi1.xota.ctl`. The
-extraction is flat, so that node is `xota_ctl`, and signoff maps schematic
-names only on a cell that the deck instantiates itself, not on one inside
-`digsieve`. ngspice 45 then stops on an `.ic` whose node is missing when its
+extraction is flat, so that node is `xota_ctl`. signoff maps a schematic
+name to the extraction's in `settle`, whose deck holds the core itself, but
+did not map it here, where the core sits inside `digsieve`. ngspice 45 then stops on an `.ic` whose node is missing when its
 value is a parameter (a literal value only warns). Fix: the bench names the
-extraction's node, `xdut.xi1.xota_ctl`; a wrong name still stops the run.
+extraction's node, `xdut.xi1.xota_ctl`; a wrong name still stops the run,
+and the bench no longer runs on the core's schematic.
 
 **The mismatch record is tighter than the plan.** Thirty fixed-seed samples
 of `alias` at tt on the merged extraction read a mean of 45.46 dB, a sigma of
