@@ -92,7 +92,7 @@ capacitance-only extraction in the same bench.
      - Budget rebuilt; summing-side plates and wires see only their own
        branch or a guard.
      - ``alias`` on the extracted core; the coupling report of the extraction
-     - coupling closed: worst branch 0.096 fF against 0.5 fF (``make coupling``, Magic extraction). closed: rejection on the core's extraction (fingers merged) in CI, worst of 3 samples: 45.48 / 45.27 / 46.37 dB at tt / ss_cold / ff_hot (``alias``, CI run of commit bd7ec27)
+     - closed. Coupling: worst branch 0.096 fF against 0.5 fF (``make coupling``, Magic extraction). Rejection on the core's extraction (fingers merged) in CI, worst of 3 samples: 45.48 / 45.27 / 46.37 dB at tt / ss_cold / ff_hot (``alias``, CI run of commit bd7ec27)
    * - R12
      - The benches would overrun CI's time.
      - medium

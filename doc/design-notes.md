@@ -409,8 +409,9 @@ modulator's benches simulate (`signoff/digsieve.toml`, built by `make`).
 integrator 1's OTA by its schematic name, `xdut.xi1.xota.ctl`. The
 extraction is flat, so that node is `xota_ctl`. signoff maps a schematic
 name to the extraction's in `settle`, whose deck holds the core itself, but
-did not map it here, where the core sits inside `digsieve`. ngspice 45 then stops on an `.ic` whose node is missing when its
-value is a parameter (a literal value only warns). Fix: the bench names the
+did not map it here, where the core sits inside `digsieve`. ngspice 45 then
+stops on an `.ic` whose node is missing when its value is a parameter (a
+literal value only warns). Fix: the bench names the
 extraction's node, `xdut.xi1.xota_ctl`; a wrong name still stops the run,
 and the bench no longer runs on the core's schematic.
 
@@ -424,5 +425,5 @@ draws each unit with a sigma of `sw_mm_cmim` / sqrt(W L) with `sw_mm_cmim` =
 4.7e-3, which is 0.090 % for the 5.2 um unit; three units in one operating
 point read 57.22, 57.28 and 57.29 fF. The mean sits 2 dB under the ideal
 taps' 47.4 dB, and the run without mismatch reads 45.43 dB: that loss is
-the same in every sample, and this record does not tell its cause. No change: the unit stays at
-5.2 um, the size that the plan's figure asks for.
+the same in every sample, and this record does not tell its cause. No
+change: the unit stays at 5.2 um, the size that the plan's figure asks for.
