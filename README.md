@@ -155,11 +155,21 @@ vlnggen script), Verilator, Magic, Netgen, KLayout, g++, make, python3
 
 ## CI time
 
-`.ci/run` on a clean clone of commit bd7ec27 (this machine, 8 cores): CI
-passed in 27 minutes (1,620 s), with 8,408 s of CPU in all (`/usr/bin/time`
-of `.ci/run`). That is 2.3 hours of CPU, under the 3 hours that a machine of
-two cores can give in CI's 120 minutes. Each bench's cost in that run, as
-wall time a run with up to eight side by side:
+`.ci/run` on clean clones (this machine, 8 cores; `/usr/bin/time` of
+`.ci/run`), every figure the same in the three runs:
+
+| commit | wall time | CPU time in all |
+|---|---|---|
+| bd7ec27 | 27 min 0 s | 8,408 s (2.3 hours) |
+| 43afecb | 26 min 44 s | 8,411 s |
+| feab15d | 36 min 28 s | 11,072 s (3.1 hours) |
+
+The first two fit the 3 hours of CPU that a machine of two cores can give in
+CI's 120 minutes; the third, with the same runs, took each run about a third
+longer and ends just above. It started a few seconds after a CI run that
+was stopped; whether that run left work behind was not checked. The margin is
+thin either way. Each bench's cost in the run of bd7ec27, as wall time a run
+with up to eight side by side:
 
 | run | runs | time a run |
 |---|---|---|
@@ -175,4 +185,4 @@ extraction took 453 s of CPU and one on the schematic with estimated wiring
 496 s (`signoff sim`, one thread, with five or six other runs beside each);
 one on the extraction as drawn took 2,215 s in the previous round, with two
 beside it. The nonov drivers, 58 MOSFETs each, are now the
-largest share of the devices in `alias` and `top`.
+largest share of the devices in `alias` and `top`, and the next lever.
