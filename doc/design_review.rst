@@ -99,7 +99,7 @@ capacitance-only extraction in the same bench.
      - Ideal phases into ``nonov`` in alias and settle, d_cosim in ``top``
        only, capacitance-only extraction.
      - README's CI time table
-     - closed, with a thin margin: with the core's extraction and its fingers merged, CI took 27 minutes on 8 cores and 8,408 s of CPU in all, under the three hours that a machine of two cores allows (CI runs of commits bd7ec27 and 43afecb); a third run (feab15d) took 11,072 s, just above; the README's CI time table gives each bench's cost, and the nonov drivers are the next lever
+     - open: with the core's extraction and its fingers merged, CI took 27 minutes on 8 cores and 8,408 s of CPU in all, under the three hours that a machine of two cores allows (CI runs of commits bd7ec27 and 43afecb), but two later runs of the same benches took 11,072 and 11,563 s (feab15d, cb70080), above it (``ci-cpu-time`` in the pending list); the README's CI time table gives each bench's cost, and the nonov drivers are the next lever
    * - R13
      - Integrator swings were understated.
      - medium
