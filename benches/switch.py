@@ -217,6 +217,7 @@ def main():
                 caps[int(m.group(1))] = float(m.group(2))
         if len(caps) != len(switches):
             raise BenchError("ngspice printed %d of %d capacitances" % (len(caps), len(switches)))
+        print("switch: reading sweep0.txt to sweep%d.txt in %s" % (len(switches) - 1, folder), flush=True)
         sweeps = [read_sweep(os.path.join(folder, "sweep%d.txt" % i)) for i in range(len(switches))]
         area, (w, l) = switches[0]["cap"]
         print("cu_ff = %.3f" % (caps[0] / (area / (w * l)) * 1e15))

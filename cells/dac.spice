@@ -1,18 +1,21 @@
 * dac: single-bit feedback DAC
 .subckt dac d db t tb s sb se sump sumn refp refn vcmi vdd vss n=25 cu=3.7
 
-* Take the reference while tracking, not in transfer: REFP at 0.85 V sits in
-* the switches' dead band at ss_cold, and the transfer then only shorts the two
-* left plates, which meet at VCM. d is settled from s5, about 240 ns before se
-* opens. With REFP = REFN = VCM the DAC adds no charge.
+* Take the reference while tracking, not in transfer: REFP sits in the
+* switches' dead band at ss_cold. The transfer only shorts the two left
+* plates, which meet at VCM. d is settled about 240 ns before se opens.
 
-* switch widths scale with the unit's area (5.2 um unit: twice the 3.7 um one's)
+* unit area over the 3.7 um unit's
 .param su={cu*cu/13.69}
+
+* junction areas, fingers of at most 5 um
 .func nfg(w) {max(1, ceil(w/5 - 1e-9))}
 .func jad(w) {ceil(nfg(w)/2)*w/nfg(w)*0.29}
 .func jas(w) {(nfg(w) + 1 - ceil(nfg(w)/2))*w/nfg(w)*0.29}
 .func jpd(w) {ceil(nfg(w)/2)*2*(w/nfg(w) + 0.29)}
 .func jps(w) {(nfg(w) + 1 - ceil(nfg(w)/2))*2*(w/nfg(w) + 0.29)}
+
+* switch widths, scaled with the unit's area
 .param wgn={max(0.42, 0.08*n*su)}
 .param wgp={max(0.42, 0.16*n*su)}
 .param we={0.12*n*su}
@@ -39,8 +42,7 @@ XNJ2 hnb hn   vss vss sky130_fd_pr__nfet_01v8 w={wgn} l=0.15 ad={jad(wgn)} as={j
 XPJ2 hnb hn   vdd vdd sky130_fd_pr__pfet_01v8 w={wgp} l=0.15 ad={jad(wgp)} as={jas(wgp)} pd={jpd(wgp)} ps={jps(wgp)}
 
 * reference precharge
-* The REFP switches' PMOS sits in its own n-well on REFP, free of body
-* effect: 15 ns for 25 units of 3.7 um at ss_cold.
+* The REFP switches are tgwell, their PMOS well on REFP: no body effect.
 XPNp lp refn hp hpb vdd vss tgate wn={0.4*n*cu*cu/13.69} wp={0.4*n*cu*cu/13.69}
 XPPn refp ln hp hpb vss tgwell wn={0.4*n*cu*cu/13.69} wp={0.8*n*cu*cu/13.69}
 XNNn ln refn hn hnb vdd vss tgate wn={0.4*n*cu*cu/13.69} wp={0.4*n*cu*cu/13.69}
@@ -56,12 +58,12 @@ XTp rp t sump vss sky130_fd_pr__nfet_01v8 w={wt} l=0.15 ad={jad(wt)} as={jas(wt)
 XTn rn t sumn vss sky130_fd_pr__nfet_01v8 w={wt} l=0.15 ad={jad(wt)} as={jas(wt)} pd={jpd(wt)} ps={jps(wt)}
 
 * capacitors
-* m= takes one mismatch draw for all n units; the DAC's own mismatch only
-* scales full scale, which no row binds.
+* m= takes one mismatch draw for all n units. The DAC's own mismatch only
+* scales its full scale, which no row binds.
 XCp rp lp sky130_fd_pr__cap_mim_m3_1 w={cu} l={cu} m={n}
 XCn rn ln sky130_fd_pr__cap_mim_m3_1 w={cu} l={cu} m={n}
 
-* plate wiring, dropped once drawn: 0.8 fF a unit of met3 or met4 and 5 fF to the switches
+* estimated plate wiring, 0.8 fF a unit and 5 fF to the switches
 CWLp lp vss {(0.8*n*cu/5.2 + 5)*1f}
 CWLn ln vss {(0.8*n*cu/5.2 + 5)*1f}
 CWRp rp vss {(0.8*n*cu/5.2 + 5)*1f}

@@ -1,39 +1,35 @@
-* int2: integrator 2 (architecture sections 2 and 4): Cs2 = 10 Cu, Ci2 = 16 Cu
-* per side, so v2 += 0.625*v1 per period; DAC2 (a `dac` with n = 4) joins
-* at sump/sumn. One `ota`.
-* Ports: v1p v1n (integrator 1's outputs), t tb s sb se (its nonov, driven by
-* ph_i2: s high tracks v1 in s4..s9, se opens at the end of s9 = the sampling
-* instant, t transfers in s0..s3), rst rstb, cm cmb, sump sumn, outp outn,
-* vcmi vocm ib vdd vss.
-* Deviation from architecture section 4: no vcm port. v1 sits at VOCM (about
-* 0.8 V), not at VCM; moving the left plates to VCM in transfer would put
-* (0.8 - 0.45)*Cs2 of common-mode charge on the summing nodes every period and
-* walk their common mode about 0.35 V below VCMI. The two left plates are
-* shorted together instead: only the differential charge Cs2*(v1p - v1n)/2
-* per side moves, the common mode stays where it was sampled.
+* int2: integrator 2
 .subckt int2 v1p v1n t tb s sb se rst rstb cm cmb cms cmsb sump sumn outp outn vcmi vocm ib vdd vss
-* Input switches: v1 sits at VOCM +- 0.24 V (0.5..1.1 V over the corners),
-* the dead band of review R1 at ss_cold. A 4/8 um TG gave Ron*C = 77 ns at
-* 0.87 V; 16/40 um, 15 ns, still left a 40 ns tail on v1 in slots 3 to 5 as
-* Cs2 charged late (settle, ss_cold). The PMOS half sits in its own n-well on
-* the driven side (v1p/v1n): no body effect, 9.5 kohm at 0.85 V, 3.3 ns. The
-* left plate never sits more than 0.24 V above v1 (it starts at v1's common
-* mode), so the plate-to-well junction stays off.
+
+* No vcm port: v1 sits at VOCM (about 0.8 V), and left plates taken to VCM in
+* transfer would walk the summing nodes' common mode 0.35 V below VCMI. The
+* two left plates are shorted together instead, so only the differential
+* charge moves.
+
+* input switches
+* v1 sits in the switches' dead band at ss_cold, so each PMOS half has its
+* own n-well on the driven side. The left plate never sits more than 0.24 V
+* above v1, so the plate-to-well junction stays off.
 XSp v1p lp s sb vss tgwell wn=16 wp=40    $ NMOS half carries below 0.75 V; PMOS half in its own n-well on v1p
 XSn v1n ln s sb vss tgwell wn=16 wp=40    $ same, n side
-XTL lp ln t tb vdd vss tgate wn=2 wp=4      $ left plates shorted in transfer (see header)
+XTL lp ln t tb vdd vss tgate wn=2 wp=4      $ left plates shorted in transfer
 XEp rp se vcmi vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ early bottom plate to VCMI, 0.12 um/Cu as integrator 1
 XEn rn se vcmi vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ same
 XTp rp t sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ transfer, 0.2 um/Cu as integrator 1
 XTn rn t sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ same
+
+* capacitors, Cs2 = 10 and Ci2 = 16 units
 XCSp rp lp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=10    $ Cs2 = 10 Cu: a = 10/16 = 0.625
 XCSn rn ln sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=10    $ same
 XCIp sump outp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=16   $ Ci2 = 16 Cu
 XCIn sumn outn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=16   $ same
+
+* reset and amplifier
 XQSp sump rst vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ reset: summing nodes to VCMI (review R3)
 XQSn sumn rst vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same
 XQO outp outn rst rstb vdd vss tgate wn=2 wp=2              $ reset: outputs shorted, CM left to the CMFB
 XOTA sumn sump outp outn cm cmb cms cmsb vocm ib vdd vss ota        $ inverting input on sump: non-inverting integrator
+
 * estimated wiring, dropped once drawn
 * summing nodes: 100 um of met2 from Cs2, DAC2, Ci2 and the reset switch to the OTA at 0.2 fF/um
 CWSp sump vss 20f

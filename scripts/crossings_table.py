@@ -70,8 +70,10 @@ def main(argv):
     unfinished = []
     for spec in specs:
         if not os.path.isfile(os.path.join(spec, "values.csv")):
+            print("crossings_table: %s has no values.csv" % spec, file=sys.stderr)
             unfinished.append(spec)
             continue
+        print("crossings_table: reading %s" % os.path.join(spec, "values.csv"), file=sys.stderr)
         with open(os.path.join(spec, "values.csv")) as f:
             for row in csv.DictReader(f):
                 print("| %s | %s | %s | %s | %s |" % (row["row"], row["where"], row["value"],
@@ -86,9 +88,11 @@ def main(argv):
     for bench, names in FIGURES.items():
         folders = [os.path.join(spec, bench) for spec in specs if os.path.isdir(os.path.join(spec, bench))]
         if not folders:
+            print("crossings_table: no %s runs" % bench, file=sys.stderr)
             print("%s: not run\n" % bench)
             missing += 1
             continue
+        print("crossings_table: reading the %s runs in %s" % (bench, " ".join(folders)), file=sys.stderr)
         print("| %s | %s |" % (bench, " | ".join(names)))
         print("|---" * (len(names) + 1) + "|")
         wheres = sorted((where, folder) for folder in folders for where in os.listdir(folder))

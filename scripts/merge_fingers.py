@@ -71,6 +71,7 @@ def main(argv=None):
     parser.add_argument("flat", help="the flat extraction, one line a finger")
     parser.add_argument("output")
     args = parser.parse_args(argv)
+    print("merge_fingers: reading %s" % args.flat)
     try:
         with open(args.flat) as f:
             lines = f.readlines()
@@ -82,6 +83,7 @@ def main(argv=None):
     if not fingers:
         print("merge_fingers: %s holds no MOSFET" % args.flat, file=sys.stderr)
         return 1
+    print("merge_fingers: writing %s" % args.output)
     with open(args.output, "w") as out:
         out.write("* %s, parallel fingers merged by scripts/merge_fingers.py "
                   "(generated)\n" % args.flat)

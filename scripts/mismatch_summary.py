@@ -61,7 +61,9 @@ def main(argv):
     if len(argv) != 3:
         raise SystemExit(__doc__)
     try:
+        print("mismatch_summary: reading %s" % os.path.join(argv[1], "spec", "alias"), flush=True)
         rejection = samples(argv[1], "alias", "rejection_db")
+        print("mismatch_summary: reading %s" % os.path.join(argv[2], "spec", "cmp_offset"), flush=True)
         offset = samples(argv[2], "cmp_offset", "offset_mv")
         alias_stats = stats(rejection)
         offset_stats = stats(offset)

@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+"""Datasheet results tables."""
+import csv
+import os
+import sys
+import tomllib
+
+SOURCES = ("schematic", "extracted", "model")
+HEADER = ("| figure | limit | min | typ (tt) | max | unit | status | run |\n"
+          "|---|---|---|---|---|---|---|---|")
+
+
+class TableError(Exception):
+    pass
+
+
+def load_config(path, seen=None):
+    """Rows of a configuration and of every file it includes."""
+    seen = seen or set()
+    if path in seen:
+        raise TableError("%s includes itself" % path)
+    seen.add(path)
+    try:
+        with open(path, "rb") as f:
+            data = tomllib.load(f)
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise TableError("%s: %s" % (path, err))
+    rows = []
+    include = data.get("include")
+    if include:
+        for name in [include] if isinstance(include, str) else include:
+            rows += load_config(name, seen)
+    rows += data.get("spec", [])
+    return rows
+
+
+def read_values(path):
+    """Rows of a values.csv that signoff wrote: row, where, value, unit, netlist."""
+    try:
+        with open(path, newline="") as f:
+            reader = csv.DictReader(f)
+            if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+                raise TableError("%s: not a values table (columns %s)" % (path, reader.fieldnames))
+            values = []
+            for line in reader:
+                try:
+                    value = float(line["value"])
+                except (TypeError, ValueError):
+                    raise TableError("%s: row %s has value %r" % (path, line["row"], line["value"]))
+                values.append((line["row"], line["where"], value, line["netlist"]))
+    except OSError as err:
+        raise TableError(str(err))
+    if not values:
+        raise TableError("%s holds no values" % path)
+    return values
+
+
+def source_of(spec, netlist):
+    return "model" if spec["figure"].startswith("model.") else netlist
+
+
+def limit_text(spec):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        return "%g to %g" % (low, high)
+    if low is not None:
+        return ">= %g" % low
+    if high is not None:
+        return "<= %g" % high
+    raise TableError("row %s has no limit" % spec["name"])
+
+
+def status(spec, least, greatest, pending):
+    low, high = spec.get("min"), spec.get("max")
+    met = (low is None or least >= low) and (high is None or greatest <= high)
+    if met:
+        return "met"
+    if spec.get("stretch"):
+        return "missed (stretch)"
+    return "missed (pending)" if spec["name"] in pending else "missed"
+
+
+def tables(specs, values, pending=(), run="CI"):
+    """Markdown table lines for each netlist source, a line a row."""
+    by_name = {s["name"]: s for s in specs}
+    groups = {}
+    for row, where, value, netlist in values:
+        if row not in by_name:
+            raise TableError("values name row %s, which no configuration holds" % row)
+        key = (source_of(by_name[row], netlist), row)
+        groups.setdefault(key, []).append((where, value))
+    out = {}
+    for source in SOURCES:
+        lines = []
+        for spec in specs:
+            points = groups.get((source, spec["name"]))
+            if not points:
+                continue
+            numbers = [v for _, v in points]
+            typical = [v for w, v in points if w.split()[0] == "tt"]
+            least, greatest = min(numbers), max(numbers)
+            typ = "%.4g" % sorted(typical)[len(typical) // 2] if typical else ""
+            corners = sorted({w.split()[0] for w, _ in points})
+            bench = spec["figure"].split(".")[0]
+            lines.append("| %s | %s | %.4g | %s | %.4g | %s | %s | `%s`, %s, %s |" % (
+                spec.get("about", spec["name"]), limit_text(spec), least, typ, greatest,
+                spec.get("unit", ""), status(spec, least, greatest, pending), bench,
+                " / ".join(corners), run))
+        if lines:
+            out[source] = lines
+    if not out:
+        raise TableError("no row of the values is in a configuration")
+    return out
+
+
+def pending_rows(path):
+    rows = set()
+    for line in open(path):
+        words = line.split()
+        if words and not words[0].startswith("#") and words[0].count(":") == 2:
+            rows.add(words[0].split(":")[2])
+    return rows
+
+
+def main(argv):
+    if len(argv) < 4 or len(argv) % 2:
+        raise SystemExit("usage: datasheet_tables.py RUN CONFIG VALUES [CONFIG VALUES ...]")
+    run = argv[1]
+    try:
+        pending = pending_rows("signoff/pending") if os.path.exists("signoff/pending") else set()
+        merged = {}
+        for config, values_path in zip(argv[2::2], argv[3::2]):
+            print("datasheet: %s with %s" % (values_path, config), file=sys.stderr)
+            for source, lines in tables(load_config(config), read_values(values_path), pending, run).items():
+                merged.setdefault(source, []).extend(lines)
+        for source in SOURCES:
+            if source in merged:
+                print("### %s\n" % source.capitalize())
+                print(HEADER)
+                print("\n".join(merged[source]))
+                print()
+    except TableError as err:
+        raise SystemExit("datasheet_tables: %s" % err)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

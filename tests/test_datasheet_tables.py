@@ -1,0 +1,66 @@
+"""Datasheet table tests."""
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "scripts"))
+
+import datasheet_tables as dt
+
+CASES = os.path.join(HERE, "cases", "datasheet")
+
+
+def build(values, pending=()):
+    specs = dt.load_config(os.path.join(CASES, "rows.toml"))
+    return dt.tables(specs, dt.read_values(os.path.join(CASES, values)), set(pending), "run X")
+
+
+def cells(line):
+    return [c.strip() for c in line.strip("|").split("|")]
+
+
+def test_min_typ_max_and_sources():
+    out = build("worst_first.csv")
+    assert set(out) == {"schematic", "extracted", "model"}
+    gain = cells(out["schematic"][0])
+    assert gain[1:6] == [">= 60", "58.5", "70", "70", "dB"], gain
+    assert gain[6] == "missed"
+    settle = cells(out["extracted"][0])
+    assert settle[1:5] == ["<= 80", "60.5", "60.5", "63.5"], settle
+    assert settle[6] == "met"
+    assert "ss_cold / tt" in settle[7]
+
+
+def test_model_rows_go_to_the_model_table():
+    out = build("worst_first.csv")
+    assert len(out["model"]) == 1 and "SNDR" in out["model"][0]
+    assert all("SNDR" not in line for line in out["extracted"])
+
+
+def test_both_orders_give_the_same_table():
+    assert build("worst_first.csv") == build("worst_last.csv")
+
+
+def test_pending_row_is_marked():
+    out = build("worst_last.csv", pending=["gain"])
+    assert cells(out["schematic"][0])[6] == "missed (pending)"
+
+
+def must_fail(call):
+    try:
+        call()
+    except dt.TableError:
+        return
+    raise AssertionError("no error")
+
+
+def test_garbled_value_fails():
+    must_fail(lambda: build("garbled.csv"))
+
+
+def test_unknown_row_fails():
+    must_fail(lambda: build("unknown_row.csv"))
+
+
+def test_missing_file_fails():
+    must_fail(lambda: build("no_such_file.csv"))

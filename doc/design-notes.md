@@ -427,3 +427,127 @@ point read 57.22, 57.28 and 57.29 fF. The mean sits 2 dB under the ideal
 taps' 47.4 dB, and the run without mismatch reads 45.43 dB: that loss is
 the same in every sample, and this record does not tell its cause. No
 change: the unit stays at 5.2 um, the size that the plan's figure asks for.
+
+## Sizing
+
+The tables give each amplifier's devices at their operating point at tt
+(1.8 V, 27 C, IBIAS = 10 uA) on the schematic, with the reason for each size.
+The current is each device's own, and a copied device (m = k) carries all its
+copies. gm/ID and Vdsat are the kit model's.
+
+The operating point is an `.op` of `bias` with both integrator OTAs, `ota_amp`
+at k = 4 on ib1 and at k = 1 on ib2, each loaded by its `ota_cmfb`. The
+inputs sit at VCMI, and the servos of the `ota` bench hold the differential
+output at zero and the output common mode at VOCM. It reads VCMI = 0.563 V,
+VOCM = 0.820 V and an output common mode of 0.819 V. The deck that prints
+each device's figures is not in the repository. It ran through
+`signoff sim --corner tt --schematic`, which supplies the kit's models (run
+`sizing`, tt, schematic). Its tail margin of 92 mV and the input pair's gm
+of 1.45 mS at k = 4 agree with the `ota` bench (91.3 mV and 1.45 mS, `ota`,
+tt, schematic).
+
+### Integrator 1's OTA, k = 4
+
+| device | role | current | gm/ID (1/V) | Vdsat | W/L (um) | reason |
+|---|---|---|---|---|---|---|
+| XMPR | reference diode | 9.99 uA | 13.2 | 121 mV | 20/1 | low density keeps the ib pin high for the bias mirror |
+| XMPT1-5 | tail | 38.1 uA each | 13.1 | 121 mV | 20/1, m = 4 | the reference's unit, small Vdsat for tail margin |
+| XM1, XM2 | input pair | 95.2 uA each | 15.3 | 95 mV | 48/0.5, m = 4 | near weak inversion for gm, 24 um2 for 1/f noise |
+| XMN31-34, XMN41-44 | folding sinks | 42.7 uA each | 14.1 | 127 mV | 10/2, m = 4 | the replica's finger, long for output resistance |
+| XMN5, XMN6 | NMOS cascodes | 75.6 uA | 17.7 | 96 mV | 20/1, m = 4 | 1 um for gain |
+| XMP7, XMP8 | PMOS cascodes | 75.6 uA | 13.5 | 121 mV | 40/1, m = 4 | 1 um for gain |
+| XMP9A1-4, XMP9B1-4 | fixed top sources | 6.54 uA each | 10.9 | 145 mV | 2.5/1, m = 4 | the replica's finger |
+| XMP11A1-4, XMP11B1-4 | controlled top sources | 12.4 uA each | 9.6 | 162 mV | 2/0.5, m = 4 | most of the current on a small gate, for CMFB loop gain |
+| XMRS | replica sink | 10.7 uA | 14.1 | 127 mV | 10/2 | one sink finger |
+| XMRC | replica NMOS cascode | 4.69 uA | 17.3 | 93 mV | 5/1 | the cascodes' density |
+| XMRI | replica input current | 5.98 uA | 12.8 | 122 mV | 12.5/1 | a quarter of one input device's current |
+| XMRJ | its cascode | 5.98 uA | 14.4 | 108 mV | 16.6/1 | holds XMRI's Vsd near the tail's |
+| XMRT, XMRK | replica top sources | 1.64, 3.05 uA | 11.0, 9.8 | 145, 160 mV | 2.5/1, 2/0.5 | one finger of each top source |
+| XMRP | replica PMOS cascode | 4.69 uA | 13.5 | 120 mV | 10/1 | the cascodes' density |
+| XMPB1, XMNB | sink bias | 5.18 uA | 13.1, 14.3 | 123, 126 mV | 10/1, 5/2 | the sinks' density |
+| XMPB2, XMNC1 | NMOS cascode bias | 5.12 uA | 13.1, 18.4 | 123, 89 mV | 10/1, 6.6/1 | a third of the cascodes' W/L |
+| XMNC2 | its triode device | 5.12 uA | 3.3 | 398 mV | 1/4 | holds the folding nodes at 0.31 V |
+| XMNB3, XMPC1 | PMOS cascode bias | 5.11 uA | 14.4, 14.2 | 126, 111 mV | 5/2, 13.3/1 | a third of the cascodes' W/L |
+| XMPC2 | its triode device | 5.11 uA | 4.3 | 297 mV | 2/1 | sets the top sources' Vsd |
+
+The top sources sit at Vsd = 146 mV, at the edge of saturation for the fixed
+part and in triode for the controlled part. The gain still reads 69.9 dB
+(`ota`, tt, schematic), but more Vsd there is the first place to look if the
+gain runs short.
+
+### Integrator 2's OTA, k = 1
+
+The replica and the bias devices do not scale with k and carry the currents
+of integrator 1's table.
+
+| device | role | current | gm/ID (1/V) | Vdsat | W/L (um) | reason |
+|---|---|---|---|---|---|---|
+| XMPR | reference diode | 9.99 uA | 13.2 | 121 mV | 20/1 | as integrator 1 |
+| XMPT1-5 | tail | 9.52 uA each | 13.1 | 121 mV | 20/1 | as integrator 1 |
+| XM1, XM2 | input pair | 23.8 uA each | 15.3 | 95 mV | 48/0.5 | as integrator 1, gate capacitance about 0.11 pF |
+| XMN31-34, XMN41-44 | folding sinks | 10.7 uA each | 14.1 | 127 mV | 10/2 | as integrator 1 |
+| XMN5, XMN6 | NMOS cascodes | 18.9 uA | 17.7 | 96 mV | 20/1 | as integrator 1 |
+| XMP7, XMP8 | PMOS cascodes | 18.9 uA | 13.5 | 121 mV | 40/1 | as integrator 1 |
+| XMP9A1-4, XMP9B1-4 | fixed top sources | 1.63 uA each | 10.9 | 145 mV | 2.5/1 | as integrator 1 |
+| XMP11A1-4, XMP11B1-4 | controlled top sources | 3.09 uA each | 9.6 | 162 mV | 2/0.5 | as integrator 1 |
+
+Integrator 1 takes four copies of the signal path because its capacitors
+doubled after two copies had met the hot settling case. Every current
+scales with k at unchanged densities and headroom, so the columns of gm/ID
+and Vdsat are the same for both integrators.
+
+The CMFB's refresh capacitors are five units against one main unit a side,
+so the stored error falls to about 0.17 of itself each refresh. A ratio of
+2.5 took 5 periods from a rail start at tt. Its switches are 0.42/0.15 um
+NMOS and 1/0.15 um PMOS. At 0.8 V the PMOS half is off and the NMOS half
+carries, with a time constant under 30 ns at ss_cold in the 100 ns phase.
+
+### Comparator's StrongARM latch
+
+The StrongARM has no static operating point, so the table reads a transient
+with both inputs at VOCM and a 0.2 ns clk edge. That run follows the balanced
+trajectory, on which both sides stay equal. The pair is read in integration,
+when dip has fallen to 1.5 V (0.13 ns after clk crosses mid-rail), and the
+cross-coupled devices in regeneration, when the outputs' common mode falls
+through 0.9 V (0.49 ns after). Run: `sizing_cmp`, tt, schematic.
+
+| device | role | current | gm/ID (1/V) | Vdsat | W/L (um) | reason |
+|---|---|---|---|---|---|---|
+| XMT | tail switch | 97.9 uA | 0.6 | 351 mV | 4/0.15 | minimum L for a fast turn-on, narrow for little leakage (1.2 uA at ff_hot), in triode at Vds = 16 mV |
+| XM1, XM2 | input pair, integration | 48.6 uA each | 9.8 | 164 mV | 6/0.6 | 3.6 um2 for 3.0 mV offset sigma, more would add kickback |
+| XM3, XM4 | cross-coupled NMOS, regeneration | 23.8 uA each | 13.1 | 84 mV | 2/0.15 | a third of the pair's width, light load on the outputs |
+| XM5, XM6 | cross-coupled PMOS, regeneration | 20.6 uA each | 7.3 | 231 mV | 2/0.15 | matched to the NMOS, trip point near mid-rail |
+| XP1-4 | precharge switches | off | | | 1/0.15 | 350 ns to reset, small load on the outputs and clk |
+
+The pair is NMOS because its sources sit on the tail switch. From VOCM it
+sees Vgs = 0.75 to 0.85 V, while a PMOS pair would see 0.77 V less the
+tail's drop at 1.62 V. At ss, -40 C a 4/0.3 um PMOS carries 0.003 uA there
+against the NMOS's 8.3 uA.
+
+### Comparator's SR latch
+
+The SR latch and its inverters are static CMOS and carry no current at rest,
+so they have no gm/ID to give.
+
+| devices | role | W/L (um), NMOS and PMOS | reason |
+|---|---|---|---|
+| XIA1-2, XIB1-2 | first input inverters | 1/0.15, 1/0.15 | the same load on both StrongARM outputs |
+| XIA3-4, XIB3-4 | second input inverters | 1/0.15, 2/0.15 | drive the NAND inputs |
+| XNA1-4, XNB1-4 | NAND SR latch | 1/0.15 (two in series), 1/0.15 | drives only the buffers and the other NAND |
+| XBD1-2, XBB1-2 | output buffers | 1/0.15, 2/0.15 | about 50 fF of DAC logic in well under 1 ns at ss_cold, equal load on q and qb |
+
+### Bias cell
+
+| device | role | current | gm/ID (1/V) | Vdsat | W/L (um) | reason |
+|---|---|---|---|---|---|---|
+| XMN0 | IBIAS diode | 10.0 uA | 10.9 | 165 mV | 10/4 | long, since the mirrors work at a lower Vds than the diode |
+| XMN1, XMN2 | mirrors to ib1 and ib2 | 9.99 uA | 10.9 | 165 mV | 10/4 | as XMN0, 0.69 V of Vds at tt |
+| XMNR | replica sink | 9.94 uA | 10.9 | 165 mV | 10/4 | as XMN0 |
+| XMPR | VCMI replica | 11.6 uA | 14.7 | 103 mV | 19.2/0.5 | the input pair's density, body on its source |
+| XMPD | replica's drop | 11.6 uA | 1.4 | 662 mV | 3.6/3 | triode, a 199 mV drop that leaves the tail its margin |
+| XMNS | upper clamp | 1.67 uA | 22.5 | 48 mV | 10/0.5 | holds VCMI's replica below about 0.6 V |
+| XMN3 | buffer's current | 9.99 uA | 10.9 | 165 mV | 10/4 | as XMN0 |
+| XBPD, XBT1, XBT2 | buffer's diode and tail | 9.99, 9.52 uA each | 13.2, 13.1 | 121 mV | 20/1 | the OTA's tail unit, the OTA's headroom |
+| XB1, XB2 | buffer's pair | 9.56, 9.48 uA | 15.2, 15.3 | 96 mV | 19.2/0.5 | as XMPR, so VCMI copies the replica |
+| XBN1, XBN2 | buffer's load mirror | 9.56, 9.48 uA | 14.7, 14.8 | 120 mV | 10/2 | the folding sinks' finger |
+| XMV1, XMV2 | VOCM divider | 1.02 uA | 6.9 | 254, 245 mV | 1/8 | two diodes across VDD at about 1 uA |
