@@ -27,6 +27,8 @@
 #                 outside CI; writes doc/crossings.md
 #   make mismatch   alias on 30 and the comparator on 20 mismatch samples
 #                 at tt, outside CI
+#   make flow     the clock generator through the stock sky130hd flow
+#   make logic    the clock generator's testbench and reset test
 
 ROOT      := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
@@ -34,7 +36,7 @@ COSIM_DIR := build/cosim
 COSIM_SO  := $(COSIM_DIR)/clkgen_cosim.so
 CLKGEN_SV := rtl/clkgen.sv rtl/clkgen_cosim.sv
 
-.PHONY: all cells wired layout extract merged coupling picture cosim top sim test crossings mismatch clean clean-cosim
+.PHONY: all cells wired layout extract merged coupling picture cosim top sim test crossings mismatch flow logic clean clean-cosim
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH     ?= top
@@ -174,6 +176,17 @@ mismatch: all
 	signoff sim $(MISMATCH_CONFIG) alias --corner tt --samples 30 -j 4 --out build/signoff/mismatch_alias | tee build/mismatch_alias.log
 	signoff sim $(MISMATCH_CONFIG) cmp_offset --corner tt --samples 20 -j 4 --out build/signoff/mismatch_cmp | tee build/mismatch_cmp.log
 	python3 scripts/mismatch_summary.py build/signoff/mismatch_alias build/signoff/mismatch_cmp
+
+# The clock generator through the stock sky130hd flow, about 2 min of CPU,
+# in build/flow; its bench in Icarus and Verilator and its reset test, in
+# build/tb. signoff runs the same commands as the benches flow, clkgen_tb and
+# clkgen_reset.
+flow:
+	bash flow/run_flow.sh
+
+logic:
+	python3 tb/run_logic.py bench
+	python3 tb/run_logic.py reset
 
 clean: clean-cosim
 	rm -rf build/signoff build/int1_core.check.spice

@@ -5,7 +5,7 @@
 
 * bias and clock generator
 Xbias ibias vcmi vocm ib1 ib2 vdd vss bias
-Xclk clk rst_n pt1 pt2 pt3 pt4 pt5 pi2 pcmp pcm pfs prst vdd vss clkgen_cosim
+Xclk clk rst_n pt1 pt2 pt3 pt4 pt5 pi2 pcmp pcm pfs prst pd1 vdd vss clkgen_cosim
 
 * non-overlap drivers
 * k follows each driver's switch gates: 2 um of branch 1's switch per Cu at
@@ -16,7 +16,7 @@ Xn2 pt2 t2 t2b s2 s2b se2 vdd vss nonov k=2.46
 Xn3 pt3 t3 t3b s3 s3b se3 vdd vss nonov k=4.77
 Xn4 pt4 t4 t4b s4 s4b se4 vdd vss nonov k=2.46
 Xn5 pt5 t5 t5b s5 s5b se5 vdd vss nonov k=2
-Xnd pt1 td tdb sd sdb sed vdd vss nonov k=3.8
+Xnd pd1 td tdb sd sdb sed vdd vss nonov k=3.8
 Xni pi2 ti tib si sib sei vdd vss nonov k=2.8
 Xnc pcm cm cmb cms cmsb nc_se vdd vss nonov k=1
 

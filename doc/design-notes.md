@@ -428,6 +428,50 @@ taps' 47.4 dB, and the run without mismatch reads 45.43 dB: that loss is
 the same in every sample, and this record does not tell its cause. No
 change: the unit stays at 5.2 um, the size that the plan's figure asks for.
 
+## Model, clock generator and CI time
+
+**The nonov drivers held most of the benches' devices.** Each driver had 58
+MOSFETs, so the seven in `alias` and the eight in `digsieve` outnumbered the
+merged core's 104 several times over. Cause: three delay elements of four
+inverters each, a NAND gate for s, and pre-inverters for sb and tb. Fix: 40
+MOSFETs. se is AND(inb, tbx), s follows se through D1 with no gate of its own
+(se rises only after tbx, so d1 is never high while tbx is low), sb and t are
+driven from s and tb, and each delay element is three inverters with the
+long-channel middle one setting the delay. The least gap is 3.71 / 4.50 /
+3.47 ns at tt / ss_cold / ff_hot (`nonov`, schematic), against 2 ns. A 6 us
+piece of the alias run at tt on the merged extraction took 37.7 s of wall
+time with the new drivers and 58.3 s with the old ones (plain ngspice, the
+two side by side). `alias` at tt then read 45.55 to 45.84 dB over its three
+samples (`signoff sim`, merged extraction).
+
+**The phase skew was 54 ps after the first routed flow.** The stock flow
+put delay buffers (clkdlybuf4s15_1) on the output ports, scattered the pins,
+and left flop-to-port wires of different lengths, so ph_t1 to ph_t5 spread
+by 54 ps at the slow corner against 20 ps. Fix: the five ph_t pins stand in
+order on one edge (flow/io.tcl), every port gets a buf_4, and the
+clkdlybuf4s cells are barred. The skew then read 24 ps, and 10.4 ps at slow
+and 2.2 ps at fast once the pins were grouped (`flow`, sky130hd slow and
+fast, each ph_t loaded by 18.6 fF).
+
+**A load of 18.6 stopped global placement.** sky130hd's Liberty counts
+capacitance in pF, so `set_load 18.6` put 18.6 pF on each phase, and the
+resizer stopped (RSZ-2008). The load is 0.0186 pF: the nonov first gate's
+13.54 fF at ff_hot (`gate_load`, the larger of ss_cold's 11.48 fF and it)
+plus 5 fF for 50 um of met1.
+
+**Verilator's reset test saw no reset edge.** Verilator starts the reset
+synchroniser's output at 0, so when rst_n fell at the bench's start the
+phase flops had no edge to reset on until the next CLK edge. The testbench
+holds rst_n high for three CLK edges before it pulls it low.
+
+**DAC1's driver loaded branch 1's phase.** ph_t1 fed both branch 1's and
+DAC1's nonov first gates, so branch 1 would sample later than the other
+branches by the second gate's load (review C9 and E1). Fix: an eleventh
+phase flop, ph_d1, with ph_t1's timing, drives DAC1's driver; each phase is
+a kept flop instance, since synthesis merges equal registers. In the routed
+flow each of ph_t1 to ph_t5 and ph_d1 is one flop, one port buffer and the
+port (`flow`, `phase_net_faults`).
+
 ## Sizing
 
 The tables give each amplifier's devices at their operating point at tt
