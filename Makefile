@@ -29,6 +29,9 @@
 #                 at tt, outside CI
 #   make flow     the clock generator through the stock sky130hd flow
 #   make logic    the clock generator's testbench and reset test
+#   make model-records  the model's records outside CI (model/model.mk):
+#                 alias band, SNDR against level, long spectrum, their plots
+#   make plots    the datasheet's settling and mismatch plots
 
 ROOT      := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
@@ -187,6 +190,8 @@ flow:
 logic:
 	python3 tb/run_logic.py bench
 	python3 tb/run_logic.py reset
+
+include model/model.mk
 
 clean: clean-cosim
 	rm -rf build/signoff build/int1_core.check.spice

@@ -1,0 +1,288 @@
+#!/usr/bin/env python3
+"""Model records: alias band, SNDR against level, long spectrum."""
+import argparse
+import glob
+import json
+import math
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+os.chdir(ROOT)
+
+import alias_fit  # noqa: E402
+import model  # noqa: E402
+
+OUT = os.path.join(ROOT, "build", "model_records")
+T = model.T
+FS = 1 / T
+BAND = model.BAND_HZ
+BAND_POINTS = 33
+BAND_PERIODS = 4096
+LEVELS_DBFS = [-60, -50, -40, -30, -20, -12, -6, -3, -1]
+SPECTRUM_PERIODS = 2 ** 18
+SPECTRUM_CYCLES = 1323
+
+
+def figures_from(folder):
+    """The model's figures from a model bench run at tt, as its log prints them."""
+    logs = glob.glob(os.path.join(folder, "spec", "model", "tt*", "command.log"))
+    if len(logs) != 1:
+        raise SystemExit("model_records: %d model bench logs under %s (run the model bench at tt)" % (len(logs), folder))
+    text = open(logs[0]).read()
+    found = re.findall(r"^model: figures (.*)$", text, re.M)
+    if len(found) != 1:
+        raise SystemExit("model_records: %s holds no figures line" % logs[0])
+    options = {}
+    for word in found[0].split():
+        name, _, value = word.partition("=")
+        options[name] = float(value)
+    return options, logs[0]
+
+
+def transistor_points(pattern):
+    """alias_tr_db of every model bench run found, with its corner."""
+    points = []
+    for path in sorted(glob.glob(pattern)):
+        text = open(path).read()
+        value = re.findall(r"^alias_tr_db = (\S+)$", text, re.M)
+        model_value = re.findall(r"^alias_db = (\S+)$", text, re.M)
+        if value:
+            corner = path.split(os.sep)[-2]
+            points.append(dict(corner=corner, alias_tr_db=float(value[0]),
+                               alias_db=float(model_value[0]) if model_value else None, log=os.path.relpath(path, ROOT)))
+    return points
+
+
+def ideal_rejection_db(freq):
+    def gain(f):
+        return abs(sum(c * complex(math.cos(2 * math.pi * f * k * T / 5), -math.sin(2 * math.pi * f * k * T / 5))
+                       for k, c in enumerate(model.TAPS_IDEAL)))
+    return 20 * math.log10(gain(0.0) / gain(freq))
+
+
+def binary():
+    os.makedirs(OUT, exist_ok=True)
+    path = os.path.join(OUT, "model_obj", "Vmodel_tb")
+    if not os.path.exists(path):
+        raise SystemExit("model_records: %s is missing (make model-records builds it)" % path)
+    return path
+
+
+def save(name, data):
+    with open(os.path.join(OUT, name + ".json"), "w") as f:
+        json.dump(data, f, indent=1)
+
+
+def load(name):
+    path = os.path.join(OUT, name + ".json")
+    if not os.path.exists(path):
+        raise SystemExit("model_records: %s is missing (make model-records)" % path)
+    return json.load(open(path))
+
+
+def alias_band(options, source):
+    exe = binary()
+    off = dict(options, dac1_on=0)
+    up = model.run_model(exe, OUT, "band_dc_p", model.MODEL_DC_PERIODS, dict(off, dc=model.TAPS_VDC))
+    down = model.run_model(exe, OUT, "band_dc_n", model.MODEL_DC_PERIODS, dict(off, dc=-model.TAPS_VDC))
+    in_band = model.dc_gain(up, down, model.TAPS_VDC)
+    points = []
+    offsets = [-BAND + 2 * BAND * i / (BAND_POINTS - 1) for i in range(BAND_POINTS)]
+    offsets = sorted(set(o for o in offsets if abs(o) > 1e3) | {model.ALIAS_HZ - FS})
+    for offset in offsets:
+        freq = FS + offset
+        records = model.run_model(exe, OUT, "band", BAND_PERIODS + 1, dict(off, amp1=0.4, freq1=freq))
+        rejection = 20 * math.log10(in_band / model.period_gain(records, freq, 0.4))
+        points.append(dict(freq=freq, model_db=rejection, ideal_db=ideal_rejection_db(freq)))
+        print("model_records: %.4f MHz: model %.2f dB, ideal taps %.2f dB" % (freq / 1e6, rejection, points[-1]["ideal_db"]),
+              flush=True)
+    save("alias_band", dict(points=points, options=options, source=source, periods=BAND_PERIODS))
+
+
+def tone_options(options, dbfs, cycles, periods):
+    return dict(options, amp1=model.FULL_SCALE * 10 ** (dbfs / 20), freq1=cycles / (periods * T),
+                amp2=model.FULL_SCALE * 10 ** (model.ALIAS_DBFS / 20), freq2=model.ALIAS_HZ)
+
+
+def sndr_level(options, source):
+    exe = binary()
+    band_bin = int(BAND * model.SNDR_PERIODS * T)
+    points = []
+    for level in LEVELS_DBFS:
+        records = model.run_model(exe, OUT, "level", model.SNDR_PERIODS,
+                                  tone_options(options, level, model.SNDR_CYCLES, model.SNDR_PERIODS))
+        value = model.sndr([2 * r[1] - 1 for r in records], model.SNDR_CYCLES, band_bin)
+        points.append(dict(dbfs=level, sndr_db=value))
+        print("model_records: %d dBFS: SNDR %.2f dB" % (level, value), flush=True)
+    save("sndr_level", dict(points=points, options=options, source=source, periods=model.SNDR_PERIODS,
+                            tone_hz=model.SNDR_CYCLES / (model.SNDR_PERIODS * T)))
+
+
+def spectrum(options, source):
+    exe = binary()
+    n = SPECTRUM_PERIODS
+    records = model.run_model(exe, OUT, "spectrum", n, tone_options(options, model.SNDR_DBFS, SPECTRUM_CYCLES, n))
+    bits = [2 * r[1] - 1 for r in records]
+    band_bin = int(BAND * n * T)
+    value = model.sndr(bits, SPECTRUM_CYCLES, band_bin)
+    print("model_records: %d periods: SNDR %.2f dB" % (n, value), flush=True)
+
+    # Keep the PSD up to 2.5 band widths, dBFS per bin, the peak of every 4 bins
+    window = [0.42 - 0.5 * math.cos(2 * math.pi * i / n) + 0.08 * math.cos(4 * math.pi * i / n) for i in range(n)]
+    spectrum_bins = model.fft([b * w for b, w in zip(bits, window)])
+    scale = (sum(window) / 2) ** 2
+    last = int(2.5 * BAND * n * T)
+    psd = [10 * math.log10(max(abs(spectrum_bins[i]) ** 2 / scale, 1e-30)) for i in range(last)]
+    kept = [((i + 2) / (n * T), max(psd[i:i + 4])) for i in range(0, last - 4, 4)]
+    save("spectrum", dict(sndr_db=value, periods=n, tone_hz=SPECTRUM_CYCLES / (n * T), points=kept,
+                          options=options, source=source))
+
+
+def doc(transistor):
+    band, level, spec = load("alias_band"), load("sndr_level"), load("spectrum")
+    at_alias = min(band["points"], key=lambda p: abs(p["freq"] - model.ALIAS_HZ))
+    meaning = {
+        "gain1": "integrator 1's OTA DC gain (V/V), ota bench circuit A",
+        "gain2": "integrator 2's OTA DC gain, taken equal to integrator 1's",
+        "tap": "branch tap in Cu, from the DC taps run, with the model's own gain and residual divided out",
+        "tau": "time constant that leaves the measured residual after the 100 ns transfer",
+        "skew": "sampling instant after the phase edge: the bench's 10 ps skew less the 100 ohm source lag",
+    }
+    lines = [
+        "# Model records",
+        "",
+        "This file is generated by `scripts/model_records.py` (`make model-records`).",
+        "Do not edit it by hand.",
+        "",
+        "Every figure here comes from the real-number model (`model/digsieve.sv`) run in Verilator, with the",
+        "figures that the model bench measured at tt (`%s`)." % band["source"],
+        "The transistor points come from the model bench's own alias runs on the extracted core.",
+        "",
+        "## Parameters",
+        "",
+        "Parameters not listed keep the model's ideal values (Ci1 125 Cu, DAC1 25 Cu, full scale 0.8 V,",
+        "integrator 2 at 10, 4 and 16 of its unit, no comparator offset).",
+        "",
+        "| parameter | value | what it is |",
+        "|---|---|---|",
+    ]
+    for name, value in sorted(band["options"].items()):
+        lines.append("| %s | %.6g | %s |" % (name, value, meaning.get(name, meaning.get(re.sub(r"\d(_ns)?$", "", name), ""))))
+    lines += [
+        "",
+        "## Alias rejection across the alias band",
+        "",
+        "Rejection is the in-band gain, from two DC levels, over the gain of a tone at fs plus the offset, each",
+        "fitted to the per-period step of v1 over %d periods with DAC1 off. The ideal taps' curve is" % band["periods"],
+        "13:-16:31:-16:13 sampled T/5 apart.",
+        "",
+        "| frequency (MHz) | model (dB) | ideal taps (dB) |",
+        "|---|---|---|",
+    ]
+    for p in band["points"]:
+        lines.append("| %.4f | %.2f | %.2f |" % (p["freq"] / 1e6, p["model_db"], p["ideal_db"]))
+    lines += ["", "At %.4f MHz the model gives %.2f dB." % (at_alias["freq"] / 1e6, at_alias["model_db"]), ""]
+    if transistor:
+        lines += ["The model bench compares the model, with each corner's own figures, to the transistors at",
+                  "1.9625 MHz. The specification allows 3 dB between them.", "",
+                  "| model bench run | transistors, extracted core (dB) | model (dB) | difference (dB) |",
+                  "|---|---|---|---|"]
+        for p in transistor:
+            model_db = p["alias_db"]
+            lines.append("| %s (%s) | %.2f | %s | %s |" % (
+                p["corner"], p["log"], p["alias_tr_db"], "-" if model_db is None else "%.2f" % model_db,
+                "-" if model_db is None else "%.2f" % abs(model_db - p["alias_tr_db"])))
+        lines.append("")
+    lines += [
+        "## SNDR against input level",
+        "",
+        "The tone is at %.1f Hz (331 cycles in %d periods) with a -20 dBFS tone at 1.9625 MHz," % (
+            level["tone_hz"], level["periods"]),
+        "Blackman window, band 0 to 41.67 kHz.",
+        "",
+        "| level (dBFS) | SNDR (dB) |",
+        "|---|---|",
+    ]
+    for p in level["points"]:
+        lines.append("| %d | %.2f |" % (p["dbfs"], p["sndr_db"]))
+    lines += [
+        "",
+        "## Long spectrum",
+        "",
+        "A -6 dBFS tone at %.2f Hz and a -20 dBFS tone at 1.9625 MHz over %d periods give an in-band SNDR of %.2f dB"
+        % (spec["tone_hz"], spec["periods"], spec["sndr_db"]),
+        "(`doc/plots/spectrum.png`).",
+        "",
+    ]
+    with open(os.path.join(ROOT, "doc", "model-records.md"), "w") as f:
+        f.write("\n".join(lines))
+    print("model_records: wrote doc/model-records.md", flush=True)
+
+
+def plots(transistor):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    band, spec = load("alias_band"), load("spectrum")
+    os.makedirs(os.path.join(ROOT, "doc", "plots"), exist_ok=True)
+
+    # Draw the alias band
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=80)
+    freqs = [p["freq"] / 1e6 for p in band["points"]]
+    fine = [FS - BAND + 2 * BAND * i / 400 for i in range(401)]
+    ax.plot([f / 1e6 for f in fine], [ideal_rejection_db(f) for f in fine], color="0.6", label="ideal taps")
+    ax.plot(freqs, [p["model_db"] for p in band["points"]], "o-", ms=3, label="model, tt figures")
+    for p in transistor:
+        ax.plot([model.ALIAS_HZ / 1e6], [p["alias_tr_db"]], "s", ms=6, label="transistors, extracted core, model bench %s" % p["corner"])
+    ax.axhline(40, color="r", lw=0.8, ls="--")
+    ax.set_xlabel("input frequency (MHz)")
+    ax.set_ylabel("alias rejection (dB)")
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7, loc="upper center")
+    fig.tight_layout()
+    fig.savefig(os.path.join(ROOT, "doc", "plots", "alias_band.png"))
+    plt.close(fig)
+
+    # Draw the spectrum
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=80)
+    ax.plot([p[0] / 1e3 for p in spec["points"]], [p[1] for p in spec["points"]], lw=0.5)
+    ax.axvline(BAND / 1e3, color="r", lw=0.8, ls="--")
+    image = (FS - model.ALIAS_HZ) / 1e3
+    ax.annotate("1.9625 MHz tone\nat %.1f kHz" % image, xy=(image, -60), xytext=(image + 8, -30), fontsize=7,
+                arrowprops=dict(arrowstyle="->", lw=0.6))
+    ax.set_xlabel("frequency (kHz)")
+    ax.set_ylabel("dBFS per bin")
+    ax.set_title("model (tt figures), -6 dBFS at %.0f Hz + -20 dBFS at 1.9625 MHz, %d periods, SNDR %.1f dB"
+                 % (spec["tone_hz"], spec["periods"], spec["sndr_db"]), fontsize=7)
+    ax.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(os.path.join(ROOT, "doc", "plots", "spectrum.png"))
+    plt.close(fig)
+    print("model_records: wrote doc/plots/alias_band.png and doc/plots/spectrum.png", flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("step", choices=["alias-band", "sndr-level", "spectrum", "doc", "plots"])
+    parser.add_argument("--figures", default="build/signoff/model_tt")
+    parser.add_argument("--transistor", default="build/signoff/model_*/spec/model/*/command.log")
+    args = parser.parse_args()
+    try:
+        if args.step in ("alias-band", "sndr-level", "spectrum"):
+            options, source = figures_from(args.figures)
+            source = os.path.relpath(source, ROOT)
+            {"alias-band": alias_band, "sndr-level": sndr_level, "spectrum": spectrum}[args.step](options, source)
+        elif args.step == "doc":
+            doc(transistor_points(args.transistor))
+        else:
+            plots(transistor_points(args.transistor))
+    except (model.BenchError, alias_fit.FitError, OSError) as err:
+        raise SystemExit("model_records: %s" % err)
+
+
+if __name__ == "__main__":
+    main()
