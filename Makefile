@@ -39,7 +39,7 @@ COSIM_DIR := build/cosim
 COSIM_SO  := $(COSIM_DIR)/clkgen_cosim.so
 CLKGEN_SV := rtl/clkgen.sv rtl/clkgen_cosim.sv
 
-.PHONY: all cells wired layout extract merged coupling picture cosim top sim test crossings mismatch flow logic clean clean-cosim
+.PHONY: all cells wired layout extract merged coupling picture cosim top sim test crossings mismatch flow logic plots clean clean-cosim
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH     ?= top
@@ -190,6 +190,18 @@ flow:
 logic:
 	python3 tb/run_logic.py bench
 	python3 tb/run_logic.py reset
+
+# The datasheet's settling and mismatch plots, from a settle run at tt of
+# the last `signoff run` and the alias samples of `make mismatch`. Installs
+# its own plotting package.
+SETTLE_RUN   ?= build/signoff/digsieve/spec/settle/tt
+MISMATCH_RUN ?= build/signoff/mismatch_alias
+
+plots:
+	python3 -m pip install --quiet matplotlib
+	@mkdir -p doc/plots
+	python3 scripts/datasheet_plots.py $(SETTLE_RUN) "tt, extracted core (settle)" \
+	    $(MISMATCH_RUN) "30 fixed-seed mismatch samples, tt, extracted core (alias)"
 
 include model/model.mk
 

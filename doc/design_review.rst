@@ -3,7 +3,8 @@ Design review
 
 Every fault that the design reviews found, with the run that shows it and
 where it stands. R1 to R15 come from the review of the plan, S1 to S3 from the
-second review of the plan, and C1 to C9 from reading the first cut. Severity
+second review of the plan, C1 to C9 from reading the first cut, and E1 to E4
+from the review of revision 4. Severity
 is high where a binding row fails without the fix, medium where a figure
 reads wrong or a check is missing, and low where only a margin is affected.
 Figures name their bench, corner and netlist. "Schematic" means the schematic
@@ -117,14 +118,14 @@ capacitance-only extraction in the same bench.
      - medium
      - The model bench uses 10.1 kHz, 2^16 periods, Blackman window.
      - ``model``
-     - open: the model is not built (``model`` in the pending list)
+     - closed: ``model`` prints ``tone_hz`` 10101.318 and ``record_periods`` 65536 with its SNDR, 48.59 / 48.81 / 48.35 dB at tt / ss_cold / ff_hot (``model``, block figures from the extracted core)
    * - S1
      - No row limits the clock generator's phase skew.
      - medium
      - A project row holds ``phase_skew_ps`` to 20 ps over the flow's slow and
        fast corners at the five ph_t outputs with their loads.
      - ``flow``
-     - open: the flow is not built (``phase-skew`` in the pending list)
+     - closed: row ``phase_skew``, 10.4 ps at the slow corner and 2.2 ps at the fast one, each ph_t output loaded by 18.6 fF (``flow``, sky130hd)
    * - S2
      - Slow process, low bias and 125 C together is never run.
      - high
@@ -172,7 +173,7 @@ capacitance-only extraction in the same bench.
      - Tests of each measurement: a known answer, both orders where a worst
        is picked, a missing or garbled input that fails.
      - ``tests/run.py`` in CI
-     - closed: 38 tests, run by ``make test``
+     - closed: tests of every post script, the model bench's measurements, the flow's report parser and the datasheet tables, run by ``make test``, which prints ``N passed, N failed``
    * - C6
      - The summing nodes' common mode follows the input's: the OTA's tail is
        25 mV into triode at ss_cold with the input 0.15 V above VCM.
@@ -200,4 +201,42 @@ capacitance-only extraction in the same bench.
      - medium
      - Each ph_t output drives one first gate.
      - the flow's ``phase_skew_ps`` with the real loads
-     - open: the flow is not built
+     - closed by E1's fix: DAC1's driver takes its own flop, ph_d1
+   * - E1
+     - A buffer on ph_t1 for DAC1 still loads branch 1's phase: even a
+       buf_1 input costs 10 to 25 ps at ss, the whole skew row.
+     - medium
+     - An eleventh phase flop, ph_d1, with ph_t1's timing, drives DAC1's
+       nonov; each phase is a kept flop instance so that synthesis cannot
+       merge it.
+     - ``flow`` (``phase_skew_ps``, ``phase_net_faults``); ``cosim_check``;
+       ``clkgen_tb``
+     - closed: in the routed flow each ph_t output and ph_d1 is one flop, one
+       port buffer and the port; skew 10.4 ps at slow (``flow``, sky130hd),
+       phase error 1e-12 ns (``cosim_check``), no failed check (``clkgen_tb``,
+       Icarus and Verilator)
+   * - E2
+     - Ci1 drawn as plates moves a1 by +-2.7 % over the capacitor corners.
+     - medium
+     - Ci1 from the tap unit with the same surroundings, or a1 printed at
+       every corner.
+     - a1 at every corner
+     - open: the core of revision 4 is not drawn yet (``int1-core-rev4`` in
+       the pending list)
+   * - E3
+     - No common-mode path on the summing nodes can restore the dynamic tail
+       margin after a 5 ns kick.
+     - low
+     - Remove the kicks at their source.
+     - ``settle`` and ``top`` print the dynamic margin
+     - open: the core of revision 4 is not drawn yet (``int1-core-rev4`` in
+       the pending list)
+   * - E4
+     - CI's CPU time passes about 3 hours once the model bench joins.
+     - medium
+     - nonov drivers in 40 MOSFETs in place of 58; the model's transistor
+       comparison takes its in-band gain from a short DC run, not a second
+       64-period transient; the model-moving fault (the OTA's cascode
+       length) aimed at the short ``ota`` bench.
+     - README's CI time table
+     - CPUSTATUS

@@ -15,13 +15,16 @@ and Verilator.
 This is the second cut. The first integrator, `int1_core`, is drawn in
 Magic and signed off on its extraction (DRC, LVS and settling), and the
 modulator's benches simulate that extraction, with each transistor's
-fingers merged into one instance. The model, the clock generator's own benches and its flow are not built yet
-(`signoff/pending` lists them).
+fingers merged into one instance. A real-number SystemVerilog model takes
+its taps, OTA gain and settling from block simulations at each corner. The
+clock generator has its own self-checking testbench around that model, a
+reset test, and a run through the stock OpenROAD flow on sky130_fd_sc_hd.
+The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
 ```
- clk (20 MHz), rst_n --> clkgen (SystemVerilog via d_cosim) --> ph_t1..ph_t5 ph_i2 ph_cmp ph_cm ph_fs ph_rst
+ clk (20 MHz), rst_n --> clkgen (SystemVerilog via d_cosim) --> ph_t1..ph_t5 ph_d1 ph_i2 ph_cmp ph_cm ph_fs ph_rst
                                                                   |  nonov drivers: one per branch, DAC1,
                                                                   v  integrator 2 and the CMFB
  inp, inn                 int1_core                             int2
@@ -138,20 +141,25 @@ failed is on `signoff/pending`, the project's one list of what is not met or
 not built.
 
 Other tools used where they lie: ngspice 45 (with XSPICE d_cosim and its
-vlnggen script), Verilator, Magic, Netgen, KLayout, g++, make, python3
-(standard library only), the sky130A kit under `$PDK_ROOT`.
+vlnggen script), Verilator, Icarus Verilog, Yosys and OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, g++, make,
+python3 (standard library only, and matplotlib for `make plots`, which
+installs it), the sky130A kit under `$PDK_ROOT` with sky130_fd_sc_hd.
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
 | `cells/` | one block a file: `tgate`, `tgwell` (TG with its PMOS well on one terminal), `nonov`, `bias`, `ota`, `int1_core` (written by `scripts/gen_int1_core.py`), `dac`, `int2`, `comparator`, `clkgen_cosim`, `digsieve` (top) |
-| `rtl/` | `clkgen.sv` (the ten-phase clock generator), `clkgen_cosim.sv` (its d_cosim wrapper) |
+| `rtl/` | `clkgen.sv` (the clock generator: ten phases and DAC1's own copy of ph_t1), `clkgen_cosim.sv` (its d_cosim wrapper) |
+| `model/` | `digsieve.sv` (the real-number model), `model_tb.sv` (its testbench), `model.mk` (the model's records) |
+| `tb/` | the clock generator's self-checking testbench around the model, its reset test, and `run_logic.py`, which runs them in Icarus and Verilator |
+| `flow/` | the clock generator through the stock OpenROAD flow on sky130hd: configuration, constraints, pin order, the phase report and its parser |
 | `benches/` | plain ngspice decks, one a bench, the post scripts that measure their output, and the switch bench's command |
 | `scripts/` | `gen_int1_core.py`, `int1_core.tcl` and `ota_layout.tcl` (the drawn core), `merge_fingers.py` (its extraction with merged fingers), `coupling.py`, `layout_picture.py`, the crossings and mismatch summaries |
 | `signoff/` | `digsieve.toml` (the modulator: cells, the drawn core's layout, benches, the project's own rows, faults), `int1_core.toml` (the drawn core: DRC, LVS, extraction, settling, its layout fault), the two locked limits files, `pending` |
 | `tests/` | `run.py` and the tests of every measurement the project writes; `cases/` their inputs; `faults/` the planted faults (patches that signoff applies to a copy) |
-| `doc/` | `design-notes.md` (each design failure: what, cause, fix), `design_review.rst` (review findings and their runs), `int1_core_layout.md` (the drawn core), `crossings.md` |
+| `doc/` | `datasheet.md` (pins, conditions, results by netlist source, plots), `design-notes.md` (each design failure: what, cause, fix), `design_review.rst` (review findings and their runs), `int1_core_layout.md` (the drawn core), `crossings.md` |
 
 ## CI time
 

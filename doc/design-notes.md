@@ -472,6 +472,39 @@ a kept flop instance, since synthesis merges equal registers. In the routed
 flow each of ph_t1 to ph_t5 and ph_d1 is one flop, one port buffer and the
 port (`flow`, `phase_net_faults`).
 
+**The model read 24.6 dB with ideal taps.** Its first testbench wrote v1
+and d at the rise of ph_fs (s9), which falls inside branch 5's transfer, so
+branch 5's charge landed in the next period's step and the five taps no
+longer added up in one period. Fix: the testbench writes once a period at
+the rise of ph_t1, and the ideal taps read 47.45 dB (`test_model_sv`,
+Icarus), the figure of the taps' own transfer function.
+
+**The model stood 3.04 dB from the transistors at ff_hot.** The model bench
+takes the taps from two DC levels on the extracted core and compares the
+model's alias rejection with its own transistor run at 1.9625 MHz. With the
+taps taken at +-0.3 V, the model gave 42.93 dB at ff_hot against the
+transistors' 45.97 dB, 3.04 dB apart against the 3 dB row, while tt and
+ss_cold stood 0.41 and 0.39 dB apart (`model`, extracted core, no
+mismatch). Three attempts, each evaluated on the ff_hot run's own
+transistor waveforms, with the model run again:
+1. Taps at +-0.3 V, with the 100 ohm source lag of each branch in its
+   sampling instant: 3.04 dB (42.93 against 45.97 dB).
+2. Each slot's step fitted as a tap times the input plus a term in v1 at
+   the slot's start, in case the integrator's own state leaked into the
+   DC taps: the v1 term came out at 5e-5 of a tap, the taps moved by at most
+   4e-4, and the model read 42.92 dB, 3.06 dB apart. Not the cause.
+3. Taps at +-0.4 V, the alias run's amplitude: 43.72 dB at ff_hot, 2.25 dB
+   apart, and 0.23 and 1.02 dB at tt and ss_cold (each corner's taps run
+   repeated at 0.4 V, its transistor alias figure unchanged). The taps move
+   with level by up to 5e-4 of a tap, and the residual at 1.9625 MHz is only
+   5e-3 of the in-band gain, so that much moves the model by 0.8 dB.
+
+Fix: the bench takes its taps at +-0.4 V. The model still reads lower than
+the transistors at ff_hot, and the source lag alone does not give the
+branches' sampling instants there: fitted from the transistor run, the
+delays of branches 2 to 5 against branch 1 are -7, -23, +59 and -67 ps at
+ff_hot, not the -20, +18, +108 and -2 ps of the source lag.
+
 ## Sizing
 
 The tables give each amplifier's devices at their operating point at tt
