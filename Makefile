@@ -201,7 +201,7 @@ plots:
 	python3 -m pip install --quiet matplotlib
 	@mkdir -p doc/plots
 	python3 scripts/datasheet_plots.py $(SETTLE_RUN) "tt, extracted core (settle)" \
-	    $(MISMATCH_RUN) "30 fixed-seed mismatch samples, tt, extracted core (alias)"
+	    $(MISMATCH_RUN) "tt, extracted core (alias)"
 
 include model/model.mk
 

@@ -30,9 +30,7 @@ SOURCE_OHM = 100.0
 UNIT_F = 60e-15
 
 # Taps run: DC levels either side of VCM, fitted after the release period
-# Take the taps at the alias run's amplitude: they move with level, and at
-# ff_hot taps taken at 0.3 V put the model 3.04 dB from the transistors.
-TAPS_VDC = 0.4
+TAPS_VDC = 0.3
 TAPS_PERIODS = 2
 TAPS_STOP = alias_fit.FIT_START + TAPS_PERIODS * T + 10e-9
 

@@ -96,11 +96,12 @@ Other figures: integrator 1's OTA draws 378 / 299 / 454 uA (k = 4), VCMI is
 0.563 / 0.294 / 0.595 V, the bias mirrors deliver 0.999 / 0.982 / 1.010 of
 IBIAS (`ota`).
 
-Mismatch record (`make mismatch`, tt, outside CI): alias rejection over 30
-fixed-seed samples on the merged extraction has a mean of 45.46 dB, a sigma
-of 0.24 dB and a worst of 45.00 dB, none under 40 dB and one under 45 dB
-(architecture section 5 planned 42.2 dB at the 0.1 % point, at 0.54 % a
-unit; the kit's model gives the 5.2 um unit 0.090 %). The comparator's offset
+Mismatch record (`make mismatch`, tt, outside CI, with the nonov drivers
+of this cut): alias rejection over 30 fixed-seed samples on the merged
+extraction has a mean of 45.78 dB, a sigma of 0.37 dB and a worst of
+45.11 dB, none under 45 dB (architecture section 5 planned 42.2 dB at the
+0.1 % point, at 0.54 % a unit; the kit's model gives the 5.2 um unit
+0.090 %). The comparator's offset
 sigma is 3.88 mV over 20 seeds (`cmp_offset`, schematic).
 
 Every row also holds at the four corner crossings (`doc/crossings.md`, run

@@ -70,6 +70,17 @@ VCM - 0.15 V and VCM + 0.15 V.
 
 RESULTS
 
+### Mismatch
+
+| figure | samples | mean | sigma | worst | run |
+|---|---|---|---|---|---|
+| alias rejection at 1.9625 MHz | 30 | 45.78 dB | 0.37 dB | 45.11 dB | `alias`, tt, extracted core, `make mismatch` |
+| comparator input offset | 20 | -0.50 mV | 3.88 mV | | `cmp_offset`, tt, schematic, `make mismatch` |
+
+The seeds are fixed, 1 to 30 and 1 to 20. The kit's model draws each MIM
+unit with a sigma of 0.090 % for the 5.2 um unit. None of the 30 samples
+falls under 45 dB.
+
 ## Plots
 
 Each plot names its run. `make plots` draws the settling and mismatch plots

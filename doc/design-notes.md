@@ -442,7 +442,9 @@ long-channel middle one setting the delay. The least gap is 3.71 / 4.50 /
 piece of the alias run at tt on the merged extraction took 37.7 s of wall
 time with the new drivers and 58.3 s with the old ones (plain ngspice, the
 two side by side). `alias` at tt then read 45.55 to 45.84 dB over its three
-samples (`signoff sim`, merged extraction).
+samples (`signoff sim`, merged extraction), and the 30-sample mismatch
+record moved from a mean of 45.46 dB and a worst of 45.00 dB to 45.78 dB
+and 45.11 dB, sigma 0.37 dB (`make mismatch`, tt, merged extraction).
 
 **The phase skew was 54 ps after the first routed flow.** The stock flow
 put delay buffers (clkdlybuf4s15_1) on the output ports, scattered the pins,
@@ -485,25 +487,26 @@ model's alias rejection with its own transistor run at 1.9625 MHz. With the
 taps taken at +-0.3 V, the model gave 42.93 dB at ff_hot against the
 transistors' 45.97 dB, 3.04 dB apart against the 3 dB row, while tt and
 ss_cold stood 0.41 and 0.39 dB apart (`model`, extracted core, no
-mismatch). Three attempts, each evaluated on the ff_hot run's own
-transistor waveforms, with the model run again:
+mismatch). Three attempts:
 1. Taps at +-0.3 V, with the 100 ohm source lag of each branch in its
    sampling instant: 3.04 dB (42.93 against 45.97 dB).
 2. Each slot's step fitted as a tap times the input plus a term in v1 at
    the slot's start, in case the integrator's own state leaked into the
    DC taps: the v1 term came out at 5e-5 of a tap, the taps moved by at most
    4e-4, and the model read 42.92 dB, 3.06 dB apart. Not the cause.
-3. Taps at +-0.4 V, the alias run's amplitude: 43.72 dB at ff_hot, 2.25 dB
-   apart, and 0.23 and 1.02 dB at tt and ss_cold (each corner's taps run
-   repeated at 0.4 V, its transistor alias figure unchanged). The taps move
-   with level by up to 5e-4 of a tap, and the residual at 1.9625 MHz is only
-   5e-3 of the in-band gain, so that much moves the model by 0.8 dB.
+3. Taps at +-0.4 V, the alias run's amplitude: 3.10 dB at ff_hot (42.87
+   against 45.97 dB), 0.22 and 1.32 dB at tt and ss_cold (CI run of commit
+   cf8f589). An evaluation outside signoff, with the taps deck run in plain
+   ngspice, had given 2.25 dB: plain ngspice does not start as signoff's
+   runs do, and its taps differed by up to 6e-4, so that figure does not
+   count.
 
-Fix: the bench takes its taps at +-0.4 V. The model still reads lower than
-the transistors at ff_hot, and the source lag alone does not give the
-branches' sampling instants there: fitted from the transistor run, the
-delays of branches 2 to 5 against branch 1 are -7, -23, +59 and -67 ps at
-ff_hot, not the -20, +18, +108 and -2 ps of the source lag.
+The row stays unmet at ff_hot, listed with its best figure, 3.04 dB, and the
+bench keeps the taps at +-0.3 V. The source lag alone does not give the
+branches' sampling instants at ff_hot: fitted from the transistor run, the
+delays of branches 2 to 5 against branch 1 are -7, -23, +59 and -67 ps
+there, not the -20, +18, +108 and -2 ps of the source lag. The next step is
+to measure each branch's sampling instant at the corner.
 
 ## Sizing
 
