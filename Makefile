@@ -32,6 +32,7 @@
 #   make model-records  the model's records outside CI (model/model.mk):
 #                 alias band, SNDR against level, long spectrum, their plots
 #   make plots    the datasheet's settling and mismatch plots
+#   make datasheet-tables  the datasheet's results tables from the last signoff run
 
 ROOT      := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
@@ -39,7 +40,7 @@ COSIM_DIR := build/cosim
 COSIM_SO  := $(COSIM_DIR)/clkgen_cosim.so
 CLKGEN_SV := rtl/clkgen.sv rtl/clkgen_cosim.sv
 
-.PHONY: all cells wired layout extract merged coupling picture cosim top sim test crossings mismatch flow logic plots clean clean-cosim
+.PHONY: all cells wired layout extract merged coupling picture cosim top sim test crossings mismatch flow logic plots datasheet-tables clean clean-cosim
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH     ?= top
@@ -202,6 +203,15 @@ plots:
 	@mkdir -p doc/plots
 	python3 scripts/datasheet_plots.py $(SETTLE_RUN) "tt, extracted core (settle)" \
 	    $(MISMATCH_RUN) "tt, extracted core (alias)"
+
+# The datasheet's results tables, from the last `signoff run` of both
+# configurations; RUN names that run in each table.
+RUN ?= the last signoff run
+
+datasheet-tables:
+	@python3 scripts/datasheet_tables.py --extracted alias,settle,top "$(RUN)" \
+	    signoff/digsieve.toml build/signoff/digsieve/spec/values.csv \
+	    signoff/int1_core.toml build/signoff/int1_core/spec/values.csv
 
 include model/model.mk
 

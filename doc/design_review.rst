@@ -100,7 +100,7 @@ capacitance-only extraction in the same bench.
      - Ideal phases into ``nonov`` in alias and settle, d_cosim in ``top``
        only, capacitance-only extraction.
      - README's CI time table
-     - open: with the core's extraction and its fingers merged, CI took 27 minutes on 8 cores and 8,408 s of CPU in all, under the three hours that a machine of two cores allows (CI runs of commits bd7ec27 and 43afecb), but two later runs of the same benches took 11,072 and 11,563 s (feab15d, cb70080), above it (``ci-cpu-time`` in the pending list); the README's CI time table gives each bench's cost, and the nonov drivers are the next lever
+     - open: CI took 22,232 s of CPU and 61 min 27 s of wall time on this machine (CI run of commit 1aee777), above the budget of about 9,500 s; ``ci-cpu-time`` in the pending list holds the three recorded attempts, and the README's CI time table gives each bench's cost
    * - R13
      - Integrator swings were understated.
      - medium
@@ -239,4 +239,4 @@ capacitance-only extraction in the same bench.
        64-period transient; the model-moving fault (the OTA's cascode
        length) aimed at the short ``ota`` bench.
      - README's CI time table
-     - CPUSTATUS
+     - open: nonov 40 MOSFETs (a piece of ``alias`` 35 % faster), the model's short DC run and the fault on ``ota`` are in, but CI took 22,232 s (CI run of commit 1aee777), above about 9,500 s (``ci-cpu-time`` in the pending list)

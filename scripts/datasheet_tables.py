@@ -55,8 +55,17 @@ def read_values(path):
     return values
 
 
-def source_of(spec, netlist):
-    return "model" if spec["figure"].startswith("model.") else netlist
+def source_of(spec, netlist, extracted_benches=()):
+    """The datasheet table of a figure: model, schematic or extracted."""
+    if spec["figure"].startswith("model."):
+        return "model"
+    if netlist in ("layout", "extracted"):
+        return "extracted"
+    if netlist == "schematic" and spec["figure"].split(".")[0] in extracted_benches:
+        return "extracted"
+    if netlist in ("schematic", "configured"):
+        return "schematic"
+    raise TableError("row %s has a netlist %r that no table takes" % (spec["name"], netlist))
 
 
 def limit_text(spec):
@@ -80,14 +89,14 @@ def status(spec, least, greatest, pending):
     return "missed (pending)" if spec["name"] in pending else "missed"
 
 
-def tables(specs, values, pending=(), run="CI"):
+def tables(specs, values, pending=(), run="CI", extracted_benches=()):
     """Markdown table lines for each netlist source, a line a row."""
     by_name = {s["name"]: s for s in specs}
     groups = {}
     for row, where, value, netlist in values:
         if row not in by_name:
             raise TableError("values name row %s, which no configuration holds" % row)
-        key = (source_of(by_name[row], netlist), row)
+        key = (source_of(by_name[row], netlist, extracted_benches), row)
         groups.setdefault(key, []).append((where, value))
     out = {}
     for source in SOURCES:
@@ -123,15 +132,23 @@ def pending_rows(path):
 
 
 def main(argv):
-    if len(argv) < 4 or len(argv) % 2:
-        raise SystemExit("usage: datasheet_tables.py RUN CONFIG VALUES [CONFIG VALUES ...]")
-    run = argv[1]
+    args = argv[1:]
+    extracted = ()
+    if args[:1] == ["--extracted"]:
+        if len(args) < 2:
+            raise SystemExit("datasheet_tables: --extracted needs a list of benches")
+        extracted = tuple(b for b in args[1].split(",") if b)
+        args = args[2:]
+    if len(args) < 3 or len(args) % 2 == 0:
+        raise SystemExit("usage: datasheet_tables.py [--extracted BENCH,...] RUN CONFIG VALUES [CONFIG VALUES ...]")
+    run = args[0]
     try:
         pending = pending_rows("signoff/pending") if os.path.exists("signoff/pending") else set()
         merged = {}
-        for config, values_path in zip(argv[2::2], argv[3::2]):
+        for config, values_path in zip(args[1::2], args[2::2]):
             print("datasheet: %s with %s" % (values_path, config), file=sys.stderr)
-            for source, lines in tables(load_config(config), read_values(values_path), pending, run).items():
+            for source, lines in tables(load_config(config), read_values(values_path), pending, run,
+                                        extracted).items():
                 merged.setdefault(source, []).extend(lines)
         for source in SOURCES:
             if source in merged:

@@ -64,3 +64,23 @@ def test_unknown_row_fails():
 
 def test_missing_file_fails():
     must_fail(lambda: build("no_such_file.csv"))
+
+
+def test_layout_and_named_benches_go_to_the_extracted_table():
+    specs = [{"name": "a", "figure": "amp.gain_db", "min": 60},
+             {"name": "s", "figure": "step.time_ns", "max": 80}]
+    values = [("a", "tt", 70.0, "schematic"), ("s", "tt", 60.0, "layout"), ("s", "ss_cold", 61.0, "schematic")]
+    out = dt.tables(specs, values, extracted_benches=("step",))
+    assert set(out) == {"schematic", "extracted"}, out
+    assert len(out["extracted"]) == 1 and "60 |" in out["extracted"][0]
+    out = dt.tables(specs, values)
+    assert "schematic" in out and "extracted" in out
+
+
+def test_unknown_netlist_fails():
+    specs = [{"name": "a", "figure": "amp.gain_db", "min": 60}]
+    try:
+        dt.tables(specs, [("a", "tt", 70.0, "nokit")])
+    except dt.TableError:
+        return
+    raise AssertionError("a netlist that no table takes passed")

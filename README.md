@@ -45,52 +45,50 @@ d = sign(v2); NTF (1 - z^-1)^2.
 
 ## Results
 
-You find three sources side by side below. The first cut is the schematic
-of the previous round, with no junction areas and no wire loads. The second
-cut's schematic carries junction areas on every MOSFET and estimated wire
-loads (figures from `signoff sim` of each bench). The extracted column runs
-the same benches with the drawn core's capacitance-only extraction in place
-of its schematic (`signoff extract`, fingers merged by `make merged`), from
-the CI run of commit bd7ec27; the benches that do not hold the core have no
-figure there. Each cell gives tt /
-ss_cold / ff_hot: tt is 1.8 V, 27 C, 10 uA; ss_cold 1.62 V, -40 C, 8 uA,
-caps high; ff_hot 1.98 V, 125 C, 12 uA, caps low. Limits are the
-specification's.
+Every figure below comes from the CI run of commit 1aee777 (`signoff run` of
+both configurations). Each cell gives tt / ss_cold / ff_hot: tt is 1.8 V,
+27 C, 10 uA; ss_cold 1.62 V, -40 C, 8 uA, caps high; ff_hot 1.98 V, 125 C,
+12 uA, caps low. "Extracted core" means the drawn first integrator's
+capacitance-only extraction, with each transistor's fingers merged
+(`make merged`), and the other blocks' schematics. Limits are the
+specification's. `doc/datasheet.md` gives the same figures with their
+minimum, typical and maximum, one table for each netlist source.
 
-| row (bench) | limit | first cut, schematic | second cut, schematic | extracted core | status |
-|---|---|---|---|---|---|
-| alias rejection at 1.9625 MHz, 3 fixed-seed mismatch samples a corner, worst (`alias`) | >= 40 dB | 44.51 / 45.10 / 44.84 | 45.30 / 45.16 / 46.05 | 45.48 / 45.27 / 46.37 | met |
-| the same, stretch | >= 45 dB | missed at tt and ff_hot | met: 45.30 / 45.16 / 46.05 | met: 45.48 / 45.27 / 46.37 | met |
-| charge transfer to 0.1 %, worst slot (`settle`) | <= 80 ns | 51.1 / 50.7 / 50.6 | 50.93 / 40.96 / 51.25 | 60.50 / 63.46 / 58.47 | met |
-| the same at ss, 1.62 V, 8 uA, 125 C (`settle`, project row) | <= 80 ns | 53.1 | 50.50 | 65.59 | met |
-| the same at ss_cold, input common mode VCM -0.15 / +0.15 V (`settle`, project row, C6) | <= 80 ns | | 42.51 / 41.69 | 63.46 / not run | met |
-| OTA DC gain at VOCM (`ota`) | >= 60 dB | 69.9 / 69.1 / 70.7 | 69.91 / 69.04 / 70.72 | | met |
-| OTA tail margin (`ota`, project row; ss_cold also at input CM +0.15 V) | >= 80 mV | 93 / 88 / 381 | 91.3 / 83.3 / 380; 83.2 | | met |
-| phase margin, integration loop, worst slot (`loop`) | >= 55 deg | 86.5 / 86.0 / 85.9 | 83.7 / 83.1 / 82.8 | | met |
-| phase margin, integrator 2 (`loop`) | >= 55 deg | 88.1 / 87.6 / 87.6 | 88.0 / 87.4 / 87.7 | | met |
-| phase margin, CMFB (`loop`) | >= 45 deg | 97.3 / 106.9 / 97.4 | 108 / 94.3 / 107 | | met |
-| CMFB start-up from a rail (`ota`) | <= 8 periods | 4 / 5 / 4 | 4 / 6 / 4 | | met |
-| ones density, 0.4 V diff DC, periods 9-72 (`top`) | 0.72..0.78 | 0.734 / 0.766 / 0.750 | 0.734 / 0.734 / 0.734 | 0.766 / 0.750 / 0.766 | met |
-| total power, periods 9-72 (`top`) | <= 1.5 mW at tt | 0.652 | 1.029 (1.551 at ff_hot, where no row applies) | 1.032 (0.735 / 1.555 at ss_cold / ff_hot) | met |
-| in-band noise, stretch (`noise`, estimate from .noise) | <= 100 uV | 195 / 126 / 113 | 91.3 / 72.4 / 88.1 | | met |
-| switch Ron*C, worst (`switch`, project row) | <= 25 ns | 0.28 / 14.9 / 0.10 | 0.272 / 14.2 / 0.122 | | met |
-| switch off, decades over its on resistance, worst (`switch`, project row, C4) | >= 3 | | 5.99 / 4.48 / 4.88 | | met |
-| nonov gaps, smallest / largest copy (`nonov`, project rows) | >= 2 ns | | 2.59 / 3.29 / 2.39 (k = 1) | | met |
-| comparator errors and decision time (`comparator`, project rows) | 0, <= 20 ns | | 0 and 1.2 / 2.25 / 0.91 ns | | met |
-| kickback left on integrator 2 (`kick`, project row) | <= 100 uV | | 1.8 to 2.6 uV | | met |
-| clock generator phases through d_cosim (`cosim_check`, project row) | <= 1 ns | | 1e-12 ns | | met |
-| SNDR, model against transistors, clock generator bench, reset test, flow | | | | | not built |
+| row (bench) | limit | tt / ss_cold / ff_hot | netlist | status |
+|---|---|---|---|---|
+| alias rejection at 1.9625 MHz, worst of 3 fixed-seed mismatch samples (`alias`) | >= 40 dB | 45.55 / 45.22 / 45.66 | extracted core | met |
+| the same, stretch | >= 45 dB | 45.55 / 45.22 / 45.66 | extracted core | met |
+| charge transfer to 0.1 %, worst slot (`settle`) | <= 80 ns | 63.37 / 67.95 / 61.01 | extracted core | met |
+| the same at ss, 1.62 V, 8 uA, 125 C (`settle`, project row) | <= 80 ns | 70.14 | extracted core | met |
+| the same at ss_cold, input common mode VCM - 0.15 V (`settle`, project row, C6) | <= 80 ns | 67.45 | extracted core | met |
+| the drawn core alone, its extraction as drawn (`settle`, `signoff/int1_core.toml`) | <= 80 ns | 62.86 / 67.95 / 61.01 | extracted as drawn | met |
+| OTA DC gain at VOCM (`ota`) | >= 60 dB | 69.91 / 69.04 / 70.72 | schematic | met |
+| OTA tail margin (`ota`, project rows; ss_cold also at input CM + 0.15 V) | >= 80 mV | 91.3 / 83.4 / 380; 83.2 | schematic | met |
+| phase margin, integration loop, worst slot (`loop`) | >= 55 deg | 83.7 / 83.1 / 82.8 | schematic | met |
+| phase margin, integrator 2 (`loop`) | >= 55 deg | 88.0 / 87.4 / 87.7 | schematic | met |
+| phase margin, CMFB (`loop`) | >= 45 deg | 108 / 94.3 / 107 | schematic | met |
+| CMFB start-up from a rail (`ota`) | <= 8 periods | 4 / 6 / 4 | schematic | met |
+| SNDR, -6 dBFS at 10.1 kHz plus -20 dBFS at 1.9625 MHz, 2^16 periods (`model`) | >= 46 dB | 48.59 / 48.81 / 48.35 | model, block figures from the extracted core | met |
+| model's alias rejection against its transistor run (`model`) | <= 3 dB | 0.41 / 0.39 / 3.04 | model and extracted core | missed at ff_hot, pending |
+| ones density, 0.4 V diff DC, periods 9-72 (`top`) | 0.72..0.78 | 0.766 / 0.766 / 0.766 | extracted core | met |
+| total power, periods 9-72 (`top`) | <= 1.5 mW at tt | 1.043 | extracted core | met |
+| in-band noise, stretch (`noise`, estimate from .noise) | <= 100 uV | 91.3 / 72.4 / 88.1 | schematic | met |
+| switch Ron*C, worst (`switch`, project row) | <= 25 ns | 0.272 / 14.2 / 0.122 | schematic | met |
+| switch off, decades over its on resistance, worst (`switch`, project row, C4) | >= 3 | 5.99 / 4.48 / 4.88 | schematic | met |
+| nonov gaps, smallest / largest copy (`nonov`, project rows) | >= 2 ns | 3.71 / 4.50 / 3.47 (both copies) | schematic | met |
+| comparator errors and decision time (`comparator`, project rows) | 0, <= 20 ns | 0 and 1.20 / 2.25 / 0.91 ns | schematic | met |
+| kickback left on integrator 2 (`kick`, project row) | <= 100 uV | 1.72 / 2.49 / 1.78 | schematic | met |
+| clock generator phases through d_cosim (`cosim_check`, project row) | <= 1 ns | 1e-12 | logic | met |
+| clock generator's testbench around the model, failed checks (`clkgen_tb`, Icarus and Verilator) | 0 | 0 | logic | met |
+| reset test, unknown outputs (`clkgen_reset`, Icarus) | 0 | 0 | logic | met |
+| flow: routing and DRC violations (`flow`, sky130hd, slow and fast) | 0 | 0 | layout of the clock generator | met |
+| flow: worst setup / hold slack, 5 % derate (`flow`) | >= 0 ns | 46.18 / 0.110 | layout of the clock generator | met |
+| flow: phase skew of ph_t1..ph_t5, each loaded by one nonov first gate (`flow`, project row) | <= 20 ps | 10.4 (slow), 2.2 (fast) | layout of the clock generator | met |
 
-The second cut's schematic figures come from `signoff sim` of each bench with
-the cells as committed; the alias figures at tt and ss_cold were fitted again
-with the committed fit, which takes the tone's third harmonic as its own
-term. In the extracted column, `signoff/digsieve.toml` simulates the core's
-extraction with merged fingers, and `signoff run signoff/int1_core.toml`
-judges the drawn core itself in the same CI run: SIGNOFF PASS, DRC and LVS
-clean, settling on its extraction as drawn 60.50 / 63.46 / 58.47 ns, the
-same as on the merged one, and the planted layout fault caught. On the
-merged extraction at tt without mismatch, `alias` reads 45.43 dB, and on the
-schematic with its estimated wiring 45.46 dB (`signoff sim`, outside CI).
+The model row missed at ff_hot stands in `signoff/pending` with its three
+recorded attempts (design notes). On the merged extraction at tt without
+mismatch, `alias` reads 45.82 dB (`signoff sim --samples 0`, outside CI), the
+figure of the model bench's own transistor run there.
 
 Other figures: integrator 1's OTA draws 378 / 299 / 454 uA (k = 4), VCMI is
 0.563 / 0.294 / 0.595 V, the bias mirrors deliver 0.999 / 0.982 / 1.010 of
@@ -127,10 +125,16 @@ CORNER=ss_cold` runs one bench at one corner. `make layout` draws the core,
 `make`) writes its extraction with each transistor's fingers as one instance
 (build/merged/int1_core.spice, which the modulator's benches simulate),
 `make wired` writes the core's schematic with its estimated wiring (the
-netlist of the second-cut schematic column), `make picture` renders
+netlist that the benches ran before the core was drawn), `make picture` renders
 `doc/int1_core_layout.png`. Two records run outside CI: `make crossings`
 writes `doc/crossings.md`, and `make mismatch` runs the alias bench on 30
-and the comparator on 20 fixed-seed mismatch samples.
+and the comparator on 20 fixed-seed mismatch samples. `make logic` runs the clock generator's
+testbench in Icarus and Verilator and its reset test, and `make flow` takes
+it through the stock OpenROAD flow (build/flow). `make model-records` runs
+the model alone across the alias band, over input level and for a long
+spectrum, and writes `doc/model-records.md` and its plots. After a
+`signoff run`, `make datasheet-tables RUN="..."` prints the datasheet's
+results tables, and `make plots` draws its settling and mismatch plots.
 
 **signoff** is a tool this project needs: the machine's tested sign-off
 command (`signoff help`). It simulates the benches at the corners of the
@@ -164,35 +168,33 @@ installs it), the sky130A kit under `$PDK_ROOT` with sky130_fd_sc_hd.
 
 ## CI time
 
-`.ci/run` on clean clones (this machine, 8 cores; `/usr/bin/time` of
-`.ci/run`), every figure the same in the four runs:
+`.ci/run` on a clean clone of commit 1aee777 (this machine, 8 cores,
+`/usr/bin/time` of `.ci/run`) took 61 min 27 s of wall time and 22,232 s of CPU
+in all. That is above the budget of about 9,500 s that keeps CI inside its
+120 minutes on a machine of two cores with room (`ci-cpu-time` in
+`signoff/pending`, with its three recorded attempts). With up to eight runs
+side by side on this machine each run takes 2 to 2.5 times the CPU time that
+it takes with little beside it, so the same runs on two cores cost less: one
+`alias` run at tt took 1,001 s of CPU with four runs beside it, against
+1,188 to 1,452 s in CI.
 
-| commit | wall time | CPU time in all |
-|---|---|---|
-| bd7ec27 | 27 min 0 s | 8,408 s (2.3 hours) |
-| 43afecb | 26 min 44 s | 8,411 s |
-| feab15d | 36 min 28 s | 11,072 s (3.1 hours) |
-| cb70080 | 37 min 52 s | 11,563 s (3.2 hours) |
+Each bench's cost in that run, as the wall time of its run folders, with up
+to eight runs side by side (single-threaded runs, so about their CPU time):
 
-The first two fit the 3 hours of CPU that a machine of two cores can give in
-CI's 120 minutes; the last two, with the same runs, took each run about a
-third longer and end above it. The last one started on an idle machine, so
-the machine itself ran slower then; the budget is not held on every run
-(`ci-cpu-time` in `signoff/pending`). Each bench's cost in the run of bd7ec27, as wall time a run
-with up to eight side by side:
+| bench | runs | wall time a run | sum |
+|---|---|---|---|
+| `alias`, 3 samples at each of 3 corners | 9 | 1,126 to 1,292 s | 11,158 s |
+| `top`, the whole modulator, 72 periods | 3 | 1,948 to 2,166 s | 6,163 s |
+| `model`, its four transistor runs and the model | 3 | 897 to 987 s | 2,789 s |
+| `settle`, three corners and two project rows | 5 | 184 to 230 s | 1,057 s |
+| `settle` of `signoff/int1_core.toml`, the core as drawn | 3 | 478 to 511 s | 1,470 s |
+| `kick` | 3 | 98 to 117 s | 323 s |
+| `flow` (stock OpenROAD flow, one core) | 1 | 197 s | 197 s |
+| `nonov`, `ota`, `loop`, `noise`, `comparator`, `switch`, `cosim_check` | 22 | 1 to 49 s | 402 s |
+| `clkgen_tb`, `clkgen_reset` | 2 | 16 s, 0 s | 16 s |
+| planted faults: `ota` 3 runs, `switch` 6, `clkgen_tb` 1 | 10 | 2 to 27 s | 104 s |
 
-| run | runs | time a run |
-|---|---|---|
-| `alias`, merged extraction, 3 samples at each of 3 corners | 9 | 415 to 601 s |
-| `top`, the whole modulator, merged extraction | 3 | 877 to 1,006 s |
-| `settle`, merged extraction, three corners and two project rows | 5 | 77 to 91 s |
-| `signoff run signoff/int1_core.toml`: DRC, LVS, extraction, 3 settle runs on the extraction as drawn, the layout fault | 1 | spec check 253 s, the rest 35 s |
-| `ota`, `loop`, `noise`, `switch`, `nonov`, `comparator`, `kick`, `cosim_check` | 25 | short; all runs of `signoff/digsieve.toml` took 1,600 s of wall time in all |
-
-What was done about the cost: the extraction's 489 MOSFET fingers are merged
-into 104 instances (`make merged`). One `alias` run at tt on the merged
-extraction took 453 s of CPU and one on the schematic with estimated wiring
-496 s (`signoff sim`, one thread, with five or six other runs beside each);
-one on the extraction as drawn took 2,215 s in the previous round, with two
-beside it. The nonov drivers, 58 MOSFETs each, are now the
-largest share of the devices in `alias` and `top`, and the next lever.
+The model bench's own
+steps at tt in CI took 0.8 s for the OTA, 198.5 s for the settling run,
+132.2 s for the taps, 531.2 s for the transistor alias run, 16.2 s for the
+Verilator build and 21.5 s for the model runs, 900 s in all.
