@@ -49,10 +49,12 @@ def transistor_points(pattern):
         text = open(path).read()
         value = re.findall(r"^alias_tr_db = (\S+)$", text, re.M)
         model_value = re.findall(r"^alias_db = (\S+)$", text, re.M)
-        if value:
-            corner = path.split(os.sep)[-2]
-            points.append(dict(corner=corner, alias_tr_db=float(value[0]),
-                               alias_db=float(model_value[0]) if model_value else None, log=os.path.relpath(path, ROOT)))
+        if len(value) != 1 or len(model_value) != 1:
+            raise SystemExit("model_records: %s holds %d transistor and %d model alias figures"
+                             % (path, len(value), len(model_value)))
+        corner = path.split(os.sep)[-2]
+        points.append(dict(corner=corner, alias_tr_db=float(value[0]), alias_db=float(model_value[0]),
+                           log=os.path.relpath(path, ROOT)))
     return points
 
 

@@ -92,7 +92,8 @@ figure of the model bench's own transistor run there.
 
 Other figures: integrator 1's OTA draws 378 / 299 / 454 uA (k = 4), VCMI is
 0.563 / 0.294 / 0.595 V, the bias mirrors deliver 0.999 / 0.982 / 1.010 of
-IBIAS (`ota`).
+IBIAS (`ota`, schematic, an earlier round; the cells have not changed
+electrically since).
 
 Mismatch record (`make mismatch`, tt, outside CI, with the nonov drivers
 of this cut): alias rejection over 30 fixed-seed samples on the merged

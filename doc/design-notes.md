@@ -508,6 +508,16 @@ delays of branches 2 to 5 against branch 1 are -7, -23, +59 and -67 ps
 there, not the -20, +18, +108 and -2 ps of the source lag. The next step is
 to measure each branch's sampling instant at the corner.
 
+**CI took twice the CPU budget.** The CI run of commit 1aee777 took 22,232 s
+of CPU and 61 min of wall time against about 9,500 s. Cause: on this
+machine, with up to eight runs side by side, each run takes 2 to 2.5 times
+the CPU time it takes with little beside it (one `alias` run at tt 1,001 s
+with four beside it, 1,126 to 1,292 s in CI), and the model bench adds three
+runs of about 900 s. The cuts made (drivers of 40 MOSFETs, the model's
+in-band gain from a short DC run, the model-moving fault on `ota`) did not
+bring it under the budget. Not mended: `ci-cpu-time` stays in the pending
+list with its records.
+
 ## Sizing
 
 The tables give each amplifier's devices at their operating point at tt
