@@ -1,10 +1,7 @@
 * int2: integrator 2
-.subckt int2 v1p v1n t tb s sb se rst rstb cm cmb cms cmsb sump sumn outp outn vcmi vocm ib vdd vss
 
-* No vcm port: v1 sits at VOCM (about 0.8 V), and left plates taken to VCM in
-* transfer would walk the summing nodes' common mode 0.35 V below VCMI. The
-* two left plates are shorted together instead, so only the differential
-* charge moves.
+* input network: Cs2 and its switches, also v1's load in `alias`
+.subckt int2_input v1p v1n t tb s sb se sump sumn vcmi vdd vss
 
 * input switches
 * v1 sits in the switches' dead band at ss_cold, so each PMOS half has its
@@ -18,9 +15,26 @@ XEn rn se vcmi vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.9
 XTp rp t sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ transfer, 0.2 um/Cu as integrator 1
 XTn rn t sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ same
 
-* capacitors, Cs2 = 10 and Ci2 = 16 units
+* Cs2 = 10 Cu
 XCSp rp lp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=10    $ Cs2 = 10 Cu: a = 10/16 = 0.625
 XCSn rn ln sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=10    $ same
+* plates: 0.6 fF a unit of met3 or met4 and 5 fF to the switches
+CWLp lp vss 11f
+CWLn ln vss 11f
+CWRp rp vss 11f
+CWRn rn vss 11f
+.ends int2_input
+
+.subckt int2 v1p v1n t tb s sb se rst rstb cm cmb cms cmsb sump sumn outp outn vcmi vocm ib vdd vss
+
+* No vcm port: v1 sits at VOCM (about 0.8 V), and left plates taken to VCM in
+* transfer would walk the summing nodes' common mode 0.35 V below VCMI. The
+* two left plates are shorted together instead, so only the differential
+* charge moves.
+
+XIN v1p v1n t tb s sb se sump sumn vcmi vdd vss int2_input
+
+* Ci2 = 16 Cu
 XCIp sump outp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=16   $ Ci2 = 16 Cu
 XCIn sumn outn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=16   $ same
 
@@ -37,9 +51,4 @@ CWSn sumn vss 20f
 * outputs: Ci2's plates, the CMFB and 150 um to the comparator at 0.2 fF/um
 CWOp outp vss 30f
 CWOn outn vss 30f
-* plates: 0.6 fF a unit of met3 or met4 and 5 fF to the switches
-CWLp lp vss 11f
-CWLn ln vss 11f
-CWRp rp vss 11f
-CWRn rn vss 11f
 .ends int2
