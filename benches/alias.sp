@@ -1,17 +1,9 @@
 alias: alias rejection of the front end and integrator 1 (specification, Product)
-* int1_core + dac (REFP = REFN = VCM, so it adds no net charge) + bias + six
-* nonov, driven by ideal phase sources at fs = 2 MHz. Two runs of 64 fitted periods, the first one period after
-* the 4 periods of reset end: 0.1 V diff at 31.25 kHz, then 0.4 V diff at 1.9625 MHz,
-* each through 100 ohm per side (the datasheet's maximum source). The run keeps
-* its mismatch sample across alterparam and reset.
-* Sampling skew (review R5): the phases ph_t1..ph_t5 are shifted by
-* +10, -10, +10, +10, -10 ps: 20 ps between branches, in the sign pattern that
-* costs the most rejection with ideal taps (the worst of the 32 patterns:
-* 47.45 dB -> 46.99 dB; the search is in benches/alias_fit.py, skew_pattern()).
-* v1 = outp - outn is written at the end of every slot; benches/alias_fit.py
-* fits DC + ramp + sine at the known frequency to the per-period step and to
-* each slot's step (review R10: the ramp takes up offset drift).
+* The phases ph_t1..ph_t5 are shifted by +10, -10, +10, +10, -10 ps: 20 ps
+* between branches in the sign pattern that costs the most rejection with
+* ideal taps (benches/alias_fit.py, skew_pattern()).
 .include $ROOT/cells/dac.spice
+.include $ROOT/cells/int2.spice
 .param fin=31.25k ain=0.1
 .param d1=10p d2=-10p d3=10p d4=10p d5=-10p
 .options klu
@@ -32,6 +24,8 @@ Vt2 ph2 0 PULSE(0 {vdd} {100n+d2} 0.5n 0.5n 99.5n 500n)
 Vt3 ph3 0 PULSE(0 {vdd} {200n+d3} 0.5n 0.5n 99.5n 500n)
 Vt4 ph4 0 PULSE(0 {vdd} {300n+d4} 0.5n 0.5n 99.5n 500n)
 Vt5 ph5 0 PULSE(0 {vdd} {400n+d5} 0.5n 0.5n 99.5n 500n)
+* integrator 2's phase ph_i2: transfer in s0-s3, tracking v1 from s4
+Vi2 phi2 0 PULSE(0 {vdd} 0 0.5n 0.5n 199.5n 500n)
 * CMFB refresh ph_cm: s6-s8 (rtl/clkgen.sv gives the reason)
 Vcmp phcm 0 PULSE(0 {vdd} 300n 0.5n 0.5n 149.5n 500n)
 Vrst rst 0 PWL(0 {vdd} 2000n {vdd} 2000.5n 0)
@@ -43,11 +37,18 @@ Xn3 ph3 t3 t3b s3 s3b se3 vdd vss nonov k=4.77
 Xn4 ph4 t4 t4b s4 s4b se4 vdd vss nonov k=2.46
 Xn5 ph5 t5 t5b s5 s5b se5 vdd vss nonov k=2
 Xnd ph1 td tdb sd sdb sed vdd vss nonov k=3.8
+Xni2 phi2 ti tib si sib sei vdd vss nonov k=2.8
 Xncm phcm cm cmb cms cmsb nc3 vdd vss nonov k=1
 Xi1 inp inn t1 t1b s1 s1b se1 t2 t2b s2 s2b se2 t3 t3b s3 s3b se3
 + t4 t4b s4 s4b se4 t5 t5b s5 s5b se5 rst rstb cm cmb cms cmsb sump sumn v1p v1n
 + vcmi vocm ib1 vdd vss int1_core
 Xd1 vss vdd td tdb sd sdb sed sump sumn refp refn vcmi vdd vss dac n=25 cu=5.2
+* next stage: integrator 2's input network on v1
+* Its summing nodes are an ideal virtual ground at VCMI, which loads the
+* VCMI buffer no more than the product's OTA does.
+Xi2in v1p v1n ti tib si sib sei s2p s2n vcmi vdd vss int2_input
+Es2p s2p 0 vcmi 0 1
+Es2n s2n 0 vcmi 0 1
 * integrator 2's OTA bias output has a matching dummy load
 Vib2 ib2 vdd 0
 * phase lines to the core's edge, as in digsieve: 50 um of met1 at 0.1 fF/um
@@ -87,6 +88,12 @@ CWcm cm vss 20f
 CWcmb cmb vss 20f
 CWcms cms vss 20f
 CWcmsb cmsb vss 20f
+* integrator 2's phase lines, as in digsieve: 150 um of met1 at 0.1 fF/um
+CWti ti vss 15f
+CWtib tib vss 15f
+CWsi si vss 15f
+CWsib sib vss 15f
+CWsei sei vss 15f
 * DAC1 to the summing nodes: 100 um of met2 at 0.1 fF/um
 CWd1p sump vss 10f
 CWd1n sumn vss 10f

@@ -85,12 +85,29 @@ L2n sd2n s2n 1e9
 Bcm2 nctl2 0 v='max(0.1, min(v(vdd)-0.1, v(x2.ctlnom) + 20*((v(o2p)+v(o2n))/2 - v(vocm))))'
 Lcm2 nctl2 x2.ctl 1e9
 .nodeset v(x2.ctl)=1.0
+* ---------------- VCMI buffer
+* A second copy of the bias cell's buffer, its feedback gate broken by the
+* injection; its input sits at the bias cell's replica voltage, an AC ground
+* there behind the replica's decoupling.
+Bvb vbin 0 v='v(xb.vcmr)'
+Xvb vbin vbfb vbo ibias vdd 0 vcmi_buffer
+Vvbinj vbfb vbo dc 0 ac 0
+* the bias cell's decoupling capacitor, as on VCMI
+XCvb vbo 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* switched load: at most 76 Cu a side of tracking plates, 152 Cu through
+* their early switches and the source, lumped as 100 ohm; off while vbload=0
+.param vbload=0
+XCvl vbl 0 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=152
+Rvl vbo vbl {100/max(vbload, 1e-9)}
 .control
 save all
 let pmv = vector(5)
 let ugv = vector(5)
 let nbrs = vector(5)
 let pmc = vector(2)
+let pmb = vector(2)
+let ugb = vector(2)
+let m = 0
 let j = 0
 let nbrs[0] = 38
 let nbrs[1] = 16
@@ -193,6 +210,41 @@ let pm_cmfb_cmlow_deg = pmc[0]
 let pm_cmfb_cmhigh_deg = pmc[1]
 if pm_cmfb_deg > -900
   print pm_cmfb_deg pm_cmfb_cmlow_deg pm_cmfb_cmhigh_deg
+end
+
+* VCMI buffer: decoupling alone, then with the switched plates
+while m < 2
+  alterparam vbload = $&m
+  reset
+  alter vinjp ac = 0
+  alter vinjn ac = 0
+  alter vctl ac = 0
+  alter vi2p ac = 0
+  alter vi2n ac = 0
+  alter vvbinj ac = 1
+  op
+  ac dec 40 1k 2g
+  let tb = -v(vbo)/v(vbfb)
+  let tbdb = db(tb)
+  let tbph = 180/pi*cph(tb)
+  let fub = -1
+  meas ac fub when tbdb=0 fall=1
+  if fub > 0
+    meas ac phb find tbph at=fub
+    let pmb[m] = 180 + phb
+    let ugb[m] = fub/1e6
+  else
+    echo "ERROR: VCMI buffer loop gain never crossed 0 dB"
+    let pmb[m] = -999
+  end
+  let m = m + 1
+end
+let pm_vcmi_deg = vecmin(const.pmb)
+let pm_vcmi_bare_deg = const.pmb[0]
+let pm_vcmi_loaded_deg = const.pmb[1]
+let ugf_vcmi_mhz = vecmax(const.ugb)
+if pm_vcmi_deg > -900
+  print pm_vcmi_deg pm_vcmi_bare_deg pm_vcmi_loaded_deg ugf_vcmi_mhz
 end
 .endc
 .end

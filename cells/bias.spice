@@ -1,4 +1,18 @@
 * bias: currents, VCMI and VOCM
+
+* VCMI buffer, 10 uA a side
+* fb is the follower's feedback gate, apart from out so that `loop` can break it
+.subckt vcmi_buffer in fb out ibias vdd vss
+XMN3  bp    ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XBPD  bp    bp    vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XBT1  bt    bp    vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XBT2  bt    bp    vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XB1   bd    in    bt  bt  sky130_fd_pr__pfet_01v8 w=19.2 l=0.5 ad=2.784 as=4.176 pd=20.36 ps=30.54
+XB2   out   fb    bt  bt  sky130_fd_pr__pfet_01v8 w=19.2 l=0.5 ad=2.784 as=4.176 pd=20.36 ps=30.54
+XBN1  bd    bd    vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XBN2  out   bd    vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+.ends vcmi_buffer
+
 .subckt bias ibias vcmi vocm ib1 ib2 vdd vss
 
 * Every branch hangs from IBIAS, or from VDD through diodes: no loop biases
@@ -17,18 +31,11 @@ XMPD  sr    vss   vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=3 ad=1.044 as=1.044 pd
 * clamp near 0.6 V
 XMNS  vcmr  vcmr  vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* VCMI buffer, 10 uA a side
+* VCMI buffer
 * Drive VCMI from a buffer, not from the replica, which only sinks its IBIAS.
 * At the end of reset the summing nodes push charge into VCMI, and the bare
 * replica then held them 0.13 V high.
-XMN3  bp    ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XBPD  bp    bp    vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XBT1  bt    bp    vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XBT2  bt    bp    vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XB1   bd    vcmr  bt  bt  sky130_fd_pr__pfet_01v8 w=19.2 l=0.5 ad=2.784 as=4.176 pd=20.36 ps=30.54
-XB2   vcmi  vcmi  bt  bt  sky130_fd_pr__pfet_01v8 w=19.2 l=0.5 ad=2.784 as=4.176 pd=20.36 ps=30.54
-XBN1  bd    bd    vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XBN2  vcmi  bd    vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XBUF  vcmr  vcmi  vcmi  ibias vdd vss vcmi_buffer
 
 * VOCM, two NMOS diodes, 1 uA
 XMV1  vdd   vdd   vocm vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
