@@ -1,39 +1,12 @@
 comparator bench: decisions, decision time, kickback, hold
-* The comparator (cells/comparator.spice) driven from ideal sources through
-* 100 ohm per side (architecture section 1: the datasheet's source resistance),
-* clk = ph_cmp: 2 MHz, 150 ns high, rising at tk = 300 ns + k * 500 ns.
-* Fourteen decisions, one a period; the inputs change 250 ns before each rise
-* (mid clk-low, as integrator 2's output settles in s0-s3):
+* Fourteen decisions at ph_cmp, one a period, from ideal sources through
+* 100 ohm a side; the inputs change 250 ns before each rise of clk:
 *   k    0    1    2     3     4    5    6     7    8     9     10   11   12   13
 *   dv  +1m  -1m  +0.4  -0.4  +1m  -1m  +0.4  -1m  +0.4  -0.4  +1m  -1m  +1m  -1m
 *   cm  0.8  ................................................  0.75 0.75 0.85 0.85
-* Small decisions follow large opposite ones (k = 4, 7) to show no memory;
-* k = 10-13 cover the common mode 0.75-0.85 V that integrator 2 may give at
-* ss_cold. The signs alternate, so d changes at every decision and each
-* decision is timed at d itself.
-* Loads: 50 fF on d and db (the DAC's switch logic).
-* Start: the SR latch is set by .ic to d low (the comparator cell's note on a
-* defined start), so the first decision (+1 mV) flips it.
-*
-* Prints:
-*   errors   wrong decisions, read at tk + 140 ns (0 expected; all 14 if
-*            the transient stopped short)
-*   tdec_ns  worst time from clk crossing vdd/2 to the later of d and db
-*            crossing vdd/2
-*   tsa_ns   worst time from clk crossing vdd/2 to the StrongARM's falling
-*            output crossing vdd/2
-*   kick_fc  peak kickback charge on one input, fC: the largest excursion of
-*            the charge drawn through that side's 100 ohm resistor, from each
-*            rise of clk to 200 ns after it (evaluation, and precharge after
-*            the fall of clk), against its value at the rise
-*   kickd_fc the same for the differential charge (p side less n side), the
-*            part that the integrator's differential output sees
-*   idle_na  worst mean supply current, nA, from 200 ns after each rise of clk
-*            to 10 ns before the next (clk low, precharged: leakage only)
-*   power_uw mean supply power, uW, from the first rise of clk to the end
-*            (fourteen decisions, with the 50 fF loads)
-*   hold_ok  1 if from tk + 15 ns to the next rise d and db stay within 10 %
-*            of their rails at every decision, else 0
+* Small decisions follow large opposite ones to show no memory. The signs
+* alternate, so d changes at every decision and each is timed at d itself.
+* The SR latch starts with d low (.ic), so the first decision flips it.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

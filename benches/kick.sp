@@ -1,15 +1,7 @@
 kick: the comparator's kickback onto integrator 2's outputs
-* bias, int2 with DAC2 and their nonov, the comparator on int2's outputs, the
-* CMFB's nonov; ideal phases at fs = 2 MHz, two periods of reset. v1 comes
-* from ideal sources at VOCM +- 25 mV through 100 ohm per side.
-* At the rise of ph_cmp in period 3 (t3 = 1750 ns) the deck reads v2 = v2p -
-* v2n and its common mode against their values 1 ns before:
-*   kick_diff_uv    largest differential excursion while the latch evaluates
-*                   (t3 .. t3 + 150 ns)
-*   kick_cm_mv      largest common-mode excursion over the same time
-*   kick_diff_dec_uv  differential excursion 2 ns after t3, when d is decided
-*   kick_resid_uv   differential change left at t3 + 245 ns, 5 ns before
-*                   integrator 2's next transfer
+* v1 is held at VOCM +- 25 mV through 100 ohm a side. The deck reads v2 at
+* the rise of ph_cmp in period 3 (1750 ns) against its value 1 ns before;
+* kick_resid_uv is what is left 5 ns before integrator 2's next transfer.
 .include $ROOT/cells/dac.spice
 .include $ROOT/cells/int2.spice
 Vdd vdd 0 {vdd}

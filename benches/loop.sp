@@ -1,32 +1,10 @@
 loop: phase margin of the integration-phase loops (integrator 1 per slot, integrator 2, CMFB)
-* Loop break: Middlebrook voltage injection in series between each summing
-* node and its OTA input gate, differential (+0.5 / -0.5), so the CM loop is
-* not excited; T = -(v(sump)-v(sumn))/(v(inp)-v(inn)). The gate side (about
-* 0.45 pF with k = 4) is ~20x the impedance of the summing side (Ci1, branch,
-* parasitic: 8-10 pF), so T reads high by about 5 % and its phase by under 3 deg.
-* DC paths (review R9): each summing node is tied through a 1 GH inductor to a
-* servo source (VCMI -+ half the low-passed differential output), so the
-* summing nodes sit at VCMI and the outputs at zero differential, while for
-* AC the summing nodes touch only capacitors and the gate. The CMFB control
-* node ctl is driven through a 1 GH inductor by a servo that holds the output
-* CM at vocm (the SC CMFB's DC equivalent); for AC only the CMFB capacitors
-* hold it.
-* Integrator 1, per side: Ci1 = 125 Cu output to summing node; branch k
-* (13, 16, 31, 16, 13 Cu) from summing node to AC ground, slot 1 plus DAC1's
-* 25 Cu; summing-node parasitic 0.2 pF (estimate: switches' junctions and
-* wiring of a 89-unit array); output load: Cs2 = 10 Cu in slots 3-5, 0.2 pF
-* wiring (estimate), and the OTA's own CMFB capacitors with cm high in
-* slots 4-5 (s6-s8 fall in them) and low in slots 1-3. Caps are kit MIM
-* units (5.2 x 5.2 um for integrator 1, 3.7 x 3.7 um for integrator 2 and
-* Cs2), so the cap corner applies. Integrator 1's OTA is k = 4.
-* Integrator 2: Ci2 = 16 Cu, Cs2 + Cdac2 = 14 Cu to AC ground, 0.05 pF
-* summing-node parasitic (estimate), load: comparator input 30 fF and 30 fF
-* of wiring, CMFB caps.
-* CMFB loop (integrator 1, slot 1 load): broken at ctl between ota_cmfb and
-* ota_amp; the amplifier's ctl is driven (AC 1) and the CMFB side is loaded
-* by the controlled gates' capacitance, Cgrep (8 gates, read from the
-* operating point and printed as cg_ctl_ff); T_cm = -v(ctlc)/v(ctla), with
-* cm low and cm high, the lower margin printed.
+* Each loop is broken by a differential voltage injection between the summing
+* node and the OTA's gate. The gate side is about 20 times the impedance of
+* the summing side, so T reads about 5 % high and its phase by under 3 deg.
+* The summing nodes and the CMFB's control node take their DC through 1 GH
+* inductors from servo sources (review R9), so for AC they touch only
+* capacitors and gates.
 .param nbr=38 ncs2=1 cmon=0
 Vdd vdd 0 {vdd}
 Ibias vdd ibias {ibias}
@@ -41,16 +19,20 @@ Xc outp outn ctlc cnom cm cmb cms cmsb vocm vdd 0 ota_cmfb
 Vctl ctla ctlc dc 0 ac 0
 Vinjp inp sump dc 0 ac 0.5
 Vinjn inn sumn dc 0 ac 0.5 180
+* Ci1, and the slot's branch (slot 1 with DAC1's 25 Cu)
 XCip outn sump sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=125
 XCin outp sumn sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=125
 XCbp sump 0 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m={nbr}
 XCbn sumn 0 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m={nbr}
+* summing-node parasitic, estimate
 CPp sump 0 0.2p
 CPn sumn 0 0.2p
+* Cs2 in slots 3 to 5, and wiring
 XC2p outp 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m={10*ncs2+1e-3}
 XC2n outn 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m={10*ncs2+1e-3}
 CWp outp 0 0.2p
 CWn outn 0 0.2p
+* the CMFB's controlled gates, 8 of them (cg_ctl_ff)
 Cgrep ctlc 0 180f
 * DC servos
 Eerr nerr 0 outp outn 1

@@ -1,26 +1,11 @@
 noise: input-referred in-band noise of integrator 1 (stretch row), estimated from .noise
-* Configuration: integrator 1's integration-phase loop of each slot, as in the
-* loop bench (Cu of 5.2 um, OTA k = 4; Ci1 = 125 Cu, branch k to AC ground, slot 1 plus DAC1,
-* 0.2 pF summing-node parasitic, Cs2 and 0.2 pF on the outputs), with the
-* same DC paths (1 GH inductors; the CMFB's DC equivalent drives the
-* cell's control node x1.ctl), cm low (Cc only). Noise input source: Vinjp, in series
-* with the positive summing node, so inoise is the OTA's differential
-* input-referred noise in the loop. Default sparse solver (KLU breaks .noise).
-* Referral to the modulator input (band 0-41.67 kHz, fs = 2 MHz, OSR 24):
-*  - OTA, in band (1 Hz-41.67 kHz, 1/f and thermal, slowly varying so the same
-*    in all five slots): the error voltage e at the summing node moves the
-*    charge sum(C_k) e = (89 + 25) Cu e per period against the signed tap sum
-*    25 Cu: v_in = 4.56 e.  vota_lf^2 = 4.56^2 * int S_in df, worst slot.
-*  - OTA, sampled wideband: each slot freezes an independent sample of the
-*    closed-loop output noise; its summing-node share e_k = v_out,k * beta_k,
-*    charge C_k e_k; variance sum_k C_k^2 sigma_k^2 / (25 Cu)^2, white over
-*    0..fs/2, 1/OSR of it in band. sigma_k^2 = int_1Hz^1GHz S_out df /|G0|^2
-*    (G0: low-frequency gain from the injection to the output).
-*  - sampled kT/C: per side each branch and DAC1 sample kT/C_k, charge
-*    variance kT C_k, total kT (89 + 25) Cu; two sides: v_ktc^2 =
-*    2 kT (114 Cu)/(25 Cu)^2, white over 0..fs/2, 1/OSR in band.
-*    (Transfer-phase switch noise is not included.)
-*  inband_uvrms = sqrt(vota_lf^2 + vota_wb^2 + v_ktc^2) * 1e6.
+* The loop of each slot is the loop bench's, with cm low. The default sparse
+* solver is used, since KLU breaks .noise.
+* Referral to the input: the OTA's in-band noise e at the summing node moves
+* (89 + 25) Cu e a period against the signed tap sum of 25 Cu, so it counts
+* 4.56 times. Each slot freezes a sample of the closed-loop output noise, and
+* each branch and DAC1 sample kT/C; both are white to fs/2, with 1/OSR of
+* them in band. Transfer-phase switch noise is left out.
 .param nbr=38 ncs2=0
 Vdd vdd 0 {vdd}
 Ibias vdd ibias {ibias}

@@ -1,23 +1,9 @@
 nonov: non-overlap driver, k = 1, 2.4 and 4.77, 50 fF * k on every output
-* Two copies of cells/nonov.spice driven by one ideal 2 MHz phase (100 ns high,
-* 0.3 ns edges, as the clkgen_cosim outputs). Every output carries 50 fF * k
-* (the switch gates it drives, scaled as the branch). The driver keeps no
-* state beyond the level of in, so the first period after the operating
-* point is measured (in rises at 100 ns, falls at 200 ns); times are 50 %
-* crossings of {vdd}, edges 10-90 %.
-* Figures, k = 1 (suffix _k24 for k = 2.4, _k48 for k = 4.77, branch 3's driver):
-*   t_se_ns   in rise to se fall: the branch's sampling instant
-*   gap_min_ns  smallest non-overlap gap, of
-*     rise of in: se fall -> first of (s fall, sb rise)
-*                 last of (s fall, sb rise) -> first of (t rise, tb fall)
-*     fall of in: last of (t fall, tb rise) -> se rise
-*                 last of (t fall, tb rise) -> first of (s rise, sb fall)
-*   edge_ns   worst 10-90 % edge of the five outputs, both directions
-* t_se_skew_ps: t_se at k = 2.4 less t_se at k = 1 (equal sampling instants
-* across branch sizes, review R5); t_se_skew48_ps the same for k = 4.77.
-* power_uw: the first two copies with their loads at fs = 2 MHz, from the supply charge
-* of one period's two edges (50 ns to 300 ns; leakage of the rest of the
-* period left out).
+* One ideal 2 MHz phase, 0.3 ns edges as the clkgen_cosim outputs, drives
+* every copy. The driver keeps no state beyond its input's level, so the
+* first period after the operating point is measured. Suffixes _k24 and _k48
+* give k = 2.4 and 4.77; t_se_skew_ps is branch 2's sampling instant less
+* branch 1's (review R5).
 
 Vdd vdd 0 {vdd}
 Vin in  0 PULSE(0 {vdd} 100n 0.3n 0.3n 99.7n 500n)

@@ -1,33 +1,11 @@
 ota: open-loop gain, GBW, operating point, CMFB settling and start-up of the integrator OTA
-* Three circuits share the corner's VDD and IBIAS:
-* A) bias + ota_amp (k = 4, integrator 1's) on ib1, open loop. DC servo (review R9): the
-*    differential output is held at its target by a servo from (outp - outn)
-*    through a 1 GH inductor to a 1 GF capacitor that drives the input
-*    difference: closed at DC, open for every AC frequency of the run. The
-*    SC CMFB is replaced by its DC equivalent: ctl is driven through a 1 GH
-*    inductor by a servo that holds the output CM at vocm; for AC the ctl
-*    node is held only by the CMFB's own capacitors (ota_cmfb instance with
-*    cm low, cms high: Cc from each output to ctl, Cs on vocm / ctlnom).
-*    Load: CL = 3.2 pF per side (twice the first cut's 1.6 pF, as Cu doubled)
-*    plus the CMFB caps.
-*    gain_db at the output CM = vocm and zero differential output;
-*    gain_swing_db at +0.47 and -0.47 V differential output (+-0.235 V per
-*    side, review R13), the lower of the two.
-*    ib1_ratio, ib2_ratio: the currents that bias sinks out of each OTA's ib
-*    pin, over IBIAS.
-* B) the whole ota cell (k = 4) on ib2, differential unity feedback by ideal VCVS
-*    (CM left free), ph_cm running (connect pair high 300-450 ns of each 500 ns
-*    period, s6-s8; precharge pair high outside it with 2 ns gaps),
-*    control node started at the low rail (.ic 0 V): cmfb_settle_periods is
-*    the first period end from which |output CM - vocm| <= 10 mV holds.
-* C) start-up: a second bias + ota on their own supply ramped 0 -> VDD in
-*    1 us with IBIAS ramped with it, from all nodes at 0 V; prints the OTA's
-*    supply current and its output CM error at 4 us (startup_*).
-* Input common mode (review C6): the input pair sits at VCMI plus the share
-* of the modulator input's common-mode offset that reaches integrator 1's
-* summing nodes. sum_cm_share = 0.001: the settle bench at ss_cold moved the
-* summing nodes' common mode by 0.29 mV for inputs at VCM - 0.15 V and
-* VCM + 0.15 V, with each branch's left plates shorted in transfer.
+* Circuit A holds its differential output by a servo through a 1 GH inductor
+* and its output CM by the CMFB's DC equivalent on ctl (review R9), so both
+* loops are closed at DC and open for AC. gain_swing_db is read at +-0.235 V
+* a side (review R13).
+* The input pair sits at VCMI plus sum_cm_share of the input's common-mode
+* offset: the settle bench at ss_cold moved the summing nodes by 0.29 mV for
+* inputs 0.15 V either side of VCM (review C6).
 .param vin_cm_offset=0 sum_cm_share=0.001
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
@@ -37,7 +15,7 @@ Xb ibias vcmi vocm ib1m ib2m vdd 0 bias
 Vmi1 ib1 ib1m 0
 Vmi2 ib2 ib2m 0
 Vcmx vcmx vcmi {vin_cm_offset*sum_cm_share}
-* --- A
+* --- A: integrator 1's amplifier, open loop, 3.2 pF a side
 Xa inp inn outp outn ctl cnom ib1 vdda 0 ota_amp k=4
 Xc outp outn ctl cnom 0 vdd vdd 0 vocm vdd 0 ota_cmfb
 CLp outp 0 3.2p
@@ -53,7 +31,7 @@ Csv nflt 0 1e9
 Bcm nctl 0 v='max(0.1, min(v(vdd)-0.1, v(cnom) + 20*((v(outp)+v(outn))/2 - v(vocm))))'
 Lcm nctl ctl 1e9
 .nodeset v(ctl)=1.0
-* --- B
+* --- B: the whole cell in unity feedback, ph_cm running, ctl from the low rail
 X2 i2p i2n o2p o2n cm cmb cms cmsb vocm ib2 vdd 0 ota k=4
 C2p o2p 0 3.2p
 C2n o2n 0 3.2p
@@ -65,7 +43,7 @@ Vcmb cmb 0 pulse({vdd} 0 300n 0.2n 0.2n 149.6n 500n)
 Vcms cms 0 pulse({vdd} 0 298n 0.2n 0.2n 153.6n 500n)
 Vcmsb cmsb 0 pulse(0 {vdd} 298n 0.2n 0.2n 153.6n 500n)
 .ic v(x2.ctl)=0
-* --- C
+* --- C: start-up, supply and IBIAS ramped from 0 V in 1 us
 Vr vddr 0 pwl(0 0 1u {vdd})
 Gr vddr ibr vddr 0 {ibias/vdd}
 Xbr ibr vcmir vocmr ib1r ib2r vddr 0 bias
