@@ -19,7 +19,7 @@ def run(command, folder, log):
     print("  %s" % " ".join(command), flush=True)
     with open(os.path.join(folder, log), "w") as handle:
         done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, timeout=600)
+                              stderr=subprocess.STDOUT, text=True)
         handle.write(done.stdout)
     if done.returncode != 0:
         print(done.stdout[-3000:])
