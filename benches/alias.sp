@@ -13,6 +13,7 @@ alias: alias rejection of the front end and integrator 1 (specification, Product
 * each slot's step (review R10: the ramp takes up offset drift).
 .include $ROOT/cells/dac.spice
 .param fin=31.25k ain=0.1
+.param rsrc=100
 .param d1=10p d2=-10p d3=10p d4=10p d5=-10p
 .options klu
 Vdd vdd 0 {vdd}
@@ -24,8 +25,8 @@ Vrn refn 0 {vcm}
 * differential sine about VCM, 100 ohm per side
 Vinp sp 0 SIN({vcm} {ain/2} {fin} 0 0 0)
 Vinn sn 0 SIN({vcm} {-ain/2} {fin} 0 0 0)
-Rsp sp inp 100
-Rsn sn inn 100
+Rsp sp inp {rsrc}
+Rsn sn inn {rsrc}
 * ideal phases, 0.5 ns edges: ph_tk high in slot pair k (architecture section 3)
 Vt1 ph1 0 PULSE(0 {vdd} {0n+d1} 0.5n 0.5n 99.5n 500n)
 Vt2 ph2 0 PULSE(0 {vdd} {100n+d2} 0.5n 0.5n 99.5n 500n)

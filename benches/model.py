@@ -19,15 +19,8 @@ CI1_UNITS = 125.0
 CDAC1_UNITS = 25.0
 WINDOW = 100e-9
 
-# Bench skew of the five sampling phases, as the alias bench applies it
-SKEW = [10e-12, -10e-12, 10e-12, 10e-12, -10e-12]
-
-# Source lag of each sampling instant
-# At branch k's instant branch k-1 is transferring, so the 100 ohm source
-# drives the other branches' plates: each sample lags by Rs times that
-# capacitance. The unit is the drawn one with its plate edge.
-SOURCE_OHM = 100.0
-UNIT_F = 60e-15
+# Source resistances a side at which the model prints its rejection
+SOURCE_CURVE_OHM = [1, 10, 30, 100]
 
 # Taps run: DC levels either side of VCM, fitted after the release period
 TAPS_VDC = 0.3
@@ -60,6 +53,41 @@ def template(name):
     except OSError as err:
         raise BenchError("cannot read %s: %s" % (path, err))
     return text.replace("$ROOT", ROOT).splitlines()
+
+
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(text):
+    """A SPICE number with its scale suffix: 10p, -10p, 1.9625meg, 100."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not found:
+        raise BenchError("%r is not a number" % text)
+    return float(found.group(1)) * SI.get(found.group(2) or "", 1.0)
+
+
+def deck_params(lines, names):
+    """Values of the named .param entries of a deck, each defined once."""
+    values = {}
+    for line in lines:
+        words = line.split()
+        if not words or words[0].lower() != ".param":
+            continue
+        for entry in re.findall(r"(\w+)\s*=\s*(\S+)", line[len(words[0]):]):
+            if entry[0] in names:
+                if entry[0] in values:
+                    raise BenchError(".param %s is defined twice" % entry[0])
+                values[entry[0]] = number(entry[1])
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise BenchError("the deck has no .param %s" % ", ".join(missing))
+    return values
+
+
+def alias_source():
+    """The alias bench's phase skews (s) and source resistance a side (ohm)."""
+    values = deck_params(template("alias.sp"), ["d1", "d2", "d3", "d4", "d5", "rsrc"])
+    return [values["d%d" % k] for k in range(1, 6)], values["rsrc"]
 
 
 def circuit_lines(lines, stop):
@@ -385,19 +413,26 @@ def model_taps(coefficients, gain_linear, residuals):
     return result
 
 
-def source_lags(units):
-    total = sum(abs(u) for u in units)
-    return [SOURCE_OHM * UNIT_F * (total - abs(units[k - 1])) for k in range(5)]
-
-
-def model_options(tap_units, gain_linear, effective_taus):
-    lags = source_lags(TAPS_IDEAL)
-    options = {"gain1": gain_linear, "gain2": gain_linear}
+def model_options(tap_units, gain_linear, effective_taus, skews, source_ohm):
+    """The model's plusargs: the measured figures, the bench's skews and its source."""
+    options = {"gain1": gain_linear, "gain2": gain_linear, "rsrc_ohm": source_ohm}
     for k in range(5):
         options["tap%d" % (k + 1)] = tap_units[k]
         options["tau%d_ns" % (k + 1)] = effective_taus[k] * 1e9
-        options["skew%d_ns" % (k + 1)] = (SKEW[k] - lags[k]) * 1e9
+        options["skew%d_ns" % (k + 1)] = skews[k] * 1e9
     return options
+
+
+def model_rejection(binary, folder, options, name="model"):
+    """The model's alias rejection at 1.9625 MHz with DAC1 off: in-band gain over alias gain, in dB."""
+    off = dict(options, dac1_on=0)
+    up = run_model(binary, folder, name + "_dc_p", MODEL_DC_PERIODS, dict(off, dc=TAPS_VDC))
+    down = run_model(binary, folder, name + "_dc_n", MODEL_DC_PERIODS, dict(off, dc=-TAPS_VDC))
+    tone = run_model(binary, folder, name + "_alias", alias_fit.PERIODS + 1, dict(off, amp1=0.4, freq1=ALIAS_HZ))
+    in_band = dc_gain(up, down, TAPS_VDC)
+    if in_band <= 0:
+        raise BenchError("model run %s: in-band gain %g" % (name, in_band))
+    return 20 * math.log10(in_band / period_gain(tone, ALIAS_HZ, 0.4)), in_band
 
 
 # ---- bench ----
@@ -451,25 +486,19 @@ def main():
         print("model: building the model with Verilator", flush=True)
         binary = timed("build", lambda: build_model(folder))
         tap_units = model_taps(coefficients, gain_linear, [s[1] for s in settled])
-        options = model_options(tap_units, gain_linear, [s[2] for s in settled])
+        skews, source_ohm = alias_source()
+        options = model_options(tap_units, gain_linear, [s[2] for s in settled], skews, source_ohm)
         print("model: figures " + " ".join("%s=%.12g" % kv for kv in options.items()), flush=True)
 
-        # Measure the model's alias rejection
-        print("model: model alias runs, DAC1 off", flush=True)
-        off = dict(options, dac1_on=0)
-
-        def alias_runs():
-            up = run_model(binary, folder, "model_dc_p", MODEL_DC_PERIODS, dict(off, dc=TAPS_VDC))
-            down = run_model(binary, folder, "model_dc_n", MODEL_DC_PERIODS, dict(off, dc=-TAPS_VDC))
-            tone = run_model(binary, folder, "model_alias", alias_fit.PERIODS + 1,
-                             dict(off, amp1=0.4, freq1=ALIAS_HZ))
-            return up, down, tone
-        up, down, tone = timed("model_alias", alias_runs)
-        model_in = dc_gain(up, down, TAPS_VDC)
-        alias_db = 20 * math.log10(model_in / period_gain(tone, ALIAS_HZ, 0.4))
+        # Measure the model's alias rejection at the bench's source, then across sources
+        print("model: model alias runs, DAC1 off, %g ohm a side" % source_ohm, flush=True)
+        alias_db, model_in = timed("model_alias", lambda: model_rejection(binary, folder, options))
         print("model_gain_in = %.5f" % model_in)
         print("alias_db = %.3f" % alias_db)
         print("alias_match_db = %.3f" % match_db(alias_db, alias_tr_db), flush=True)
+        for ohm in SOURCE_CURVE_OHM:
+            value, _ = model_rejection(binary, folder, dict(options, rsrc_ohm=ohm), "model_rs%g" % ohm)
+            print("alias_rs%g_db = %.3f" % (ohm, value), flush=True)
 
         # Measure the model's SNDR
         tone_hz = SNDR_CYCLES / (SNDR_PERIODS * T)

@@ -13,6 +13,16 @@ module digsieve_model (
   localparam int PH_CMP = 6;
   localparam int PH_RST = 9;
   localparam int PH_D1 = 10;
+  localparam int DAC1_UNITS = 25;
+
+  // Drawn units of branch k, a side
+  function automatic int units(input int k);
+    case (k)
+      0, 4: return 13;
+      1, 3: return 16;
+      default: return 31;
+    endcase
+  endfunction
 
   // Loop coefficients, ideal unless a plusarg sets them
   // Integrator 1 counts in Cu (taps signed, 25 in all), integrator 2 in its own unit.
@@ -22,11 +32,30 @@ module digsieve_model (
   real ci1, cdac1, gain1;
   real cs2, cdac2, ci2, gain2;
   real vref, cmp_offset, dac1_on;
+  real rsrc_ohm, unit_ff, unit_sigma;
+  integer seed;
+  real lag [5];
 
   function automatic real plusarg(input string name, input real fallback);
     real value;
     if ($value$plusargs({name, "=%f"}, value)) return value;
     return fallback;
+  endfunction
+
+  // Scale a capacitor by the mean error of its units
+  // A differential capacitor is the mean of its two sides, so it takes the
+  // mean of 2 x count unit draws, each 1 + unit_sigma x z. The draws come
+  // from the IEEE $dist_normal in micro-sigma steps, in a fixed order:
+  // branches 1 to 5, then DAC1.
+  function automatic real drawn_scale(input int count);
+    real sum;
+    integer z;
+    sum = 0.0;
+    for (int i = 0; i < 2 * count; i++) begin
+      z = $dist_normal(seed, 0, 1000000);
+      sum += 1.0 + unit_sigma * z * 1.0e-6;
+    end
+    return sum / (2 * count);
   endfunction
 
   initial begin
@@ -49,6 +78,29 @@ module digsieve_model (
     vref = plusarg("vref", 0.8);
     cmp_offset = plusarg("cmp_offset", 0.0);
     dac1_on = plusarg("dac1_on", 1.0);
+    rsrc_ohm = plusarg("rsrc_ohm", 0.0);
+    unit_ff = plusarg("unit_ff", 60.0);
+    unit_sigma = plusarg("unit_sigma", 0.0);
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+
+    // Draw the unit errors
+    if (unit_sigma > 0.0) begin
+      for (int k = 0; k < 5; k++) tap[k] *= drawn_scale(units(k));
+      cdac1 *= drawn_scale(DAC1_UNITS);
+      $display("digsieve_model: unit sigma %g, taps %.6f %.6f %.6f %.6f %.6f, cdac1 %.6f",
+               unit_sigma, tap[0], tap[1], tap[2], tap[3], tap[4], cdac1);
+    end
+
+    // Lag each sampling instant by the source
+    // Branch k samples while branch k-1 is still off the input, so the source
+    // drives the other branches' plates through rsrc_ohm: the sample follows
+    // the source by rsrc_ohm times that capacitance (ohm x fF = 1e-6 ns).
+    for (int k = 0; k < 5; k++) begin
+      int connected;
+      connected = 0;
+      for (int j = 0; j < 5; j++) if (j != (k + 4) % 5) connected += units(j);
+      lag[k] = rsrc_ohm * unit_ff * connected * 1.0e-6;
+    end
   end
 
   // Integrator states, differential volts
@@ -65,13 +117,15 @@ module digsieve_model (
   end
 
   // Sample the input at an instant near now
-  // A line through the input's last two values reaches a skew of a few ps on
-  // either side. The line is used only within one input step of the last
-  // change, so a held input (a DC level) stays held.
+  // A line through the input's last two values reaches a skew or a source
+  // lag within one input step on either side. The line is used only within
+  // one input step of the last change, so a held input (a DC level) stays
+  // held; an instant before the last two values cannot be reached.
   function automatic real input_at(input real instant);
     real span;
     span = time_now - time_before;
     if (time_before < 0.0 || span <= 0.0 || instant - time_now > span) return vin;
+    if (instant < time_before) $fatal(1, "digsieve_model: sampling instant %g ns before the input's history", instant);
     return vin_now + (instant - time_now) * (vin_now - vin_before) / span;
   endfunction
 
@@ -142,7 +196,7 @@ module digsieve_model (
     // Sample the branches
     for (int k = 0; k < 5; k++) begin
       if (rise[k]) begin
-        charge1[k] = tap[k] * input_at($realtime + skew[k]);
+        charge1[k] = tap[k] * input_at($realtime + skew[k] - lag[k]);
         cap1[k] = (tap[k] < 0.0) ? -tap[k] : tap[k];
         start1[k] = $realtime;
       end

@@ -179,11 +179,40 @@ def test_model_taps_undo_gain_and_residual():
     assert finite[0] > ideal[0] > 0 and finite[1] < ideal[1] < 0
 
 
-def test_source_lags_follow_connected_units():
-    lags = model.source_lags(model.TAPS_IDEAL)
-    assert abs(lags[0] - 100 * 60e-15 * 76) < 1e-15
-    assert abs(lags[3] - 100 * 60e-15 * 58) < 1e-15
-    assert min(range(5), key=lambda k: lags[k]) == 3
+def test_model_options_carry_the_source_and_skews():
+    options = model.model_options([13, -16, 31, -16, 13], 3000.0, [9e-9] * 5, [10e-12, -10e-12, 0, 0, 0], 100.0)
+    assert options["rsrc_ohm"] == 100.0
+    assert abs(options["skew2_ns"] + 0.01) < 1e-12 and options["skew3_ns"] == 0
+    assert abs(options["tau1_ns"] - 9.0) < 1e-9 and options["tap2"] == -16
+
+
+# ---- deck parameters ----
+
+def test_spice_numbers():
+    assert model.number("10p") == 10e-12
+    assert model.number("-10p") == -10e-12
+    assert model.number("1.9625meg") == 1.9625e6
+    assert model.number("31.25k") == 31.25e3
+    assert model.number("100") == 100.0
+    assert model.number("2.5e-3") == 2.5e-3
+
+
+def test_garbled_spice_number_fails():
+    fails(model.number, "ten")
+    fails(model.number, "{rsrc}")
+
+
+def test_alias_bench_source_and_skews():
+    skews, source = model.alias_source()
+    assert source == 100.0, source
+    assert [round(s * 1e12) for s in skews] == [10, -10, 10, 10, -10], skews
+
+
+def test_deck_params_known_missing_and_twice():
+    lines = ["title", ".param fin=31.25k ain=0.1", ".param rsrc=1", "R1 a b {rsrc}"]
+    assert model.deck_params(lines, ["rsrc", "fin"]) == {"rsrc": 1.0, "fin": 31.25e3}
+    fails(model.deck_params, lines, ["rsrc", "d1"])
+    fails(model.deck_params, lines + [".param rsrc=100"], ["rsrc"])
 
 
 # ---- files ----

@@ -1,4 +1,5 @@
 """Model tests in Icarus."""
+import cmath
 import math
 import os
 import subprocess
@@ -19,7 +20,7 @@ def compiled():
     return folder, image
 
 
-def simulate(folder, image, name, periods, options):
+def simulate(folder, image, name, periods, options, output=None):
     path = os.path.join(folder, name + ".txt")
     if os.path.exists(path):
         os.remove(path)
@@ -28,6 +29,8 @@ def simulate(folder, image, name, periods, options):
     print("running", " ".join(args[3:]))
     run = subprocess.run(args, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
+    if output is not None:
+        output.append(run.stdout)
     rows = [line.split() for line in open(path)]
     assert len(rows) == periods, (len(rows), periods)
     return [[float(w) for w in row] for row in rows]
@@ -70,3 +73,87 @@ def test_skew_on_one_tap_costs_rejection():
     expected = skewed_rejection_db(2, 0.2e-9)
     assert expected < waves.ideal_rejection_db() - 1.5
     assert abs(rejection - expected) < 0.3, (rejection, expected)
+
+
+# ---- source resistance ----
+
+def delayed_rejection_db(delays, f_al=1.9625e6):
+    def gain(f):
+        return abs(sum(c * cmath.exp(-2j * math.pi * f * (k * model.T / 5 + delays[k]))
+                       for k, c in enumerate(waves.TAPS)))
+    return 20 * math.log10(gain(0.0) / gain(f_al))
+
+
+def rejection(folder, image, name, options):
+    off = dict(options, dac1_on=0)
+    up = simulate(folder, image, name + "_p", 4, dict(off, dc=0.3))
+    down = simulate(folder, image, name + "_n", 4, dict(off, dc=-0.3))
+    tone = simulate(folder, image, name + "_al", 65, dict(off, amp1=0.4, freq1=1.9625e6))
+    return 20 * math.log10(model.dc_gain(up, down, 0.3) / model.period_gain(tone, 1.9625e6, 0.4))
+
+
+def test_source_lags_each_sample_by_its_connected_units():
+    # Branch k samples with branch k-1 off the input: 76, 76, 73, 58, 73 units of 60 fF through 100 ohm
+    lags = [100 * 60e-15 * units for units in (76, 76, 73, 58, 73)]
+    expected = delayed_rejection_db([-lag for lag in lags])
+    doubled = delayed_rejection_db([-2 * lag for lag in lags])
+    leading = delayed_rejection_db(lags)
+    assert abs(expected - doubled) > 0.6 and abs(expected - leading) > 0.6
+    folder, image = compiled()
+    found = rejection(folder, image, "source", {"rsrc_ohm": 100})
+    assert abs(found - expected) < 0.2, (found, expected, doubled, leading)
+    small = rejection(folder, image, "source_small", {"rsrc_ohm": 1})
+    assert abs(small - waves.ideal_rejection_db(0.0)) < 0.1, small
+
+
+def test_unit_of_the_source_lag():
+    folder, image = compiled()
+    # 30 fF units at 200 ohm lag as 60 fF units at 100 ohm
+    one = rejection(folder, image, "unit_a", {"rsrc_ohm": 100})
+    other = rejection(folder, image, "unit_b", {"rsrc_ohm": 200, "unit_ff": 30})
+    assert abs(one - other) < 0.01, (one, other)
+
+
+# ---- unit mismatch ----
+
+def drawn(folder, image, options):
+    output = []
+    simulate(folder, image, "draw", 1, options, output)
+    lines = [line for line in output[0].splitlines() if line.startswith("digsieve_model: unit sigma")]
+    if not lines:
+        return None
+    words = lines[0].replace(",", " ").split()
+    return [float(w) for w in words[words.index("taps") + 1:words.index("taps") + 6]] + [float(words[-1])]
+
+
+def test_no_draw_without_sigma():
+    folder, image = compiled()
+    assert drawn(folder, image, {"seed": 3}) is None
+
+
+def test_draws_are_fixed_by_their_seed():
+    folder, image = compiled()
+    first = drawn(folder, image, {"unit_sigma": 0.0054, "seed": 3})
+    again = drawn(folder, image, {"unit_sigma": 0.0054, "seed": 3})
+    other = drawn(folder, image, {"unit_sigma": 0.0054, "seed": 4})
+    assert first == again, (first, again)
+    assert first != other
+    assert first[1] < 0 < first[2] and first[3] < 0
+
+
+def test_draws_spread_as_the_mean_of_both_sides_units():
+    folder, image = compiled()
+    sigma, seeds = 0.0054, 120
+    ideal = [13, -16, 31, -16, 13, 25]
+    errors = [[] for _ in ideal]
+    for seed in range(1, seeds + 1):
+        values = drawn(folder, image, {"unit_sigma": sigma, "seed": seed})
+        for k, (v, n) in enumerate(zip(values, ideal)):
+            errors[k].append(v / n - 1)
+    for k, n in enumerate(ideal):
+        expected = sigma / math.sqrt(2 * abs(n))
+        mean = sum(errors[k]) / seeds
+        spread = math.sqrt(sum((e - mean) ** 2 for e in errors[k]) / (seeds - 1))
+        print("capacitor %d: spread %.3g against %.3g" % (k + 1, spread, expected))
+        assert abs(mean) < 4 * expected / math.sqrt(seeds), (k, mean)
+        assert 0.75 < spread / expected < 1.25, (k, spread, expected)
