@@ -39,3 +39,67 @@ class Records(unittest.TestCase):
     def test_garbled_transistor_point_fails(self):
         with self.assertRaises(SystemExit):
             records.transistor_points(os.path.join(CASES, "points", "*", "command.log"))
+
+    # ---- transistor points ----
+
+    def test_alias_point_takes_the_last_source_line(self):
+        point = records.alias_point(os.path.join(CASES, "alias_low"))
+        self.assertEqual(point["ohm"], 1.0)
+        self.assertAlmostEqual(point["rejection_db"], 46.81, places=6)
+        high = records.alias_point(os.path.join(CASES, "alias_high"))
+        self.assertEqual(high["ohm"], 100.0)
+        self.assertAlmostEqual(high["rejection_db"], 45.43, places=6)
+
+    def test_garbled_alias_point_fails(self):
+        with self.assertRaises(SystemExit):
+            records.alias_point(os.path.join(CASES, "alias_garbled"))
+
+    def test_missing_alias_run_fails(self):
+        with self.assertRaises(SystemExit):
+            records.alias_point(os.path.join(CASES, "absent"))
+
+    # ---- unit mismatch ----
+
+    def test_mismatch_summary_known(self):
+        # 1000 draws, 40.5 to 50.49 dB in 0.01 dB steps, with the lowest two moved under 40 dB
+        values = [40.5 + 0.01 * i for i in range(1000)]
+        values[0], values[1] = 38.0, 39.0
+        summary = records.mismatch_summary(values)
+        mean = sum(values) / 1000
+        self.assertAlmostEqual(summary["mean_db"], mean, places=9)
+        self.assertAlmostEqual(summary["sigma_db"], 2.8966, delta=0.001)
+        self.assertAlmostEqual(summary["tail_db"], 38.0 + 0.999 * 1.0, places=9)
+        self.assertAlmostEqual(summary["under_row"], 0.002, places=12)
+        self.assertAlmostEqual(summary["under_stretch"], 0.450, places=12)
+        self.assertEqual(summary["draws"], 1000)
+
+    def test_mismatch_summary_in_both_orders(self):
+        values = [40.5 + 0.01 * i for i in range(1000)]
+        values[0] = 38.0
+        forward = records.mismatch_summary(values)
+        backward = records.mismatch_summary(values[::-1])
+        for name in ("mean_db", "tail_db", "under_row", "under_stretch"):
+            self.assertAlmostEqual(forward[name], backward[name], places=9)
+        self.assertAlmostEqual(forward["sigma_db"], backward["sigma_db"], places=9)
+
+    def test_mismatch_summary_of_too_few_or_garbled_draws_fails(self):
+        with self.assertRaises(SystemExit):
+            records.mismatch_summary([45.0] * 999)
+        with self.assertRaises(SystemExit):
+            records.mismatch_summary([45.0] * 999 + [float("nan")])
+
+    def test_kit_unit_sigmas(self):
+        deck = os.path.join(CASES, "alias_high", "spec", "alias", "tt", "run.sp")
+        models, _ = records.kit_unit_sigmas(os.environ["PDK_ROOT"], deck)
+        combined, other = models
+        self.assertAlmostEqual(combined["sigma"], 4.7e-3 / 5.35, delta=1e-7)
+        self.assertAlmostEqual(other["sigma"], 0.028 / 5.175, delta=1e-7)
+
+    def test_kit_unit_sigmas_with_another_capacitor_model_fails(self):
+        with self.assertRaises(SystemExit):
+            records.kit_unit_sigmas(os.environ["PDK_ROOT"], os.path.join(CASES, "deck_other.sp"))
+
+    def test_kit_unit_sigmas_without_the_kit_fails(self):
+        deck = os.path.join(CASES, "alias_high", "spec", "alias", "tt", "run.sp")
+        with self.assertRaises(SystemExit):
+            records.kit_unit_sigmas(os.path.join(CASES, "nokit"), deck)

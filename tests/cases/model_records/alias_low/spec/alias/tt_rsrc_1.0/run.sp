@@ -1,0 +1,7 @@
+* run at tt, 1.8 V, 27 C
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.param rsrc=1.0
+.param rsrc=100
+Rsp sp inp {rsrc}
+.param rsrc=1.0
+.end

@@ -518,6 +518,56 @@ in-band gain from a short DC run, the model-moving fault on `ota`) did not
 bring it under the budget. Not mended: `ci-cpu-time` stays in the pending
 list with its records.
 
+## Source resistance and unit mismatch in the model
+
+**The model sampled an ideal source.** The model bench folded a 100 ohm lag
+into each branch's skew, so the model alone (its records and the datasheet's
+curves) had no source and could not give the rejection against source
+resistance (review D3). Cause: branch k samples while branch k - 1 is still
+in its transfer, so the source drives 76, 76, 73, 58 and 73 units through R_s
+at the five instants, and each sample follows the source by R_s times that
+capacitance, about 100 ps apart at 100 ohm. Fix: the model carries the source
+(rsrc_ohm a side, 60 fF a unit with its plate edge) and lags each sample by
+the units on the input at its instant. The model bench reads the source and
+the phase skews from the alias bench's deck, whose source is now the
+parameter rsrc. With the model bench's tt figures the model reads 46.23 dB at
+100 ohm and 47.64 dB at 1 ohm, against 45.82 and 47.31 dB from the
+transistors (`alias`, tt, extracted core, no mismatch, at the bench's 100 ohm
+and with `--at rsrc=1`). The two stand 0.40 and 0.33 dB apart, and the
+transistors lose 1.49 dB from 1 to 100 ohm where the model loses 1.41 dB.
+
+**The source term does not close the model's gap at ff_hot.** The same term
+was already in the first attempt at the model alias match, folded into the
+skews, and the model bench gives the same 42.93 dB with it now, against the
+transistors' 45.97 dB, 3.04 dB apart (`model`, ff_hot, extracted core). At
+1 ohm the model reads 43.88 dB, so the term takes 0.94 dB off the model at
+ff_hot and moves it away from the transistors. Cause: the transistors'
+branches do not sample where the bench's skews and the source put them. From
+the per-slot phasors of the alias runs at tt, branches 2 to 5 sample 0, +34,
+-28 and -64 ps from branch 1 at 1 ohm, where the skews alone give -20, 0, 0
+and -20 ps. From 1 to 100 ohm they move by -7, +14, +123 and +12 ps, and the
+model's source term moves them by 0, +18, +107 and +18 ps, so the term holds
+and the rest is each branch's own sampling instant, which the model lacks. At
+ff_hot the fitted instants at 100 ohm are -7, -23, +59 and -67 ps against the
+model's -20, +18, +108 and -2 ps.
+Not mended: the term stays, since it is the circuit's and the tt points bear
+it out, and the row stays unmet with its best figure.
+
+**The signoff mismatch samples draw the MIM units at one model's spread.**
+The 30-sample alias record (`make mismatch`) read a sigma of 0.37 dB, but
+signoff's decks include the kit's combined models, where a unit's error is
+sw_mm_cmim / sqrt(wc lc) = 0.088 % for the 5.2 um unit, while the kit's other
+ngspice model of cap_mim_m3_1 gives 2.8 % / sqrt(wc lc mf) = 0.54 % (review
+D6). Cause: the record could only sample the model that signoff simulates.
+Fix: the model draws each tap unit and each DAC1 unit on both sides by seed,
+and `make model-mismatch` runs 2,500 draws under each sigma (seeds 1 to
+2,500) with the tt figures at 100 ohm. At 0.088 % the rejection at 1.9625 MHz
+reads a mean of 46.23 dB, a sigma of 0.32 dB and a 0.1 % point of 45.28 dB.
+At 0.54 % it reads 46.30 dB, 2.06 dB and 41.57 dB, with no draw under 40 dB
+and 27.6 % under the 45 dB stretch (model, tt figures). The alias rejection
+row holds at the 0.1 % point under both models, and the stretch holds only
+under the combined one.
+
 ## Sizing
 
 The tables give each amplifier's devices at their operating point at tt

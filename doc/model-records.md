@@ -5,7 +5,8 @@ Do not edit it by hand.
 
 Every figure here comes from the real-number model (`model/digsieve.sv`) run in Verilator, with the
 figures that the model bench measured at tt (`build/signoff/model_tt/spec/model/tt/command.log`).
-The transistor points come from the model bench's own alias runs on the extracted core.
+The transistor points come from the model bench's own alias runs on the extracted core, and those
+of the source curve from the alias bench.
 
 ## Parameters
 
@@ -16,11 +17,12 @@ integrator 2 at 10, 4 and 16 of its unit, no comparator offset).
 |---|---|---|
 | gain1 | 3127.95 | integrator 1's OTA DC gain (V/V), ota bench circuit A |
 | gain2 | 3127.95 | integrator 2's OTA DC gain, taken equal to integrator 1's |
-| skew1_ns | -0.446 | sampling instant after the phase edge: the bench's 10 ps skew less the 100 ohm source lag |
-| skew2_ns | -0.466 | sampling instant after the phase edge: the bench's 10 ps skew less the 100 ohm source lag |
-| skew3_ns | -0.428 | sampling instant after the phase edge: the bench's 10 ps skew less the 100 ohm source lag |
-| skew4_ns | -0.338 | sampling instant after the phase edge: the bench's 10 ps skew less the 100 ohm source lag |
-| skew5_ns | -0.448 | sampling instant after the phase edge: the bench's 10 ps skew less the 100 ohm source lag |
+| rsrc_ohm | 100 | source resistance a side, the alias bench's |
+| skew1_ns | 0.01 | sampling instant after the phase edge: the alias bench's skew of that phase |
+| skew2_ns | -0.01 | sampling instant after the phase edge: the alias bench's skew of that phase |
+| skew3_ns | 0.01 | sampling instant after the phase edge: the alias bench's skew of that phase |
+| skew4_ns | 0.01 | sampling instant after the phase edge: the alias bench's skew of that phase |
+| skew5_ns | -0.01 | sampling instant after the phase edge: the alias bench's skew of that phase |
 | tap1 | 12.9157 | branch tap in Cu, from the DC taps run, with the model's own gain and residual divided out |
 | tap2 | -15.8972 | branch tap in Cu, from the DC taps run, with the model's own gain and residual divided out |
 | tap3 | 30.8107 | branch tap in Cu, from the DC taps run, with the model's own gain and residual divided out |
@@ -84,6 +86,54 @@ The model bench compares the model, with each corner's own figures, to the trans
 | ff_hot (build/signoff/model_ff_hot/spec/model/ff_hot/command.log) | 45.97 | 42.93 | 3.04 |
 | ss_cold (build/signoff/model_ss_cold/spec/model/ss_cold/command.log) | 45.63 | 45.24 | 0.39 |
 | tt (build/signoff/model_tt/spec/model/tt/command.log) | 45.82 | 46.23 | 0.40 |
+
+## Alias rejection against source resistance
+
+The source drives every branch that is on the input when a branch samples. Branch k samples while
+branch k - 1 is still in its transfer, so the input carries 76, 76, 73, 58 and 73 units at the five
+instants, and each sample follows the source by R_s times that capacitance (60 fF a unit). The model
+runs with the tt figures and the alias bench's skews, and with ideal taps and the same skews.
+The transistor points are the alias bench at tt (extracted core, no mismatch).
+
+| source a side (ohm) | model, tt figures (dB) | model, ideal taps (dB) |
+|---|---|---|
+| 1 | 47.64 | 46.97 |
+| 1.5 | 47.63 | 46.97 |
+| 2 | 47.62 | 46.96 |
+| 3 | 47.60 | 46.94 |
+| 5 | 47.57 | 46.92 |
+| 7 | 47.54 | 46.89 |
+| 10 | 47.50 | 46.85 |
+| 15 | 47.42 | 46.78 |
+| 20 | 47.35 | 46.71 |
+| 30 | 47.20 | 46.57 |
+| 50 | 46.91 | 46.31 |
+| 70 | 46.63 | 46.05 |
+| 100 | 46.23 | 45.68 |
+
+| transistor point | source a side (ohm) | alias rejection (dB) |
+|---|---|---|
+| `alias`, tt, extracted (build/signoff/alias_1ohm/spec/alias/tt_rsrc_1.0) | 1 | 47.31 |
+| `alias`, tt, extracted (build/signoff/alias_tt/spec/alias/tt) | 100 | 45.82 |
+
+The plot is `doc/plots/alias_source.png`.
+
+## Alias rejection over unit mismatch
+
+Each of the 89 tap units and the 25 DAC1 units on each side takes its own error, drawn with the
+model's seeds 1 to 2500 under each of the kit's two MIM models. DAC1 is off in the alias runs, so its
+units do not move the rejection. The model runs with the tt figures at the bench's source, and
+the rejection is taken at 1.9625 MHz as in the alias band above. signoff's decks include the
+combined models (seen in `build/signoff/alias_1ohm/spec/alias/tt_rsrc_1.0/run.sp`), so the alias bench's own mismatch samples draw units at the
+first model's sigma.
+
+| MIM model | unit error | unit sigma | draws | mean (dB) | sigma (dB) | 0.1 % point (dB) | under 40 dB | under 45 dB |
+|---|---|---|---|---|---|---|---|---|
+| combined (`libs.tech/combined/continuous/models_capacitors.spice`) | sw_mm_cmim / sqrt(wc lc), sw_mm_cmim = 0.0047, wc = w + 0.15 um | 0.0879 % | 2500 | 46.23 | 0.320 | 45.28 | 0.00 % | 0.00 % |
+| ngspice (`libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_mim_m3_1.model.spice`) | 2.8 % x C / sqrt(wc lc mf), wc = w -0.025 um | 0.5411 % | 2500 | 46.30 | 2.056 | 41.57 | 0.00 % | 27.56 % |
+
+The 0.1 % point lies between ranks 3 and 4, counted from the lowest, of the 2500 draws. The two sets
+of draws take about 4 min of CPU (`make model-mismatch`).
 
 ## SNDR against input level
 
