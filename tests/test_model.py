@@ -241,3 +241,13 @@ def test_short_wave_fails():
 
 def test_missing_wave_fails():
     fails(model.read_wave, os.path.join(CASES, "no_such_wave.txt"))
+
+
+# ---- decks ----
+
+def test_settle_deck_solves_with_klu_once():
+    text = model.settle_deck("header.spice", "netlist.spice")
+    lines = text.splitlines()
+    assert lines.count(".options klu") == 1
+    assert lines.index(".options klu") < lines.index(".control")
+    assert "tran 0.5n 4600n 0 0.5n" in lines
