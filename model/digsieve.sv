@@ -93,13 +93,14 @@ module digsieve_model (
 
     // Lag each sampling instant by the source
     // Branch k samples while branch k-1 is still off the input, so the source
-    // drives the other branches' plates through rsrc_ohm: the sample follows
-    // the source by rsrc_ohm times that capacitance (ohm x fF = 1e-6 ns).
+    // drives the plates of every other branch through rsrc_ohm, and the
+    // sample follows the source by rsrc_ohm x connected x unit_ff. The unit
+    // is the drawn one with its plate edge; ohm x fF is 1e-6 ns.
     for (int k = 0; k < 5; k++) begin
       int connected;
       connected = 0;
       for (int j = 0; j < 5; j++) if (j != (k + 4) % 5) connected += units(j);
-      lag[k] = rsrc_ohm * unit_ff * connected * 1.0e-6;
+      lag[k] = rsrc_ohm * connected * unit_ff * 1.0e-6;
     end
   end
 
