@@ -568,6 +568,15 @@ and 27.6 % under the 45 dB stretch (model, tt figures). The alias rejection
 row holds at the 0.1 % point under both models, and the stretch holds only
 under the combined one.
 
+**The model bench's settling run solved without KLU.** It took 154 to
+189 s of CPU a corner (`model`, tt and ff_hot, extracted core), while the
+alias and top benches solve the same core with KLU. Cause: the settle bench's
+deck, whose circuit the model bench takes, sets no solver. Fix: the model
+bench's settling deck adds `.options klu`. The same deck in plain ngspice, the
+two side by side, took 152 s in place of 176 s at tt, and the bench's own runs
+took 128 and 118 s at tt and ff_hot, with the same model figures (alias_db
+46.226 and 42.934 dB) and time constants within 0.006 ns.
+
 ## Sizing
 
 The tables give each amplifier's devices at their operating point at tt
