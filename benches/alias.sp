@@ -14,7 +14,7 @@ Ibias vdd ibias {ibias}
 Vcm vcm 0 {vcm}
 Vrp refp 0 {vcm}
 Vrn refn 0 {vcm}
-* differential sine about VCM, 100 ohm per side
+* differential sine about VCM, rsrc a side (100 ohm, the datasheet's maximum source)
 Vinp sp 0 SIN({vcm} {ain/2} {fin} 0 0 0)
 Vinn sn 0 SIN({vcm} {-ain/2} {fin} 0 0 0)
 Rsp sp inp {rsrc}
