@@ -55,8 +55,8 @@ CORNER    ?= tt
 
 all: cells layout merged cosim
 
-# The tap array is written by a script (178 unit-capacitor lines); the
-# committed cell must equal what the script writes.
+# The unit array is written by a script (478 unit-capacitor lines: taps,
+# DAC1 and Ci1); the committed cell must equal what the script writes.
 cells: cells/int1_core.spice
 
 cells/int1_core.spice: scripts/gen_int1_core.py
@@ -71,11 +71,12 @@ build/int1_core_wired.spice: scripts/gen_int1_core.py
 LAYOUT_GDS := build/layout/int1_core.gds
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# Always redrawn (about 10 s): the amplifier's drawing procedure is sourced
-# when present, so the GDS depends on a file that may come or go.
+# Always redrawn (about 15 s), with the amplifier that scripts/int1_core.tcl
+# draws from scripts/ota_layout.tcl; a missing script fails the target.
 layout:
 	mkdir -p build/layout
 	rm -f $(LAYOUT_GDS)
+	test -f scripts/ota_layout.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/int1_core.tcl \
 	    < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
 	@if grep -q "^Error" build/layout/magic.log || ! test -f $(LAYOUT_GDS); then \
@@ -91,8 +92,8 @@ extract: layout
 	signoff extract signoff/int1_core.toml int1_core
 
 # The extraction with each MOSFET's parallel fingers as one instance
-# (m = fingers), so that the modulator's benches step 104 devices of the
-# core, not 489.
+# (m = fingers), so that the modulator's benches step 134 devices of the
+# core, not 573.
 MERGED := build/merged/int1_core.spice
 
 merged: extract

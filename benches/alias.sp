@@ -46,8 +46,7 @@ Xnd ph1 td tdb sd sdb sed vdd vss nonov k=3.8
 Xncm phcm cm cmb cms cmsb nc3 vdd vss nonov k=1
 Xi1 inp inn t1 t1b s1 s1b se1 t2 t2b s2 s2b se2 t3 t3b s3 s3b se3
 + t4 t4b s4 s4b se4 t5 t5b s5 s5b se5 rst rstb cm cmb cms cmsb sump sumn v1p v1n
-+ vcmi vocm ib1 vdd vss int1_core
-Xd1 vss vdd td tdb sd sdb sed sump sumn refp refn vcmi vdd vss dac n=25 cu=5.2
++ vcmi vocm ib1 vdd vss td tdb sd sdb sed vss vdd refp refn int1_core
 * integrator 2's OTA bias output has a matching dummy load
 Vib2 ib2 vdd 0
 * phase lines to the core's edge, as in digsieve: 50 um of met1 at 0.1 fF/um
@@ -87,9 +86,6 @@ CWcm cm vss 20f
 CWcmb cmb vss 20f
 CWcms cms vss 20f
 CWcmsb cmsb vss 20f
-* DAC1 to the summing nodes: 100 um of met2 at 0.1 fF/um
-CWd1p sump vss 10f
-CWd1n sumn vss 10f
 .save v(v1p) v(v1n)
 .control
 set wr_singlescale

@@ -10,9 +10,7 @@ from columns import ColumnError, read_rows
 
 # switch instances: (cell file, instance, what it serves, units, range in V)
 INT1 = "cells/int1_core.spice"
-DAC = "cells/dac.spice"
 INT2 = "cells/int2.spice"
-TOP = "cells/digsieve.spice"
 STEP = 0.01
 
 
@@ -92,17 +90,18 @@ def switch_list(root="."):
         found.append(dict(name="short%d" % k, kind=nodes[-1], wn=evaluate(p["wn"], {}), wp=evaluate(p["wp"], {}),
                           cap=(area / 2, unit), lo=0.05, hi=0.85, on_lo=0.3, on_hi=0.6))
 
-    # DAC1: the instance in the top cell sets n and the unit
-    top, _ = subckt_lines(os.path.join(root, TOP), "digsieve")
-    _, dac_params = instance(top, "Xd1")
-    dac, defaults = subckt_lines(os.path.join(root, DAC), "dac")
-    params = {k: evaluate(v, {}) for k, v in defaults.items()}
-    params.update({k: evaluate(v, {}) for k, v in dac_params.items()})
-    area, unit = caps_on(dac, ("rp", "lp"), params)
-    for name, inst, on in (("refn", "XPNp", 0.05), ("refp", "XPPn", 0.85)):
-        nodes, p = instance(dac, inst)
-        found.append(dict(name=name, kind=nodes[-1], wn=evaluate(p["wn"], params), wp=evaluate(p["wp"], params),
-                          cap=(area, unit), lo=0.05, hi=0.85, on_lo=on, on_hi=on))
+    # DAC1 in the core's array: the REFN switch a tgate, the REFP switch two
+    # MOSFETs with the PMOS in a well on REFP, as a tgwell
+    area, unit = caps_on(body, ("rdp", "ldp"), {})
+    nodes, p = instance(body, "XDPNp")
+    found.append(dict(name="refn", kind=nodes[-1], wn=evaluate(p["wn"], {}), wp=evaluate(p["wp"], {}),
+                      cap=(area, unit), lo=0.05, hi=0.85, on_lo=0.05, on_hi=0.05))
+    _, pn = instance(body, "XDPPnN")
+    nodes, pp = instance(body, "XDPPnP")
+    if nodes[0] != nodes[3]:
+        raise BenchError("XDPPnP: the PMOS's well is on %s, not on its source %s" % (nodes[3], nodes[0]))
+    found.append(dict(name="refp", kind="tgwell", wn=evaluate(pn["w"], {}), wp=evaluate(pp["w"], {}),
+                      cap=(area, unit), lo=0.05, hi=0.85, on_lo=0.85, on_hi=0.85))
 
     # integrator 2's input switch on v1, VOCM +- 0.3 V
     body2, _ = subckt_lines(os.path.join(root, INT2), "int2")

@@ -11,6 +11,7 @@ Xclk clk rst_n pt1 pt2 pt3 pt4 pt5 pi2 pcmp pcm pfs prst pd1 vdd vss clkgen_cosi
 * k follows each driver's switch gates: 2 um of branch 1's switch per Cu at
 * k = 2/13, so 13:16:31 Cu give 2, 2.46, 4.77; DAC1 3.8 (25 Cu, twice the
 * first cut's 1.9); integrator 2 and DAC2 2.8; the CMFB's switches 1.
+* Each clock generator phase drives one driver's first gate only.
 Xn1 pt1 t1 t1b s1 s1b se1 vdd vss nonov k=2
 Xn2 pt2 t2 t2b s2 s2b se2 vdd vss nonov k=2.46
 Xn3 pt3 t3 t3b s3 s3b se3 vdd vss nonov k=4.77
@@ -46,12 +47,12 @@ CWt5b t5b vss 5f
 CWs5 s5 vss 5f
 CWs5b s5b vss 5f
 CWse5 se5 vss 5f
-* DAC1's phase lines: 150 um of met1 at 0.1 fF/um
-CWtd td vss 15f
-CWtdb tdb vss 15f
-CWsd sd vss 15f
-CWsdb sdb vss 15f
-CWsed sed vss 15f
+* DAC1's phase lines to the core's edge, as the branches'
+CWtd td vss 5f
+CWtdb tdb vss 5f
+CWsd sd vss 5f
+CWsdb sdb vss 5f
+CWsed sed vss 5f
 * integrator 2's and DAC2's phase lines: 150 um of met1 at 0.1 fF/um
 CWti ti vss 15f
 CWtib tib vss 15f
@@ -70,14 +71,10 @@ XRP1 rstb prst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XRN2 rst rstb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRP2 rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* integrator 1 and DAC1
+* integrator 1 with DAC1 in its array
 Xi1 inp inn t1 t1b s1 s1b se1 t2 t2b s2 s2b se2 t3 t3b s3 s3b se3
 + t4 t4b s4 s4b se4 t5 t5b s5 s5b se5 rst rstb cm cmb cms cmsb sum1p sum1n v1p v1n
-+ vcmi vocm ib1 vdd vss int1_core
-Xd1 d db td tdb sd sdb sed sum1p sum1n refp refn vcmi vdd vss dac n=25 cu=5.2
-* DAC1 to the summing nodes: 100 um of met2 at 0.1 fF/um
-CWd1p sum1p vss 10f
-CWd1n sum1n vss 10f
++ vcmi vocm ib1 vdd vss td tdb sd sdb sed d db refp refn int1_core
 
 * integrator 2 and DAC2
 Xi2 v1p v1n ti tib si sib sei rst rstb cm cmb cms cmsb sum2p sum2n v2p v2n vcmi vocm ib2 vdd vss int2

@@ -3,11 +3,10 @@
 
 Usage: gen_int1_core.py [--wire-loads] [OUT]
 
-The tap array has 89 units per side, each on its own line so that each takes
-its own mismatch draw. With --wire-loads the cell also carries the estimated
-wiring of the array, for schematic runs before the core is drawn; the drawn
-core's extraction carries its own, so the Makefile drops the option then
-(INT1_WIRE_LOADS).
+The array holds 89 tap units, DAC1's 25 and Ci1's 125 a side, each on its
+own line so that each takes its own mismatch draw. With --wire-loads the
+cell also carries the estimated wiring of the array, for comparing with the
+extraction (make wired); the drawn core's extraction carries its own.
 """
 import math
 import sys
@@ -17,12 +16,13 @@ CROSS = [False, True, False, True, False]
 
 # unit capacitor, 5.2 x 5.2 um: 0.54 % per unit with the kit's 2.8 %/sqrt(W*L)
 CU_W = 5.2
-CAP_AREA = 2.0e-3     # pF/um2, the kit's camimc
-CAP_PERIM = 0.19e-3   # pF/um, the kit's cpmimc
 
-# Ci1 = 125 Cu, drawn as five square plates a side that equal 125 units
+# Ci1 and DAC1 are drawn from the same unit as the taps, with the same
+# surroundings. The simulated MIM model is ca*(w + dw)*(l + dw), with dw from
+# 0.055 to 0.245 um over the cap corners, so only equal units keep a1 and the
+# full scale at every corner.
 CI_UNITS = 125
-CI_PLATES = 5
+DAC_UNITS = 25
 
 # switch widths in um for each unit of the branch
 W_IN_N = 1.6
@@ -40,17 +40,6 @@ OTA_K = 4
 
 def fmt(x):
     return ("%.3f" % x).rstrip("0").rstrip(".")
-
-
-def unit_pf(w):
-    return CAP_AREA * w * w + CAP_PERIM * 4 * w
-
-
-def ci_plate_side():
-    target = CI_UNITS * unit_pf(CU_W) / CI_PLATES
-    a, b, c = CAP_AREA, 4 * CAP_PERIM, -target
-    side = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
-    return round(side * 100) / 100
 
 
 def junction(w):
@@ -72,6 +61,63 @@ def nfet(name, d, g, s, w):
     return "%s %s %s %s vss sky130_fd_pr__nfet_01v8 w=%s l=0.15 %s" % (name, d, g, s, fmt(w), junction(w))
 
 
+def pfet(name, d, g, s, b, w):
+    return "%s %s %s %s %s sky130_fd_pr__pfet_01v8 w=%s l=0.15 %s" % (name, d, g, s, b, fmt(w), junction(w))
+
+
+def units(add, prefix, top, bottom, n):
+    for u in range(1, n + 1):
+        add("%s%0*d %s %s sky130_fd_pr__cap_mim_m3_1 w=%s l=%s" % (prefix, 3 if n > 99 else 2, u, top, bottom, CU_W, CU_W))
+
+
+def dac(add):
+    """DAC1: the `dac` cell's circuit at n = 25 and cu = 5.2, its widths
+    rounded to 10 nm so that the drawn fingers divide them."""
+    n = DAC_UNITS
+    scale = n * CU_W * CU_W / 13.69
+    w_gate_n = max(0.42, round(0.08 * scale, 2))
+    w_gate_p = max(0.42, round(0.16 * scale, 2))
+    w_pre = round(0.4 * scale, 2)
+    w_short = round(0.3 * scale, 2)
+    w_early = round(0.12 * scale, 2)
+    w_transfer = round(0.2 * scale, 2)
+
+    add("")
+    add("* DAC1, %d Cu a side" % n)
+    add("* Take the reference while tracking, not in transfer: REFP sits in the")
+    add("* switches' dead band at ss_cold. The transfer only shorts the two left")
+    add("* plates, which meet at VCM.")
+    add("* gating, hp = sd.d and hn = sd.db")
+    add(nfet("XDNA1", "hpb0", "sd", "x1", 1))
+    add(nfet("XDNA2", "x1", "d", "vss", 1))
+    add(pfet("XDPA1", "hpb0", "sd", "vdd", "vdd", 1))
+    add(pfet("XDPA2", "hpb0", "d", "vdd", "vdd", 1))
+    add(nfet("XDNB1", "hnb0", "sd", "x2", 1))
+    add(nfet("XDNB2", "x2", "db", "vss", 1))
+    add(pfet("XDPB1", "hnb0", "sd", "vdd", "vdd", 1))
+    add(pfet("XDPB2", "hnb0", "db", "vdd", "vdd", 1))
+    add("* gate drivers of the precharge switches")
+    for out, inp in (("hp", "hpb0"), ("hpb", "hp"), ("hn", "hnb0"), ("hnb", "hn")):
+        add(nfet("XDN%s" % out, out, inp, "vss", w_gate_n))
+        add(pfet("XDP%s" % out, out, inp, "vdd", "vdd", w_gate_p))
+    add("* reference precharge")
+    add("* The REFP switches' PMOS sit in a well of their own on REFP: no body effect.")
+    add("XDPNp ldp refn hp hpb vdd vss tgate wn=%s wp=%s" % (fmt(w_pre), fmt(w_pre)))
+    add(nfet("XDPPnN", "refp", "hp", "ldn", w_pre))
+    add(pfet("XDPPnP", "refp", "hpb", "ldn", "refp", 2 * w_pre))
+    add("XDNNn ldn refn hn hnb vdd vss tgate wn=%s wp=%s" % (fmt(w_pre), fmt(w_pre)))
+    add(nfet("XDNPpN", "refp", "hn", "ldp", w_pre))
+    add(pfet("XDNPpP", "refp", "hnb", "ldp", "refp", 2 * w_pre))
+    add("* transfer, left plates shorted")
+    add("XDTL ldp ldn td tdb vdd vss tgate wn=%s wp=%s" % (fmt(w_short), fmt(w_short)))
+    add("* right plates")
+    for side in "pn":
+        add(nfet("XDE%s" % side, "rd%s" % side, "sed", "vcmi", w_early))
+        add(nfet("XDT%s" % side, "rd%s" % side, "td", "sum%s" % side, w_transfer))
+    for side in "pn":
+        units(add, "XCD%s" % side, "rd%s" % side, "ld%s" % side, n)
+
+
 def main(argv):
     wire_loads = "--wire-loads" in argv
     args = [a for a in argv if not a.startswith("--")]
@@ -86,6 +132,7 @@ def main(argv):
         ports += ["t%d" % k, "t%db" % k, "s%d" % k, "s%db" % k, "se%d" % k]
     ports += ["rst", "rstb", "cm", "cmb", "cms", "cmsb", "sump", "sumn", "outp", "outn",
               "vcmi", "vocm", "ib", "vdd", "vss"]
+    ports += ["td", "tdb", "sd", "sdb", "sed", "d", "db", "refp", "refn"]
     add(".subckt int1_core")
     line = "+"
     for p in ports:
@@ -104,17 +151,16 @@ def main(argv):
             add("XS%d%s %s %s s%d s%db vdd vss tgate wn=%s wp=%s" % (k, side, src, left, k, k, fmt(W_IN_N * n), fmt(W_IN_P * n)))
             add(nfet("XE%d%s" % (k, side), right, "se%d" % k, "vcmi", W_EARLY * n))
             add(nfet("XR%d%s" % (k, side), right, "t%d" % k, summing, W_TRANSFER * n))
-            for u in range(1, n + 1):
-                add("XC%d%s%02d %s %s sky130_fd_pr__cap_mim_m3_1 w=%s l=%s" % (k, side, u, right, left, CU_W, CU_W))
+            units(add, "XC%d%s" % (k, side), right, left, n)
         # the input common mode must move no charge onto the summing nodes
         add("XT%d l%dp l%dn t%d t%db vdd vss tgate wn=%s wp=%s" % (k, k, k, k, k, fmt(W_SHORT * n), fmt(W_SHORT * n)))
 
-    side = ci_plate_side()
+    dac(add)
+
     add("")
-    add("* Ci1, 125 Cu a side as %d plates of %s um: the same capacitance as 125 units" % (CI_PLATES, fmt(side)))
+    add("* Ci1, 125 Cu a side in the array's second block")
     for s_name, summing, output in (("p", "sump", "outp"), ("n", "sumn", "outn")):
-        for i in range(1, CI_PLATES + 1):
-            add("XCI%s%d %s %s sky130_fd_pr__cap_mim_m3_1 w=%s l=%s" % (s_name, i, summing, output, fmt(side), fmt(side)))
+        units(add, "XCI%s" % s_name, summing, output, CI_UNITS)
 
     add("")
     add("* reset")
@@ -135,10 +181,16 @@ def main(argv):
                 fF = 0.8 * n + 5
                 add("CWL%d%s l%d%s vss %sf" % (k, s_name, k, s_name, fmt(fF)))
                 add("CWR%d%s r%d%s vss %sf" % (k, s_name, k, s_name, fmt(fF)))
+        for s_name in "pn":
+            fF = 0.8 * DAC_UNITS + 5
+            add("CWLd%s ld%s vss %sf" % (s_name, s_name, fmt(fF)))
+            add("CWRd%s rd%s vss %sf" % (s_name, s_name, fmt(fF)))
         add("* phase lines: 150 um of met1 across the array to each branch's switches at 0.1 fF/um")
         for k in range(1, 6):
             for line in ("t%d" % k, "t%db" % k, "s%d" % k, "s%db" % k, "se%d" % k):
                 add("CWG%s %s vss 15f" % (line, line))
+        for line in ("td", "tdb", "sd", "sed", "d", "db"):
+            add("CWG%s %s vss 15f" % (line, line))
         add("CWGcm cm vss 15f")
         add("CWGcmb cmb vss 15f")
         add("CWGcms cms vss 15f")

@@ -150,26 +150,36 @@ proc mos {kind w nf xc ybottom} {
     }
     rect metal1 [expr {$xc - $ring_x + 0.1}] [expr {$yr - 0.145}] [expr {$xc + $ring_x - 0.1}] [expr {$yr + 0.145}]
     return [dict create s [list $xs $ys] d [list $xd $yd] g [list $xg $yg] \
+        b [list $xc $yr] ring [list [expr {$xc - $ring_x}] [expr {$xc + $ring_x}]] \
         rail $yr left [expr {$xs - 0.4}] right [expr {$xd + 0.4}] \
         top [expr {$yc + $wf / 2.0 + $ring_off + 0.3}]]
 }
 
 # ---------------------------------------------------------------------------
-# tap array: 12 columns of 16 rows inside a ring of dummies
-#   column -> net, first and last row; each branch's columns mirror about the
-#   centre, so every tap's centroid is the array's centre
+# unit arrays: 16 columns of 16 rows inside a ring of dummies
+#   column -> net, first and last row. In the tap array each branch's and
+#   DAC1's columns mirror about the centre, so that each one's centroid is the
+#   array's centre; Ci1's array below it alternates its two sides.
 
 set unit_pitch_x 9.0
 set unit_pitch_y 6.8
-set columns {
-    1 {5p 2 14}  2 {1n 3 15}  3 {4p 1 16}  4 {2n 1 16}  5 {3p 1 15}  6 {3n 1 16}
-    7 {3p 1 16}  8 {3n 2 16}  9 {2p 1 16} 10 {4n 1 16} 11 {1p 2 14} 12 {5n 3 15}
+set tap_columns {
+    1 {dp 2 14}  2 {dn 3 14}  3 {5p 2 14}  4 {1n 3 15}  5 {4p 1 16}  6 {2n 1 16}
+    7 {3p 1 15}  8 {3n 1 16}  9 {3p 1 16} 10 {3n 2 16} 11 {2p 1 16} 12 {4n 1 16}
+   13 {1p 2 14} 14 {5n 3 15} 15 {dp 3 14} 16 {dn 2 14}
 }
-set array_columns 14
+set ci_columns {
+    1 {p 2 14}  2 {n 1 16}  3 {p 1 16}  4 {n 1 16}  5 {p 1 16}  6 {n 1 16}
+    7 {p 1 16}  8 {n 1 16}  9 {p 1 16} 10 {n 1 16} 11 {p 1 16} 12 {n 1 16}
+   13 {p 1 16} 14 {n 1 16} 15 {p 1 16} 16 {n 2 14}
+}
+set array_columns 18
 set array_rows 18
+set array_y0 0.0
+set unit_cell ""
 
 proc unit_x {i} { global unit_pitch_x; expr {$i * $unit_pitch_x} }
-proc unit_y {j} { global unit_pitch_y; expr {$j * $unit_pitch_y} }
+proc unit_y {j} { global unit_pitch_y array_y0; expr {$array_y0 + $j * $unit_pitch_y} }
 
 # Return the net of a unit, or "" for a dummy
 proc unit_net {i j} {
@@ -182,16 +192,16 @@ proc unit_net {i j} {
 
 # Draw the units and their straps
 proc draw_array {} {
-    global array_columns array_rows unit_pitch_y
-    set cell [device sky130_fd_pr__cap_mim_m3_1 0 0 {w 5.2 l 5.2}]
-    # the first unit stays where it is placed: at column 0, row 0
+    global array_columns array_rows unit_pitch_y unit_cell
     for {set i 0} {$i < $array_columns} {incr i} {
         for {set j 0} {$j < $array_rows} {incr j} {
             set x [unit_x $i]
             set y [unit_y $j]
-            if {$i > 0 || $j > 0} {
+            if {$unit_cell eq ""} {
+                set unit_cell [device sky130_fd_pr__cap_mim_m3_1 $x $y {w 5.2 l 5.2}]
+            } else {
                 box values [internal $x] [internal $y] [internal $x] [internal $y]
-                getcell $cell child 0 0
+                getcell $unit_cell child 0 0
             }
             set net [unit_net $i $j]
 
@@ -228,8 +238,9 @@ proc draw_guards {} {
     }
 }
 
-# Bring each column's plates out: bottom plates up on metal2, top plates down on metal5
-proc draw_exits {} {
+# Bring each column's plates out: bottom plates up on metal2, top plates down
+# on metal5; bottom and top give each column's net its two pin names
+proc draw_exits {bottom top} {
     global columns exit_x
     set exit_x {}
     dict for {i spec} $columns {
@@ -237,13 +248,13 @@ proc draw_exits {} {
         set x [unit_x $i]
         set xl [expr {$x + 2.34}]
         via via2 $xl [unit_y $last]
-        pin l$net m2 $xl [unit_y $last]
+        pin [string map [list % $net] $bottom] m2 $xl [unit_y $last]
         lappend exit_x $xl
         set xr [expr {$x - 0.73}]
         set yr [expr {[unit_y $first] - 3.26}]
         rect metal4 [expr {$xr - 0.7}] [expr {$yr - 0.59}] [expr {$xr + 0.7}] [expr {[unit_y $first] - 2.3}]
         via via4 $xr $yr
-        pin r$net m5 $xr $yr
+        pin [string map [list % $net] $top] m5 $xr $yr
     }
 }
 
@@ -287,6 +298,7 @@ proc channel {nets y_top {labelled {}} {x_label 0}} {
                     vwire metal4 $x $py $y
                     via via3 $x $y
                 }
+                label {}
                 m5 {
                     vwire metal5 $x $py $y
                     stack metal5 metal3 $x $y
@@ -299,28 +311,38 @@ proc channel {nets y_top {labelled {}} {x_label 0}} {
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
         hwire metal3 $y $x1 $x2
-        if {$is_port} { label_port $net metal3 [expr {$x_label + 0.2}] $y }
+        if {$is_port} { label_port [lindex [split $net .] 0] metal3 [expr {$x_label + 0.2}] $y }
     }
     return [expr {$y - 0.5}]
 }
 
 # Place a row of switches left to right, keeping clear of given x positions
-#   each entry: name kind w nf s_net d_net g_net s_kind d_kind g_kind [x]
-#   kind: the pin's stub, or "" where the net is left for later; x: the
-#   centre wanted, beside the switch's column
-proc switch_row {entries x_start y_rail avoid} {
-    global switch_pins
+#   each entry: name kind w nf s_net d_net g_net s_kind d_kind g_kind [x] [well]
+#   kind: the pin's stub, "rail" for a source on the row's supply, or "" where
+#   the net is left for later; x: the centre wanted, beside the switch's
+#   column; well: the net of a guard ring kept off the row's supply rail.
+#   With down_only, only the stubs that leave downwards on metal2 keep clear.
+proc switch_row {entries x_start y_rail avoid {down_only 0}} {
+    global switch_pins row_pin_x
     set x $x_start
-    set rail_left $x_start
+    set rail_left ""
+    set breaks {}
+    set row_pin_x {}
     foreach entry $entries {
-        lassign $entry name kind w nf s_net d_net g_net s_kind d_kind g_kind target
+        lassign $entry name kind w nf s_net d_net g_net s_kind d_kind g_kind target well
         set half [expr {$nf * 0.24}]
         set xc [expr {$x + $half + 1.5}]
         if {$target ne "" && $target > $xc} { set xc $target }
         # move right until no stub lands on an exit
         while 1 {
             set clear 1
-            foreach px [list [expr {$xc - $half - 1.1}] [expr {$xc + $half + 1.1}] [expr {$xc + $half + 0.435}]] {
+            set stubs {}
+            foreach k [list $s_kind $d_kind $g_kind] px [list [expr {$xc - $half - 1.1}] \
+                    [expr {$xc + $half + 1.1}] [expr {$xc + $half + 0.435}]] {
+                if {!$down_only || $k eq "m2" && $px != $xc + $half + 0.435} { lappend stubs $px }
+            }
+            if {$well ne ""} { lappend stubs $xc }
+            foreach px $stubs {
                 foreach a $avoid { if {abs($px - $a) < 0.8} { set clear 0 } }
             }
             if {$clear} break
@@ -330,11 +352,43 @@ proc switch_row {entries x_start y_rail avoid} {
         set p [mos $kind $w $nf $xc $y_rail]
         set switch_pins($name) $p
         foreach {net k key} [list $s_net $s_kind s $d_net $d_kind d $g_net $g_kind g] {
-            if {$k ne ""} { pin $net $k {*}[dict get $p $key] }
+            lassign [dict get $p $key] px py
+            lappend row_pin_x $net $px
+            switch $k {
+                "" {}
+                rail {
+                    vwire metal2 $px $y_rail $py
+                    via via1 $px $y_rail
+                }
+                default { pin $net $k $px $py }
+            }
+        }
+
+        # a ring on its own net: the row's rail stops short of it, or begins
+        # after it
+        if {$well eq "" && $rail_left eq ""} { set rail_left [dict get $p left] }
+        if {$well ne "" && $rail_left eq ""} {
+            lassign [dict get $p b] px py
+            via via1 $px $py
+            pin $well m2 $px $py
+            lappend row_pin_x $well $px
+        } elseif {$well ne ""} {
+            lassign [dict get $p ring] r1 r2
+            lappend breaks [list [expr {$r1 - 0.2}] [expr {$r2 + 0.2}]]
+            lassign [dict get $p b] px py
+            via via1 $px $py
+            pin $well m2 $px $py
+            lappend row_pin_x $well $px
         }
         set x [expr {[dict get $p right] + 0.3}]
     }
-    hwire metal1 $y_rail [expr {$rail_left}] $x
+    set from $rail_left
+    foreach gap $breaks {
+        lassign $gap g1 g2
+        hwire metal1 $y_rail $from $g1
+        set from $g2
+    }
+    hwire metal1 $y_rail $from $x
     return $x
 }
 
@@ -348,23 +402,40 @@ set branches {
     4 {16 inn {25.6 6} {38.4 8} {3.84 2} {6.4 2} {4.8 2}}
     5 {13 inp {20.8 5} {31.2 7} {3.12 2} {5.2 2} {3.9 2}}
 }
+
+# DAC1's switches as {w nf}: precharge, its PMOS on REFP, short, early,
+# transfer, gate drivers n and p, gating
+set dac_sizes {pre {19.75 5} well {39.5 10} short {14.82 3} early {5.94 2}
+    transfer {9.88 2} drive_n {3.95 1} drive_p {7.9 2} gate {1 1}}
+proc dac_size {key} { global dac_sizes; dict get $dac_sizes $key }
+
 set x_label -14.0
-set x_vss 140.0
-set x_vdd 142.0
 proc x_t {k} { expr {-6.0 - ($k - 1) * 0.8} }
 
+set columns $tap_columns
 draw_array
 draw_guards
-draw_exits
+draw_exits l% r%
+set tap_exit_x $exit_x
 set array_top [expr {$guard_top + 0.5}]
 set array_bottom [expr {$guard_bottom - 0.5}]
+set tap_guards [list $guard_bottom $guard_top]
 
 # ---- input side, above the array ----
-# each net's XS over its column, each branch's XT after its first XS
-set switch_column {5p 1 1n 2 4p 3 2n 4 3n 6 3p 7 2p 9 4n 10 1p 11 5n 12}
+# each net's XS over its column, each branch's XT after its first XS;
+# DAC1's p-side switches before the taps', its n side and its gating after.
+# The two PMOS on REFP lead the p row, whose rail begins after them.
+set switch_column {dp 1 dn 16 5p 3 1n 4 4p 5 2n 6 3n 8 3p 9 2p 11 4n 12 1p 13 5n 14}
 set input_order {5p 1n 4p 2n 3n 3p 2p 4n 1p 5n}
-set n_row {}
-set p_row {}
+set n_row [list \
+    [list XDPNp n {*}[dac_size pre] refn ldp hp m2 m2 m2] \
+    [list XDNPpN n {*}[dac_size pre] refp ldp hn m2 m2 m2] \
+    [list XDTL n {*}[dac_size short] ldp ldn td m2 m2 m2]]
+set p_row [list \
+    [list XDNPpP p {*}[dac_size well] refp ldp hnb.top m2 m4 m2 "" refp] \
+    [list XDPPnP p {*}[dac_size well] refp ldn hpb.top m2 m4 m2 "" refp] \
+    [list XDPNp p {*}[dac_size pre] refn ldp hpb.top m2 m4 m2] \
+    [list XDTL p {*}[dac_size short] ldp ldn tdb m4 m4 m2]]
 set shorted {}
 foreach net $input_order {
     set k [string index $net 0]
@@ -380,29 +451,85 @@ foreach net $input_order {
         lappend p_row [list XT$k p {*}$st l${k}p l${k}n t${k}b m4 m4 m2]
     }
 }
+set x [expr {[unit_x [dict get $switch_column dn]] - 4.0}]
+lappend n_row \
+    [list XDNNn n {*}[dac_size pre] refn ldn hn m2 m2 m2 $x] \
+    [list XDPPnN n {*}[dac_size pre] refp ldn hp m2 m2 m2] \
+    [list XDNA1 n {*}[dac_size gate] x1 hpb0 sd m2 m2 m2] \
+    [list XDNA2 n {*}[dac_size gate] vss x1 d rail m2 m2] \
+    [list XDNB1 n {*}[dac_size gate] x2 hnb0 sd m2 m2 m2] \
+    [list XDNB2 n {*}[dac_size gate] vss x2 db rail m2 m2] \
+    [list XDNhp n {*}[dac_size drive_n] vss hp hpb0 rail m2 m2] \
+    [list XDNhpb n {*}[dac_size drive_n] vss hpb hp rail m2 m2] \
+    [list XDNhn n {*}[dac_size drive_n] vss hn hnb0 rail m2 m2] \
+    [list XDNhnb n {*}[dac_size drive_n] vss hnb hn rail m2 m2]
+lappend p_row \
+    [list XDNNn p {*}[dac_size pre] refn ldn hnb.top m2 m4 m2 $x] \
+    [list XDPA1 p {*}[dac_size gate] vdd hpb0 sd.top rail m2 m2] \
+    [list XDPA2 p {*}[dac_size gate] vdd hpb0 d.top rail m2 m2] \
+    [list XDPB1 p {*}[dac_size gate] vdd hnb0 sd.top rail m2 m2] \
+    [list XDPB2 p {*}[dac_size gate] vdd hnb0 db.top rail m2 m2] \
+    [list XDPhp p {*}[dac_size drive_p] vdd hp hpb0.top rail m2 m2] \
+    [list XDPhpb p {*}[dac_size drive_p] vdd hpb hp.top rail m2 m2] \
+    [list XDPhn p {*}[dac_size drive_p] vdd hn hnb0.top rail m2 m2] \
+    [list XDPhnb p {*}[dac_size drive_p] vdd hnb hn.top rail m2 m2]
 
-set rail_n [expr {$array_top + 14.0}]
-set n_end [switch_row $n_row 0.0 $rail_n $exit_x]
-set rail_p [expr {$rail_n + 18.3}]
-set p_end [switch_row $p_row 0.0 $rail_p {}]
-set d1_nets {}
-foreach net $input_order { lappend d1_nets l$net }
-channel [concat $d1_nets inp inn] [expr {$rail_n - 0.5}] {inp inn} $x_label
+# Nets of the channel between the rows, and those of the channel above the
+# p row; a net in both is joined beyond the rows' right ends, and its gates
+# in the p row, which reach the upper channel, are NET.top until then
+set l_nets {}
+foreach net $input_order { lappend l_nets l$net }
+lappend l_nets ldp ldn inp inn
+set st_nets {s1 s2 s3 s4 s5 t1 t2 t3 t4 t5 td refp refn x1 x2 sd d db hp hn hpb0 hnb0 hpb hnb}
+set top_nets {s1b s2b s3b s4b s5b t1b t2b t3b t4b t5b tdb sdb sd.top d.top db.top hp.top hn.top hpb0.top hnb0.top hpb.top hnb.top}
+set joined {sd d db hp hn hpb0 hnb0 hpb hnb}
+
+set rail_n [expr {$array_top + 2.0 + [llength $l_nets]}]
+set n_end [switch_row $n_row 0.0 $rail_n $tap_exit_x]
+set n_up_x {}
+foreach {net x} $row_pin_x { if {[lsearch $st_nets $net] >= 0} { lappend n_up_x $x } }
+set rail_p [expr {$rail_n + 8.3 + [llength $st_nets]}]
+set p_end [switch_row $p_row 0.0 $rail_p $n_up_x 1]
+set x_join [expr {max($n_end, $p_end) + 1.0}]
+channel $l_nets [expr {$rail_n - 0.5}] {inp inn} $x_label
 foreach k {1 2 3 4 5} { pin t$k tap [x_t $k] 0 }
-channel {s1 s2 s3 s4 s5 t1 t2 t3 t4 t5} [expr {$rail_p - 1.0}] {s1 s2 s3 s4 s5} $x_label
-channel {s1b s2b s3b s4b s5b t1b t2b t3b t4b t5b} [expr {$rail_p + 17.3}] \
-    {s1b s2b s3b s4b s5b t1b t2b t3b t4b t5b} $x_label
+pin td tap [x_t 6] 0
+set x $x_join
+foreach net $joined {
+    pin $net tap $x 0
+    set x [expr {$x + 0.8}]
+}
+channel $st_nets [expr {$rail_p - 1.0}] {s1 s2 s3 s4 s5 refp refn} $x_label
+set x $x_join
+foreach net $joined {
+    pin $net.top m2 $x $track_y($net)
+    set x [expr {$x + 0.8}]
+}
+set join_end $x
+# sdb drives nothing in DAC1: its track only carries the port's label
+pin sdb label $x_label 0
+channel $top_nets [expr {$rail_p + 7.3 + [llength $top_nets]}] \
+    {s1b s2b s3b s4b s5b t1b t2b t3b t4b t5b tdb sdb sd.top d.top db.top} $x_label
 
 # ---- summing side, below the array ----
-set summing_order {5p 1n 4p 2n 3n 3p 2p 4n 1p 5n}
+set summing_order {dp 5p 1n 4p 2n 3n 3p 2p 4n 1p 5n dn}
 set r_row {}
 foreach net $summing_order {
     set k [string index $net 0]
     set sum [expr {[string index $net 1] eq "p" ? "sump" : "sumn"}]
-    lassign [dict get $branches $k] units source sn sp se sr st
     set x [unit_x [dict get $switch_column $net]]
-    lappend r_row [list XE$net n {*}$se vcmi r$net se$k m2 m2 m2 [expr {$x - 2.2}]]
-    lappend r_row [list XR$net n {*}$sr r$net $sum t$k m2 m2 m2]
+    if {$k eq "d"} {
+        set se [dac_size early]
+        set sr [dac_size transfer]
+        set gate_e sed
+        set gate_t td
+    } else {
+        lassign [dict get $branches $k] units source sn sp se sr st
+        set gate_e se$k
+        set gate_t t$k
+    }
+    lappend r_row [list XE$net n {*}$se vcmi r$net $gate_e m2 m2 m2 [expr {$x - 2.2}]]
+    lappend r_row [list XR$net n {*}$sr r$net $sum $gate_t m2 m2 m2]
 }
 lappend r_row {XQSp n 2 2 vcmi sump rst m2 m2 m2}
 lappend r_row {XQSn n 2 2 vcmi sumn rst m2 m2 m2}
@@ -410,54 +537,49 @@ lappend r_row {XQOn n 4 2 outp outn rst m2 m2 m2}
 
 set a_nets {}
 foreach net $summing_order { lappend a_nets r$net }
-set gate_nets {t1 t2 t3 t4 t5 se1 se2 se3 se4 se5 rst}
-set a_bottom [expr {$array_bottom - 0.3 - 10.0}]
-set rail_r [expr {$a_bottom - 11.0 - 7.0}]
+set gate_nets {t1 t2 t3 t4 t5 td se1 se2 se3 se4 se5 sed rst}
+set a_bottom [expr {$array_bottom - 0.3 - [llength $a_nets]}]
+set rail_r [expr {$a_bottom - [llength $gate_nets] - 7.0}]
 set r_end [switch_row $r_row 0.0 $rail_r {}]
 
 # route r nets and gates above the row, the rest below it
 foreach k {1 2 3 4 5} { pin t$k m2 [x_t $k] $track_y(t$k) }
+pin td m2 [x_t 6] $track_y(td)
 channel $a_nets [expr {$array_bottom - 0.3}]
 channel $gate_nets $a_bottom $gate_nets $x_label
 set rail_rp [expr {$rail_r - 0.8 - 6.5 - 5.0}]
-set rp_end [switch_row {{XQOp p 4 2 outp outn rstb m2 m2 m2}} 100.0 $rail_rp {}]
-
-# ---- Ci1: a row of five plates a side below the switches ----
-set ci_pitch 31.0
-set ci_x0 -3.5
-set ci_yp [expr {$rail_rp - 18.0}]
-set ci_yn [expr {$ci_yp - 30.0}]
-set ci_cell ""
-foreach {side yc strap_dy} [list p $ci_yp 14.6 n $ci_yn -14.6] {
-    for {set m 0} {$m < 5} {incr m} {
-        set x [expr {$ci_x0 + $m * $ci_pitch}]
-        if {$ci_cell eq ""} {
-            set ci_cell [device sky130_fd_pr__cap_mim_m3_1 $x $yc {w 26.74 l 26.74}]
-        } else {
-            box values [internal $x] [internal $yc] [internal $x] [internal $yc]
-            getcell $ci_cell child 0 0
-        }
-        # top plate out through a tab beyond the plate, onto a metal5 strap
-        set ytab [expr {$yc + $strap_dy}]
-        rect metal4 [expr {$x - 0.7}] [expr {$strap_dy > 0 ? $yc + 13.0 : $ytab - 0.7}] \
-            [expr {$x + 0.7}] [expr {$strap_dy > 0 ? $ytab + 0.7 : $yc - 13.0}]
-        via via4 $x $ytab
-        if {$m < 4} {
-            rect metal3 [expr {$x + 14.2}] [expr {$yc - 1.0}] [expr {$x + $ci_pitch - 14.2}] [expr {$yc + 1.0}]
-        }
-    }
-    set x_end [expr {$ci_x0 + 4 * $ci_pitch}]
-    hwire metal5 [expr {$yc + $strap_dy}] [expr {$ci_x0 - ($side eq "n" ? 17.8 : 1.0)}] [expr {$x_end + 1.0}]
-}
-pin sump m5 $ci_x0 [expr {$ci_yp + 14.6}]
-pin sumn m5 [expr {$ci_x0 - 17.0}] [expr {$ci_yn - 14.6}]
-pin outp plate [expr {$ci_x0 + 14.04}] [expr {$ci_yp + 13.3}]
-set x_outn [expr {$ci_x0 + 4 * $ci_pitch + 16.5}]
-pin outn plate $x_outn [expr {$ci_yn + 12.75}]
-hwire metal4 [expr {$ci_yn + 13.0}] [expr {$ci_x0 + 4 * $ci_pitch + 13.8}] [expr {$x_outn + 0.25}]
+set x_right [expr {[unit_x $array_columns] + 1.0}]
+set rp_end [switch_row {{XQOp p 4 2 outp outn rstb m2 m2 m2}} $x_right $rail_rp {}]
 
 # keep the two summing tracks apart: each runs beside its own output only
 channel {sump outp vcmi rstb outn sumn} [expr {$rail_r - 0.8}] {sump outp vcmi rstb outn sumn} $x_label
+set sum_track_y [list $track_y(sump) $track_y(sumn)]
+
+# supply risers beyond every row, then the verticals that join the summing
+# side's channels beyond them
+set x_vss [expr {max($n_end, $p_end, $r_end, $rp_end, $join_end) + 1.5}]
+set x_vdd [expr {$x_vss + 2.0}]
+set x_plate [expr {$x_vdd + 2.0}]
+
+# ---- Ci1: 125 units a side in a second array below the switches ----
+set columns $ci_columns
+set array_y0 [expr {$rail_rp - 4.3 - 4.8 - ($array_rows - 1) * $unit_pitch_y}]
+draw_array
+draw_guards
+set ci_guards [list $guard_bottom $guard_top]
+
+# the outputs' channel above Ci1 meets the summing channel's output tracks
+# at x_plate
+draw_exits out% sum%
+set x $x_plate
+foreach net {outp outn} {
+    hwire metal3 $track_y($net) 0.0 [expr {$x + 0.25}]
+    via via3 $x $track_y($net)
+    pin $net plate $x $track_y($net)
+    set x [expr {$x + 1.0}]
+}
+channel {outp outn} [expr {$rail_rp - 0.5}]
+set ci_bottom [expr {$guard_bottom - 0.5}]
 
 # ---- supplies ----
 foreach {rail end} [list $rail_n $n_end $rail_r $r_end] {
@@ -468,56 +590,59 @@ foreach {rail end} [list $rail_p $p_end $rail_rp $rp_end] {
     hwire metal1 $rail $end $x_vdd
     via via1 $x_vdd $rail
 }
-vwire metal2 $x_vss $rail_r $rail_n
+set ci_guard_bottom [lindex $ci_guards 0]
+vwire metal2 $x_vss [expr {$ci_guard_bottom - 0.5}] $rail_n
 vwire metal2 $x_vdd $rail_rp $rail_p
-foreach y [list $guard_bottom $guard_top] {
-    hwire metal4 $y [expr {[unit_x 13] + 5.0}] $x_vss
+foreach y [concat $tap_guards $ci_guards] {
+    hwire metal4 $y [expr {[unit_x [expr {$array_columns - 1}]] + 5.0}] $x_vss
     stack metal4 metal2 $x_vss $y
 }
 label_port vss metal2 $x_vss [expr {($rail_r + $rail_n) / 2.0}]
 label_port vdd metal2 $x_vdd [expr {($rail_rp + $rail_p) / 2.0}]
 
-puts [format "int1_core: switch rows end at %.1f, %.1f and %.1f um; Ci1 ends at %.1f um" $n_end $p_end $r_end [expr {$ci_yn - 15.6}]]
+puts [format "int1_core: switch rows end at %.1f, %.1f and %.1f um; supplies at %.1f um; Ci1 ends at %.1f um" \
+    $n_end $p_end $r_end $x_vss $ci_bottom]
 
-# ---- amplifier below Ci1, when its drawing procedure exists ----
+# ---- amplifier below Ci1 ----
 set ota_script [file join $root scripts ota_layout.tcl]
-set ota_top [expr {$ci_yn - 15.6 - 1.0}]
-if {[file exists $ota_script]} {
-    source $ota_script
-    set ota_pins [ota_layout::draw int1_ota]
-    load int1_ota
-    select top cell
-    set ota_height [expr {[lindex [box values] 3] / 200.0}]
-    load int1_core
-    set ota_x 0.0
-    set ota_y [expr {round($ota_top - 14.0 - $ota_height)}]
-    box values [internal $ota_x] [internal $ota_y] [internal $ota_x] [internal $ota_y]
-    getcell int1_ota child 0 0
+set ota_top [expr {$ci_bottom - 1.0}]
+source $ota_script
+set ota_pins [ota_layout::draw int1_ota]
+load int1_ota
+select top cell
+set ota_height [expr {[lindex [box values] 3] / 200.0}]
+load int1_core
+set ota_x 0.0
+set ota_y [expr {round($ota_top - 14.0 - $ota_height)}]
+box values [internal $ota_x] [internal $ota_y] [internal $ota_x] [internal $ota_y]
+getcell int1_ota child 0 0
 
-    # the amplifier's ports meet their nets in a channel above it
-    set ota_nets {inp sumn inn sump outp outp outn outn cm cm cmb cmb cms cms \
-        cmsb cmsb vocm vocm ib ib vdd vdd vss vss}
-    dict for {port spec} $ota_pins {
-        lassign $spec x y layer
-        set x [expr {$ota_x + $x}]
-        set y [expr {$ota_y + $y}]
-        if {$layer ne "metal2"} { stack $layer metal2 $x $y }
-        pin [dict get $ota_nets $port] m2 $x $y
-    }
-    set x 145.0
-    foreach net {sump outp outn sumn} {
-        hwire metal3 $track_y($net) 0.0 [expr {$x + 0.25}]
-        via via3 $x $track_y($net)
-        pin $net plate $x $track_y($net)
-        set x [expr {$x + 1.0}]
-    }
-    pin vdd m2 $x_vdd $rail_rp
-    pin vss m2 $x_vss $rail_r
-    channel {sump outp vdd vss vocm ib cm cmb cms cmsb outn sumn} $ota_top \
-        {vocm ib cm cmb cms cmsb} $x_label
-} else {
-    puts "int1_core: $ota_script not found; the amplifier's area is left empty"
+# the amplifier's ports meet their nets in a channel above it
+set ota_nets {inp sumn inn sump outp outp outn outn cm cm cmb cmb cms cms \
+    cmsb cmsb vocm vocm ib ib vdd vdd vss vss}
+dict for {port spec} $ota_pins {
+    lassign $spec x y layer
+    set x [expr {$ota_x + $x}]
+    set y [expr {$ota_y + $y}]
+    if {$layer ne "metal2"} { stack $layer metal2 $x $y }
+    pin [dict get $ota_nets $port] m2 $x $y
 }
+set x [expr {$x_plate + 2.0}]
+foreach net {sump sumn} y $sum_track_y {
+    hwire metal3 $y 0.0 [expr {$x + 0.25}]
+    via via3 $x $y
+    pin $net plate $x $y
+    set x [expr {$x + 1.0}]
+}
+set x $x_plate
+foreach net {outp outn} {
+    pin $net plate $x $track_y($net)
+    set x [expr {$x + 1.0}]
+}
+pin vdd m2 $x_vdd $rail_rp
+pin vss m2 $x_vss $rail_r
+channel {sump outp vdd vss vocm ib cm cmb cms cmsb outn sumn} $ota_top \
+    {vocm ib cm cmb cms cmsb} $x_label
 
 # ---- write ----
 select top cell

@@ -21,7 +21,7 @@ def test_sizes_come_from_the_cells():
     assert found["int2"]["kind"] == "tgwell"
 
 
-def test_dac_takes_the_top_instance_parameters():
+def test_dac_comes_from_the_core():
     found = by_name(switch.switch_list(CASE))
     assert (found["refn"]["wn"], found["refp"]["wp"]) == (10.0, 20.0)
     assert found["refp"]["kind"] == "tgwell"

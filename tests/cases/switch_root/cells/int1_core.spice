@@ -193,4 +193,32 @@ XC5n10 r5n l5n sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 XC5n11 r5n l5n sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 XC5n12 r5n l5n sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 XT5 l5p l5n t5 t5b vdd vss tgate wn=3.9 wp=3.9
+XDPNp ldp refn hp hpb vdd vss tgate wn=10 wp=10
+XDPPnN refp hp ldn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
+XDPPnP refp hpb ldn refp sky130_fd_pr__pfet_01v8 w=20 l=0.15
+XCDp01 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp02 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp03 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp04 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp05 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp06 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp07 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp08 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp09 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp10 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp11 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp12 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp13 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp14 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp15 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp16 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp17 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp18 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp19 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp20 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp21 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp22 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp23 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp24 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+XCDp25 rdp ldp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 .ends int1_core

@@ -1,0 +1,103 @@
+fullscale: DAC1's full scale against the input taps (project row full_scale)
+* int1_core (DAC1 in its array) + bias + six nonov from ideal phases at
+* fs = 2 MHz, the input at a DC level of vin through 100 ohm per side.
+* After 4 periods of reset, two periods with REFP = REFN = VCM, where DAC1
+* switches but moves no net charge, then two with the references on. d = 0,
+* so DAC1's charge adds to a positive input's; vin = -0.4 V keeps v1 within
+* +-0.1 V a side. v1 = outp - outn is read at the end of each period.
+* Full scale is vin times DAC1's step over the input's step; DAC1's and
+* the taps' charge injection sit in both steps and drop out of the first.
+.param vin=-0.4
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ibias vdd ibias {ibias}
+Vcm vcm 0 {vcm}
+* the references come on in the second period's tracking, after DAC1's transfer
+Vrp refp 0 PWL(0 {vcm} 2600n {vcm} 2610n {vrefp})
+Vrn refn 0 PWL(0 {vcm} 2600n {vcm} 2610n {vrefn})
+Vinp sp 0 {vcm + vin/2}
+Vinn sn 0 {vcm - vin/2}
+Rsp sp inp 100
+Rsn sn inn 100
+
+* ideal phases, 0.5 ns edges, as the alias bench's without skew
+Vt1 ph1 0 PULSE(0 {vdd} 0n 0.5n 0.5n 99.5n 500n)
+Vt2 ph2 0 PULSE(0 {vdd} 100n 0.5n 0.5n 99.5n 500n)
+Vt3 ph3 0 PULSE(0 {vdd} 200n 0.5n 0.5n 99.5n 500n)
+Vt4 ph4 0 PULSE(0 {vdd} 300n 0.5n 0.5n 99.5n 500n)
+Vt5 ph5 0 PULSE(0 {vdd} 400n 0.5n 0.5n 99.5n 500n)
+Vcmp phcm 0 PULSE(0 {vdd} 300n 0.5n 0.5n 149.5n 500n)
+Vrst rst 0 PWL(0 {vdd} 2000n {vdd} 2000.5n 0)
+Vrstb rstb 0 PWL(0 0 2000n 0 2000.5n {vdd})
+
+* circuit
+Xbias ibias vcmi vocm ib1 ib2 vdd vss bias
+Xn1 ph1 t1 t1b s1 s1b se1 vdd vss nonov k=2
+Xn2 ph2 t2 t2b s2 s2b se2 vdd vss nonov k=2.46
+Xn3 ph3 t3 t3b s3 s3b se3 vdd vss nonov k=4.77
+Xn4 ph4 t4 t4b s4 s4b se4 vdd vss nonov k=2.46
+Xn5 ph5 t5 t5b s5 s5b se5 vdd vss nonov k=2
+Xnd ph1 td tdb sd sdb sed vdd vss nonov k=3.8
+Xncm phcm cm cmb cms cmsb nc3 vdd vss nonov k=1
+Xi1 inp inn t1 t1b s1 s1b se1 t2 t2b s2 s2b se2 t3 t3b s3 s3b se3
++ t4 t4b s4 s4b se4 t5 t5b s5 s5b se5 rst rstb cm cmb cms cmsb sump sumn v1p v1n
++ vcmi vocm ib1 vdd vss td tdb sd sdb sed vss vdd refp refn int1_core
+Vib2 ib2 vdd 0
+
+* phase lines to the core's edge: 50 um of met1 at 0.1 fF/um
+CWt1 t1 vss 5f
+CWt1b t1b vss 5f
+CWs1 s1 vss 5f
+CWs1b s1b vss 5f
+CWse1 se1 vss 5f
+CWt2 t2 vss 5f
+CWt2b t2b vss 5f
+CWs2 s2 vss 5f
+CWs2b s2b vss 5f
+CWse2 se2 vss 5f
+CWt3 t3 vss 5f
+CWt3b t3b vss 5f
+CWs3 s3 vss 5f
+CWs3b s3b vss 5f
+CWse3 se3 vss 5f
+CWt4 t4 vss 5f
+CWt4b t4b vss 5f
+CWs4 s4 vss 5f
+CWs4b s4b vss 5f
+CWse4 se4 vss 5f
+CWt5 t5 vss 5f
+CWt5b t5b vss 5f
+CWs5 s5 vss 5f
+CWs5b s5b vss 5f
+CWse5 se5 vss 5f
+CWtd td vss 5f
+CWtdb tdb vss 5f
+CWsd sd vss 5f
+CWsdb sdb vss 5f
+CWsed sed vss 5f
+CWcm cm vss 20f
+CWcmb cmb vss 20f
+CWcms cms vss 20f
+CWcmsb cmsb vss 20f
+.save v(v1p) v(v1n) v(inp) v(inn)
+.control
+set num_threads=1
+tran 1n 4000n 0 2n
+let v1 = v(v1p) - v(v1n)
+let vind = v(inp) - v(inn)
+meas tran vin_dc find vind at=1999n
+
+* v1 at the end of each period after reset
+meas tran v1_0 find v1 at=1999n
+meas tran v1_2 find v1 at=2999n
+meas tran v1_4 find v1 at=3999n
+let step_input = (v1_2 - v1_0)/2
+let step_both = (v1_4 - v1_2)/2
+let step_dac = step_both - step_input
+let full_scale = vin_dc*step_dac/step_input
+let step_input_mv = 1000*step_input
+let step_dac_mv = 1000*step_dac
+print step_input_mv step_dac_mv
+print full_scale
+.endc
+.end
