@@ -104,7 +104,7 @@ coupling: extract
 	python3 scripts/coupling.py $(EXTRACTED)
 
 picture: layout
-	$(PYTHON_EXE) scripts/layout_picture.py $(LAYOUT_GDS) doc/int1_core_layout.png
+	python3 scripts/layout_picture.py $(LAYOUT_GDS) doc/int1_core_layout.png
 
 top: all
 	signoff sim signoff/digsieve.toml top --corner tt

@@ -1,20 +1,20 @@
 fullscale: DAC1's full scale against the input taps (project row full_scale)
 * int1_core (DAC1 in its array) + bias + six nonov from ideal phases at
-* fs = 2 MHz, the input at a DC level of vin through 100 ohm per side.
-* After 4 periods of reset, two periods with REFP = REFN = VCM, where DAC1
-* switches but moves no net charge, then two with the references on. d = 0,
-* so DAC1's charge adds to a positive input's; vin = -0.4 V keeps v1 within
-* +-0.1 V a side. v1 = outp - outn is read at the end of each period.
-* Full scale is vin times DAC1's step over the input's step; DAC1's and
-* the taps' charge injection sit in both steps and drop out of the first.
-.param vin=-0.4
+* fs = 2 MHz, the input at a DC level of vin through 100 ohm per side, d = 0
+* so that DAC1's charge adds to a positive input's. Three runs of 2 periods
+* of reset and one period after it: vin = +0.4 V with REFP = REFN = VCM
+* (DAC1 switches but moves no net charge), vin = -0.4 V the same, and
+* vin = -0.4 V with the references on. v1 = outp - outn is read at the end
+* of the period. The first two runs give the taps' step free of the offset
+* that the switches' charge injection leaves in every period; the last two
+* give DAC1's step, the same period's offset dropping out.
+.param vin=0.4 ref_on=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ibias vdd ibias {ibias}
 Vcm vcm 0 {vcm}
-* the references come on in the second period's tracking, after DAC1's transfer
-Vrp refp 0 PWL(0 {vcm} 2600n {vcm} 2610n {vrefp})
-Vrn refn 0 PWL(0 {vcm} 2600n {vcm} 2610n {vrefn})
+Vrp refp 0 {vcm + ref_on*(vrefp - vcm)}
+Vrn refn 0 {vcm + ref_on*(vrefn - vcm)}
 Vinp sp 0 {vcm + vin/2}
 Vinn sn 0 {vcm - vin/2}
 Rsp sp inp 100
@@ -27,8 +27,8 @@ Vt3 ph3 0 PULSE(0 {vdd} 200n 0.5n 0.5n 99.5n 500n)
 Vt4 ph4 0 PULSE(0 {vdd} 300n 0.5n 0.5n 99.5n 500n)
 Vt5 ph5 0 PULSE(0 {vdd} 400n 0.5n 0.5n 99.5n 500n)
 Vcmp phcm 0 PULSE(0 {vdd} 300n 0.5n 0.5n 149.5n 500n)
-Vrst rst 0 PWL(0 {vdd} 2000n {vdd} 2000.5n 0)
-Vrstb rstb 0 PWL(0 0 2000n 0 2000.5n {vdd})
+Vrst rst 0 PWL(0 {vdd} 1000n {vdd} 1000.5n 0)
+Vrstb rstb 0 PWL(0 0 1000n 0 1000.5n {vdd})
 
 * circuit
 Xbias ibias vcmi vocm ib1 ib2 vdd vss bias
@@ -82,22 +82,44 @@ CWcmsb cmsb vss 20f
 .save v(v1p) v(v1n) v(inp) v(inn)
 .control
 set num_threads=1
-tran 1n 4000n 0 2n
-let v1 = v(v1p) - v(v1n)
-let vind = v(inp) - v(inn)
-meas tran vin_dc find vind at=1999n
 
-* v1 at the end of each period after reset
-meas tran v1_0 find v1 at=1999n
-meas tran v1_2 find v1 at=2999n
-meas tran v1_4 find v1 at=3999n
-let step_input = (v1_2 - v1_0)/2
-let step_both = (v1_4 - v1_2)/2
-let step_dac = step_both - step_input
-let full_scale = vin_dc*step_dac/step_input
+* inputs +-0.4 V with DAC1 at no charge, then -0.4 V with DAC1 on
+tran 1n 1500n 0 2n
+let v1 = v(v1p) - v(v1n)
+meas tran v1_start find v1 at=999n
+meas tran v1_end find v1 at=1499n
+let vind = v(inp) - v(inn)
+meas tran vin_pos find vind at=1499n
+let step_pos = v1_end - v1_start
+let vin_dc = vin_pos
+* each run's figures go on as variables: reset starts a new plot
+set step_pos = "$&step_pos"
+set vin_dc = "$&vin_dc"
+alterparam vin=-0.4
+reset
+tran 1n 1500n 0 2n
+let v1 = v(v1p) - v(v1n)
+meas tran v1_start find v1 at=999n
+meas tran v1_end find v1 at=1499n
+let step_neg = v1_end - v1_start
+set step_neg = "$&step_neg"
+alterparam ref_on=1
+reset
+tran 1n 1500n 0 2n
+let v1 = v(v1p) - v(v1n)
+meas tran v1_start find v1 at=999n
+meas tran v1_end find v1 at=1499n
+let step_dac_neg = v1_end - v1_start
+set step_dac_neg = "$&step_dac_neg"
+
+* steps and full scale
+let step_input = ($step_pos - $step_neg)/2
+let step_dac = $step_dac_neg - $step_neg
+let full_scale = $vin_dc*step_dac/step_input
 let step_input_mv = 1000*step_input
 let step_dac_mv = 1000*step_dac
-print step_input_mv step_dac_mv
+let offset_mv = 1000*($step_pos + $step_neg)/2
+print step_input_mv step_dac_mv offset_mv
 print full_scale
 .endc
 .end

@@ -3,7 +3,10 @@
 import re
 import sys
 
-BRANCHES = [1, 2, 3, 4, 5]
+# each source of charge on the summing nodes: its name and its nets' key,
+# as in r1p / l1p
+SOURCES = [("branch1", "1"), ("branch2", "2"), ("branch3", "3"), ("branch4", "4"), ("branch5", "5"),
+           ("dac1", "d")]
 BUDGET_FF = 0.5
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
@@ -55,7 +58,7 @@ def read_capacitors(path):
     if not inside:
         raise InputError("%s holds no subcircuit int1_core" % path)
     nets = {n for key in caps for n in key}
-    missing = [n for k in BRANCHES for n in ("r%dp" % k, "r%dn" % k) if n not in nets]
+    missing = [n for _, k in SOURCES for n in ("r%sp" % k, "r%sn" % k) if n not in nets]
     if missing or not caps:
         raise InputError("no coupling found on %s: not an extracted core" % " ".join(missing or ["any net"]))
     return caps
@@ -66,20 +69,20 @@ def between(caps, a, b):
 
 
 def branch_coupling(caps, k):
-    """Gross and signed differential coupling (fF) of branch k's summing side
-    to the other branches' input side.
+    """Gross and signed differential coupling (fF) of source k's summing side
+    to the other sources' input side.
 
     The differential figure counts a p plate against the other p side as
     positive and against the other n side as negative, halved to one side.
     """
     gross = 0.0
     differential = 0.0
-    for j in BRANCHES:
+    for _, j in SOURCES:
         if j == k:
             continue
         for side in "pn":
             for other in "pn":
-                c = between(caps, "r%d%s" % (k, side), "l%d%s" % (j, other))
+                c = between(caps, "r%s%s" % (k, side), "l%s%s" % (j, other))
                 gross += c
                 differential += c if side == other else -c
     return gross * 1e15, differential * 1e15 / 2.0
@@ -89,7 +92,7 @@ def node_wiring(caps, net):
     return sum(c for key, c in caps.items() if net in key) * 1e15
 
 
-# Report each branch against the budget; exit 1 over it, 2 on bad input
+# Report each branch and DAC1 against the budget; exit 1 over it, 2 on bad input
 def main(argv):
     path = argv[1] if len(argv) > 1 else "build/extracted/int1_core.spice"
     print("coupling: reading %s" % path)
@@ -99,19 +102,19 @@ def main(argv):
         print("coupling: ERROR %s" % error)
         return 2
 
-    print("branch  gross_fF  differential_fF  budget_fF")
+    print("source   gross_fF  differential_fF  budget_fF")
     worst = None
-    for k in BRANCHES:
+    for name, k in SOURCES:
         gross, differential = branch_coupling(caps, k)
-        print("%6d  %8.3f  %15.3f  %9.1f" % (k, gross, differential, BUDGET_FF))
-        print("branch%d_gross_ff = %.4f" % (k, gross))
-        print("branch%d_differential_ff = %.4f" % (k, differential))
+        print("%-7s  %8.3f  %15.3f  %9.1f" % (name, gross, differential, BUDGET_FF))
+        print("%s_gross_ff = %.4f" % (name, gross))
+        print("%s_differential_ff = %.4f" % (name, differential))
         if worst is None or gross > worst[1]:
-            worst = (k, gross)
-    print("worst_branch = %d" % worst[0])
+            worst = (name, gross)
+    print("worst_source = %s" % worst[0])
     print("worst_gross_ff = %.3f" % worst[1])
 
-    inputs = ["l%d%s" % (k, s) for k in BRANCHES for s in "pn"]
+    inputs = ["l%s%s" % (k, s) for _, k in SOURCES for s in "pn"]
     for net in ("sump", "sumn"):
         to_inputs = sum(between(caps, net, l) for l in inputs) * 1e15
         print("%s_to_inputs_ff = %.3f" % (net, to_inputs))

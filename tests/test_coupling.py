@@ -17,7 +17,10 @@ def run(case):
     for line in done.stdout.splitlines():
         if " = " in line:
             name, text = line.split(" = ", 1)
-            figures[name.strip()] = float(text)
+            try:
+                figures[name.strip()] = float(text)
+            except ValueError:
+                figures[name.strip()] = text.strip()
     return done.returncode, figures, done.stdout
 
 
@@ -30,7 +33,11 @@ class KnownAnswer(unittest.TestCase):
         self.assertAlmostEqual(figures["branch1_differential_ff"], 0.2, places=3)
         self.assertAlmostEqual(figures["branch2_gross_ff"], 0.05, places=3)
         self.assertAlmostEqual(figures["branch2_differential_ff"], -0.025, places=4)
-        self.assertEqual(figures["worst_branch"], 1)
+        self.assertEqual(figures["worst_source"], "branch1")
+        self.assertAlmostEqual(figures["dac1_gross_ff"], 0.2, places=3)
+        self.assertAlmostEqual(figures["dac1_differential_ff"], -0.1, places=3)
+        self.assertAlmostEqual(figures["branch5_gross_ff"], 0.15, places=3)
+        self.assertAlmostEqual(figures["branch5_differential_ff"], 0.075, places=4)
         self.assertAlmostEqual(figures["sump_wiring_ff"], 70.0, places=2)
         self.assertAlmostEqual(figures["sumn_wiring_ff"], 30.0, places=2)
 
@@ -45,15 +52,23 @@ class WorstInBothOrders(unittest.TestCase):
         print("coupling test: worst branch last")
         code, figures, out = run("coupling_worst_second.spice")
         self.assertEqual(code, 0, out)
-        self.assertEqual(figures["worst_branch"], 4)
+        self.assertEqual(figures["worst_source"], "branch4")
         self.assertAlmostEqual(figures["worst_gross_ff"], 0.4, places=3)
 
     def test_worst_first(self):
         print("coupling test: worst branch first")
         code, figures, out = run("coupling_worst_first.spice")
         self.assertEqual(code, 0, out)
-        self.assertEqual(figures["worst_branch"], 2)
+        self.assertEqual(figures["worst_source"], "branch2")
         self.assertAlmostEqual(figures["worst_gross_ff"], 0.4, places=3)
+
+
+    def test_dac_worst_last(self):
+        print("coupling test: DAC1 worst, the last source")
+        code, figures, out = run("coupling_worst_dac.spice")
+        self.assertEqual(code, 1, out)
+        self.assertEqual(figures["worst_source"], "dac1")
+        self.assertAlmostEqual(figures["worst_gross_ff"], 0.7, places=3)
 
 
 class BadInput(unittest.TestCase):
@@ -61,13 +76,19 @@ class BadInput(unittest.TestCase):
         print("coupling test: missing netlist")
         code, figures, out = run("no_such_netlist.spice")
         self.assertEqual(code, 2, out)
-        self.assertNotIn("worst_branch", figures)
+        self.assertNotIn("worst_source", figures)
 
     def test_garbled(self):
         print("coupling test: garbled value")
         code, figures, out = run("coupling_garbled.spice")
         self.assertEqual(code, 2, out)
-        self.assertNotIn("worst_branch", figures)
+        self.assertNotIn("worst_source", figures)
+
+    def test_no_dac(self):
+        print("coupling test: core without DAC1's nets")
+        code, figures, out = run("coupling_no_dac.spice")
+        self.assertEqual(code, 2, out)
+        self.assertNotIn("worst_source", figures)
 
     def test_not_the_core(self):
         print("coupling test: netlist without the core")

@@ -1,7 +1,8 @@
 * Known answer for scripts/coupling.py: branch 1 is over budget
 * branch 1: gross 0.3 + 0.1 + 0.2 = 0.6 fF, differential (0.3 - 0.1 + 0.2) / 2 = 0.2 fF
 * branch 2: gross 0.05 fF, differential -0.025 fF; sump wiring 50 + 20 = 70 fF
-.subckt int1_core r1p r1n r2p r2n r3p r3n r4p r4n r5p r5n sump sumn vss
+* DAC1: gross 0.2 fF, differential -0.1 fF; branch 5 to DAC1's plate: 0.15 fF, 0.075 fF
+.subckt int1_core r1p r1n r2p r2n r3p r3n r4p r4n r5p r5n rdp rdn sump sumn vss
 C1 r1p l2p 0.3f
 C2 l2n r1p 1e-16
 C3 r1n l3n 2.0e-16
@@ -19,4 +20,7 @@ C14 r5n vss 1f
 C15 sump vss 50f
 C16 sump outp 20f
 C17 sumn vss 30f
+C18 rdp l2n 0.2f
+C19 rdn vss 1f
+C20 r5p ldp 0.15f
 .ends int1_core

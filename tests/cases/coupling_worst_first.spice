@@ -10,4 +10,6 @@ C7 r3n vss 1f
 C8 r4n vss 1f
 C9 r5p vss 1f
 C10 r5n vss 1f
+C11 rdp vss 1f
+C12 rdn vss 1f
 .ends int1_core

@@ -428,6 +428,48 @@ taps' 47.4 dB, and the run without mismatch reads 45.43 dB: that loss is
 the same in every sample, and this record does not tell its cause. No
 change: the unit stays at 5.2 um, the size that the plan's figure asks for.
 
+## DAC1 and Ci1 in the core's arrays
+
+**DAC1 beside the drawn core gave a full scale 5 % low.** With DAC1 as the
+schematic `dac` cell next to the drawn core, the input coefficient was
+25 x 60.3 / 7580 = 0.199 against DAC1's 0.189, a full scale of 0.76 V in
+place of 0.8 V (review D1). Cause: every drawn tap unit carries 3.02 fF of
+top-to-bottom plate edge that the schematic DAC1 lacks, and Ci1's plates
+were sized with the perimeter term of the kit's other MIM model, which the
+simulations do not use. Fix: DAC1's 25 units a side are drawn in the tap
+array with the same surroundings, and the core carries DAC1's switches and
+gating.
+
+**Ci1's plates and the 5.2 um unit followed the cap corners apart.** The
+simulated MIM model is ca (w + dw) (l + dw), with dw from 0.055 to 0.245 um
+over the cap corners, so a1 read 0.2054 at ss_cold and 0.1948 at ff_hot for
+plates sized at tt (review E2). Fix: Ci1 is 125 units a side of the same
+5.2 um unit, in a second array with the same guards and dummies. Its edge is
+3.26 fF a unit against the taps' 3.02 fF (`make coupling`, Magic
+extraction), which leaves a1 about 0.4 % under 0.2 at every corner.
+
+**The PMOS row's bodies were open in the first LVS.** The two REFP
+precharge PMOS sit in n-wells of their own on `refp`, and the row's `vdd`
+rail was broken around each of them. The pieces left and between carried no
+`vdd`, so 18 PMOS bodies were unmatched (`signoff run signoff/int1_core.toml
+--only lvs`). Fix: the two REFP PMOS lead the row and its rail begins after
+them.
+
+**The switch bench lost DAC1's switches.** `benches/switch.py` read DAC1's
+sizes from the `Xd1` instance in `cells/digsieve.spice`, which is gone now
+that the core holds DAC1. Fix: the bench reads the REFN switch and the two
+REFP MOSFETs from the core's cell, and checks that the REFP PMOS's well is
+on its source.
+
+**The first full-scale bench read 0.82 V.** One DC input with DAC1 at no
+charge, then the references on, gave 0.8186 V and 0.8207 V at tt on the
+extraction. Cause: every period carries an offset from the switches' charge
+injection, 1.4 mV of v1 in the first period after reset and 2.0 mV in the
+second, almost all of it in slot 1, which sits in the input's step but not
+in the difference that gives DAC1's. Fix: the bench takes the input's step
+from +0.4 V and -0.4 V and DAC1's from two runs that differ only in the
+references, each in the same period after reset.
+
 ## Model, clock generator and CI time
 
 **The nonov drivers held most of the benches' devices.** Each driver had 58

@@ -1,65 +1,93 @@
 # Drawn first integrator
 
 The first integrator, `int1_core`, is drawn by one Magic script,
-`scripts/int1_core.tcl`, from the kit's device generators. `make layout`
-runs it and writes `build/layout/int1_core.gds`. The picture below is made
-from that GDS by `make picture`.
+`scripts/int1_core.tcl`, from the kit's device generators. It holds the five
+input branches, DAC1, Ci1, the reset switches and the amplifier. `make
+layout` runs the script and writes `build/layout/int1_core.gds`. The picture
+below is made from that GDS by `make picture`.
 
 ![int1_core layout](int1_core_layout.png)
 
 ## Floorplan
 
-The tap array sits in the middle. Its 178 units of 5.2 x 5.2 um stand in 12
-columns of 16 rows, each column holding one net, inside a ring of dummy
-units. Each branch owns a mirrored pair of columns (branch 3 owns two
-pairs), so every tap's units are centred on the array's centre in both
-directions. Across a row the p and n columns alternate, and the left half is
-the right half with p and n exchanged. Dummies inside the columns and in the
-ring have both plates on `vss`.
+Every capacitor of the core is the 5.2 x 5.2 um MIM unit, drawn in two
+arrays of 16 columns by 16 rows, each inside a ring of dummy units. Each
+column holds one net. Because the taps, DAC1 and Ci1 are built from the same
+unit with the same surroundings, their ratios hold at every capacitor
+corner, where the kit's model moves each unit's area term alone.
+
+The tap array at the top holds the 178 tap units and DAC1's 50. Each branch
+owns a mirrored pair of columns (branch 3 owns two pairs), and DAC1 owns the
+two outer pairs, so the units of every branch and of DAC1 are centred on the
+array's centre in both directions. Across a row the p and n columns
+alternate, and the left half is the right half with p and n exchanged.
+
+Ci1's array below the summing-side switches holds 125 units a side. Its
+columns alternate between the p side (`sump` to `outp`) and the n side
+(`sumn` to `outn`).
 
 Every unit sees the same surroundings. A metal4 and a metal3 guard strip on
-`vss` run between all columns, so a top plate faces only its own column, a
-guard, or the dummies above and below it.
+`vss` run between all columns of both arrays, so a top plate faces only its
+own column, a guard, or the dummies above and below it. Dummies inside the
+columns and in the rings have both plates on `vss`.
 
-The input side is drawn above the array and the summing side below it.
-Bottom plates leave each column upwards on metal2, to the input switches and
-the shorting switches in two rows (NMOS, then PMOS). Top plates leave each
+In the tap array the input side is drawn above and the summing side below.
+Bottom plates leave each column upwards on metal2, to the input, shorting
+and reference switches in two rows (NMOS, then PMOS). Top plates leave each
 column downwards on metal5, over the bottom dummies, to the early and
 transfer switches and the reset switches. No wire of the summing side runs
 above the array, and no wire of the input side runs below it.
 
-Below the summing switches you find Ci1 as two rows of five 26.74 um plates,
-then the amplifier (`scripts/ota_layout.tcl`, placed when the file is
-present) with a channel to its ports.
+DAC1's switches sit with the taps' switches. Its REFN precharge switches,
+shorting switch and REFP precharge NMOS stand at the ends of the NMOS row
+beside DAC1's columns, its gating and gate drivers after the n side. The
+two REFP precharge PMOS sit in n-wells of their own on `refp`, at the start
+of the PMOS row, whose `vdd` rail begins after them. DAC1's early and
+transfer switches stand in the summing-side row beside its columns.
+
+The amplifier (`scripts/ota_layout.tcl`) is placed below Ci1, with a channel
+to its ports.
 
 Every net of a region runs on one metal3 track of a channel, with vertical
-stubs to its pins. The ports are labelled on their tracks at the left edge,
-`vdd` and `vss` on the two metal2 risers at the right edge.
+stubs to its pins. A net with gates in both switch rows has a track in the
+channel between the rows and one above the PMOS row, joined by metal2 beyond
+the rows' right ends. The ports are labelled on their tracks at the left
+edge, `vdd` and `vss` on the two metal2 risers at the right edge. The port
+`sdb` has a track and a label only, since DAC1 does not use it.
 
 ## Checks
 
 | check | command | result |
 |---|---|---|
-| DRC, Magic's full rules and the kit's KLayout deck | `signoff run signoff/int1_core.toml --only drc,lvs,pex` | 0 errors |
-| LVS against `cells/int1_core.spice` with `tgate` and `ota` | same run | 321 devices and 42 ports match |
+| DRC, Magic's full rules and the kit's KLayout deck | `signoff run signoff/int1_core.toml` | 0 errors |
+| LVS against `cells/int1_core.spice` with `tgate` and `ota` | same run | 198 devices (after merging parallel units) and 51 ports match |
 | summing-side coupling | `make coupling` | see below |
-| planted fault (a dummy wired into branch 1) | `signoff run signoff/int1_core.toml --only faults` | caught by LVS |
-| charge transfer to 0.1 %, worst slot, extracted core | `signoff run signoff/int1_core.toml` (settle bench) | 60.50 ns at tt, 63.46 ns at ss_cold, 58.47 ns at ff_hot, limit 80 ns (with the second cut's bias cell) |
+| planted fault (a dummy wired into branch 1) | same run | caught by LVS |
+| charge transfer to 0.1 %, worst slot, extracted core | same run (settle bench) | see the datasheet |
 
 `make coupling` extracts the core with `signoff extract` and runs
-`scripts/coupling.py`. For each branch it prints the capacitance from the
-branch's top plates and their wires to the other branches' bottom plates,
-gross and differential, against 0.5 fF a branch. It also prints the wiring
-capacitance of each summing node.
+`scripts/coupling.py`. For each branch and for DAC1 it prints the
+capacitance from the top plates and their wires to the other branches' and
+DAC1's bottom plates, gross and differential, against 0.5 fF each. It also
+prints the wiring capacitance of each summing node.
 
 | figure (Magic extraction, capacitance only) | value |
 |---|---|
-| worst branch, gross coupling to other branches' bottom plates | 0.096 fF (branch 1) |
+| worst source, gross coupling to other sources' bottom plates | 0.096 fF (branch 1) |
+| DAC1, gross coupling to the branches' bottom plates | 0.012 fF |
 | summing nodes to any bottom plate | below 0.001 fF |
-| `sump` / `sumn` wiring | 445 / 453 fF |
-| of which to the own output (edges of Ci1's plates) | 322 fF a side |
-| `sump` to `sumn` | 8.5 fF |
-| top plate to bottom plate beyond the unit, every unit | 3.02 fF |
+| `sump` / `sumn` wiring | 623 / 624 fF |
+| of which to the own output (Ci1's edges and its tracks) | 407 / 409 fF |
+| of which to `vss` (Ci1's guards and dummies, the tracks) | 136 / 142 fF |
+| `sump` to `sumn` | 20.9 fF |
+| top plate to bottom plate beyond the unit, every tap and DAC1 unit | 3.02 fF |
+| the same for Ci1, a unit's share of its edge a side | 3.26 fF |
 
-The last figure is the same for every unit to within 0.1 %, so it scales all
-taps alike and leaves their ratios alone.
+The tap and DAC1 units' edge is the same to within 0.1 %, so it scales the
+taps and DAC1 alike and leaves their ratios alone. Ci1's edge is 0.24 fF a
+unit larger, about 30 fF a side, which comes from its top-plate tracks
+running beside its own output's. It lowers a1 by about 0.4 % at every
+corner, since the edge is 5 % of a unit's 60 fF.
+
+All figures come from the extraction of the layout committed with this
+file (`make coupling`, Magic extraction).
