@@ -252,12 +252,15 @@ XDNhnb hnb hn vss vss sky130_fd_pr__nfet_01v8 w=3.95 l=0.15 ad=1.145 as=1.145 pd
 XDPhnb hnb hn vdd vdd sky130_fd_pr__pfet_01v8 w=7.9 l=0.15 ad=1.145 as=2.291 pd=8.48 ps=16.96
 * reference precharge
 * The REFP switches' PMOS sit in a well of their own on REFP: no body effect.
+* Near REFP their NMOS is off at ss_cold and the PMOS alone ends the
+* precharge, close to its threshold: at the dac cell's width it ended 0.8 mV
+* short of REFP in 400 ns, so it is 3.8 times as wide, 30 fingers of 5 um.
 XDPNp ldp refn hp hpb vdd vss tgate wn=19.75 wp=19.75
 XDPPnN refp hp ldn vss sky130_fd_pr__nfet_01v8 w=19.75 l=0.15 ad=2.864 as=4.296 pd=20.91 ps=31.365
-XDPPnP refp hpb ldn refp sky130_fd_pr__pfet_01v8 w=39.5 l=0.15 ad=5.728 as=7.159 pd=41.82 ps=52.275
+XDPPnP refp hpb ldn refp sky130_fd_pr__pfet_01v8 w=150 l=0.15 ad=21.75 as=23.2 pd=158.7 ps=169.28
 XDNNn ldn refn hn hnb vdd vss tgate wn=19.75 wp=19.75
 XDNPpN refp hn ldp vss sky130_fd_pr__nfet_01v8 w=19.75 l=0.15 ad=2.864 as=4.296 pd=20.91 ps=31.365
-XDNPpP refp hnb ldp refp sky130_fd_pr__pfet_01v8 w=39.5 l=0.15 ad=5.728 as=7.159 pd=41.82 ps=52.275
+XDNPpP refp hnb ldp refp sky130_fd_pr__pfet_01v8 w=150 l=0.15 ad=21.75 as=23.2 pd=158.7 ps=169.28
 * transfer, left plates shorted
 XDTL ldp ldn td tdb vdd vss tgate wn=14.81 wp=14.81
 * right plates

@@ -37,6 +37,10 @@ FINGER_MAX = 5.0
 
 OTA_K = 4
 
+# DAC1's REFP precharge PMOS, um: 30 fingers of 5 um. The kit's generator
+# drew 120 and 150 um when asked for 40 fingers of 3.95 um and 30 of 5.27 um.
+W_REFP_P = 150
+
 
 def fmt(x):
     return ("%.3f" % x).rstrip("0").rstrip(".")
@@ -72,7 +76,8 @@ def units(add, prefix, top, bottom, n):
 
 def dac(add):
     """DAC1: the `dac` cell's circuit at n = 25 and cu = 5.2, its widths
-    rounded to 10 nm so that the drawn fingers divide them."""
+    rounded to 10 nm so that the drawn fingers divide them, with REFP's PMOS
+    3.8 times as wide."""
     n = DAC_UNITS
     scale = n * CU_W * CU_W / 13.69
     w_gate_n = max(0.42, round(0.08 * scale, 2))
@@ -102,12 +107,15 @@ def dac(add):
         add(pfet("XDP%s" % out, out, inp, "vdd", "vdd", w_gate_p))
     add("* reference precharge")
     add("* The REFP switches' PMOS sit in a well of their own on REFP: no body effect.")
+    add("* Near REFP their NMOS is off at ss_cold and the PMOS alone ends the")
+    add("* precharge, close to its threshold: at the dac cell's width it ended 0.8 mV")
+    add("* short of REFP in 400 ns, so it is 3.8 times as wide, 30 fingers of 5 um.")
     add("XDPNp ldp refn hp hpb vdd vss tgate wn=%s wp=%s" % (fmt(w_pre), fmt(w_pre)))
     add(nfet("XDPPnN", "refp", "hp", "ldn", w_pre))
-    add(pfet("XDPPnP", "refp", "hpb", "ldn", "refp", 2 * w_pre))
+    add(pfet("XDPPnP", "refp", "hpb", "ldn", "refp", W_REFP_P))
     add("XDNNn ldn refn hn hnb vdd vss tgate wn=%s wp=%s" % (fmt(w_pre), fmt(w_pre)))
     add(nfet("XDNPpN", "refp", "hn", "ldp", w_pre))
-    add(pfet("XDNPpP", "refp", "hnb", "ldp", "refp", 2 * w_pre))
+    add(pfet("XDNPpP", "refp", "hnb", "ldp", "refp", W_REFP_P))
     add("* transfer, left plates shorted")
     add("XDTL ldp ldn td tdb vdd vss tgate wn=%s wp=%s" % (fmt(w_short), fmt(w_short)))
     add("* right plates")

@@ -405,7 +405,7 @@ set branches {
 
 # DAC1's switches as {w nf}: precharge, its PMOS on REFP, short, early,
 # transfer, gate drivers n and p, gating
-set dac_sizes {pre {19.75 5} well {39.5 10} short {14.82 3} early {5.94 2}
+set dac_sizes {pre {19.75 5} well {150 30} short {14.82 3} early {5.94 2}
     transfer {9.88 2} drive_n {3.95 1} drive_p {7.9 2} gate {1 1}}
 proc dac_size {key} { global dac_sizes; dict get $dac_sizes $key }
 
@@ -424,7 +424,8 @@ set tap_guards [list $guard_bottom $guard_top]
 # ---- input side, above the array ----
 # each net's XS over its column, each branch's XT after its first XS;
 # DAC1's p-side switches before the taps', its n side and its gating after.
-# The two PMOS on REFP lead the p row, whose rail begins after them.
+# The two PMOS on REFP lead the p row, left of the array, and the row's rail
+# begins after them.
 set switch_column {dp 1 dn 16 5p 3 1n 4 4p 5 2n 6 3n 8 3p 9 2p 11 4n 12 1p 13 5n 14}
 set input_order {5p 1n 4p 2n 3n 3p 2p 4n 1p 5n}
 set n_row [list \
@@ -489,7 +490,7 @@ set n_end [switch_row $n_row 0.0 $rail_n $tap_exit_x]
 set n_up_x {}
 foreach {net x} $row_pin_x { if {[lsearch $st_nets $net] >= 0} { lappend n_up_x $x } }
 set rail_p [expr {$rail_n + 8.3 + [llength $st_nets]}]
-set p_end [switch_row $p_row 0.0 $rail_p $n_up_x 1]
+set p_end [switch_row $p_row -50.0 $rail_p $n_up_x 1]
 set x_join [expr {max($n_end, $p_end) + 1.0}]
 channel $l_nets [expr {$rail_n - 0.5}] {inp inn} $x_label
 foreach k {1 2 3 4 5} { pin t$k tap [x_t $k] 0 }

@@ -41,8 +41,9 @@ above the array, and no wire of the input side runs below it.
 DAC1's switches sit with the taps' switches. Its REFN precharge switches,
 shorting switch and REFP precharge NMOS stand at the ends of the NMOS row
 beside DAC1's columns, its gating and gate drivers after the n side. The
-two REFP precharge PMOS sit in n-wells of their own on `refp`, at the start
-of the PMOS row, whose `vdd` rail begins after them. DAC1's early and
+two REFP precharge PMOS, 150 um each, sit in n-wells of their own on `refp`
+at the start of the PMOS row, left of the array, and the row's `vdd` rail
+begins after them. DAC1's early and
 transfer switches stand in the summing-side row beside its columns.
 
 The amplifier (`scripts/ota_layout.tcl`) is placed below Ci1, with a channel
