@@ -461,6 +461,16 @@ that the core holds DAC1. Fix: the bench reads the REFN switch and the two
 REFP MOSFETs from the core's cell, and checks that the REFP PMOS's well is
 on its source.
 
+**DAC1's full scale read 0.7943 V at ss_cold.** The `fullscale` bench gave
+0.7990 V at tt and 0.7999 V at ff_hot but 0.7943 V at ss_cold, under the
+row's 0.796 V (extracted core). Cause: near REFP the REFP switch's NMOS is
+off at 1.62 V and -40 C, and its PMOS, with 0.85 V across its gate, ends the
+precharge close to its threshold. The left plate ended 0.83 mV short of
+REFP after 400 ns of tracking, still rising. Fix: each REFP PMOS is 150 um,
+30 fingers of 5 um, 3.8 times the `dac` cell's 39.5 um. The same extraction
+with that PMOS at 2 and 4 times its width read 0.7959 V and 0.7970 V, and
+the drawn 150 um reads 0.7969 V at ss_cold (`fullscale`, extracted).
+
 **The first full-scale bench read 0.82 V.** One DC input with DAC1 at no
 charge, then the references on, gave 0.8186 V and 0.8207 V at tt on the
 extraction. Cause: every period carries an offset from the switches' charge
