@@ -65,7 +65,10 @@ edge, `vdd` and `vss` on the two metal2 risers at the right edge. The port
 | LVS against `cells/int1_core.spice` with `tgate` and `ota` | same run | 198 devices (after merging parallel units) and 51 ports match |
 | summing-side coupling | `make coupling` | see below |
 | planted fault (a dummy wired into branch 1) | same run | caught by LVS |
-| charge transfer to 0.1 %, worst slot, extracted core | same run (settle bench) | see the datasheet |
+| charge transfer to 0.1 %, worst slot, extracted core | same run (settle bench) | 64.68 ns at tt, 69.43 ns at ss_cold, 62.34 ns at ff_hot, limit 80 ns |
+
+The run of this table is `signoff run signoff/int1_core.toml` on commit
+24a5b77, which ended SIGNOFF PASS.
 
 `make coupling` extracts the core with `signoff extract` and runs
 `scripts/coupling.py`. For each branch and for DAC1 it prints the
