@@ -107,6 +107,8 @@ def dac(add):
         add(pfet("XDP%s" % out, out, inp, "vdd", "vdd", w_gate_p))
     add("* reference precharge")
     add("* The REFP switches' PMOS sit in a well of their own on REFP: no body effect.")
+    add("* The well's junction to the substrate hangs on REFP, a driven pin, and is")
+    add("* left out, as the extraction leaves it out.")
     add("* Near REFP their NMOS is off at ss_cold and the PMOS alone ends the")
     add("* precharge, close to its threshold: at the dac cell's width it ended 0.8 mV")
     add("* short of REFP in 400 ns, so it is 3.8 times as wide, 30 fingers of 5 um.")
