@@ -252,8 +252,8 @@ XDNhnb hnb hn vss vss sky130_fd_pr__nfet_01v8 w=3.95 l=0.15 ad=1.145 as=1.145 pd
 XDPhnb hnb hn vdd vdd sky130_fd_pr__pfet_01v8 w=7.9 l=0.15 ad=1.145 as=2.291 pd=8.48 ps=16.96
 * reference precharge
 * The REFP switches' PMOS sit in a well of their own on REFP: no body effect.
-* The well's junction to the substrate hangs on REFP, a driven pin, and is
-* left out, as the extraction leaves it out.
+* The well's junction to the substrate hangs on REFP, a driven pin, and
+* this cell leaves it out.
 * Near REFP their NMOS is off at ss_cold and the PMOS alone ends the
 * precharge, close to its threshold: at the dac cell's width it ended 0.8 mV
 * short of REFP in 400 ns, so it is 3.8 times as wide, 30 fingers of 5 um.
