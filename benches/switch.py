@@ -104,7 +104,7 @@ def switch_list(root="."):
                       cap=(area, unit), lo=0.05, hi=0.85, on_lo=0.85, on_hi=0.85))
 
     # integrator 2's input switch on v1, VOCM +- 0.3 V
-    body2, _ = subckt_lines(os.path.join(root, INT2), "int2")
+    body2, _ = subckt_lines(os.path.join(root, INT2), "int2_input")
     nodes, p = instance(body2, "XSp")
     area, unit = caps_on(body2, ("rp", "lp"), {})
     found.append(dict(name="int2", kind=nodes[-1], wn=evaluate(p["wn"], {}), wp=evaluate(p["wp"], {}),
