@@ -30,7 +30,10 @@
 #   make flow     the clock generator through the stock sky130hd flow
 #   make logic    the clock generator's testbench and reset test
 #   make model-records  the model's records outside CI (model/model.mk):
-#                 alias band, SNDR against level, long spectrum, their plots
+#                 alias band, SNDR against level, long spectrum, rejection
+#                 against source resistance, the spread under both MIM
+#                 models, their plots
+#   make alias-1ohm  alias at tt with 1 ohm a side, no mismatch, outside CI
 #   make plots    the datasheet's settling and mismatch plots
 #   make datasheet-tables  the datasheet's results tables from the last signoff run
 
@@ -210,7 +213,7 @@ plots:
 RUN ?= the last signoff run
 
 datasheet-tables:
-	@python3 scripts/datasheet_tables.py --extracted alias,settle,top "$(RUN)" \
+	@python3 scripts/datasheet_tables.py --extracted alias,settle,top,fullscale "$(RUN)" \
 	    signoff/digsieve.toml build/signoff/digsieve/spec/values.csv \
 	    signoff/int1_core.toml build/signoff/int1_core/spec/values.csv
 
