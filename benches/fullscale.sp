@@ -1,13 +1,9 @@
 fullscale: DAC1's full scale against the input taps (project row full_scale)
-* int1_core (DAC1 in its array) + bias + six nonov from ideal phases at
-* fs = 2 MHz, the input at a DC level of vin through 100 ohm per side, d = 0
-* so that DAC1's charge adds to a positive input's. Three runs of 2 periods
-* of reset and one period after it: vin = +0.4 V with REFP = REFN = VCM
-* (DAC1 switches but moves no net charge), vin = -0.4 V the same, and
-* vin = -0.4 V with the references on. v1 = outp - outn is read at the end
-* of the period. The first two runs give the taps' step free of the offset
-* that the switches' charge injection leaves in every period; the last two
-* give DAC1's step, the same period's offset dropping out.
+* Three runs read v1's step over the first period after reset: +0.4 V and
+* -0.4 V with REFP = REFN = VCM, then -0.4 V with the references on. The
+* first two give the taps' step free of the offset that charge injection
+* leaves in every period, and the last two give DAC1's step, the same
+* period's offset dropping out.
 .param vin=0.4 ref_on=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -27,6 +23,11 @@ Vt3 ph3 0 PULSE(0 {vdd} 200n 0.5n 0.5n 99.5n 500n)
 Vt4 ph4 0 PULSE(0 {vdd} 300n 0.5n 0.5n 99.5n 500n)
 Vt5 ph5 0 PULSE(0 {vdd} 400n 0.5n 0.5n 99.5n 500n)
 Vcmp phcm 0 PULSE(0 {vdd} 300n 0.5n 0.5n 149.5n 500n)
+* d falls at s5 of the period before the measured one, when the comparator
+* decides, so DAC1's plates take the new reference in the 250 ns that the
+* product leaves them
+Vd d 0 PWL(0 {vdd} 750n {vdd} 750.5n 0)
+Vdb db 0 PWL(0 0 750n 0 750.5n {vdd})
 Vrst rst 0 PWL(0 {vdd} 1000n {vdd} 1000.5n 0)
 Vrstb rstb 0 PWL(0 0 1000n 0 1000.5n {vdd})
 
@@ -41,7 +42,7 @@ Xnd ph1 td tdb sd sdb sed vdd vss nonov k=3.8
 Xncm phcm cm cmb cms cmsb nc3 vdd vss nonov k=1
 Xi1 inp inn t1 t1b s1 s1b se1 t2 t2b s2 s2b se2 t3 t3b s3 s3b se3
 + t4 t4b s4 s4b se4 t5 t5b s5 s5b se5 rst rstb cm cmb cms cmsb sump sumn v1p v1n
-+ vcmi vocm ib1 vdd vss td tdb sd sdb sed vss vdd refp refn int1_core
++ vcmi vocm ib1 vdd vss td tdb sd sdb sed d db refp refn int1_core
 Vib2 ib2 vdd 0
 
 * phase lines to the core's edge: 50 um of met1 at 0.1 fF/um
