@@ -11,6 +11,9 @@ settle: charge transfer settling of each branch (specification, binding rows)
 * 3 to 5. The CMFB refresh rises with slot 4 and falls 50 ns into slot 5, as ph_cm.
 * benches/settle_fit.py reads v1 and prints, per slot, the last instant after
 * the window opens at which |v1 - v1(end)| exceeds 0.1 % of that slot's step.
+* It also prints the least dynamic margin of integrator 1's OTA tail (its Vsd
+* less its Vdsat, over the five windows) and the summing nodes' common mode
+* against VCMI at each window's end, the worst and the last.
 .include $ROOT/cells/dac.spice
 .include $ROOT/cells/int2.spice
 .param w1=2100n w2=2600n w3=3100n w4=3600n w5=4100n wl=400n
@@ -102,39 +105,25 @@ CWtib ti2b vss 15f
 CWsi si vss 15f
 CWsib si2b vss 15f
 CWsei sei vss 15f
-.save v(v1p) v(v1n) v(sump) v(sumn) v(vcmi) v(vdd) v(xi1.xota.xa.cs)
+* tail replica: one 20/1 um finger at the tail's gate and drain voltages, on
+* its own supply. The drawn core's devices carry no schematic names, so the
+* tail's Vdsat is read from this copy.
+Etrg trg 0 ib1 0 1
+Etrd trd 0 xi1.xota.xa.cs 0 1
+Vtrs trs 0 {vdd}
+XMtr trd trg trs trs sky130_fd_pr__pfet_01v8 w=20 l=1 ad=2.9 as=4.35 pd=21.16 ps=31.74
+.save v(v1p) v(v1n) v(sump) v(sumn) v(vcmi) v(vdd) v(xi1.xota.xa.cs) @m.xmtr.msky130_fd_pr__pfet_01v8[vdsat]
 .control
 set wr_singlescale
 set wr_vecnames
 
 tran 0.5n 4600n 0 0.5n
 let v1 = v(v1p) - v(v1n)
-wrdata settle.txt v1
-echo "settle_runs = 1"
-
-* least source-drain voltage of integrator 1's OTA tail over the five windows
-* (its saturation voltage comes from the ota bench: the drawn core's devices
-* carry no schematic names)
-let tail_sd = v(vdd) - v(xi1.xota.xa.cs)
-meas tran tail_sd_min min tail_sd from=2100n to=4600n
-let tail_sd_min_mv = 1000*tail_sd_min
-print tail_sd_min_mv
-
-* summing nodes' common mode against VCMI at the end of each window
+let tail_vsd = v(vdd) - v(xi1.xota.xa.cs)
+let tail_vdsat = @m.xmtr.msky130_fd_pr__pfet_01v8[vdsat]
 let sum_cm = (v(sump) + v(sumn))/2 - v(vcmi)
-meas tran scm1 find sum_cm at=2495n
-meas tran scm2 find sum_cm at=2995n
-meas tran scm3 find sum_cm at=3495n
-meas tran scm4 find sum_cm at=3995n
-meas tran scm5 find sum_cm at=4495n
-let scm = vector(5)
-let scm[0] = scm1
-let scm[1] = scm2
-let scm[2] = scm3
-let scm[3] = scm4
-let scm[4] = scm5
-let sum_cm_end_mv = 1000*vecmax(abs(scm))
-print sum_cm_end_mv
+wrdata settle.txt v1 tail_vsd tail_vdsat sum_cm
+echo "settle_runs = 1"
 
 * v1's common-mode kick as integrator 2's input switch opens (w1) and closes (w3)
 let v1_cm = (v(v1p) + v(v1n))/2

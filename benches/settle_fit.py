@@ -3,6 +3,7 @@
 import os
 import sys
 
+import headroom
 from columns import ColumnError, read_rows
 
 # Each window opens at the ideal phase's edge, so the driver's delay counts.
@@ -16,14 +17,15 @@ class MeasureError(Exception):
 
 
 def read(path):
+    """Columns: time, v1, the tail's Vsd and Vdsat, the summing nodes' common mode less VCMI."""
     try:
-        rows = read_rows(path, 2)
+        rows = read_rows(path, 5)
     except ColumnError as err:
         raise MeasureError(str(err))
-    return [r[0] for r in rows], [r[1] for r in rows]
+    return [[r[k] for r in rows] for k in range(5)]
 
 
-def measure(t, v, out=print):
+def measure(t, v, vsd, vdsat, cm, out=print):
     if not t or t[-1] < WINDOWS[-1] + HOLD:
         raise MeasureError("the run is short or empty")
 
@@ -57,6 +59,12 @@ def measure(t, v, out=print):
     figures["time_ns"] = worst
     out("worst_slot = %d" % worst_k)
     out("time_ns = %.2f" % worst)
+
+    # read the tail margin and the summing nodes' common mode over the windows
+    try:
+        headroom.report(figures, out, t, vsd, vdsat, cm, WINDOWS[0], t[-1], [w0 + HOLD for w0 in WINDOWS])
+    except headroom.HeadroomError as err:
+        raise MeasureError(str(err))
     return figures
 
 

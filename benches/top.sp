@@ -8,7 +8,10 @@ top: the whole modulator as transistors, clocked by clkgen through d_cosim
 * power over the same periods (a transient average of VDD's current, the
 * IBIAS source included; the references are the bench's), the output common
 * modes at the end of period 8 (review R3), and the least time from d
-* changing to integrator 2's transfer ending (review R4: >= 40 ns).
+* changing to integrator 2's transfer ending (review R4: >= 40 ns). Over the
+* same periods it prints the least dynamic margin of integrator 1's OTA tail
+* (its Vsd less its Vdsat) and the summing nodes' common mode against VCMI at
+* each period's end, the worst and the last.
 .include $ROOT/cells/dac.spice
 .include $ROOT/cells/int2.spice
 .include $ROOT/cells/clkgen_cosim.spice
@@ -38,12 +41,24 @@ Cfs fs 0 100f
 * .ic whose node is missing when its value is a parameter, so a wrong name
 * is caught.
 .ic v(xdut.xi1.xota_ctl)={vdd} v(xdut.xi2.xota.ctl)={vdd}
+* tail replica: one 20/1 um finger at the tail's gate and drain voltages, on
+* its own supply so that VDD's current is the modulator's alone. The drawn
+* core's devices carry no schematic names, so the tail's Vdsat is read from
+* this copy; its drain net is the extraction's name, as above.
+Etrg trg 0 xdut.ib1 0 1
+Etrd trd 0 xdut.xi1.xota_xa_cs 0 1
+Vtrs trs 0 {vdd}
+XMtr trd trg trs trs sky130_fd_pr__pfet_01v8 w=20 l=1 ad=2.9 as=4.35 pd=21.16 ps=31.74
 .save v(dout) v(fs) i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(xdut.ti)
++ v(xdut.xi1.xota_xa_cs) v(xdut.sum1p) v(xdut.sum1n) v(xdut.vcmi) @m.xmtr.msky130_fd_pr__pfet_01v8[vdsat]
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1n 36.2u 0 2n
-wrdata top.txt v(dout) v(fs) i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(xdut.ti)
+let tail_vsd = v(vdd) - v(xdut.xi1.xota_xa_cs)
+let tail_vdsat = @m.xmtr.msky130_fd_pr__pfet_01v8[vdsat]
+let sum_cm = (v(xdut.sum1p) + v(xdut.sum1n))/2 - v(xdut.vcmi)
+wrdata top.txt v(dout) v(fs) i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(xdut.ti) tail_vsd tail_vdsat sum_cm
 echo "top_runs = 1"
 .endc
 .end

@@ -3,6 +3,7 @@
 import os
 import sys
 
+import headroom
 from columns import ColumnError, read_rows
 
 PERIODS = 72
@@ -15,7 +16,7 @@ class MeasureError(Exception):
 
 def read(path):
     try:
-        rows = read_rows(path, 10)
+        rows = read_rows(path, 13)
     except ColumnError as err:
         raise MeasureError(str(err))
     if len(rows) < 1000:
@@ -24,7 +25,8 @@ def read(path):
 
 
 def measure(cols, vdd, out=print):
-    """Columns: time, dout, fs, i(vdd), v1p, v1n, v2p, v2n, d, int2's transfer phase."""
+    """Columns: time, dout, fs, i(vdd), v1p, v1n, v2p, v2n, d, int2's transfer phase,
+    integrator 1's tail Vsd and Vdsat, its summing nodes' common mode less VCMI."""
     t = [c[0] for c in cols]
     half = vdd / 2
     figures = {}
@@ -70,6 +72,13 @@ def measure(cols, vdd, out=print):
     put("power_mw", energy / (t1 - t0) * 1e3)
     put("v1_cm_p8_v", 0.5 * (at(fs[7], 4) + at(fs[7], 5)))
     put("v2_cm_p8_v", 0.5 * (at(fs[7], 6) + at(fs[7], 7)))
+
+    # read the tail margin and the summing nodes' common mode over the counted periods
+    try:
+        headroom.report(figures, out, t, [c[10] for c in cols], [c[11] for c in cols], [c[12] for c in cols],
+                        t0, t1, fs[FIRST_COUNTED - 1:PERIODS])
+    except headroom.HeadroomError as err:
+        raise MeasureError(str(err))
 
     # find the least time from int2's transfer end to a change of d
     changes = rises(8) + falls(8)

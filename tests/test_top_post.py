@@ -32,6 +32,57 @@ def test_race_picks_the_early_change_last():
     assert abs(figures["race_ns"] - 30) < 1.5, figures["race_ns"]
 
 
+def test_tail_margin_known():
+    figures = measure(waves.top_columns([1, 0], vsd=0.2, vdsat=0.095, dips=[(20.3e-6, 0.07, 5e-9)]))
+    assert abs(figures["tail_margin_mv"] - 35.0) < 0.01, figures["tail_margin_mv"]
+    assert abs(figures["tail_vdsat_mv"] - 95.0) < 0.01, figures["tail_vdsat_mv"]
+
+
+def test_tail_margin_deeper_dip_first():
+    figures = measure(waves.top_columns([1, 0], dips=[(6.1e-6, 0.09, 5e-9), (30.1e-6, 0.05, 5e-9)]))
+    assert abs(figures["tail_margin_mv"] - 15.0) < 0.01, figures["tail_margin_mv"]
+    assert abs(figures["tail_margin_at_ns"] - 6100) < 2, figures["tail_margin_at_ns"]
+
+
+def test_tail_margin_deeper_dip_last():
+    figures = measure(waves.top_columns([1, 0], dips=[(6.1e-6, 0.05, 5e-9), (30.1e-6, 0.09, 5e-9)]))
+    assert abs(figures["tail_margin_mv"] - 15.0) < 0.01, figures["tail_margin_mv"]
+    assert abs(figures["tail_margin_at_ns"] - 30100) < 2, figures["tail_margin_at_ns"]
+
+
+def test_tail_margin_before_the_counted_periods_is_not_counted():
+    figures = measure(waves.top_columns([1, 0], dips=[(1.1e-6, 0.15, 5e-9)]))
+    assert abs(figures["tail_margin_mv"] - 105.0) < 0.01, figures["tail_margin_mv"]
+
+
+def test_sum_cm_worst_early():
+    figures = measure(waves.top_columns([1, 0], cm=lambda p: 0.04 if p == 10 else 0.002 - 1e-5 * p))
+    assert abs(figures["sum_cm_worst_mv"] - 40.0) < 0.01, figures["sum_cm_worst_mv"]
+    assert abs(figures["sum_cm_last_mv"] - (2.0 - 0.01 * 71)) < 0.01, figures["sum_cm_last_mv"]
+    assert abs(figures["sum_cm_peak_mv"] - 40.0) < 0.01, figures["sum_cm_peak_mv"]
+
+
+def test_sum_cm_worst_last():
+    figures = measure(waves.top_columns([1, 0], cm=lambda p: -0.04 if p == 71 else 0.002))
+    assert abs(figures["sum_cm_worst_mv"] + 40.0) < 0.01, figures["sum_cm_worst_mv"]
+    assert abs(figures["sum_cm_last_mv"] + 40.0) < 0.01, figures["sum_cm_last_mv"]
+
+
+def test_sum_cm_before_the_counted_periods_is_not_counted():
+    figures = measure(waves.top_columns([1, 0], cm=lambda p: 0.3 if p < 7 else 0.001))
+    assert abs(figures["sum_cm_worst_mv"] - 1.0) < 0.01, figures["sum_cm_worst_mv"]
+    assert abs(figures["sum_cm_peak_mv"] - 1.0) < 0.01, figures["sum_cm_peak_mv"]
+
+
+def test_zero_vdsat_fails():
+    try:
+        measure(waves.top_columns([1, 0], vdsat=0.0))
+    except top_post.MeasureError as err:
+        assert "Vdsat" in str(err)
+        return
+    raise AssertionError("a zero Vdsat passed")
+
+
 def test_too_few_periods_fails():
     try:
         measure(waves.top_columns([1, 0], periods=60))

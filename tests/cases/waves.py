@@ -65,16 +65,43 @@ def settle_wave(times_ns, steps, tau_ns=8.0, ring_ns=None, dt=0.5e-9):
     return t, v
 
 
+def settle_columns(times_ns, steps, vsd=0.2, vdsat=0.095, dips=(), cm_ends=(0.0,) * 5):
+    """Columns of the settle bench: v1 as settle_wave, the tail's Vsd at vsd less
+    each (time, volts, width) dip, a fixed Vdsat, and the summing nodes' common
+    mode stepping to cm_ends[k] 100 ns into window k."""
+    t, v = settle_wave(times_ns, steps)
+    windows = [2100e-9, 2600e-9, 3100e-9, 3600e-9, 4100e-9]
+    tail, cm = [], []
+    for x in t:
+        tail.append(vsd - sum(depth for at, depth, width in dips if at <= x < at + width))
+        level = 0.0
+        for w0, end in zip(windows, cm_ends):
+            if x >= w0 + 100e-9:
+                level = end
+        cm.append(level)
+    return t, v, tail, [vdsat] * len(t), cm
+
+
+def write_columns(path, columns, header="time v1 tail_vsd tail_vdsat sum_cm"):
+    with open(path, "w") as f:
+        f.write(header + "\n")
+        for row in zip(*columns):
+            f.write(" ".join("%.12e" % x for x in row) + "\n")
+
+
 def folder(name):
     path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "build", "tests", name)
     os.makedirs(path, exist_ok=True)
     return path
 
 
-def top_columns(pattern, idd=-0.5e-3, vdd=1.8, early_change_period=None, periods=73, dt=1e-9):
+def top_columns(pattern, idd=-0.5e-3, vdd=1.8, early_change_period=None, periods=73, dt=1e-9,
+                vsd=0.2, vdsat=0.095, dips=(), cm=None):
     """Columns of the top bench: fs rises 50 ns before each period's end, dout
     follows pattern from there, d changes 50 ns after int2's transfer ends
-    (30 ns in early_change_period)."""
+    (30 ns in early_change_period). The tail's Vsd is vsd less each (time,
+    volts, width) dip, its Vdsat is fixed, and the summing nodes' common mode
+    is cm(p) in period p (from 0), or 0."""
     rows = []
     steps = int(periods * T / dt)
     for i in range(steps):
@@ -87,5 +114,6 @@ def top_columns(pattern, idd=-0.5e-3, vdd=1.8, early_change_period=None, periods
         ti = vdd if into < 200e-9 else 0.0
         change_at = 230e-9 if p == early_change_period else 250e-9
         d = vdd * ((p + (1 if into >= change_at else 0)) % 2)
-        rows.append([x, dout, fs, idd, 0.9, 0.7, 0.85, 0.75, d, ti])
+        tail = vsd - sum(depth for start, depth, width in dips if start <= x < start + width)
+        rows.append([x, dout, fs, idd, 0.9, 0.7, 0.85, 0.75, d, ti, tail, vdsat, cm(p) if cm else 0.0])
     return rows
