@@ -12,7 +12,11 @@ XMN2  ib2   ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=1.45 as=2.9 pd=10.
 * VCMI replica, VDD less the pair's Vsg and the tail's drop
 XMNR  vcmr  ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMPR  vcmr  vcmr  sr  sr  sky130_fd_pr__pfet_01v8 w=19.2 l=0.5 ad=2.784 as=4.176 pd=20.36 ps=30.54
-XMPD  sr    vss   vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=3 ad=1.044 as=1.044 pd=7.78 ps=7.78
+* XMPD's drop lowers VCMI, and each millivolt of it is a millivolt of the
+* OTA tail's margin. At 3.6 um the tail kept 83 mV at rest at ss_cold, and
+* the summing nodes' kicks in slots 1 and 4 left 23 mV of it. 2.6 um lowers
+* VCMI by 109 mV at ss_cold and 53 mV at tt.
+XMPD  sr    vss   vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=3 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
 * clamp near 0.6 V
 XMNS  vcmr  vcmr  vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=1.45 as=2.9 pd=10.58 ps=21.16

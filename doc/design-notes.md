@@ -518,6 +518,75 @@ in-band gain from a short DC run, the model-moving fault on `ota`) did not
 bring it under the budget. Not mended: `ci-cpu-time` stays in the pending
 list with its records.
 
+## Summing nodes' common mode and the tail's dynamic margin
+
+**The tail margin held only at the operating point.** The row
+`ota_tail_margin` read 83.3 mV at ss_cold from an operating point of the
+`ota` bench, while in the settle run the OTA's tail came to 22.56 mV of its
+Vdsat (least Vsd 115.58 mV against 93.03 mV, 3648 ns, slot 4; `settle`,
+ss_cold, extracted). Cause: nothing holds the summing nodes' common mode
+between resets but the plates' parasitics, so every common-mode step on v1
+reaches them through Ci1 almost whole. Integrator 2's well-tied switch
+opening in slot 1 lifts them by 63 mV within 5 ns, and in slot 4 the CMFB's
+refresh connects together with branch 4's transfer and lifts them by 67 mV
+over 25 ns (59.5 and 69.3 mV above VCMI at the peaks). A higher summing node
+raises the pair's common source and takes the same voltage from the tail's
+Vsd. Fix, two parts. The settle and top benches now read the tail's Vsd from
+its net (`xota_xa_cs` in the extraction) and its Vdsat from a replica finger
+at the tail's gate and drain voltages, and print the least difference over
+the counted windows or periods, with the summing nodes' common mode against
+VCMI. The rows `ota_tail_margin` and `ota_tail_margin_input_cm` read that
+dynamic figure from `settle`. VCMI is lowered, since the kicks stayed
+(attempts below).
+
+**The slot-4 rise comes with the CMFB's connection, and it lasts.** A plain ngspice copy of the
+settle deck with the CMFB's nodes saved (ss_cold, extracted, first attempt's
+bias) shows the sequence. The precharge switches open at 3605 ns and
+ctlnom dips by 11 mV and recovers. At 3613 ns the refresh capacitors connect
+while branch 4's transfer starts. The control node falls by 72 mV within
+4 ns, although the voltages stored on the refresh and main capacitors
+differed by only 12 mV. The replica's ctlnom, which no switch joins to the
+control node then, falls by 50 mV with it. The cause of the fall is not
+found; the bias lines that the amplifier and its replica share are the
+next place to look. The outputs' common mode then rises by 90 mV and
+decays by about 0.5 mV/ns, which leaves the summing nodes 50 mV above VCMI
+at the end of the run. The same rise is 11 mV at tt, where slot 1's kick
+of 67 mV is the worst.
+
+**Attempts on the dynamic margin** (`settle`, extracted core, each
+attempt's figure at tt / ss_cold; limit 80 mV):
+
+1. XMPD in `bias` from 3.6/3 um to 2.8/3 um, which lowers VCMI by 38 mV
+   at tt and 77 mV at ss_cold, to 0.525 and 0.218 V (an operating point of
+   the `ota` bench's amplifier circuit in plain ngspice with the kit's
+   corner models). 83.35 / 74.24 mV: the margin at ss_cold grew by only
+   52 mV, since the slot-4 peak grew from 69 to 91 mV. 110.09 mV at
+   125 C and 74.45 mV with the input common mode 0.15 V low.
+2. XMPD 2.6/3 um: VCMI 0.510 V at tt, 0.186 V at ss_cold (0.561 V at
+   ff_hot). 97.45 / 99.61 / 363.24 mV at tt / ss_cold / ff_hot, 127.81 mV at
+   125 C, 100.78 mV with the input common mode 0.15 V low. The summing nodes
+   still end 51 mV above VCMI at ss_cold (2.1 mV at tt), and the slot-4 rise
+   is 96 mV there. Settling reads 62.74 / 66.95 / 60.89 ns, 70.14 ns at
+   125 C (from 63.37 / 67.95 / 61.01 and 70.14 ns). The bias cell's sizing
+   table below is of the earlier 3.6 um device.
+
+With the input common mode 0.15 V above and below VCM the second attempt
+reads 98.90 and 100.78 mV (99.61 mV at VCM), and settling 67.45 and
+66.95 ns (`settle`, ss_cold, extracted). The row `ota_tail_margin_input_cm`
+takes the run at -0.15 V that `transfer_settling_input_cm` already makes,
+since a run of its own at +0.15 V would add a sixth settle run to CI for
+1.9 mV. The two signs' order has turned since the second cut, where -0.15 V
+settled slower; moving both rows to +0.15 V together would hold the worse
+sign of each in one run.
+
+The kicks are not removed at their source. A PMOS of 24 um at l = 0.15 um
+beside each of integrator 2's input switches, its gate on s and its
+source, drain and well on v1, removed slot 1's kick at tt in a plain ngspice
+copy of the settle deck run to 2.6 us (first attempt's bias): the least
+margin in slot 1 went from 83.3 to 121.6 mV, and 40 um gave 123.0 mV. It is
+not in the cell, since slot 4's rise, which binds at ss_cold, does not come
+from that switch.
+
 ## Sizing
 
 The tables give each amplifier's devices at their operating point at tt
