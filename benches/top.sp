@@ -50,7 +50,7 @@ Etrd trd 0 xdut.xi1.xota_xa_cs 0 1
 Vtrs trs 0 {vdd}
 XMtr trd trg trs trs sky130_fd_pr__pfet_01v8 w=20 l=1 ad=2.9 as=4.35 pd=21.16 ps=31.74
 .save v(dout) v(fs) i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.d) v(xdut.ti)
-+ v(xdut.xi1.xota_xa_cs) v(xdut.sum1p) v(xdut.sum1n) v(xdut.vcmi) @m.xmtr.msky130_fd_pr__pfet_01v8[vdsat]
++ v(vdd) v(xdut.xi1.xota_xa_cs) v(xdut.sum1p) v(xdut.sum1n) v(xdut.vcmi) @m.xmtr.msky130_fd_pr__pfet_01v8[vdsat]
 .control
 set wr_singlescale
 set wr_vecnames
