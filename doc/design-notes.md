@@ -579,11 +579,11 @@ since a run of its own at +0.15 V would add a sixth settle run to CI for
 settled slower; moving both rows to +0.15 V together would hold the worse
 sign of each in one run.
 
-**The first whole-circuit runs with the tail margin gave no figures.** Both
-`top` runs of the second attempt (tt and ss_cold, extracted core) stopped
-after their 36 us transient with "no such vector tail_vsd": the deck
-subtracted the tail's drain from v(vdd), which its .save list did not hold,
-so no figure was printed. Fix: v(vdd) is saved; a 0.6 us piece of the deck
+**The first whole-circuit run with the tail margin gave no figures.** The
+`top` run of the second attempt at tt (extracted core) stopped after its
+36 us transient with "no such vector tail_vsd", and its run at ss_cold was
+ended by hand before it could do the same: the deck subtracted the tail's
+drain from v(vdd), which its .save list did not hold. Fix: v(vdd) is saved; a 0.6 us piece of the deck
 in plain ngspice then wrote all 13 columns.
 
 The kicks are not removed at their source. A PMOS of 24 um at l = 0.15 um
