@@ -9,6 +9,11 @@
 * above v1, so the plate-to-well junction stays off.
 XSp v1p lp s sb vss tgwell wn=16 wp=40    $ NMOS half carries below 0.75 V; PMOS half in its own n-well on v1p
 XSn v1n ln s sb vss tgwell wn=16 wp=40    $ same, n side
+* dummy halves against the switches' kick on v1's common mode
+* Each PMOS sits on v1 with its gate on s, so that its gate falls as the
+* switch's PMOS gate rises and takes back the charge that edge puts on v1.
+XDp v1p s v1p v1p sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=4.176 as=4.176 pd=30.54 ps=30.54    $ 0.6 of the switch's PMOS: v1's CM rises 14 mV at the edge at tt (40 um 12 mV, 14 um 35 mV)
+XDn v1n s v1n v1n sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=4.176 as=4.176 pd=30.54 ps=30.54    $ same, n side
 XTL lp ln t tb vdd vss tgate wn=2 wp=4      $ left plates shorted in transfer
 XEp rp se vcmi vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ early bottom plate to VCMI, 0.12 um/Cu as integrator 1
 XEn rn se vcmi vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ same

@@ -586,13 +586,28 @@ ended by hand before it could do the same: the deck subtracted the tail's
 drain from v(vdd), which its .save list did not hold. Fix: v(vdd) is saved; a 0.6 us piece of the deck
 in plain ngspice then wrote all 13 columns.
 
-The kicks are not removed at their source. A PMOS of 24 um at l = 0.15 um
-beside each of integrator 2's input switches, its gate on s and its
-source, drain and well on v1, removed slot 1's kick at tt in a plain ngspice
-copy of the settle deck run to 2.6 us (first attempt's bias): the least
-margin in slot 1 went from 83.3 to 121.6 mV, and 40 um gave 123.0 mV. It is
-not in the cell, since slot 4's rise, which binds at ss_cold, does not come
-from that switch.
+**The settle bench's margin overstated the modulator's.** With the second
+attempt, the whole circuit gave 71.04 mV at tt and 76.86 mV at ss_cold
+(`top`, extracted core; least Vsd 191.35 and 170.48 mV), where `settle`
+gave 97.45 and 99.61 mV. Cause: in the running modulator the summing nodes
+settle 30 to 34 mV above VCMI after about 20 periods at tt (33.81 mV at the
+last period, 40.23 mV at ss_cold), which the settle bench's five windows
+after reset never reach (2.1 mV at its end at tt). On top of that, integrator
+2's input switch opens about 229 ns into each period, between its early
+switch (226 ns) and its transfer (234 ns), and lifts v1's common mode by
+56 mV at tt. Ones density and power stayed at 0.7656 and 1.041 mW at tt,
+0.7500 and 0.743 mW at ss_cold. Fix: the row `ota_tail_margin` reads
+`top`, which CI runs at every corner anyway, and the third attempt removes
+the switch's kick at its source.
+
+3. Beside each of integrator 2's input switches, a PMOS of 24/0.15 um with
+   its gate on s and its source, drain and well on v1, so that its gate
+   falls as the switch's PMOS gate rises. In a plain ngspice copy of the
+   settle deck run to 2.6 us (tt, first attempt's bias) v1's common mode
+   rose only 14 mV at the switch's edge, the summing nodes' peak in slot 1
+   fell from 66.6 mV to under 23 mV, and the least margin in slot 1 went
+   from 83.3 to 121.6 mV (40 um: 12 mV and 123.0 mV; 14 um: 35 mV and
+   113.3 mV).
 
 ## Sizing
 
