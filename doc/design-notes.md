@@ -607,7 +607,15 @@ the switch's kick at its source.
    rose only 14 mV at the switch's edge, the summing nodes' peak in slot 1
    fell from 66.6 mV to under 23 mV, and the least margin in slot 1 went
    from 83.3 to 121.6 mV (40 um: 12 mV and 123.0 mV; 14 um: 35 mV and
-   113.3 mV).
+   113.3 mV). With the second attempt's bias, `settle` (extracted core)
+   reads 128.34 / 100.78 mV at tt / ss_cold, 147.64 mV at 125 C and
+   100.93 mV with the input common mode 0.15 V low; settling 62.79 / 67.00
+   ns, 70.14 ns at 125 C and 66.95 ns. Slot 4's rise at ss_cold is
+   unchanged (94.5 mV peak) and now binds there. The whole circuit at tt
+   reads 96.32 mV (least Vsd 216.95 mV, `top`, extracted core), ones
+   density 0.7656 and 1.042 mW; its summing nodes still end 33.73 mV above
+   VCMI. `top` at ss_cold and ff_hot and `settle` at ff_hot were not run
+   with this attempt.
 
 ## Sizing
 
