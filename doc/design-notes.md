@@ -629,6 +629,105 @@ two side by side, took 152 s in place of 176 s at tt, and the bench's own runs
 took 128 and 118 s at tt and ff_hot, with the same model figures (alias_db
 46.226 and 42.934 dB) and time constants within 0.006 ns.
 
+## Summing nodes' common mode and the tail's dynamic margin
+
+**The tail margin held only at the operating point.** The row
+`ota_tail_margin` read 83.3 mV at ss_cold from an operating point of the
+`ota` bench, while in the settle run the OTA's tail came to 22.56 mV of its
+Vdsat (least Vsd 115.58 mV against 93.03 mV, 3648 ns, slot 4; `settle`,
+ss_cold, extracted). Cause: nothing holds the summing nodes' common mode
+between resets but the plates' parasitics, so every common-mode step on v1
+reaches them through Ci1 almost whole. Integrator 2's well-tied switch
+opening in slot 1 lifts them by 63 mV within 5 ns, and in slot 4 the CMFB's
+refresh connects together with branch 4's transfer and lifts them by 67 mV
+over 25 ns (59.5 and 69.3 mV above VCMI at the peaks). A higher summing node
+raises the pair's common source and takes the same voltage from the tail's
+Vsd. Fix, two parts. The settle and top benches now read the tail's Vsd from
+its net (`xota_xa_cs` in the extraction) and its Vdsat from a replica finger
+at the tail's gate and drain voltages, and print the least difference over
+the counted windows or periods, with the summing nodes' common mode against
+VCMI. The rows `ota_tail_margin` and `ota_tail_margin_input_cm` read that
+dynamic figure from `settle`. VCMI is lowered, since the kicks stayed
+(attempts below).
+
+**The slot-4 rise comes with the CMFB's connection, and it lasts.** A plain ngspice copy of the
+settle deck with the CMFB's nodes saved (ss_cold, extracted, first attempt's
+bias) shows the sequence. The precharge switches open at 3605 ns and
+ctlnom dips by 11 mV and recovers. At 3613 ns the refresh capacitors connect
+while branch 4's transfer starts. The control node falls by 72 mV within
+4 ns, although the voltages stored on the refresh and main capacitors
+differed by only 12 mV. The replica's ctlnom, which no switch joins to the
+control node then, falls by 50 mV with it. The cause of the fall is not
+found; the bias lines that the amplifier and its replica share are the
+next place to look. The outputs' common mode then rises by 90 mV and
+decays by about 0.5 mV/ns, which leaves the summing nodes 50 mV above VCMI
+at the end of the run. The same rise is 11 mV at tt, where slot 1's kick
+of 67 mV is the worst.
+
+**Attempts on the dynamic margin** (`settle`, extracted core, each
+attempt's figure at tt / ss_cold; limit 80 mV):
+
+1. XMPD in `bias` from 3.6/3 um to 2.8/3 um, which lowers VCMI by 38 mV
+   at tt and 77 mV at ss_cold, to 0.525 and 0.218 V (an operating point of
+   the `ota` bench's amplifier circuit in plain ngspice with the kit's
+   corner models). 83.35 / 74.24 mV: the margin at ss_cold grew by only
+   52 mV, since the slot-4 peak grew from 69 to 91 mV. 110.09 mV at
+   125 C and 74.45 mV with the input common mode 0.15 V low.
+2. XMPD 2.6/3 um: VCMI 0.510 V at tt, 0.186 V at ss_cold (0.561 V at
+   ff_hot). 97.45 / 99.61 / 363.24 mV at tt / ss_cold / ff_hot, 127.81 mV at
+   125 C, 100.78 mV with the input common mode 0.15 V low. The summing nodes
+   still end 51 mV above VCMI at ss_cold (2.1 mV at tt), and the slot-4 rise
+   is 96 mV there. Settling reads 62.74 / 66.95 / 60.89 ns, 70.14 ns at
+   125 C (from 63.37 / 67.95 / 61.01 and 70.14 ns). The bias cell's sizing
+   table below is of the earlier 3.6 um device.
+
+With the input common mode 0.15 V above and below VCM the second attempt
+reads 98.90 and 100.78 mV (99.61 mV at VCM), and settling 67.45 and
+66.95 ns (`settle`, ss_cold, extracted). The row `ota_tail_margin_input_cm`
+takes the run at -0.15 V that `transfer_settling_input_cm` already makes,
+since a run of its own at +0.15 V would add a sixth settle run to CI for
+1.9 mV. The two signs' order has turned since the second cut, where -0.15 V
+settled slower; moving both rows to +0.15 V together would hold the worse
+sign of each in one run.
+
+**The first whole-circuit run with the tail margin gave no figures.** The
+`top` run of the second attempt at tt (extracted core) stopped after its
+36 us transient with "no such vector tail_vsd", and its run at ss_cold was
+ended by hand before it could do the same: the deck subtracted the tail's
+drain from v(vdd), which its .save list did not hold. Fix: v(vdd) is saved; a 0.6 us piece of the deck
+in plain ngspice then wrote all 13 columns.
+
+**The settle bench's margin overstated the modulator's.** With the second
+attempt, the whole circuit gave 71.04 mV at tt and 76.86 mV at ss_cold
+(`top`, extracted core; least Vsd 191.35 and 170.48 mV), where `settle`
+gave 97.45 and 99.61 mV. Cause: in the running modulator the summing nodes
+settle 30 to 34 mV above VCMI after about 20 periods at tt (33.81 mV at the
+last period, 40.23 mV at ss_cold), which the settle bench's five windows
+after reset never reach (2.1 mV at its end at tt). On top of that, integrator
+2's input switch opens about 229 ns into each period, between its early
+switch (226 ns) and its transfer (234 ns), and lifts v1's common mode by
+56 mV at tt. Ones density and power stayed at 0.7656 and 1.041 mW at tt,
+0.7500 and 0.743 mW at ss_cold. Fix: the row `ota_tail_margin` reads
+`top`, which CI runs at every corner anyway, and the third attempt removes
+the switch's kick at its source.
+
+3. Beside each of integrator 2's input switches, a PMOS of 24/0.15 um with
+   its gate on s and its source, drain and well on v1, so that its gate
+   falls as the switch's PMOS gate rises. In a plain ngspice copy of the
+   settle deck run to 2.6 us (tt, first attempt's bias) v1's common mode
+   rose only 14 mV at the switch's edge, the summing nodes' peak in slot 1
+   fell from 66.6 mV to under 23 mV, and the least margin in slot 1 went
+   from 83.3 to 121.6 mV (40 um: 12 mV and 123.0 mV; 14 um: 35 mV and
+   113.3 mV). With the second attempt's bias, `settle` (extracted core)
+   reads 128.34 / 100.78 mV at tt / ss_cold, 147.64 mV at 125 C and
+   100.93 mV with the input common mode 0.15 V low; settling 62.79 / 67.00
+   ns, 70.14 ns at 125 C and 66.95 ns. Slot 4's rise at ss_cold is
+   unchanged (94.5 mV peak) and now binds there. The whole circuit at tt
+   reads 96.32 mV (least Vsd 216.95 mV, `top`, extracted core), ones
+   density 0.7656 and 1.042 mW; its summing nodes still end 33.73 mV above
+   VCMI. `top` at ss_cold and ff_hot and `settle` at ff_hot were not run
+   with this attempt.
+
 ## Sizing
 
 The tables give each amplifier's devices at their operating point at tt
