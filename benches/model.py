@@ -119,10 +119,6 @@ def settle_deck(header, netlist):
     """The settle bench's circuit: one full-scale transfer in each slot."""
     lines = head("model: transfer settling of each slot", header, netlist)
 
-    # Solve with KLU, as alias does
-    # It takes 152 s of CPU in place of 176 s at tt, and moves only the
-    # residuals under 1e-8 in their third digit.
-    lines += [".options klu"]
     lines += circuit_lines(template("settle.sp"), ".save")
     lines += [".save v(v1p) v(v1n)", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "tran 0.5n 4600n 0 0.5n", "let v1 = v(v1p) - v(v1n)", "wrdata settle.txt v1",

@@ -19,6 +19,7 @@ settle: charge transfer settling of each branch (specification, binding rows)
 .param w1=2100n w2=2600n w3=3100n w4=3600n w5=4100n wl=400n
 * input common mode offset from VCM (review C6)
 .param vin_cm_offset=0
+.options klu
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ibias vdd ibias {ibias}

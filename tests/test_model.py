@@ -246,6 +246,7 @@ def test_missing_wave_fails():
 # ---- decks ----
 
 def test_settle_deck_solves_with_klu_once():
+    # the settle template carries the solver option
     text = model.settle_deck("header.spice", "netlist.spice")
     lines = text.splitlines()
     assert lines.count(".options klu") == 1
