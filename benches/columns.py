@@ -1,4 +1,5 @@
 """Column reader for bench output."""
+import os
 
 
 class ColumnError(Exception):
@@ -23,3 +24,12 @@ def read_rows(path, columns):
                 raise ColumnError("%s line %d has %d columns, %d expected" % (path, number, len(row), columns))
             rows.append(row)
     return rows
+
+
+def signoff_run(bench):
+    """The run folder, header and netlist that signoff hands a command bench."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not (folder and header and netlist):
+        raise SystemExit("%s: run it through signoff (SIGNOFF_DIR, _HEADER, _NETLIST unset)" % bench)
+    return folder, header, netlist

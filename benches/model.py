@@ -10,7 +10,7 @@ import subprocess
 
 import alias_fit
 import settle_fit
-from columns import ColumnError, read_rows
+from columns import ColumnError, read_rows, signoff_run
 
 T = 500e-9
 FULL_SCALE = 0.8
@@ -439,10 +439,7 @@ def model_rejection(binary, folder, options, name="model"):
 # ---- bench ----
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist):
-        raise SystemExit("model: run it through signoff (SIGNOFF_DIR, _HEADER, _NETLIST unset)")
+    folder, header, netlist = signoff_run("model")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     cpu = {}
 

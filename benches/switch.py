@@ -6,7 +6,7 @@ import re
 import subprocess
 import sys
 
-from columns import ColumnError, read_rows
+from columns import ColumnError, read_rows, signoff_run
 
 # switch instances: (cell file, instance, what it serves, units, range in V)
 INT1 = "cells/int1_core.spice"
@@ -190,10 +190,7 @@ def figures(switches, caps, sweeps, out=print):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist):
-        raise SystemExit("switch: run it through signoff (SIGNOFF_DIR, _HEADER, _NETLIST unset)")
+    folder, header, netlist = signoff_run("switch")
     try:
         switches = switch_list()
         print("switch: %d switches from the cells" % len(switches), flush=True)

@@ -85,3 +85,15 @@ def test_garbled_sweep_fails():
         assert "unreadable" in str(err)
         return
     raise AssertionError("a garbled sweep passed")
+
+
+def test_outside_signoff_fails():
+    saved = {k: os.environ.pop(k) for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if k in os.environ}
+    try:
+        switch.main()
+    except SystemExit as err:
+        assert "run it through signoff" in str(err)
+    else:
+        raise AssertionError("the bench ran without signoff's run folder")
+    finally:
+        os.environ.update(saved)

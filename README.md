@@ -13,12 +13,14 @@ ten-phase clock generator is SystemVerilog, run in ngspice through d_cosim
 and Verilator.
 
 This is the second cut. The first integrator, `int1_core`, is drawn in
-Magic and signed off on its extraction (DRC, LVS and settling), and the
-modulator's benches simulate that extraction, with each transistor's
-fingers merged into one instance. A real-number SystemVerilog model takes
-its taps, OTA gain and settling from block simulations at each corner. The
-clock generator has its own self-checking testbench around that model, a
-reset test, and a run through the stock OpenROAD flow on sky130_fd_sc_hd.
+Magic with DAC1 and Ci1 built from the taps' own 5.2 um unit, so the input's
+and DAC1's coefficients match on the extraction. It is signed off on its
+extraction (DRC, LVS and settling), and the modulator's benches simulate
+that extraction, with each transistor's fingers merged into one instance. A
+real-number SystemVerilog model takes its taps, OTA gain, settling and the
+source resistance from block simulations at each corner. The clock
+generator has its own self-checking testbench around that model, a reset
+test, and a run through the stock OpenROAD flow on sky130_fd_sc_hd.
 The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
@@ -27,16 +29,16 @@ The datasheet is `doc/datasheet.md`.
  clk (20 MHz), rst_n --> clkgen (SystemVerilog via d_cosim) --> ph_t1..ph_t5 ph_d1 ph_i2 ph_cmp ph_cm ph_fs ph_rst
                                                                   |  nonov drivers: one per branch, DAC1,
                                                                   v  integrator 2 and the CMFB
- inp, inn                 int1_core                             int2
- --100 ohm-->  five branches 13 -16 31 -16 13 Cu  --+
-               (sampled T/5 apart)                   v
-                                       sum1 --> [OTA k=2 | Ci1 125 Cu] --v1--> [Cs2 10 Cu | OTA k=1 | Ci2 16 Cu] --v2--+
-                                         ^                                                   ^                          |
-                         DAC1 25 Cu -----+                                   DAC2 4 Cu ------+                          v
-                         (refp, refn)                                        (refp, refn)           comparator (StrongARM,
-                               ^                                                   ^                SR latch) at ph_cmp
-                               +------------------------- d ----------------------+--------------------+--> dout, fs
- ibias --> bias --> OTA currents, VCMI (summing-node CM), VOCM (output CM)
+            +--------------------------- int1_core (drawn) ----------------------------+      int2
+ inp, inn   |  five branches 13 -16 31 -16 13 Cu --+                                  |
+ --100 ohm--+->  (sampled T/5 apart)               v                                  |
+            |                          sum1 --> [OTA k=4 | Ci1 125 Cu] ---------------+-v1--> [Cs2 10 Cu | OTA k=1 | Ci2 16 Cu] --v2--+
+            |                            ^                                            |                  ^                          |
+            |  DAC1 25 Cu ---------------+   (same unit and array as the taps)        |   DAC2 4 Cu -----+                          v
+            +--^---------------------------------------------------------------------+   (refp, refn)           comparator (StrongARM,
+               | refp, refn, d                                                              ^                SR latch) at ph_cmp
+               +------------------------------------------- d ----------------------------+--------------------+--> dout, fs
+ ibias --> bias --> OTA currents, VCMI (summing-node CM, through its buffer), VOCM (output CM)
 ```
 
 Loop (architecture section 2): v1 += 0.2 (u - d), v2 += 0.625 v1 - 0.25 d,
