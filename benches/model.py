@@ -119,7 +119,9 @@ def settle_deck(header, netlist):
     """The settle bench's circuit: one full-scale transfer in each slot."""
     lines = head("model: transfer settling of each slot", header, netlist)
 
-    lines += circuit_lines(template("settle.sp"), ".save")
+    # Leave out the tail replica, whose schematic node name only signoff maps
+    # onto the extraction
+    lines += circuit_lines(template("settle.sp"), "* tail replica")
     lines += [".save v(v1p) v(v1n)", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "tran 0.5n 4600n 0 0.5n", "let v1 = v(v1p) - v(v1n)", "wrdata settle.txt v1",
               "echo \"settle_done = 1\"", ".endc", ".end"]

@@ -252,3 +252,5 @@ def test_settle_deck_solves_with_klu_once():
     assert lines.count(".options klu") == 1
     assert lines.index(".options klu") < lines.index(".control")
     assert "tran 0.5n 4600n 0 0.5n" in lines
+    assert not any(line.startswith("Etrd") or line.startswith("XMtr") for line in lines)
+    assert any(line.startswith("Xi1 ") for line in lines)
