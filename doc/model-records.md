@@ -15,24 +15,24 @@ integrator 2 at 10, 4 and 16 of its unit, no comparator offset).
 
 | parameter | value | what it is |
 |---|---|---|
-| gain1 | 3127.95 | integrator 1's OTA DC gain (V/V), ota bench circuit A |
-| gain2 | 3127.95 | integrator 2's OTA DC gain, taken equal to integrator 1's |
+| gain1 | 3219.3 | integrator 1's OTA DC gain (V/V), ota bench circuit A |
+| gain2 | 3219.3 | integrator 2's OTA DC gain, taken equal to integrator 1's |
 | rsrc_ohm | 100 | source resistance a side, the alias bench's |
 | skew1_ns | 0.01 | sampling instant after the phase edge: the alias bench's skew of that phase |
 | skew2_ns | -0.01 | sampling instant after the phase edge: the alias bench's skew of that phase |
 | skew3_ns | 0.01 | sampling instant after the phase edge: the alias bench's skew of that phase |
 | skew4_ns | 0.01 | sampling instant after the phase edge: the alias bench's skew of that phase |
 | skew5_ns | -0.01 | sampling instant after the phase edge: the alias bench's skew of that phase |
-| tap1 | 12.9157 | branch tap in Cu, from the DC taps run, with the model's own gain and residual divided out |
-| tap2 | -15.8972 | branch tap in Cu, from the DC taps run, with the model's own gain and residual divided out |
-| tap3 | 30.8107 | branch tap in Cu, from the DC taps run, with the model's own gain and residual divided out |
-| tap4 | -15.9219 | branch tap in Cu, from the DC taps run, with the model's own gain and residual divided out |
-| tap5 | 12.931 | branch tap in Cu, from the DC taps run, with the model's own gain and residual divided out |
-| tau1_ns | 9.69784 | time constant that leaves the measured residual after the 100 ns transfer |
-| tau2_ns | 5.15307 | time constant that leaves the measured residual after the 100 ns transfer |
-| tau3_ns | 8.96497 | time constant that leaves the measured residual after the 100 ns transfer |
-| tau4_ns | 8.05867 | time constant that leaves the measured residual after the 100 ns transfer |
-| tau5_ns | 10.1134 | time constant that leaves the measured residual after the 100 ns transfer |
+| tap1 | 12.9625 | branch tap in Cu, from the DC taps run, with the model's own gain and residual divided out |
+| tap2 | -15.9617 | branch tap in Cu, from the DC taps run, with the model's own gain and residual divided out |
+| tap3 | 30.9157 | branch tap in Cu, from the DC taps run, with the model's own gain and residual divided out |
+| tap4 | -15.9631 | branch tap in Cu, from the DC taps run, with the model's own gain and residual divided out |
+| tap5 | 12.96 | branch tap in Cu, from the DC taps run, with the model's own gain and residual divided out |
+| tau1_ns | 9.71365 | time constant that leaves the measured residual after the 100 ns transfer |
+| tau2_ns | 8.09542 | time constant that leaves the measured residual after the 100 ns transfer |
+| tau3_ns | 9.7682 | time constant that leaves the measured residual after the 100 ns transfer |
+| tau4_ns | 8.84278 | time constant that leaves the measured residual after the 100 ns transfer |
+| tau5_ns | 10.028 | time constant that leaves the measured residual after the 100 ns transfer |
 
 ## Alias rejection across the alias band
 
@@ -42,41 +42,41 @@ fitted to the per-period step of v1 over 4096 periods with DAC1 off. The ideal t
 
 | frequency (MHz) | model (dB) | ideal taps (dB) |
 |---|---|---|
-| 1.9583 | 45.79 | 46.94 |
-| 1.9609 | 46.07 | 47.26 |
-| 1.9625 | 46.23 | 47.45 |
-| 1.9635 | 46.33 | 47.58 |
-| 1.9661 | 46.59 | 47.88 |
-| 1.9688 | 46.83 | 48.17 |
-| 1.9714 | 47.06 | 48.45 |
-| 1.9740 | 47.28 | 48.71 |
-| 1.9766 | 47.49 | 48.96 |
-| 1.9792 | 47.67 | 49.19 |
-| 1.9818 | 47.85 | 49.41 |
-| 1.9844 | 48.00 | 49.60 |
-| 1.9870 | 48.13 | 49.77 |
-| 1.9896 | 48.24 | 49.91 |
-| 1.9922 | 48.34 | 50.03 |
-| 1.9948 | 48.41 | 50.12 |
-| 1.9974 | 48.46 | 50.19 |
-| 2.0026 | 48.49 | 50.24 |
-| 2.0052 | 48.46 | 50.22 |
-| 2.0078 | 48.42 | 50.17 |
-| 2.0104 | 48.35 | 50.10 |
-| 2.0130 | 48.26 | 50.00 |
-| 2.0156 | 48.15 | 49.87 |
-| 2.0182 | 48.02 | 49.71 |
-| 2.0208 | 47.87 | 49.54 |
-| 2.0234 | 47.70 | 49.34 |
-| 2.0260 | 47.51 | 49.12 |
-| 2.0286 | 47.31 | 48.88 |
-| 2.0312 | 47.09 | 48.62 |
-| 2.0339 | 46.86 | 48.35 |
-| 2.0365 | 46.61 | 48.06 |
-| 2.0391 | 46.35 | 47.76 |
-| 2.0417 | 46.09 | 47.45 |
+| 1.9583 | 45.18 | 46.94 |
+| 1.9609 | 45.43 | 47.26 |
+| 1.9625 | 45.58 | 47.45 |
+| 1.9635 | 45.68 | 47.58 |
+| 1.9661 | 45.92 | 47.88 |
+| 1.9688 | 46.14 | 48.17 |
+| 1.9714 | 46.36 | 48.45 |
+| 1.9740 | 46.56 | 48.71 |
+| 1.9766 | 46.75 | 48.96 |
+| 1.9792 | 46.92 | 49.19 |
+| 1.9818 | 47.08 | 49.41 |
+| 1.9844 | 47.22 | 49.60 |
+| 1.9870 | 47.34 | 49.77 |
+| 1.9896 | 47.44 | 49.91 |
+| 1.9922 | 47.52 | 50.03 |
+| 1.9948 | 47.59 | 50.12 |
+| 1.9974 | 47.64 | 50.19 |
+| 2.0026 | 47.66 | 50.24 |
+| 2.0052 | 47.63 | 50.22 |
+| 2.0078 | 47.59 | 50.17 |
+| 2.0104 | 47.53 | 50.10 |
+| 2.0130 | 47.45 | 50.00 |
+| 2.0156 | 47.34 | 49.87 |
+| 2.0182 | 47.22 | 49.71 |
+| 2.0208 | 47.08 | 49.54 |
+| 2.0234 | 46.93 | 49.34 |
+| 2.0260 | 46.75 | 49.12 |
+| 2.0286 | 46.56 | 48.88 |
+| 2.0312 | 46.36 | 48.62 |
+| 2.0339 | 46.14 | 48.35 |
+| 2.0365 | 45.91 | 48.06 |
+| 2.0391 | 45.67 | 47.76 |
+| 2.0417 | 45.42 | 47.45 |
 
-At 1.9625 MHz the model gives 46.23 dB.
+At 1.9625 MHz the model gives 45.58 dB.
 
 The model bench compares the model, with each corner's own figures, to the transistors at
 1.9625 MHz. The specification allows 3 dB between them.
@@ -85,7 +85,7 @@ The model bench compares the model, with each corner's own figures, to the trans
 |---|---|---|---|
 | ff_hot (build/signoff/model_ff_hot/spec/model/ff_hot/command.log) | 45.97 | 42.93 | 3.04 |
 | ss_cold (build/signoff/model_ss_cold/spec/model/ss_cold/command.log) | 45.63 | 45.24 | 0.39 |
-| tt (build/signoff/model_tt/spec/model/tt/command.log) | 45.82 | 46.23 | 0.40 |
+| tt (build/signoff/model_tt/spec/model/tt/command.log) | 45.78 | 45.58 | 0.20 |
 
 ## Alias rejection against source resistance
 
@@ -97,24 +97,24 @@ The transistor points are the alias bench at tt (extracted core, no mismatch).
 
 | source a side (ohm) | model, tt figures (dB) | model, ideal taps (dB) |
 |---|---|---|
-| 1 | 47.64 | 46.97 |
-| 1.5 | 47.63 | 46.97 |
-| 2 | 47.62 | 46.96 |
-| 3 | 47.60 | 46.94 |
-| 5 | 47.57 | 46.92 |
-| 7 | 47.54 | 46.89 |
-| 10 | 47.50 | 46.85 |
-| 15 | 47.42 | 46.78 |
-| 20 | 47.35 | 46.71 |
-| 30 | 47.20 | 46.57 |
-| 50 | 46.91 | 46.31 |
-| 70 | 46.63 | 46.05 |
-| 100 | 46.23 | 45.68 |
+| 1 | 46.87 | 46.97 |
+| 1.5 | 46.86 | 46.97 |
+| 2 | 46.86 | 46.96 |
+| 3 | 46.84 | 46.94 |
+| 5 | 46.81 | 46.92 |
+| 7 | 46.79 | 46.89 |
+| 10 | 46.74 | 46.85 |
+| 15 | 46.68 | 46.78 |
+| 20 | 46.61 | 46.71 |
+| 30 | 46.47 | 46.57 |
+| 50 | 46.21 | 46.31 |
+| 70 | 45.95 | 46.05 |
+| 100 | 45.58 | 45.68 |
 
 | transistor point | source a side (ohm) | alias rejection (dB) |
 |---|---|---|
-| `alias`, tt, extracted (build/signoff/alias_1ohm/spec/alias/tt_rsrc_1.0) | 1 | 47.31 |
-| `alias`, tt, extracted (build/signoff/alias_tt/spec/alias/tt) | 100 | 45.82 |
+| `alias`, tt, extracted (build/signoff/alias_1ohm/spec/alias/tt_rsrc_1.0) | 1 | 47.49 |
+| `alias`, tt, extracted (build/signoff/alias_rev4/spec/alias/tt) | 100 | 45.95 |
 
 The plot is `doc/plots/alias_source.png`.
 
@@ -129,8 +129,8 @@ first model's sigma.
 
 | MIM model | unit error | unit sigma | draws | mean (dB) | sigma (dB) | 0.1 % point (dB) | under 40 dB | under 45 dB |
 |---|---|---|---|---|---|---|---|---|
-| combined (`libs.tech/combined/continuous/models_capacitors.spice`) | sw_mm_cmim / sqrt(wc lc), sw_mm_cmim = 0.0047, wc = w + 0.15 um | 0.0879 % | 2500 | 46.23 | 0.320 | 45.28 | 0.00 % | 0.00 % |
-| ngspice (`libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_mim_m3_1.model.spice`) | 2.8 % x C / sqrt(wc lc mf), wc = w -0.025 um | 0.5411 % | 2500 | 46.30 | 2.056 | 41.57 | 0.00 % | 27.56 % |
+| combined (`libs.tech/combined/continuous/models_capacitors.spice`) | sw_mm_cmim / sqrt(wc lc), sw_mm_cmim = 0.0047, wc = w + 0.15 um | 0.0879 % | 2500 | 45.58 | 0.297 | 44.70 | 0.00 % | 1.92 % |
+| ngspice (`libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_mim_m3_1.model.spice`) | 2.8 % x C / sqrt(wc lc mf), wc = w -0.025 um | 0.5411 % | 2500 | 45.64 | 1.890 | 41.20 | 0.00 % | 40.00 % |
 
 The 0.1 % point lies between ranks 3 and 4, counted from the lowest, of the 2500 draws. The two sets
 of draws take about 4 min of CPU (`make model-mismatch`).
@@ -142,17 +142,17 @@ Blackman window, band 0 to 41.67 kHz.
 
 | level (dBFS) | SNDR (dB) |
 |---|---|
-| -60 | -5.02 |
-| -50 | 7.09 |
-| -40 | 15.99 |
-| -30 | 26.17 |
-| -20 | 36.39 |
-| -12 | 44.23 |
-| -6 | 48.59 |
-| -3 | 49.21 |
-| -1 | 41.18 |
+| -60 | -5.15 |
+| -50 | 6.71 |
+| -40 | 15.47 |
+| -30 | 26.70 |
+| -20 | 37.15 |
+| -12 | 43.72 |
+| -6 | 47.73 |
+| -3 | 49.01 |
+| -1 | 39.84 |
 
 ## Long spectrum
 
-A -6 dBFS tone at 10093.69 Hz and a -20 dBFS tone at 1.9625 MHz over 262144 periods give an in-band SNDR of 48.62 dB
+A -6 dBFS tone at 10093.69 Hz and a -20 dBFS tone at 1.9625 MHz over 262144 periods give an in-band SNDR of 48.58 dB
 (`doc/plots/spectrum.png`).
