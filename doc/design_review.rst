@@ -3,8 +3,8 @@ Design review
 
 Every fault that the design reviews found, with the run that shows it and
 where it stands. R1 to R15 come from the review of the plan, S1 to S3 from the
-second review of the plan, C1 to C9 from reading the first cut, and E1 to E4
-from the review of revision 4. Severity
+second review of the plan, C1 to C9 from reading the first cut, D1 to D7
+from the review of the drawn core, and E1 to E4 from the review of revision 4. Severity
 is high where a binding row fails without the fix, medium where a figure
 reads wrong or a check is missing, and low where only a margin is affected.
 Figures name their bench, corner and netlist. "Schematic" means the schematic
@@ -202,6 +202,69 @@ capacitance-only extraction in the same bench.
      - Each ph_t output drives one first gate.
      - the flow's ``phase_skew_ps`` with the real loads
      - closed by E1's fix: DAC1's driver takes its own flop, ph_d1
+   * - D1
+     - On the extraction the taps and DAC1 have different units: each drawn
+       tap unit carries 3.02 fF of plate edge that the schematic DAC1 lacks,
+       so full scale is about 0.76 V and ``top`` reads 49 ones of 64.
+     - medium
+     - DAC1's 25 units a side in the core's array beside the taps, with the
+       same guards, dummies and summing-side wiring, their switches beside
+       their columns; Ci1 as 125 units a side in a second array of the same
+       unit. The REFP precharge PMOS is 150 um, since at the dac cell's width
+       the plate ended 0.8 mV short at ss_cold.
+     - ``fullscale`` (project row ``full_scale``, 0.8 V within 0.5 %) and
+       ``top`` at every corner, extracted
+     - @D1@
+   * - D2
+     - The tail-margin row read an operating point, while the drawn core's
+       tail kept about 20 mV in the settle run at ss_cold.
+     - medium
+     - ``settle`` and ``top`` print the tail's least Vsd less its Vdsat (read
+       from a replica finger) and the summing nodes' common mode against
+       VCMI. ``ota_tail_margin`` reads ``top``, since the running modulator
+       holds the summing nodes 30 to 40 mV above VCMI, which the settle
+       windows after reset never reach. VCMI is lowered (``bias``, XMPD
+       2.6/3 um): 0.510 / 0.186 / 0.561 V in place of 0.563 / 0.295 / 0.594 V.
+     - ``ota_tail_margin`` (``top``, every corner) and
+       ``ota_tail_margin_input_cm`` (``settle``, ss_cold, input CM + 0.15 V)
+     - @D2@
+   * - D3
+     - The rejection depends on the source impedance, and nothing stated it.
+     - medium
+     - The rows stay at 100 ohm a side. The model lags each sample by the
+       source resistance times the units on the input at that instant, and
+       the datasheet gives its curve with two transistor points.
+     - ``model`` (rejection at 1, 10, 30 and 100 ohm), ``make alias-1ohm``
+     - @D3@
+   * - D4
+     - ``alias`` left out the next stage.
+     - low
+     - Integrator 2's input network (Cs2, its switches, their dummies and its
+       nonov driver) on v1, its summing nodes an ideal virtual ground at
+       VCMI.
+     - ``alias`` at every corner
+     - @D4@
+   * - D5
+     - The VCMI buffer had no stability figure.
+     - medium
+     - The buffer is a subcircuit of ``bias`` whose feedback gate ``loop``
+       breaks, with the cell's decoupling and with 152 Cu of tracking plates
+       through 100 ohm.
+     - project row ``vcmi_buffer_phase_margin`` (``loop``, every corner)
+     - @D5@
+   * - D6
+     - The mismatch record held for one of the kit's two MIM models only.
+     - low
+     - The model draws unit errors at both models' sigmas, 2,500 fixed-seed
+       draws each.
+     - ``make model-mismatch``, ``doc/model-records.md``
+     - @D6@
+   * - D7
+     - CI's CPU time is not held for a machine of two cores.
+     - medium
+     - Cut the cost, not the rows.
+     - README's CI time table
+     - @D7@
    * - E1
      - A buffer on ph_t1 for DAC1 still loads branch 1's phase: even a
        buf_1 input costs 10 to 25 ps at ss, the whole skew row.

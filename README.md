@@ -92,18 +92,28 @@ recorded attempts (design notes). On the merged extraction at tt without
 mismatch, `alias` reads 45.82 dB (`signoff sim --samples 0`, outside CI), the
 figure of the model bench's own transistor run there.
 
-Other figures: integrator 1's OTA draws 378 / 299 / 454 uA (k = 4), VCMI is
-0.563 / 0.294 / 0.595 V, the bias mirrors deliver 0.999 / 0.982 / 1.010 of
-IBIAS (`ota`, schematic, an earlier round; the cells have not changed
-electrically since).
+Other figures: integrator 1's OTA draws 378 / 299 / 454 uA (k = 4) and the
+bias mirrors deliver 0.999 / 0.982 / 1.010 of IBIAS (`ota`, schematic, an
+earlier round). VCMI is 0.510 / 0.186 / 0.561 V since the replica's drop was
+raised for the tail's dynamic margin (an operating point of the bias cell in
+plain ngspice, schematic).
 
-Mismatch record (`make mismatch`, tt, outside CI, with the nonov drivers
-of this cut): alias rejection over 30 fixed-seed samples on the merged
-extraction has a mean of 45.78 dB, a sigma of 0.37 dB and a worst of
-45.11 dB, none under 45 dB (architecture section 5 planned 42.2 dB at the
-0.1 % point, at 0.54 % a unit; the kit's model gives the 5.2 um unit
-0.090 %). The comparator's offset
-sigma is 3.88 mV over 20 seeds (`cmp_offset`, schematic).
+Mismatch record (`make mismatch`, tt, outside CI, on the extracted core
+before DAC1 was drawn in, commit 1aee777): alias rejection over 30
+fixed-seed samples has a mean of 45.78 dB, a sigma of 0.37 dB and a worst of
+45.11 dB. The comparator's offset sigma is 3.88 mV over 20 seeds
+(`cmp_offset`, schematic). The model draws the tap units under both of the
+kit's MIM models, 2,500 fixed-seed draws each (`make model-mismatch`, model
+with the tt block figures). Under the combined model, which signoff
+simulates (0.088 % a unit), the rejection has a mean of 45.58 dB, a sigma of
+0.30 dB and a 0.1 % point of 44.70 dB. Under the kit's other model (0.54 % a
+unit) the mean is 45.64 dB, the sigma 1.89 dB and the 0.1 % point 41.20 dB,
+with 40 % of draws under 45 dB and none under 40 dB.
+
+The rows hold at a source of 100 ohm a side. At 1 ohm a side the alias bench
+reads 47.49 dB against 45.95 dB at 100 ohm (tt, no mismatch, extracted,
+`make alias-1ohm` and `signoff sim --samples 0`, outside CI). The datasheet
+gives the model's curve between the two.
 
 Every row also holds at the four corner crossings (`doc/crossings.md`, run
 on the second cut's schematic with the core's estimated wiring, before the
@@ -112,8 +122,8 @@ OTA's gain at +-0.235 V a side falls to 52.9 dB at ff, 1.62 V, 125 C.
 
 The drawn core is described in `doc/int1_core_layout.md`. Its worst branch
 couples 0.096 fF from its summing side to other branches' input side,
-against 0.5 fF (`make coupling`), and each summing node carries about 450 fF
-of wiring, most of it the edges of Ci1's plates.
+against 0.5 fF (`make coupling`), and each summing node carries 623 to 624 fF
+of wiring, 407 to 409 fF of it to its own integrator output.
 
 ## Set-up and use
 
@@ -134,8 +144,11 @@ writes `doc/crossings.md`, and `make mismatch` runs the alias bench on 30
 and the comparator on 20 fixed-seed mismatch samples. `make logic` runs the clock generator's
 testbench in Icarus and Verilator and its reset test, and `make flow` takes
 it through the stock OpenROAD flow (build/flow). `make model-records` runs
-the model alone across the alias band, over input level and for a long
-spectrum, and writes `doc/model-records.md` and its plots. After a
+the model alone across the alias band, over input level, for a long
+spectrum, against source resistance and over unit draws under both MIM
+models, and writes `doc/model-records.md` and its plots. `make alias-1ohm`
+runs the alias bench at tt with 1 ohm a side, the low transistor point of the
+source curve. After a
 `signoff run`, `make datasheet-tables RUN="..."` prints the datasheet's
 results tables, and `make plots` draws its settling and mismatch plots.
 

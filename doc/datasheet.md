@@ -135,12 +135,49 @@ by hand.
 
 | figure | samples | mean | sigma | worst | run |
 |---|---|---|---|---|---|
-| alias rejection at 1.9625 MHz | 30 | 45.78 dB | 0.37 dB | 45.11 dB | `alias`, tt, extracted core, `make mismatch` |
+| alias rejection at 1.9625 MHz | 30 | 45.78 dB | 0.37 dB | 45.11 dB | `alias`, tt, extracted core before DAC1 was drawn in (commit 1aee777), `make mismatch` |
 | comparator input offset | 20 | -0.50 mV | 3.88 mV | | `cmp_offset`, tt, schematic, `make mismatch` |
 
-The seeds are fixed, 1 to 30 and 1 to 20. The kit's model draws each MIM
-unit with a sigma of 0.090 % for the 5.2 um unit. None of the 30 samples
-falls under 45 dB.
+The seeds are fixed, 1 to 30 and 1 to 20. None of the 30 samples falls under
+45 dB.
+
+The kit gives the MIM capacitor two mismatch models. The combined model set,
+which signoff simulates, draws the 5.2 um unit with a sigma of 0.088 %. The
+kit's other ngspice model gives it 0.54 %. The model draws every tap unit of
+both sides under each, 2,500 fixed-seed draws each (seeds 1 to 2500), with the
+block figures of the model bench at tt and 100 ohm a side
+(`make model-mismatch`, model).
+
+| MIM model | unit sigma | mean | sigma | 0.1 % point | under 40 dB | under 45 dB |
+|---|---|---|---|---|---|---|
+| combined, simulated by signoff | 0.088 % | 45.58 dB | 0.30 dB | 44.70 dB | 0 % | 1.9 % |
+| the kit's other ngspice model | 0.54 % | 45.64 dB | 1.89 dB | 41.20 dB | 0 % | 40.0 % |
+
+The binding 40 dB holds under both models. The 45 dB stretch row holds for
+the combined model's samples that signoff draws, but a unit error of 0.54 %
+would leave 40 % of parts under it.
+
+### Source impedance
+
+The rows hold at 100 ohm a side, the unfavourable end. At each branch's
+sampling instant the previous branch is still transferring, so the source
+drives 76, 76, 73, 58 and 73 units at the five instants, and each sample lags
+the source by its resistance times that capacitance. A lower source
+impedance therefore raises the rejection.
+
+| source a side | model | transistors |
+|---|---|---|
+| 1 ohm | 46.87 dB | 47.49 dB (`make alias-1ohm`) |
+| 10 ohm | 46.74 dB | |
+| 30 ohm | 46.47 dB | |
+| 100 ohm | 45.58 dB | 45.95 dB |
+
+Both columns are at tt without mismatch. The model runs with the model
+bench's block figures (`model`, tt), and the transistors are `alias` on the
+extracted core with integrator 2's input on v1 (`signoff sim --samples 0`,
+outside CI). The model follows the transistors within 0.37 dB at 100 ohm
+but reads 0.62 dB low at 1 ohm, since it holds each branch's sampling
+instant at the phase edge and its skew.
 
 ## Plots
 
@@ -164,6 +201,12 @@ the -20 dBFS tone at 1.9625 MHz, which folds to 37.5 kHz.
 Differential output of integrator 1 while each branch transfers a
 full-scale step in turn, the window held 400 ns (`settle`, tt, extracted
 core).
+
+![alias rejection against source impedance](plots/alias_source.png)
+
+Alias rejection at 1.9625 MHz against the source resistance a side, the
+model's curve with the model bench's tt figures and with ideal taps, and the
+two transistor points (`alias`, tt, extracted core, no mismatch).
 
 ![alias rejection over mismatch samples](plots/mismatch_alias.png)
 
