@@ -570,6 +570,17 @@ in-band gain from a short DC run, the model-moving fault on `ota`) did not
 bring it under the budget. Not mended: `ci-cpu-time` stays in the pending
 list with its records.
 
+**Solver options did not cut the alias bench's cost.** A run of `alias` at
+tt takes about 40,000 time points over its two 34.6 us transients, some 580
+a period, with four Newton iterations each, and the time goes into the
+device evaluations at the drivers' and switches' edges, not into the quiet
+stretches between them. A maximum step of 5 ns in place of 2 ns took 1,127 s
+of CPU against 1,200 s and moved the rejection from 46.059 to 46.053 dB (tt,
+no mismatch, both runs side by side); on a 6 us piece, Gear integration took
+251 s against 197 s, and a vntol of 10 uV with an abstol of 0.1 nA took
+187 s. None was taken. The settle bench and the model bench's settling deck
+now solve with KLU (152 s in place of 176 s for the model's deck at tt).
+
 ## Source resistance and unit mismatch in the model
 
 **The model sampled an ideal source.** The model bench folded a 100 ohm lag
