@@ -214,7 +214,7 @@ capacitance-only extraction in the same bench.
        the plate ended 0.8 mV short at ss_cold.
      - ``fullscale`` (project row ``full_scale``, 0.8 V within 0.5 %) and
        ``top`` at every corner, extracted
-     - @D1@
+     - closed: full scale 0.7990 / 0.7962 / 0.7999 V (``fullscale``, tt / ss_cold / ff_hot, extracted, CI run of commit 02e2195); ``top`` reads 48 / 49 / 49 ones of 64 (density 0.750 to 0.766); DRC and LVS clean, ``signoff/int1_core.toml`` SIGNOFF PASS
    * - D2
      - The tail-margin row read an operating point, while the drawn core's
        tail kept about 20 mV in the settle run at ss_cold.
@@ -227,7 +227,7 @@ capacitance-only extraction in the same bench.
        2.6/3 um): 0.510 / 0.186 / 0.561 V in place of 0.563 / 0.295 / 0.594 V.
      - ``ota_tail_margin`` (``top``, every corner) and
        ``ota_tail_margin_input_cm`` (``settle``, ss_cold, input CM + 0.15 V)
-     - @D2@
+     - open: ``top`` reads 73.93 mV at ss_cold against 80 mV after three recorded attempts (``ota_tail_margin`` in the pending list); ``ota_tail_margin_input_cm`` 101.26 mV (``settle``, ss_cold, extracted, CI run of commit 02e2195)
    * - D3
      - The rejection depends on the source impedance, and nothing stated it.
      - medium
@@ -235,7 +235,7 @@ capacitance-only extraction in the same bench.
        source resistance times the units on the input at that instant, and
        the datasheet gives its curve with two transistor points.
      - ``model`` (rejection at 1, 10, 30 and 100 ohm), ``make alias-1ohm``
-     - @D3@
+     - open: the model reads 46.87 / 45.58 dB at 1 / 100 ohm against the transistors' 47.49 / 45.95 dB (tt, no mismatch, extracted), 0.62 dB apart at 1 ohm (``model-source-match`` in the pending list); within 0.5 dB on the core before DAC1 was drawn in
    * - D4
      - ``alias`` left out the next stage.
      - low
@@ -243,7 +243,7 @@ capacitance-only extraction in the same bench.
        nonov driver) on v1, its summing nodes an ideal virtual ground at
        VCMI.
      - ``alias`` at every corner
-     - @D4@
+     - closed: alias rejection 44.99 to 46.03 dB over 9 samples (CI run of commit 02e2195); at tt without mismatch the load moved it from 45.82 to 46.06 dB on the core before DAC1 was drawn in
    * - D5
      - The VCMI buffer had no stability figure.
      - medium
@@ -251,20 +251,20 @@ capacitance-only extraction in the same bench.
        breaks, with the cell's decoupling and with 152 Cu of tracking plates
        through 100 ohm.
      - project row ``vcmi_buffer_phase_margin`` (``loop``, every corner)
-     - @D5@
+     - closed: 87.1 to 88.4 deg against 45 deg at every corner (``loop``, schematic, CI run of commit 02e2195)
    * - D6
      - The mismatch record held for one of the kit's two MIM models only.
      - low
      - The model draws unit errors at both models' sigmas, 2,500 fixed-seed
        draws each.
      - ``make model-mismatch``, ``doc/model-records.md``
-     - @D6@
+     - closed: combined model (0.088 %%) mean 45.58 dB, 0.1 %% point 44.70 dB; the other model (0.54 %%) mean 45.64 dB, 0.1 %% point 41.20 dB, none under 40 dB (model, tt figures, ``make model-mismatch``)
    * - D7
      - CI's CPU time is not held for a machine of two cores.
      - medium
      - Cut the cost, not the rows.
      - README's CI time table
-     - @D7@
+     - open: 22,099 s of CPU (CI run of commit 02e2195) against about 9,500 s (``ci-cpu-time`` in the pending list)
    * - E1
      - A buffer on ph_t1 for DAC1 still loads branch 1's phase: even a
        buf_1 input costs 10 to 25 ps at ss, the whole skew row.

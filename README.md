@@ -87,6 +87,21 @@ minimum, typical and maximum, one table for each netlist source.
 | flow: worst setup / hold slack, 5 % derate (`flow`) | >= 0 ns | 46.18 / 0.110 | layout of the clock generator | met |
 | flow: phase skew of ph_t1..ph_t5, each loaded by one nonov first gate (`flow`, project row) | <= 20 ps | 10.4 (slow), 2.2 (fast) | layout of the clock generator | met |
 
+The CI run of commit 02e2195, on the core with DAC1 and Ci1 drawn in,
+VCMI lowered and integrator 2's input on `alias`, gives these figures (tt /
+ss_cold / ff_hot, extracted core unless named): full scale 0.7990 / 0.7962 /
+0.7999 V against 0.8 V within 0.5 % (`fullscale`); ones 48 / 49 / 49 of 64
+(`top`); the tail's least dynamic margin 73.93 mV at ss_cold against 80 mV,
+missed and pending (`top`), and 101.26 mV at ss_cold with the input common
+mode at VCM + 0.15 V (`settle`); alias rejection 44.99 to 46.03 dB over 9
+samples, the stretch row missed once at ss_cold (pending); model match 0.20
+to 1.63 dB, now met at every corner; SNDR 47.73 to 48.31 dB (`model`); VCMI
+buffer phase margin 87.1 to 88.4 deg (`loop`, schematic); settling 62.63 to
+68.25 ns; power 1.046 mW at tt. The table above still gives the figures of
+commit 1aee777. That CI run failed only on the pending row of the model
+match, which nothing failed under any more. The row is removed since, and
+CI has not run again.
+
 The model row missed at ff_hot stands in `signoff/pending` with its three
 recorded attempts (design notes). On the merged extraction at tt without
 mismatch, `alias` reads 45.82 dB (`signoff sim --samples 0`, outside CI), the
@@ -184,9 +199,10 @@ installs it), the sky130A kit under `$PDK_ROOT` with sky130_fd_sc_hd.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 1aee777 (this machine, 8 cores,
-`/usr/bin/time` of `.ci/run`) took 61 min 27 s of wall time and 22,232 s of CPU
-in all. That is above the budget of about 9,500 s that keeps CI inside its
+`.ci/run` on a clean clone of commit 02e2195 (this machine, 8 cores,
+`/usr/bin/time` of `.ci/run`) took 61 min 40 s of wall time and 22,099 s of CPU
+in all (commit 1aee777: 61 min 27 s, 22,232 s). The per-bench table below is
+that of commit 1aee777. That is above the budget of about 9,500 s that keeps CI inside its
 120 minutes on a machine of two cores with room (`ci-cpu-time` in
 `signoff/pending`, with its three recorded attempts). With up to eight runs
 side by side on this machine each run takes 2 to 2.5 times the CPU time that
