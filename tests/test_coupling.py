@@ -48,27 +48,21 @@ class KnownAnswer(unittest.TestCase):
 
 
 class WorstInBothOrders(unittest.TestCase):
+    def check_worst(self, about, case, exit_code, source, gross_ff):
+        print("coupling test: %s" % about)
+        code, figures, out = run(case)
+        self.assertEqual(code, exit_code, out)
+        self.assertEqual(figures["worst_source"], source)
+        self.assertAlmostEqual(figures["worst_gross_ff"], gross_ff, places=3)
+
     def test_worst_last(self):
-        print("coupling test: worst branch last")
-        code, figures, out = run("coupling_worst_second.spice")
-        self.assertEqual(code, 0, out)
-        self.assertEqual(figures["worst_source"], "branch4")
-        self.assertAlmostEqual(figures["worst_gross_ff"], 0.4, places=3)
+        self.check_worst("worst branch last", "coupling_worst_second.spice", 0, "branch4", 0.4)
 
     def test_worst_first(self):
-        print("coupling test: worst branch first")
-        code, figures, out = run("coupling_worst_first.spice")
-        self.assertEqual(code, 0, out)
-        self.assertEqual(figures["worst_source"], "branch2")
-        self.assertAlmostEqual(figures["worst_gross_ff"], 0.4, places=3)
-
+        self.check_worst("worst branch first", "coupling_worst_first.spice", 0, "branch2", 0.4)
 
     def test_dac_worst_last(self):
-        print("coupling test: DAC1 worst, the last source")
-        code, figures, out = run("coupling_worst_dac.spice")
-        self.assertEqual(code, 1, out)
-        self.assertEqual(figures["worst_source"], "dac1")
-        self.assertAlmostEqual(figures["worst_gross_ff"], 0.7, places=3)
+        self.check_worst("DAC1 worst, the last source", "coupling_worst_dac.spice", 1, "dac1", 0.7)
 
 
 class BadInput(unittest.TestCase):
