@@ -28,17 +28,19 @@ class Records(unittest.TestCase):
         self.assertEqual(options["gain1"], 3000.0)
         self.assertEqual(options["tap2"], -16.0)
 
-    def test_log_without_figures_fails(self):
-        with self.assertRaises(SystemExit):
-            records.figures_from(os.path.join(CASES, "nofigures"))
-
-    def test_missing_run_fails(self):
-        with self.assertRaises(SystemExit):
-            records.figures_from(os.path.join(CASES, "absent"))
-
-    def test_garbled_transistor_point_fails(self):
-        with self.assertRaises(SystemExit):
-            records.transistor_points(os.path.join(CASES, "points", "*", "command.log"))
+    def test_missing_or_garbled_inputs_fail(self):
+        cases = (
+            ("bench log without figures", records.figures_from, os.path.join(CASES, "nofigures")),
+            ("missing bench run", records.figures_from, os.path.join(CASES, "absent")),
+            ("garbled transistor point", records.transistor_points,
+             os.path.join(CASES, "points", "*", "command.log")),
+            ("garbled alias point", records.alias_point, os.path.join(CASES, "alias_garbled")),
+            ("missing alias run", records.alias_point, os.path.join(CASES, "absent")),
+        )
+        for name, reader, path in cases:
+            with self.subTest(name):
+                with self.assertRaises(SystemExit):
+                    reader(path)
 
     # ---- transistor points ----
 
@@ -49,14 +51,6 @@ class Records(unittest.TestCase):
         high = records.alias_point(os.path.join(CASES, "alias_high"))
         self.assertEqual(high["ohm"], 100.0)
         self.assertAlmostEqual(high["rejection_db"], 45.43, places=6)
-
-    def test_garbled_alias_point_fails(self):
-        with self.assertRaises(SystemExit):
-            records.alias_point(os.path.join(CASES, "alias_garbled"))
-
-    def test_missing_alias_run_fails(self):
-        with self.assertRaises(SystemExit):
-            records.alias_point(os.path.join(CASES, "absent"))
 
     # ---- unit mismatch ----
 
