@@ -30,11 +30,10 @@ def measure(t, v, vsd, vdsat, cm, out=print):
         raise MeasureError("the run is short or empty")
 
     def at(ts):
-        for i in range(1, len(t)):
-            if t[i] >= ts:
-                w = (ts - t[i - 1]) / (t[i] - t[i - 1])
-                return v[i - 1] + w * (v[i] - v[i - 1])
-        raise MeasureError("no point at %g s" % ts)
+        try:
+            return headroom.value_at(t, v, ts)
+        except headroom.HeadroomError as err:
+            raise MeasureError(str(err))
 
     figures = {}
     worst, worst_k = -1.0, 0

@@ -47,11 +47,10 @@ def measure(cols, vdd, out=print):
         return [t[i] for i in range(1, len(t)) if cols[i - 1][k] >= half > cols[i][k]]
 
     def at(ts, k):
-        for i in range(1, len(t)):
-            if t[i] >= ts:
-                w = (ts - t[i - 1]) / (t[i] - t[i - 1])
-                return cols[i - 1][k] + w * (cols[i][k] - cols[i - 1][k])
-        raise MeasureError("no point at %g s" % ts)
+        try:
+            return headroom.value_at(t, [c[k] for c in cols], ts)
+        except headroom.HeadroomError as err:
+            raise MeasureError(str(err))
 
     # count the periods and read dout at each rise of fs
     fs = rises(2)
@@ -99,7 +98,12 @@ def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "top.txt")
     print("top_post: reading %s" % path, file=sys.stderr)
     try:
-        measure(read(path), float(os.environ.get("SIGNOFF_VDD", "1.8")))
+        # The corner's supply sets the logic threshold and the power; signoff gives it.
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise SystemExit("top_post: SIGNOFF_VDD is unset or not a number")
+    try:
+        measure(read(path), vdd)
     except (MeasureError, OSError) as err:
         raise SystemExit("top_post: %s" % err)
 

@@ -5,6 +5,11 @@
 + se4 t5 t5b s5 s5b se5 rst rstb cm cmb cms cmsb sump sumn outp outn vcmi vocm
 + ib vdd vss td tdb sd sdb sed d db refp refn
 
+* The five branches' switches are sized a unit: 1.6/2.4 um input TG (n/p), 0.24 um
+* early switch, 0.4 um transfer switch and 0.3 um left-plate short for each
+* unit, so that every branch has the same Ron*C and settles in the same
+* share of its window.
+
 * branch 1, 13 Cu
 XS1p inp l1p s1 s1b vdd vss tgate wn=20.8 wp=31.2
 XE1p r1p se1 vcmi vss sky130_fd_pr__nfet_01v8 w=3.12 l=0.15 ad=0.905 as=0.905 pd=6.82 ps=6.82
@@ -232,7 +237,7 @@ XT5 l5p l5n t5 t5b vdd vss tgate wn=3.9 wp=3.9
 * Take the reference while tracking, not in transfer: REFP sits in the
 * switches' dead band at ss_cold. The transfer only shorts the two left
 * plates, which meet at VCM.
-* gating, hp = sd.d and hn = sd.db
+* gating, hp = sd.d and hn = sd.db, 1 um gates: they drive only the inverters below
 XDNA1 hpb0 sd x1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDNA2 x1 d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDPA1 hpb0 sd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -573,7 +578,7 @@ XCIn123 sumn outn sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 XCIn124 sumn outn sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 XCIn125 sumn outn sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 
-* reset
+* reset: shorts held for four whole periods (2 us), so small switches do
 XQSp sump rst vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQSn sumn rst vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQO outp outn rst rstb vdd vss tgate wn=4 wp=4

@@ -35,7 +35,7 @@ capacitance-only extraction in the same bench.
      - high
      - VCMI from a replica in ``bias``; the pair's well on its common source.
      - ``ota`` prints ``tail_margin_mv``
-     - closed: tail margin 91.3 / 83.3 / 380 mV, held at 80 mV by the project row ``ota_tail_margin`` (``ota``, schematic)
+     - open, through D2: the operating point's margin was 91.3 / 83.3 / 380 mV (``ota``, schematic, CI run of commit 1aee777); the row ``ota_tail_margin`` now reads the running modulator's least dynamic margin, 82.25 / 73.93 / 318.99 mV (``top``, tt / ss_cold / ff_hot, extracted, CI run of commit 02e2195), missed at ss_cold and in the pending list
    * - R3
      - Reset sets no common-mode point, and the CMFB starts from a rail.
      - high
@@ -181,7 +181,7 @@ capacitance-only extraction in the same bench.
      - Each branch's p and n left plates are shorted in transfer.
      - ``settle`` and ``ota`` at ss_cold with the input common mode at
        VCM - 0.15 V and VCM + 0.15 V
-     - closed: 42.5 / 41.7 ns at -0.15 / +0.15 V and tail margin 83.5 / 83.2 mV (ss_cold, schematic); the worse of each is a project row
+     - closed: 68.97 ns to settle and a least dynamic tail margin of 101.26 mV at ss_cold with the input common mode at VCM + 0.15 V, now the worse sign of both (``settle``, extracted, CI run of commit 02e2195); each is a project row
    * - C7
      - The alias fit takes in the reset release, an outlier of up to 2.3 mV.
      - medium
@@ -214,7 +214,7 @@ capacitance-only extraction in the same bench.
        the plate ended 0.8 mV short at ss_cold.
      - ``fullscale`` (project row ``full_scale``, 0.8 V within 0.5 %) and
        ``top`` at every corner, extracted
-     - closed: full scale 0.7990 / 0.7962 / 0.7999 V (``fullscale``, tt / ss_cold / ff_hot, extracted, CI run of commit 02e2195); ``top`` reads 48 / 49 / 49 ones of 64 (density 0.750 to 0.766); DRC and LVS clean, ``signoff/int1_core.toml`` SIGNOFF PASS
+     - closed: full scale 0.7995 / 0.7962 / 0.7999 V (``fullscale``, tt / ss_cold / ff_hot, extracted, CI run of commit 02e2195); ``top`` reads 48 / 49 / 48 ones of 64 (density 0.750 to 0.766); DRC and LVS clean, ``signoff/int1_core.toml`` SIGNOFF PASS
    * - D2
      - The tail-margin row read an operating point, while the drawn core's
        tail kept about 20 mV in the settle run at ss_cold.
@@ -283,17 +283,23 @@ capacitance-only extraction in the same bench.
      - medium
      - Ci1 from the tap unit with the same surroundings, or a1 printed at
        every corner.
-     - a1 at every corner
-     - open: the core of revision 4 is not drawn yet (``int1-core-rev4`` in
-       the pending list)
+     - ``fullscale`` and ``top`` at every corner, extracted
+     - closed: Ci1 is 125 units a side of the tap unit in a second 16 x 16
+       array with the same guards and dummies, so a1 follows the unit ratio
+       at every capacitor corner; full scale 0.7995 / 0.7962 / 0.7999 V and
+       ``top`` 48 / 49 / 48 ones of 64 (tt / ss_cold / ff_hot, extracted, CI
+       run of commit 02e2195)
    * - E3
      - No common-mode path on the summing nodes can restore the dynamic tail
        margin after a 5 ns kick.
      - low
      - Remove the kicks at their source.
      - ``settle`` and ``top`` print the dynamic margin
-     - open: the core of revision 4 is not drawn yet (``int1-core-rev4`` in
-       the pending list)
+     - open: integrator 2's input switches have dummy PMOS halves against
+       their kick on v1's common mode, and VCMI is lowered; the CMFB's
+       connection in slot 4 still lifts the summing nodes' common mode, its
+       cause not found. ``top`` reads 73.93 mV at ss_cold (extracted, CI run
+       of commit 02e2195; ``ota_tail_margin`` in the pending list)
    * - E4
      - CI's CPU time passes about 3 hours once the model bench joins.
      - medium

@@ -24,7 +24,9 @@ CU_W = 5.2
 CI_UNITS = 125
 DAC_UNITS = 25
 
-# switch widths in um for each unit of the branch
+# switch widths in um for each unit of the branch: scaled with the unit count,
+# so every branch has the same Ron*C and the same share of its window; twice
+# the first cut's, since the 5.2 um unit has twice the 3.7 um unit's area
 W_IN_N = 1.6
 W_IN_P = 2.4
 W_SHORT = 0.3
@@ -92,7 +94,7 @@ def dac(add):
     add("* Take the reference while tracking, not in transfer: REFP sits in the")
     add("* switches' dead band at ss_cold. The transfer only shorts the two left")
     add("* plates, which meet at VCM.")
-    add("* gating, hp = sd.d and hn = sd.db")
+    add("* gating, hp = sd.d and hn = sd.db, 1 um gates: they drive only the inverters below")
     add(nfet("XDNA1", "hpb0", "sd", "x1", 1))
     add(nfet("XDNA2", "x1", "d", "vss", 1))
     add(pfet("XDPA1", "hpb0", "sd", "vdd", "vdd", 1))
@@ -152,6 +154,13 @@ def main(argv):
         line += " " + p
     add(line)
 
+    add("")
+    add("* The five branches' switches are sized a unit: %s/%s um input TG (n/p), %s um" % (
+        fmt(W_IN_N), fmt(W_IN_P), fmt(W_EARLY)))
+    add("* early switch, %s um transfer switch and %s um left-plate short for each" % (
+        fmt(W_TRANSFER), fmt(W_SHORT)))
+    add("* unit, so that every branch has the same Ron*C and settles in the same")
+    add("* share of its window.")
     for k, (n, cross) in enumerate(zip(TAPS, CROSS), start=1):
         add("")
         add("* branch %d, %d Cu%s" % (k, n, ", cross-coupled" if cross else ""))
@@ -173,7 +182,7 @@ def main(argv):
         units(add, "XCI%s" % s_name, summing, output, CI_UNITS)
 
     add("")
-    add("* reset")
+    add("* reset: shorts held for four whole periods (2 us), so small switches do")
     add(nfet("XQSp", "sump", "rst", "vcmi", 2))
     add(nfet("XQSn", "sumn", "rst", "vcmi", 2))
     add("XQO outp outn rst rstb vdd vss tgate wn=4 wp=4")
@@ -199,7 +208,7 @@ def main(argv):
         for k in range(1, 6):
             for line in ("t%d" % k, "t%db" % k, "s%d" % k, "s%db" % k, "se%d" % k):
                 add("CWG%s %s vss 15f" % (line, line))
-        for line in ("td", "tdb", "sd", "sed", "d", "db"):
+        for line in ("td", "tdb", "sd", "sdb", "sed", "d", "db"):
             add("CWG%s %s vss 15f" % (line, line))
         add("CWGcm cm vss 15f")
         add("CWGcmb cmb vss 15f")

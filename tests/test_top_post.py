@@ -1,6 +1,7 @@
 """Top measure tests."""
 import os
 
+import headroom
 import top_post
 import waves
 
@@ -98,6 +99,7 @@ def test_missing_file_fails():
     if os.path.exists(path):
         os.remove(path)
     os.environ["SIGNOFF_DIR"] = folder
+    os.environ["SIGNOFF_VDD"] = "1.8"
     try:
         top_post.main()
     except SystemExit as err:
@@ -114,9 +116,39 @@ def test_short_row_fails():
             f.write(" ".join("%.6e" % x for x in r) + "\n")
         f.write("1.5e-06 1.8 0\n")
     os.environ["SIGNOFF_DIR"] = folder
+    os.environ["SIGNOFF_VDD"] = "1.8"
     try:
         top_post.main()
     except SystemExit as err:
         assert "columns" in str(err)
         return
     raise AssertionError("a garbled top.txt passed")
+
+
+def test_missing_supply_fails():
+    folder = waves.folder("top_novdd")
+    rows = waves.top_columns([1, 0, 1, 1], periods=72)
+    with open(os.path.join(folder, "top.txt"), "w") as f:
+        for r in rows:
+            f.write(" ".join("%.6e" % x for x in r) + "\n")
+    os.environ["SIGNOFF_DIR"] = folder
+    os.environ.pop("SIGNOFF_VDD", None)
+    try:
+        top_post.main()
+    except SystemExit as err:
+        assert "SIGNOFF_VDD" in str(err)
+        return
+    raise AssertionError("a run without the corner's supply passed")
+
+
+def test_value_before_the_run_fails():
+    try:
+        headroom.value_at([1e-9, 2e-9], [0.0, 1.0], 0.5e-9)
+    except headroom.HeadroomError:
+        return
+    raise AssertionError("a time before the run gave a value")
+
+
+def test_value_at_a_repeated_point():
+    assert headroom.value_at([1e-9, 2e-9, 2e-9, 3e-9], [0.0, 1.0, 2.0, 3.0], 2e-9) == 1.0
+    assert abs(headroom.value_at([1e-9, 2e-9, 2e-9, 3e-9], [0.0, 1.0, 2.0, 3.0], 2.5e-9) - 2.5) < 1e-12

@@ -47,65 +47,56 @@ d = sign(v2); NTF (1 - z^-1)^2.
 
 ## Results
 
-Every figure below comes from the CI run of commit 1aee777 (`signoff run` of
-both configurations). Each cell gives tt / ss_cold / ff_hot: tt is 1.8 V,
-27 C, 10 uA; ss_cold 1.62 V, -40 C, 8 uA, caps high; ff_hot 1.98 V, 125 C,
-12 uA, caps low. "Extracted core" means the drawn first integrator's
-capacitance-only extraction, with each transistor's fingers merged
-(`make merged`), and the other blocks' schematics. Limits are the
-specification's. `doc/datasheet.md` gives the same figures with their
-minimum, typical and maximum, one table for each netlist source.
+Every figure below comes from the CI run of commit 02e2195 (`signoff run` of
+both configurations; the commits since change documents and tests only).
+Each cell gives tt / ss_cold / ff_hot: tt is 1.8 V, 27 C, 10 uA; ss_cold
+1.62 V, -40 C, 8 uA, caps high; ff_hot 1.98 V, 125 C, 12 uA, caps low.
+"Extracted core" means the drawn first integrator (the taps, DAC1 and Ci1 in
+one array) in its capacitance-only extraction, with each transistor's
+fingers merged (`make merged`), and the other blocks' schematics. Limits are
+the specification's, and the project's own rows are named. `doc/datasheet.md`
+gives the same figures with their minimum, typical and maximum, one table for
+each netlist source.
 
 | row (bench) | limit | tt / ss_cold / ff_hot | netlist | status |
 |---|---|---|---|---|
-| alias rejection at 1.9625 MHz, worst of 3 fixed-seed mismatch samples (`alias`) | >= 40 dB | 45.55 / 45.22 / 45.66 | extracted core | met |
-| the same, stretch | >= 45 dB | 45.55 / 45.22 / 45.66 | extracted core | met |
-| charge transfer to 0.1 %, worst slot (`settle`) | <= 80 ns | 63.37 / 67.95 / 61.01 | extracted core | met |
-| the same at ss, 1.62 V, 8 uA, 125 C (`settle`, project row) | <= 80 ns | 70.14 | extracted core | met |
-| the same at ss_cold, input common mode VCM - 0.15 V (`settle`, project row, C6) | <= 80 ns | 67.45 | extracted core | met |
-| the drawn core alone, its extraction as drawn (`settle`, `signoff/int1_core.toml`) | <= 80 ns | 62.86 / 67.95 / 61.01 | extracted as drawn | met |
-| OTA DC gain at VOCM (`ota`) | >= 60 dB | 69.91 / 69.04 / 70.72 | schematic | met |
-| OTA tail margin (`ota`, project rows; ss_cold also at input CM + 0.15 V) | >= 80 mV | 91.3 / 83.4 / 380; 83.2 | schematic | met |
-| phase margin, integration loop, worst slot (`loop`) | >= 55 deg | 83.7 / 83.1 / 82.8 | schematic | met |
-| phase margin, integrator 2 (`loop`) | >= 55 deg | 88.0 / 87.4 / 87.7 | schematic | met |
-| phase margin, CMFB (`loop`) | >= 45 deg | 108 / 94.3 / 107 | schematic | met |
+| alias rejection at 1.9625 MHz, worst of 3 fixed-seed mismatch samples, 100 ohm a side (`alias`) | >= 40 dB | 45.23 / 44.99 / 45.56 | extracted core | met |
+| the same, stretch | >= 45 dB | 45.23 / 44.99 / 45.56 | extracted core | missed once at ss_cold (`alias-stretch` pending) |
+| full scale: the differential input whose charge equals DAC1's (`fullscale`, project row) | 0.8 V +- 0.5 % | 0.7995 / 0.7962 / 0.7999 V | extracted core | met |
+| charge transfer to 0.1 %, worst slot (`settle`) | <= 80 ns | 64.70 / 68.25 / 62.63 | extracted core | met |
+| the same at ss, 1.62 V, 8 uA, 125 C (`settle`, project row) | <= 80 ns | 72.68 | extracted core | met |
+| the same at ss_cold, input common mode VCM + 0.15 V (`settle`, project row, C6) | <= 80 ns | 68.97 | extracted core | met |
+| the drawn core alone, its extraction as drawn (`settle`, `signoff/int1_core.toml`) | <= 80 ns | 64.74 / 68.97 / 62.63 | extracted as drawn | met |
+| OTA tail's least dynamic margin over the counted periods (`top`, project row) | >= 80 mV | 82.25 / 73.93 / 318.99 | extracted core | missed at ss_cold (pending) |
+| the same at ss_cold, input CM VCM + 0.15 V (`settle`, project row) | >= 80 mV | 101.26 | extracted core | met |
+| OTA DC gain at VOCM (`ota`) | >= 60 dB | 70.16 / 69.49 / 70.75 | schematic | met |
+| phase margin, integration loop, worst slot (`loop`) | >= 55 deg | 83.5 / 82.7 / 82.8 | schematic | met |
+| phase margin, integrator 2 (`loop`) | >= 55 deg | 87.8 / 87.1 / 87.6 | schematic | met |
+| phase margin, CMFB (`loop`) | >= 45 deg | 104.5 / 88.9 / 106.5 | schematic | met |
+| phase margin, VCMI buffer, worse of bare and with the switched plates (`loop`, project row) | >= 45 deg | 87.5 / 88.4 / 87.1 | schematic | met |
 | CMFB start-up from a rail (`ota`) | <= 8 periods | 4 / 6 / 4 | schematic | met |
-| SNDR, -6 dBFS at 10.1 kHz plus -20 dBFS at 1.9625 MHz, 2^16 periods (`model`) | >= 46 dB | 48.59 / 48.81 / 48.35 | model, block figures from the extracted core | met |
-| model's alias rejection against its transistor run (`model`) | <= 3 dB | 0.41 / 0.39 / 3.04 | model and extracted core | missed at ff_hot, pending |
-| ones density, 0.4 V diff DC, periods 9-72 (`top`) | 0.72..0.78 | 0.766 / 0.766 / 0.766 | extracted core | met |
-| total power, periods 9-72 (`top`) | <= 1.5 mW at tt | 1.043 | extracted core | met |
-| in-band noise, stretch (`noise`, estimate from .noise) | <= 100 uV | 91.3 / 72.4 / 88.1 | schematic | met |
-| switch Ron*C, worst (`switch`, project row) | <= 25 ns | 0.272 / 14.2 / 0.122 | schematic | met |
+| SNDR, -6 dBFS at 10.1 kHz plus -20 dBFS at 1.9625 MHz, 2^16 periods (`model`) | >= 46 dB | 47.73 / 48.09 / 48.31 | model, block figures from the extracted core | met |
+| model's alias rejection against its transistor run (`model`) | <= 3 dB | 0.20 / 1.63 / 1.40 | model and extracted core | met |
+| ones density, 0.4 V diff DC, periods 9-72 (`top`) | 0.72..0.78 | 0.750 / 0.766 / 0.750 (48 / 49 / 48 of 64) | extracted core | met |
+| total power, periods 9-72 (`top`) | <= 1.5 mW at tt | 1.046 | extracted core | met |
+| in-band noise, stretch (`noise`, estimate from .noise) | <= 100 uV | 90.9 / 71.8 / 88.1 | schematic | met |
+| switch Ron*C, worst (`switch`, project row) | <= 25 ns | 0.18 / 12.9 / 0.122 | schematic | met |
 | switch off, decades over its on resistance, worst (`switch`, project row, C4) | >= 3 | 5.99 / 4.48 / 4.88 | schematic | met |
 | nonov gaps, smallest / largest copy (`nonov`, project rows) | >= 2 ns | 3.71 / 4.50 / 3.47 (both copies) | schematic | met |
 | comparator errors and decision time (`comparator`, project rows) | 0, <= 20 ns | 0 and 1.20 / 2.25 / 0.91 ns | schematic | met |
-| kickback left on integrator 2 (`kick`, project row) | <= 100 uV | 1.72 / 2.49 / 1.78 | schematic | met |
+| kickback left on integrator 2 (`kick`, project row) | <= 100 uV | 1.79 / 2.18 / 1.78 | schematic | met |
 | clock generator phases through d_cosim (`cosim_check`, project row) | <= 1 ns | 1e-12 | logic | met |
 | clock generator's testbench around the model, failed checks (`clkgen_tb`, Icarus and Verilator) | 0 | 0 | logic | met |
 | reset test, unknown outputs (`clkgen_reset`, Icarus) | 0 | 0 | logic | met |
 | flow: routing and DRC violations (`flow`, sky130hd, slow and fast) | 0 | 0 | layout of the clock generator | met |
 | flow: worst setup / hold slack, 5 % derate (`flow`) | >= 0 ns | 46.18 / 0.110 | layout of the clock generator | met |
-| flow: phase skew of ph_t1..ph_t5, each loaded by one nonov first gate (`flow`, project row) | <= 20 ps | 10.4 (slow), 2.2 (fast) | layout of the clock generator | met |
+| flow: phase skew of ph_t1..ph_t5, each loaded by one nonov first gate (`flow`, project row) | <= 20 ps | 10.4 (slow) | layout of the clock generator | met |
 
-The CI run of commit 02e2195, on the core with DAC1 and Ci1 drawn in,
-VCMI lowered and integrator 2's input on `alias`, gives these figures (tt /
-ss_cold / ff_hot, extracted core unless named): full scale 0.7990 / 0.7962 /
-0.7999 V against 0.8 V within 0.5 % (`fullscale`); ones 48 / 49 / 49 of 64
-(`top`); the tail's least dynamic margin 73.93 mV at ss_cold against 80 mV,
-missed and pending (`top`), and 101.26 mV at ss_cold with the input common
-mode at VCM + 0.15 V (`settle`); alias rejection 44.99 to 46.03 dB over 9
-samples, the stretch row missed once at ss_cold (pending); model match 0.20
-to 1.63 dB, now met at every corner; SNDR 47.73 to 48.31 dB (`model`); VCMI
-buffer phase margin 87.1 to 88.4 deg (`loop`, schematic); settling 62.63 to
-68.25 ns; power 1.046 mW at tt. The table above still gives the figures of
-commit 1aee777. That CI run failed only on the pending row of the model
-match, which nothing failed under any more. The row is removed since, and
-CI has not run again.
-
-The model row missed at ff_hot stands in `signoff/pending` with its three
-recorded attempts (design notes). On the merged extraction at tt without
-mismatch, `alias` reads 45.82 dB (`signoff sim --samples 0`, outside CI), the
-figure of the model bench's own transistor run there.
+The misses stand in `signoff/pending` with their reasons: the tail margin
+at ss_cold with its three recorded attempts (design notes), and the stretch
+alias row's one sample under 45 dB. The planted faults (the OTA's cascode
+length, the two switches' PMOS gates, a clock generator slot, and the drawn
+core's extra unit) are each caught.
 
 Other figures: integrator 1's OTA draws 378 / 299 / 454 uA (k = 4) and the
 bias mirrors deliver 0.999 / 0.982 / 1.010 of IBIAS (`ota`, schematic, an
@@ -130,7 +121,7 @@ reads 47.49 dB against 45.95 dB at 100 ohm (tt, no mismatch, extracted,
 `make alias-1ohm` and `signoff sim --samples 0`, outside CI). The datasheet
 gives the model's curve between the two.
 
-Every row also holds at the four corner crossings (`doc/crossings.md`, run
+The rows of that round also held at the four corner crossings (`doc/crossings.md`, run
 on the second cut's schematic with the core's estimated wiring, before the
 extraction went into the benches), where one plan figure is missed: the
 OTA's gain at +-0.235 V a side falls to 52.9 dB at ff, 1.62 V, 125 C.

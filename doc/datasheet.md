@@ -31,7 +31,7 @@ common-mode feedback settles before the first conversion. Discard the bits
 of these four periods.
 
 Full scale is +-0.8 V differential, set by `refp - refn`. On the extracted
-core DAC1's charge equals that of a differential input of 0.7990 / 0.7962 /
+core DAC1's charge equals that of a differential input of 0.7995 / 0.7962 /
 0.7999 V at tt / ss_cold / ff_hot (`fullscale`, CI run of commit 02e2195). The offset is not
 trimmed and not specified.
 
