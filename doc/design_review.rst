@@ -264,7 +264,7 @@ capacitance-only extraction in the same bench.
      - medium
      - Cut the cost, not the rows.
      - README's CI time table
-     - open: 22,099 s of CPU (CI run of commit 02e2195) against about 9,500 s (``ci-cpu-time`` in the pending list)
+     - open: 17,478 s of CPU and 2 h 29 min 43 s of wall time with CI held to two cores (clean clone of commit 8fb1fe3), 22,099 s and 61 min 40 s on eight (commit 02e2195), against about 9,500 s and 120 minutes (``ci-cpu-time`` in the pending list)
    * - E1
      - A buffer on ph_t1 for DAC1 still loads branch 1's phase: even a
        buf_1 input costs 10 to 25 ps at ss, the whole skew row.
@@ -308,4 +308,4 @@ capacitance-only extraction in the same bench.
        64-period transient; the model-moving fault (the OTA's cascode
        length) aimed at the short ``ota`` bench.
      - README's CI time table
-     - open: nonov 40 MOSFETs (a piece of ``alias`` 35 % faster), the model's short DC run and the fault on ``ota`` are in, but CI took 22,232 s (CI run of commit 1aee777), above about 9,500 s (``ci-cpu-time`` in the pending list)
+     - open: nonov 40 MOSFETs (a piece of ``alias`` 35 % faster), the model's short DC run and the fault on ``ota`` are in, but CI held to two cores took 17,478 s of CPU and 2 h 29 min 43 s (clean clone of commit 8fb1fe3), above about 9,500 s (``ci-cpu-time`` in the pending list)

@@ -48,7 +48,10 @@ d = sign(v2); NTF (1 - z^-1)^2.
 ## Results
 
 Every figure below comes from the CI run of commit 02e2195 (`signoff run` of
-both configurations; the commits since change documents and tests only).
+both configurations), and again, digit for digit, from the CI run of commit
+8fb1fe3 held to two cores. The commits since change documents, tests,
+comments and the post scripts' interpolation; the post scripts of the last
+commit give the same figures from that run's `top` and `settle` outputs.
 Each cell gives tt / ss_cold / ff_hot: tt is 1.8 V, 27 C, 10 uA; ss_cold
 1.62 V, -40 C, 8 uA, caps high; ff_hot 1.98 V, 125 C, 12 uA, caps low.
 "Extracted core" means the drawn first integrator (the taps, DAC1 and Ci1 in
@@ -190,34 +193,39 @@ installs it), the sky130A kit under `$PDK_ROOT` with sky130_fd_sc_hd.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 02e2195 (this machine, 8 cores,
-`/usr/bin/time` of `.ci/run`) took 61 min 40 s of wall time and 22,099 s of CPU
-in all (commit 1aee777: 61 min 27 s, 22,232 s). The per-bench table below is
-that of commit 1aee777. That is above the budget of about 9,500 s that keeps CI inside its
-120 minutes on a machine of two cores with room (`ci-cpu-time` in
-`signoff/pending`, with its three recorded attempts). With up to eight runs
-side by side on this machine each run takes 2 to 2.5 times the CPU time that
-it takes with little beside it, so the same runs on two cores cost less: one
-`alias` run at tt took 1,001 s of CPU with four runs beside it, against
-1,188 to 1,452 s in CI.
+`.ci/run` on a clean clone of commit 8fb1fe3, held to two cores of this
+machine as a two-core machine would run it (`taskset -c 0,1`, so that
+`signoff` and the flow see two cores; `/usr/bin/time` of `.ci/run`), took
+2 h 29 min 43 s of wall time and 17,478 s of CPU. It gave the same figures,
+to the last digit, as the CI run of commit 02e2195 on all eight cores, which
+took 61 min 40 s and 22,099 s of CPU: eight runs side by side cost each run
+1.1 to 1.7 times its CPU time with two (`top` 2,008 to 2,232 s against 1,703
+to 1,976 s, the model's transistor alias run at tt 617 s against 370 s). Both are above the budget of about
+9,500 s, which keeps CI inside 120 minutes on two cores with room: on two
+cores CI does not fit its 120 minutes (`ci-cpu-time` in `signoff/pending`,
+with its recorded attempts).
 
-Each bench's cost in that run, as the wall time of its run folders, with up
-to eight runs side by side (single-threaded runs, so about their CPU time):
+Each bench's cost in the two-core run, as the wall time of its run folders
+(single-threaded runs, two at a time on two cores, so about their CPU time;
+the first `alias` runs shared the two cores with the drawn core's `settle`
+runs for their first minutes, which the folder times count), and the model
+bench's own CPU figures:
 
-| bench | runs | wall time a run | sum |
+| bench | runs | time a run | sum |
 |---|---|---|---|
-| `alias`, 3 samples at each of 3 corners | 9 | 1,126 to 1,292 s | 11,158 s |
-| `top`, the whole modulator, 72 periods | 3 | 1,948 to 2,166 s | 6,163 s |
-| `model`, its four transistor runs and the model | 3 | 897 to 987 s | 2,789 s |
-| `settle`, three corners and two project rows | 5 | 184 to 230 s | 1,057 s |
-| `settle` of `signoff/int1_core.toml`, the core as drawn | 3 | 478 to 511 s | 1,470 s |
-| `kick` | 3 | 98 to 117 s | 323 s |
-| `flow` (stock OpenROAD flow, one core) | 1 | 197 s | 197 s |
-| `nonov`, `ota`, `loop`, `noise`, `comparator`, `switch`, `cosim_check` | 22 | 1 to 49 s | 402 s |
-| `clkgen_tb`, `clkgen_reset` | 2 | 16 s, 0 s | 16 s |
-| planted faults: `ota` 3 runs, `switch` 6, `clkgen_tb` 1 | 10 | 2 to 27 s | 104 s |
+| `alias`, 3 samples at each of 3 corners, two 34.6 us transients each | 9 | 920 to 1,119 s | 8,880 s |
+| `top`, the whole modulator, 72 periods | 3 | 1,703 to 1,976 s | 5,417 s |
+| `model`: OTA, settling, taps, its transistor alias run (354 to 370 s), the Verilator build and the model runs | 3 | 548 to 588 s of CPU | 1,698 s |
+| `settle` of `signoff/int1_core.toml`, the core as drawn | 3 | 190 to 384 s | 929 s |
+| `settle`, three corners and two project rows | 5 | 99 to 134 s | 598 s |
+| `flow` (stock OpenROAD flow) | 4 folders | 114 to 123 s | 477 s |
+| `fullscale` | 3 | 60 to 80 s | 213 s |
+| `kick` | 3 | 62 to 65 s | 189 s |
+| `nonov`, `ota`, `loop`, `noise`, `comparator`, `switch`, `cosim_check` | 21 | 1 to 29 s | 205 s |
+| `clkgen_tb`, `clkgen_reset` | 2 | 15 s, 0 s | 15 s |
+| planted faults: `ota` 5 runs, `switch` 10, `clkgen_tb` 2, the drawn core's extra unit 1 | 18 | 0 to 32 s | 121 s |
 
-The model bench's own
-steps at tt in CI took 0.8 s for the OTA, 198.5 s for the settling run,
-132.2 s for the taps, 531.2 s for the transistor alias run, 16.2 s for the
-Verilator build and 21.5 s for the model runs, 900 s in all.
+The sum of the folder times, 18,742 s, is above the measured 17,478 s of
+CPU in all (which also holds the build and the tests), since the first runs
+shared the cores. Nine `alias` runs and three `top` runs are three quarters
+of it.

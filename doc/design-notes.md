@@ -581,6 +581,21 @@ no mismatch, both runs side by side); on a 6 us piece, Gear integration took
 187 s. None was taken. The settle bench and the model bench's settling deck
 now solve with KLU (152 s in place of 176 s for the model's deck at tt).
 
+**CI does not fit 120 minutes on two cores.** The earlier cause above (each
+run 2 to 2.5 times dearer with eight beside it) was an estimate from one run
+and was wrong. Held to two cores (`taskset -c 0,1`, clean clone of commit
+8fb1fe3), `.ci/run` took 17,478 s of CPU and 2 h 29 min 43 s of wall time,
+with figures equal to the eight-core run's; eight runs side by side cost
+each run only 1.1 to 1.7 times its two-core CPU time, so the two-core sum is
+close to the eight-core one. Cause: the nine `alias` runs (two 34.6 us
+transients each, about 40,000 time points) and the three `top` runs (72
+periods) are three quarters of the time, and both lengths are set by the
+rows: one cycle of the row's 31.25 kHz tone is 64 periods, and `top`'s row
+counts 64 periods after 8.
+Not mended: `ci-cpu-time` stays in the pending list. A cut needs fewer
+device evaluations a step (the eight nonov drivers are 320 of the alias
+bench's MOSFETs) or fewer time points at their edges.
+
 ## Source resistance and unit mismatch in the model
 
 **The model sampled an ideal source.** The model bench folded a 100 ohm lag
