@@ -93,52 +93,52 @@ def test_too_few_periods_fails():
     raise AssertionError("a run of 60 periods passed")
 
 
+def write_top(folder, rows, tail=""):
+    with open(os.path.join(folder, "top.txt"), "w") as f:
+        for r in rows:
+            f.write(" ".join("%.6e" % x for x in r) + "\n")
+        f.write(tail)
+
+
+def main_fails(folder, vdd, says):
+    """top_post's main on folder must exit naming says."""
+    os.environ["SIGNOFF_DIR"] = folder
+    if vdd is None:
+        os.environ.pop("SIGNOFF_VDD", None)
+    else:
+        os.environ["SIGNOFF_VDD"] = vdd
+    try:
+        top_post.main()
+    except SystemExit as err:
+        assert says in str(err), str(err)
+        return
+    raise AssertionError("top_post passed on %s" % folder)
+
+
 def test_missing_file_fails():
     folder = waves.folder("top_missing")
     path = os.path.join(folder, "top.txt")
     if os.path.exists(path):
         os.remove(path)
-    os.environ["SIGNOFF_DIR"] = folder
-    os.environ["SIGNOFF_VDD"] = "1.8"
-    try:
-        top_post.main()
-    except SystemExit as err:
-        assert "top.txt" in str(err)
-        return
-    raise AssertionError("a missing top.txt passed")
+    main_fails(folder, "1.8", "top.txt")
 
 
 def test_short_row_fails():
     folder = waves.folder("top_garbled")
-    rows = waves.top_columns([1, 0], periods=3)
-    with open(os.path.join(folder, "top.txt"), "w") as f:
-        for r in rows:
-            f.write(" ".join("%.6e" % x for x in r) + "\n")
-        f.write("1.5e-06 1.8 0\n")
-    os.environ["SIGNOFF_DIR"] = folder
-    os.environ["SIGNOFF_VDD"] = "1.8"
-    try:
-        top_post.main()
-    except SystemExit as err:
-        assert "columns" in str(err)
-        return
-    raise AssertionError("a garbled top.txt passed")
+    write_top(folder, waves.top_columns([1, 0], periods=3), "1.5e-06 1.8 0\n")
+    main_fails(folder, "1.8", "columns")
 
 
 def test_missing_supply_fails():
     folder = waves.folder("top_novdd")
-    rows = waves.top_columns([1, 0, 1, 1], periods=72)
-    with open(os.path.join(folder, "top.txt"), "w") as f:
-        for r in rows:
-            f.write(" ".join("%.6e" % x for x in r) + "\n")
-    os.environ["SIGNOFF_DIR"] = folder
-    os.environ.pop("SIGNOFF_VDD", None)
-    try:
-        top_post.main()
-    except SystemExit as err:
-        assert "SIGNOFF_VDD" in str(err)
-        return
-    raise AssertionError("a run without the corner's supply passed")
+    write_top(folder, waves.top_columns([1, 0, 1, 1], periods=72))
+    main_fails(folder, None, "SIGNOFF_VDD")
+
+
+def test_garbled_supply_fails():
+    folder = waves.folder("top_badvdd")
+    write_top(folder, waves.top_columns([1, 0, 1, 1], periods=72))
+    main_fails(folder, "1.8V", "SIGNOFF_VDD")
 
 
 def test_value_before_the_run_fails():
