@@ -6,6 +6,7 @@ import math
 import os
 import sys
 
+import columns
 from columns import ColumnError, read_rows
 
 T = 500e-9
@@ -48,16 +49,10 @@ def read(path):
 
 
 def sample(t, v, times):
-    out, i = [], 0
-    for ts in times:
-        while i + 1 < len(t) and t[i + 1] < ts:
-            i += 1
-        if i + 1 >= len(t) or t[0] > ts:
-            raise FitError("the run does not cover %g s" % ts)
-        t0, t1 = t[i], t[i + 1]
-        w = (ts - t0) / (t1 - t0) if t1 > t0 else 0.0
-        out.append(v[i] + w * (v[i + 1] - v[i]))
-    return out
+    try:
+        return columns.sample(t, v, times)
+    except ColumnError as err:
+        raise FitError(str(err))
 
 
 def solve(a, b):

@@ -1,4 +1,5 @@
 """Column reader for bench output."""
+import bisect
 import os
 
 
@@ -24,6 +25,22 @@ def read_rows(path, columns):
                 raise ColumnError("%s line %d has %d columns, %d expected" % (path, number, len(row), columns))
             rows.append(row)
     return rows
+
+
+def sample(t, v, times):
+    """v at each of times, linear between the run's points; each must lie inside the run."""
+    out = []
+    for ts in times:
+        i = bisect.bisect_left(t, ts)
+        if i == len(t) or (i == 0 and t[0] != ts):
+            raise ColumnError("the run does not cover %g s" % ts)
+        if t[i] == ts:
+            out.append(v[i])
+            continue
+        # t[i - 1] < ts < t[i]
+        w = (ts - t[i - 1]) / (t[i] - t[i - 1])
+        out.append(v[i - 1] + w * (v[i] - v[i - 1]))
+    return out
 
 
 def signoff_run(bench):

@@ -1,4 +1,5 @@
 """Integrator 1's tail margin and summing-node common mode."""
+from columns import ColumnError, sample
 
 
 class HeadroomError(Exception):
@@ -25,15 +26,10 @@ def tail_margin(t, vsd, vdsat, start, stop):
 
 def value_at(t, v, ts):
     """v at time ts, linear between the run's points; ts must lie inside the run."""
-    if not t or ts < t[0]:
-        raise HeadroomError("no point at %g s" % ts)
-    for i in range(1, len(t)):
-        if t[i] >= ts:
-            if t[i] == t[i - 1]:
-                return v[i]
-            w = (ts - t[i - 1]) / (t[i] - t[i - 1])
-            return v[i - 1] + w * (v[i] - v[i - 1])
-    raise HeadroomError("no point at %g s" % ts)
+    try:
+        return sample(t, v, [ts])[0]
+    except ColumnError as err:
+        raise HeadroomError(str(err))
 
 
 def sum_cm(t, cm, ends):

@@ -46,9 +46,11 @@ def measure(cols, vdd, out=print):
     def falls(k):
         return [t[i] for i in range(1, len(t)) if cols[i - 1][k] >= half > cols[i][k]]
 
+    columns = list(zip(*cols))
+
     def at(ts, k):
         try:
-            return headroom.value_at(t, [c[k] for c in cols], ts)
+            return headroom.value_at(t, columns[k], ts)
         except headroom.HeadroomError as err:
             raise MeasureError(str(err))
 
@@ -74,7 +76,7 @@ def measure(cols, vdd, out=print):
 
     # read the tail margin and the summing nodes' common mode over the counted periods
     try:
-        headroom.report(figures, out, t, [c[10] for c in cols], [c[11] for c in cols], [c[12] for c in cols],
+        headroom.report(figures, out, t, columns[10], columns[11], columns[12],
                         t0, t1, fs[FIRST_COUNTED - 1:PERIODS])
     except headroom.HeadroomError as err:
         raise MeasureError(str(err))

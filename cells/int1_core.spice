@@ -578,7 +578,7 @@ XCIn123 sumn outn sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 XCIn124 sumn outn sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 XCIn125 sumn outn sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 
-* reset: shorts held for four whole periods (2 us), so small switches do
+* reset: the shorts are held for four whole periods (2 us), so 2 and 4 um suffice
 XQSp sump rst vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQSn sumn rst vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQO outp outn rst rstb vdd vss tgate wn=4 wp=4

@@ -285,8 +285,9 @@ capacitance-only extraction in the same bench.
        every corner.
      - ``fullscale`` and ``top`` at every corner, extracted
      - closed: Ci1 is 125 units a side of the tap unit in a second 16 x 16
-       array with the same guards and dummies, so a1 follows the unit ratio
-       at every capacitor corner; full scale 0.7995 / 0.7962 / 0.7999 V and
+       array with the same guards and dummies, so a1 is a ratio of equal
+       units at every capacitor corner (by construction; a1 itself is not
+       printed); full scale 0.7995 / 0.7962 / 0.7999 V and
        ``top`` 48 / 49 / 48 ones of 64 (tt / ss_cold / ff_hot, extracted, CI
        run of commit 02e2195)
    * - E3

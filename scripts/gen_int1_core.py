@@ -182,7 +182,7 @@ def main(argv):
         units(add, "XCI%s" % s_name, summing, output, CI_UNITS)
 
     add("")
-    add("* reset: shorts held for four whole periods (2 us), so small switches do")
+    add("* reset: the shorts are held for four whole periods (2 us), so 2 and 4 um suffice")
     add(nfet("XQSp", "sump", "rst", "vcmi", 2))
     add(nfet("XQSn", "sumn", "rst", "vcmi", 2))
     add("XQO outp outn rst rstb vdd vss tgate wn=4 wp=4")

@@ -141,14 +141,19 @@ def test_garbled_supply_fails():
     main_fails(folder, "1.8V", "SIGNOFF_VDD")
 
 
-def test_value_before_the_run_fails():
-    try:
-        headroom.value_at([1e-9, 2e-9], [0.0, 1.0], 0.5e-9)
-    except headroom.HeadroomError:
-        return
-    raise AssertionError("a time before the run gave a value")
+def test_value_outside_the_run_fails():
+    for ts in (0.5e-9, 2.5e-9):
+        try:
+            headroom.value_at([1e-9, 2e-9], [0.0, 1.0], ts)
+        except headroom.HeadroomError:
+            continue
+        raise AssertionError("a time outside the run gave a value at %g s" % ts)
 
 
-def test_value_at_a_repeated_point():
-    assert headroom.value_at([1e-9, 2e-9, 2e-9, 3e-9], [0.0, 1.0, 2.0, 3.0], 2e-9) == 1.0
-    assert abs(headroom.value_at([1e-9, 2e-9, 2e-9, 3e-9], [0.0, 1.0, 2.0, 3.0], 2.5e-9) - 2.5) < 1e-12
+def test_value_at_the_run_ends_and_a_repeated_point():
+    t, v = [1e-9, 2e-9, 2e-9, 3e-9], [0.0, 1.0, 2.0, 3.0]
+    assert headroom.value_at(t, v, 1e-9) == 0.0
+    assert headroom.value_at(t, v, 3e-9) == 3.0
+    assert headroom.value_at(t, v, 2e-9) == 1.0
+    assert abs(headroom.value_at(t, v, 2.5e-9) - 2.5) < 1e-12
+    assert abs(headroom.value_at(t, v, 1.25e-9) - 0.25) < 1e-12
