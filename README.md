@@ -48,10 +48,9 @@ d = sign(v2); NTF (1 - z^-1)^2.
 ## Results
 
 Every figure below comes from the CI run of commit 02e2195 (`signoff run` of
-both configurations), and again, digit for digit, from the CI run of commit
-8fb1fe3 held to two cores. The commits since change documents, tests,
-comments and the post scripts' interpolation; the post scripts of the last
-commit give the same figures from that run's `top` and `settle` outputs.
+both configurations), and again, digit for digit, from the CI runs of commit
+8fb1fe3 held to two cores and of commit 4b2ac4d on all eight (71 min 10 s,
+27,250 s of CPU). The commit since changes this page only.
 Each cell gives tt / ss_cold / ff_hot: tt is 1.8 V, 27 C, 10 uA; ss_cold
 1.62 V, -40 C, 8 uA, caps high; ff_hot 1.98 V, 125 C, 12 uA, caps low.
 "Extracted core" means the drawn first integrator (the taps, DAC1 and Ci1 in
