@@ -1,7 +1,7 @@
 cosim_check: clkgen through d_cosim (Verilator), 8 periods after reset
 * The synchroniser releases at the CLK edge of 175 ns and the first period
-* starts at 225 ns. ph_rst falls with the rise of ph_t1 at 2225 ns, the
-* start of the fifth period, and the eighth period starts at 3725 ns.
+* starts at 225 ns. ph_rst falls with the rise of ph_t1 at 3225 ns, the
+* start of the seventh period, and the eighth period starts at 3725 ns.
 * Every time is the 50 % crossing of {vdd}.
 
 .include $ROOT/cells/clkgen_cosim.spice
@@ -12,7 +12,7 @@ cosim_check: clkgen through d_cosim (Verilator), 8 periods after reset
 * rst_n starts low, so Verilator sees no falling edge of it: every output
 * stays 0 until the first CLK edge (25 ns) applies the reset state.
 Vdd  vdd   0 {vdd}
-Vclk clk   0 PULSE(0 {vdd} 25n 10p 10p 24.99n 50n)
+Vclk clk   0 PULSE(0 {vdd} 25n 1n 1n 24n 50n)
 Vrst rst_n 0 PWL(0 0 100n 0 100.3n {vdd})
 Xcg clk rst_n ph_t1 ph_t2 ph_t3 ph_t4 ph_t5 ph_i2 ph_cmp ph_cm ph_fs ph_rst ph_d1 vdd 0
 +   clkgen_cosim
@@ -44,7 +44,7 @@ Xcg clk rst_n ph_t1 ph_t2 ph_t3 ph_t4 ph_t5 ph_i2 ph_cmp ph_cm ph_fs ph_rst ph_d
 
 * reset edges
 .meas tran rstf_s when v(ph_rst)={vdd/2} fall=1
-.meas tran t1p5_s when v(ph_t1)={vdd/2} rise=1 td=2200n
+.meas tran t1p7_s when v(ph_t1)={vdd/2} rise=1 td=3200n
 .meas tran t1f_s  when v(ph_t1)={vdd/2} rise=1
 .meas tran rstr_s when v(ph_rst)={vdd/2} rise=1
 
@@ -69,7 +69,7 @@ Xcg clk rst_n ph_t1 ph_t2 ph_t3 ph_t4 ph_t5 ph_i2 ph_cmp ph_cm ph_fs ph_rst ph_d
 .meas tran d1_rise_ns  param='1e9*(d1r_s-tr1_s)'
 .meas tran d1_fall_ns  param='1e9*(d1f_s-tr1_s)'
 .meas tran rst_fall_ns param='rstf_s*1e9'
-.meas tran rst_fall_from_t1_ns param='1e9*(rstf_s-t1p5_s)'
+.meas tran rst_fall_from_t1_ns param='1e9*(rstf_s-t1p7_s)'
 .meas tran t1_first_ns param='t1f_s*1e9'
 .meas tran rst_rise_ns param='rstr_s*1e9'
 

@@ -1,4 +1,6 @@
 """Integrator 1's tail margin and summing-node common mode."""
+import bisect
+
 from columns import ColumnError, sample
 
 
@@ -51,6 +53,29 @@ def peak_cm(t, cm, start, stop):
     if not inside:
         raise HeadroomError("no point between %g and %g s" % (start, stop))
     return max(inside)
+
+
+def settled_from(values, tolerance):
+    """First position (from 1) from which every value stays within tolerance of the last."""
+    if not values:
+        raise HeadroomError("no values")
+    first = len(values)
+    for i in range(len(values) - 1, -1, -1):
+        if abs(values[i] - values[-1]) > tolerance:
+            break
+        first = i + 1
+    return first
+
+
+def period_least(t, v, edges):
+    """Least value of v between each pair of neighbouring edges."""
+    least = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = v[bisect.bisect_right(t, start):bisect.bisect_right(t, stop)]
+        if not inside:
+            raise HeadroomError("no point between %g and %g s" % (start, stop))
+        least.append(min(inside))
+    return least
 
 
 def report(figures, out, t, vsd, vdsat, cm, start, stop, ends):

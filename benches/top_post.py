@@ -7,7 +7,11 @@ import headroom
 from columns import ColumnError, read_rows
 
 PERIODS = 72
+T = 500e-9
 FIRST_COUNTED = 9
+
+# a common mode within this of its last period's value is settled
+CM_SETTLED = 0.010
 
 
 class MeasureError(Exception):
@@ -48,6 +52,9 @@ def measure(cols, vdd, out=print):
 
     columns = list(zip(*cols))
 
+    def sample_all(ts, k):
+        return [at(x, k) for x in ts]
+
     def at(ts, k):
         try:
             return headroom.value_at(t, columns[k], ts)
@@ -57,6 +64,7 @@ def measure(cols, vdd, out=print):
     # count the periods and read dout at each rise of fs
     fs = rises(2)
     put("periods_seen", len(fs), "%d")
+    put("points_per_period", len(t) * T / (t[-1] - t[0]), "%.0f")
     if len(fs) < PERIODS:
         raise MeasureError("only %d rises of fs, %d needed" % (len(fs), PERIODS))
     bits = [1 if at(fs[p - 1] + 5e-9, 1) > half else 0 for p in range(FIRST_COUNTED, PERIODS + 1)]
@@ -80,6 +88,28 @@ def measure(cols, vdd, out=print):
                         t0, t1, fs[FIRST_COUNTED - 1:PERIODS])
     except headroom.HeadroomError as err:
         raise MeasureError(str(err))
+
+    # tabulate the common modes at each period's end
+    ends = fs[:PERIODS]
+    v1_cm = [0.5 * (a + b) for a, b in zip(sample_all(ends, 4), sample_all(ends, 5))]
+    v2_cm = [0.5 * (a + b) for a, b in zip(sample_all(ends, 6), sample_all(ends, 7))]
+    sum_cm = sample_all(ends, 12)
+    margin = [a - b for a, b in zip(columns[10], columns[11])]
+    try:
+        margins = headroom.period_least(t, margin, [t[0]] + ends)
+    except headroom.HeadroomError as err:
+        raise MeasureError(str(err))
+    out("period  v1_cm_v  v2_cm_v  sum_cm_mv  least_tail_margin_mv")
+    for p in range(PERIODS):
+        out("%6d  %7.4f  %7.4f  %9.2f  %20.2f" % (p + 1, v1_cm[p], v2_cm[p], sum_cm[p] * 1e3, margins[p] * 1e3))
+
+    # find the first period from which each common mode stays settled
+    settled = []
+    for name, values in (("v1_cm", v1_cm), ("v2_cm", v2_cm), ("sum_cm", sum_cm)):
+        period = headroom.settled_from(values, CM_SETTLED)
+        settled.append(period)
+        put("%s_settled_period" % name, period, "%d")
+    put("cm_settled_period", max(settled), "%d")
 
     # find the least time from int2's transfer end to a change of d
     changes = rises(8) + falls(8)

@@ -5,7 +5,9 @@ module clkgen (
   output logic [10:0] ph
 );
 
-  localparam int unsigned RESET_PERIODS = 4;
+  // Six reset periods: the output common mode settles from a rail on the
+  // circuit's own load during them, with the CMFB refresh running.
+  localparam int unsigned RESET_PERIODS = 6;
 
   // Synchronise the reset release
   logic rst_meta_n, rst_sync_n;
@@ -21,7 +23,7 @@ module clkgen (
   end
 
   // Slot and reset-period counters
-  // A slot of 10 to 15 wraps to s0, and a period count above four stays done.
+  // A slot of 10 to 15 wraps to s0, and a period count past the reset stays done.
   logic [3:0] slot, slot_next;
   logic [2:0] periods, periods_next;
   logic       wrap;
@@ -59,7 +61,7 @@ module clkgen (
   //   6    ph_cmp    .  .  .  .  .  1  1  1  .  .
   //   7    ph_cm     .  .  .  .  .  .  1  1  1  .
   //   8    ph_fs     1  1  1  1  .  .  .  .  .  1
-  //   9    ph_rst   high in reset and four whole periods after it
+  //   9    ph_rst   high in reset and six whole periods after it
   //   10   ph_d1    as ph_t1
   // ph_cm rises at s6 with branch 4's transfer and falls at s9, never at
   // s5, because connecting the refresh capacitors in mid-transfer (s7) left

@@ -4,7 +4,7 @@
 module clkgen_tb;
 
   localparam real CLK_PERIOD = 50.0;
-  localparam int  RESET_PERIODS = 4;
+  localparam int  RESET_PERIODS = 6;
   localparam int  DENSITY_PERIODS = 64;
   localparam real VIN = 0.4;
   localparam real DENSITY = 0.75;

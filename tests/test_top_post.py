@@ -75,6 +75,52 @@ def test_sum_cm_before_the_counted_periods_is_not_counted():
     assert abs(figures["sum_cm_peak_mv"] - 1.0) < 0.01, figures["sum_cm_peak_mv"]
 
 
+def test_settled_periods_known():
+    # v1 settles from period 6 on (waves' period 5), v2 from 12, the summing nodes from 3
+    figures = measure(waves.top_columns([1, 0], v1cm=lambda p: 0.7 + 0.02 * max(0, 5 - p),
+                                        v2cm=lambda p: 0.75 if p >= 11 else 0.9,
+                                        cm=lambda p: 0.005 if p >= 2 else 0.05))
+    assert figures["v1_cm_settled_period"] == 6, figures["v1_cm_settled_period"]
+    assert figures["v2_cm_settled_period"] == 12, figures["v2_cm_settled_period"]
+    assert figures["sum_cm_settled_period"] == 3, figures["sum_cm_settled_period"]
+    assert figures["cm_settled_period"] == 12, figures["cm_settled_period"]
+
+
+def test_settled_period_late_excursion_counts():
+    # an excursion of 11 mV in period 40 leaves the common mode unsettled until 41
+    figures = measure(waves.top_columns([1, 0], v1cm=lambda p: 0.811 if p == 39 else 0.8))
+    assert figures["v1_cm_settled_period"] == 41, figures["v1_cm_settled_period"]
+    figures = measure(waves.top_columns([1, 0], v1cm=lambda p: 0.809 if p == 39 else 0.8))
+    assert figures["v1_cm_settled_period"] == 1, figures["v1_cm_settled_period"]
+
+
+def test_settled_period_of_a_falling_and_a_rising_approach():
+    for sign in (1, -1):
+        figures = measure(waves.top_columns([1, 0], cm=lambda p: sign * 0.1 * 0.5 ** p))
+        # 0.1 * 0.5**p > 0.010 up to p = 3, so settled from period 5
+        assert figures["sum_cm_settled_period"] == 5, (sign, figures["sum_cm_settled_period"])
+
+
+def test_period_least_margin_known():
+    lines = []
+    measure_lines = lambda line: lines.append(line)
+    top_post.measure(waves.top_columns([1, 0], dips=[(3.1e-6, 0.04, 5e-9)]), 1.8, out=measure_lines)
+    table = {int(l.split()[0]): l.split() for l in lines if l.split() and l.split()[0].isdigit()}
+    assert len(table) == 72, len(table)
+    # the dip at 3.1 us falls in period 7 (3.0 to 3.45 us, fs rising at 3.45 us)
+    assert abs(float(table[7][4]) - 65.0) < 0.01, table[7]
+    assert abs(float(table[8][4]) - 105.0) < 0.01, table[8]
+    assert abs(float(table[7][1]) - 0.8) < 1e-4, table[7]
+
+
+def test_settled_from_empty_fails():
+    try:
+        headroom.settled_from([], 0.01)
+    except headroom.HeadroomError:
+        return
+    raise AssertionError("no values gave a settled period")
+
+
 def test_zero_vdsat_fails():
     try:
         measure(waves.top_columns([1, 0], vdsat=0.0))

@@ -96,12 +96,13 @@ def folder(name):
 
 
 def top_columns(pattern, idd=-0.5e-3, vdd=1.8, early_change_period=None, periods=73, dt=1e-9,
-                vsd=0.2, vdsat=0.095, dips=(), cm=None):
+                vsd=0.2, vdsat=0.095, dips=(), cm=None, v1cm=None, v2cm=None):
     """Columns of the top bench: fs rises 50 ns before each period's end, dout
     follows pattern from there, d changes 50 ns after int2's transfer ends
     (30 ns in early_change_period). The tail's Vsd is vsd less each (time,
     volts, width) dip, its Vdsat is fixed, and the summing nodes' common mode
-    is cm(p) in period p (from 0), or 0."""
+    is cm(p) in period p (from 0), or 0; the integrators' output common modes
+    are v1cm(p) and v2cm(p), or 0.8 V, with 0.2 and 0.1 V differential."""
     rows = []
     steps = int(periods * T / dt)
     for i in range(steps):
@@ -115,5 +116,8 @@ def top_columns(pattern, idd=-0.5e-3, vdd=1.8, early_change_period=None, periods
         change_at = 230e-9 if p == early_change_period else 250e-9
         d = vdd * ((p + (1 if into >= change_at else 0)) % 2)
         tail = vsd - sum(depth for start, depth, width in dips if start <= x < start + width)
-        rows.append([x, dout, fs, idd, 0.9, 0.7, 0.85, 0.75, d, ti, tail, vdsat, cm(p) if cm else 0.0])
+        c1 = v1cm(p) if v1cm else 0.8
+        c2 = v2cm(p) if v2cm else 0.8
+        rows.append([x, dout, fs, idd, c1 + 0.1, c1 - 0.1, c2 + 0.05, c2 - 0.05, d, ti, tail, vdsat,
+                     cm(p) if cm else 0.0])
     return rows
