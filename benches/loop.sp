@@ -1,11 +1,10 @@
 loop: phase margin of the integration-phase loops (integrator 1 per slot, integrator 2, CMFB)
-* Each loop is broken by a differential voltage injection between the summing
-* node and the OTA's gate. The gate side is about 20 times the impedance of
-* the summing side, so T reads about 5 % high and its phase by under 3 deg.
-* The summing nodes and the CMFB's control node take their DC through 1 GH
-* inductors from servo sources (review R9), so for AC they touch only
-* capacitors and gates.
-.param nbr=38 ncs2=1 cmon=0
+* Breaks: differential injection between summing node and OTA gate (T about
+* 5 % high, under 3 deg); the CMFB at its gates, driven from ground.
+* DC: servo sources through 1 GH inductors; AC sees only capacitors and gates.
+* Loads: each slot in transfer; the branch's left plates, shorted p to n,
+* float in common mode. Parasitics from the drawn core's extraction at tt.
+.param nbr=38 cl=703f csum=296f ncs2=1 cmon=0 cmbrk=0
 Vdd vdd 0 {vdd}
 Ibias vdd ibias {ibias}
 Xb ibias vcmi vocm ib1 ib2 vdd 0 bias
@@ -16,22 +15,38 @@ Vcmsb cmsb 0 {cmon*vdd}
 * ---------------- integrator 1
 Xa inp inn outp outn ctla cnom ib1 vdd 0 ota_amp k=4
 Xc outp outn ctlc cnom cm cmb cms cmsb vocm vdd 0 ota_cmfb
-Vctl ctla ctlc dc 0 ac 0
+* CMFB break: ctla is driven from ground at ctlc's DC (cmbrk=1), or follows
+* ctlc (cmbrk=0); ctlc carries the driven gates' replica (Cgrep)
+Vctl ctla ctlx dc 0 ac 0
+Bctl ctlx 0 v='cmbrk*v(cflt) + (1-cmbrk)*v(ctlc)'
+Lcf ctlc cflt 1e9
+Ccf cflt 0 1e9
 Vinjp inp sump dc 0 ac 0.5
 Vinjn inn sumn dc 0 ac 0.5 180
-* Ci1, and the slot's branch (slot 1 with DAC1's 25 Cu)
+* Ci1, 125 Cu a side
 XCip outn sump sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=125
 XCin outp sumn sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=125
-XCbp sump 0 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m={nbr}
-XCbn sumn 0 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m={nbr}
-* summing-node parasitic, estimate
-CPp sump 0 0.2p
-CPn sumn 0 0.2p
-* Cs2 in slots 3 to 5, and wiring
-XC2p outp 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m={10*ncs2+1e-3}
-XC2n outn 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m={10*ncs2+1e-3}
-CWp outp 0 0.2p
-CWn outn 0 0.2p
+* the slot's branch (slot 1: branch 1 and DAC1), p and n to the shorted left plates
+XCbp sump lft sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m={nbr}
+XCbn sumn lft sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m={nbr}
+* left plates' own: plates, wiring, input and shorting switches (both sides)
+CLft lft 0 {cl}
+Vlft lftdc 0 {vcm}
+Llft lftdc lft 1e9
+* summing node: right plates, wiring and every switch on it
+CPp sump 0 {csum}
+CPn sumn 0 {csum}
+* integrator 2's input on v1: Cs2 tracks v1 in slots 3 to 5 (ncs2=1);
+* in slots 1 and 2 it transfers, its left plates shorted and off v1
+.include $ROOT/cells/int2.spice
+Xi2in outp outn i2t i2tb i2s i2sb i2s vcmi vcmi vcmi vdd 0 int2_input
+Vi2t i2t 0 {vdd-ncs2*vdd}
+Vi2tb i2tb 0 {ncs2*vdd}
+Vi2s i2s 0 {ncs2*vdd}
+Vi2sb i2sb 0 {vdd-ncs2*vdd}
+* output wiring (extraction)
+CWp outp 0 0.43p
+CWn outn 0 0.43p
 * the CMFB's controlled gates, 8 of them (cg_ctl_ff)
 Cgrep ctlc 0 180f
 * DC servos
@@ -86,7 +101,7 @@ save all
 let pmv = vector(5)
 let ugv = vector(5)
 let nbrs = vector(5)
-let pmc = vector(2)
+let ugc = vector(6)
 let pmb = vector(2)
 let ugb = vector(2)
 let m = 0
@@ -96,11 +111,24 @@ let nbrs[1] = 16
 let nbrs[2] = 31
 let nbrs[3] = 16
 let nbrs[4] = 13
+* per slot: left-plate node and summing node (extraction, tt; within 2 % at
+* the corners); CMFB states: slot and refresh
+compose cls values 703e-15 207e-15 373e-15 210e-15 195e-15
+compose csums values 296e-15 226e-15 251e-15 226e-15 224e-15
+compose cslot values 0 1 2 3 4 4
+compose ccm values 0 0 0 1 1 0
+let pmc = vector(6)
+let pmlow = vector(4)
+let pmhigh = vector(2)
 set plots_ok = 0
 let k = 0
 while k < 5
   let nb = nbrs[k]
+  let clk = cls[k]
+  let csk = csums[k]
   alterparam nbr = $&nb
+  alterparam cl = $&clk
+  alterparam csum = $&csk
   if k >= 2
     alterparam ncs2 = 1
   else
@@ -156,21 +184,34 @@ if fu2 > 0
 else
   echo "ERROR: int2 loop gain never crossed 0 dB"
 end
-* CMFB loop: AC on ctl, no differential injection
-alter vinjp ac = 0
-alter vinjn ac = 0
-alter vctl ac = 1
-while j < 2
-  alterparam nbr = 38
-  alterparam ncs2 = 0
-  alterparam cmon = $&j
+* CMFB loop: AC on ctl, no differential injection, each slot's load and
+* refresh state: refresh connected in slots 4 and 5 (s6 to s8), not in
+* slots 1 to 3 nor in slot 5's last 50 ns
+while j < 6
+  let ks = cslot[j]
+  let nb = nbrs[ks]
+  let clk = cls[ks]
+  let csk = csums[ks]
+  let c2 = 0
+  if ks >= 2
+    let c2 = 1
+  end
+  let cmj = ccm[j]
+  alterparam nbr = $&nb
+  alterparam cl = $&clk
+  alterparam csum = $&csk
+  alterparam ncs2 = $&c2
+  alterparam cmon = $&cmj
+  alterparam cmbrk = 1
   reset
   alter vinjp ac = 0
   alter vinjn ac = 0
   alter vctl ac = 1
   op
-  let cg_ctl_ff = 1e15*8*@m.xa.xmp11a1.msky130_fd_pr__pfet_01v8[cgg]
-  print cg_ctl_ff
+  if j = 0
+    let cg_ctl_ff = 1e15*8*@m.xa.xmp11a1.msky130_fd_pr__pfet_01v8[cgg]
+    print cg_ctl_ff
+  end
   ac dec 40 1k 2g
   let tc = -v(ctlc)/v(ctla)
   let tcdb = db(tc)
@@ -180,7 +221,7 @@ while j < 2
   if fuc > 0
     meas ac phc find tcph at=fuc
     let pmc[j] = 180 + phc
-    print fuc
+    let ugc[j] = fuc/1e6
   else
     echo "ERROR: CMFB loop gain never crossed 0 dB"
     let pmc[j] = -999
@@ -188,15 +229,30 @@ while j < 2
   let j = j + 1
 end
 let pm_cmfb_deg = vecmin(pmc)
-let pm_cmfb_cmlow_deg = pmc[0]
-let pm_cmfb_cmhigh_deg = pmc[1]
+let pm_cmfb_s1_deg = pmc[0]
+let pm_cmfb_s2_deg = pmc[1]
+let pm_cmfb_s3_deg = pmc[2]
+let pm_cmfb_s4_deg = pmc[3]
+let pm_cmfb_s5_deg = pmc[4]
+let pm_cmfb_s5off_deg = pmc[5]
+let pmlow[0] = pmc[0]
+let pmlow[1] = pmc[1]
+let pmlow[2] = pmc[2]
+let pmlow[3] = pmc[5]
+let pmhigh[0] = pmc[3]
+let pmhigh[1] = pmc[4]
+let pm_cmfb_cmlow_deg = vecmin(pmlow)
+let pm_cmfb_cmhigh_deg = vecmin(pmhigh)
+let ugf_cmfb_mhz = vecmax(ugc)
 if pm_cmfb_deg > -900
-  print pm_cmfb_deg pm_cmfb_cmlow_deg pm_cmfb_cmhigh_deg
+  print pm_cmfb_deg pm_cmfb_cmlow_deg pm_cmfb_cmhigh_deg ugf_cmfb_mhz
+  print pm_cmfb_s1_deg pm_cmfb_s2_deg pm_cmfb_s3_deg pm_cmfb_s4_deg pm_cmfb_s5_deg pm_cmfb_s5off_deg
 end
 
 * VCMI buffer: decoupling alone, then with the switched plates
 while m < 2
   alterparam vbload = $&m
+  alterparam cmbrk = 0
   reset
   alter vinjp ac = 0
   alter vinjn ac = 0
