@@ -1,7 +1,7 @@
 ota: open-loop gain, GBW, operating point, CMFB settling and start-up of the integrator OTA
 * A: open loop on 3.2 pF a side, both loops closed at DC only (servos, 1 GH)
 * B: the cell in integrator 1's network, ph_cm running, ctl from either rail,
-*    reset for four periods, then released
+*    reset for six periods, as the clock generator holds it, then released
 * C: as B from the low rail, supply and IBIAS ramped from 0 V in 1 us
 .param vin_cm_offset=0 sum_cm_share=0.001
 Vdd vdd 0 {vdd}
@@ -65,8 +65,8 @@ Xb4 ibias4 vcmi4 vocm4 ib14 ib24 vdd 0 bias
 XMd4 ib24 ib24 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=2.9 as=4.35 pd=21.16 ps=31.74
 X4 s4n s4p o4p o4n cm cmb cms cmsb vocm4 ib14 vdd 0 ota k=4
 Xn4 o4p o4n s4p s4n rst rstb vcmi4 vcm vdd 0 i1net
-Vrst rst 0 pwl(0 {vdd} 2u {vdd} 2.0002u 0)
-Vrstb rstb 0 pwl(0 0 2u 0 2.0002u {vdd})
+Vrst rst 0 pwl(0 {vdd} 3u {vdd} 3.0002u 0)
+Vrstb rstb 0 pwl(0 0 3u 0 3.0002u {vdd})
 Vcm cm 0 pulse(0 {vdd} 300n 0.2n 0.2n 149.6n 500n)
 Vcmb cmb 0 pulse({vdd} 0 300n 0.2n 0.2n 149.6n 500n)
 * precharge pair, 2 ns clear of the connect pair on each side
@@ -178,12 +178,12 @@ while k <= 16
 end
 meas tran cm2_end find cm2 at=7.998u
 meas tran cm4_end find cm4 at=7.998u
-meas tran cm2_rst find cm2 at=1.998u
-meas tran cm4_rst find cm4 at=1.998u
-meas tran s2max max sum2 from=2u to=8u
-meas tran s2min min sum2 from=2u to=8u
-meas tran s4max max sum4 from=2u to=8u
-meas tran s4min min sum4 from=2u to=8u
+meas tran cm2_rst find cm2 at=2.998u
+meas tran cm4_rst find cm4 at=2.998u
+meas tran s2max max sum2 from=3u to=8u
+meas tran s2min min sum2 from=3u to=8u
+meas tran s4max max sum4 from=3u to=8u
+meas tran s4min min sum4 from=3u to=8u
 meas tran ctl2 find v(x2.ctl) at=7.998u
 meas tran cnom2 find v(x2.ctlnom) at=7.998u
 let cmfb_final_err_mv = 1000*cm2_end

@@ -74,7 +74,7 @@ XRP2 rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * integrator 1 with DAC1 in its array
 Xi1 inp inn t1 t1b s1 s1b se1 t2 t2b s2 s2b se2 t3 t3b s3 s3b se3
 + t4 t4b s4 s4b se4 t5 t5b s5 s5b se5 rst rstb cm cmb cms cmsb sum1p sum1n v1p v1n
-+ vcmi vocm ib1 vdd vss td tdb sd sdb sed d db refp refn int1_core
++ vcmi vocm ib1 vdd vss td tdb sd sdb sed d db refp refn vcm int1_core
 
 * integrator 2 and DAC2
 Xi2 v1p v1n ti tib si sib sei rst rstb cm cmb cms cmsb sum2p sum2n v2p v2n vcmi vocm ib2 vdd vss int2

@@ -3,7 +3,7 @@
 .subckt int1_core
 + inp inn t1 t1b s1 s1b se1 t2 t2b s2 s2b se2 t3 t3b s3 s3b se3 t4 t4b s4 s4b
 + se4 t5 t5b s5 s5b se5 rst rstb cm cmb cms cmsb sump sumn outp outn vcmi vocm
-+ ib vdd vss td tdb sd sdb sed d db refp refn
++ ib vdd vss td tdb sd sdb sed d db refp refn vcm
 
 * The five branches' switches are sized a unit: 1.6/2.4 um input TG (n/p), 0.24 um
 * early switch, 0.4 um transfer switch and 0.3 um left-plate short for each
@@ -270,6 +270,13 @@ XDNPpN refp hn ldp vss sky130_fd_pr__nfet_01v8 w=19.75 l=0.15 ad=2.864 as=4.296 
 XDNPpP refp hnb ldp refp sky130_fd_pr__pfet_01v8 w=150 l=0.15 ad=21.75 as=23.2 pd=158.7 ps=169.28
 * transfer, left plates shorted
 XDTL ldp ldn td tdb vdd vss tgate wn=14.81 wp=14.81
+* Hold the shorted left plates at VCM in transfer. The references' midpoint
+* is VCM, so only the precharge switches' injected charge flows, and the
+* summing nodes' common mode is pulled to VCMI through DAC1 every period;
+* with the plates floating it climbed 53 mV over VCMI at tt. The switches
+* carry common-mode charge only, which 1 um settles in a few ns.
+XDVp ldp td vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDVn ldn td vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * right plates
 XDEp rdp sed vcmi vss sky130_fd_pr__nfet_01v8 w=5.93 l=0.15 ad=0.86 as=1.72 pd=6.51 ps=13.02
 XDTp rdp td sump vss sky130_fd_pr__nfet_01v8 w=9.88 l=0.15 ad=1.433 as=2.865 pd=10.46 ps=20.92

@@ -43,6 +43,9 @@ OTA_K = 4
 # drew 120 and 150 um when asked for 40 fingers of 3.95 um and 30 of 5.27 um.
 W_REFP_P = 150
 
+# DAC1's left plates to VCM in transfer, um
+W_VCM = 1
+
 
 def fmt(x):
     return ("%.3f" % x).rstrip("0").rstrip(".")
@@ -122,6 +125,13 @@ def dac(add):
     add(pfet("XDNPpP", "refp", "hnb", "ldp", "refp", W_REFP_P))
     add("* transfer, left plates shorted")
     add("XDTL ldp ldn td tdb vdd vss tgate wn=%s wp=%s" % (fmt(w_short), fmt(w_short)))
+    add("* Hold the shorted left plates at VCM in transfer. The references' midpoint")
+    add("* is VCM, so only the precharge switches' injected charge flows, and the")
+    add("* summing nodes' common mode is pulled to VCMI through DAC1 every period;")
+    add("* with the plates floating it climbed 53 mV over VCMI at tt. The switches")
+    add("* carry common-mode charge only, which 1 um settles in a few ns.")
+    add(nfet("XDVp", "ldp", "td", "vcm", W_VCM))
+    add(nfet("XDVn", "ldn", "td", "vcm", W_VCM))
     add("* right plates")
     for side in "pn":
         add(nfet("XDE%s" % side, "rd%s" % side, "sed", "vcmi", w_early))
@@ -144,7 +154,7 @@ def main(argv):
         ports += ["t%d" % k, "t%db" % k, "s%d" % k, "s%db" % k, "se%d" % k]
     ports += ["rst", "rstb", "cm", "cmb", "cms", "cmsb", "sump", "sumn", "outp", "outn",
               "vcmi", "vocm", "ib", "vdd", "vss"]
-    ports += ["td", "tdb", "sd", "sdb", "sed", "d", "db", "refp", "refn"]
+    ports += ["td", "tdb", "sd", "sdb", "sed", "d", "db", "refp", "refn", "vcm"]
     add(".subckt int1_core")
     line = "+"
     for p in ports:

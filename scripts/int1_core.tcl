@@ -404,9 +404,9 @@ set branches {
 }
 
 # DAC1's switches as {w nf}: precharge, its PMOS on REFP, short, early,
-# transfer, gate drivers n and p, gating
+# transfer, gate drivers n and p, gating, left plates to VCM
 set dac_sizes {pre {19.75 5} well {150 30} short {14.82 3} early {5.94 2}
-    transfer {9.88 2} drive_n {3.95 1} drive_p {7.9 2} gate {1 1}}
+    transfer {9.88 2} drive_n {3.95 1} drive_p {7.9 2} gate {1 1} vcm {1 1}}
 proc dac_size {key} { global dac_sizes; dict get $dac_sizes $key }
 
 set x_label -14.0
@@ -431,7 +431,9 @@ set input_order {5p 1n 4p 2n 3n 3p 2p 4n 1p 5n}
 set n_row [list \
     [list XDPNp n {*}[dac_size pre] refn ldp hp m2 m2 m2] \
     [list XDNPpN n {*}[dac_size pre] refp ldp hn m2 m2 m2] \
-    [list XDTL n {*}[dac_size short] ldp ldn td m2 m2 m2]]
+    [list XDTL n {*}[dac_size short] ldp ldn td m2 m2 m2] \
+    [list XDVp n {*}[dac_size vcm] vcm ldp td m2 m2 m2] \
+    [list XDVn n {*}[dac_size vcm] vcm ldn td m2 m2 m2]]
 set p_row [list \
     [list XDNPpP p {*}[dac_size well] refp ldp hnb.top m2 m4 m2 "" refp] \
     [list XDPPnP p {*}[dac_size well] refp ldn hpb.top m2 m4 m2 "" refp] \
@@ -480,7 +482,7 @@ lappend p_row \
 # in the p row, which reach the upper channel, are NET.top until then
 set l_nets {}
 foreach net $input_order { lappend l_nets l$net }
-lappend l_nets ldp ldn inp inn
+lappend l_nets ldp ldn inp inn vcm
 set st_nets {s1 s2 s3 s4 s5 t1 t2 t3 t4 t5 td refp refn x1 x2 sd d db hp hn hpb0 hnb0 hpb hnb}
 set top_nets {s1b s2b s3b s4b s5b t1b t2b t3b t4b t5b tdb sdb sd.top d.top db.top hp.top hn.top hpb0.top hnb0.top hpb.top hnb.top}
 set joined {sd d db hp hn hpb0 hnb0 hpb hnb}
@@ -492,7 +494,7 @@ foreach {net x} $row_pin_x { if {[lsearch $st_nets $net] >= 0} { lappend n_up_x 
 set rail_p [expr {$rail_n + 8.3 + [llength $st_nets]}]
 set p_end [switch_row $p_row -50.0 $rail_p $n_up_x 1]
 set x_join [expr {max($n_end, $p_end) + 1.0}]
-channel $l_nets [expr {$rail_n - 0.5}] {inp inn} $x_label
+channel $l_nets [expr {$rail_n - 0.5}] {inp inn vcm} $x_label
 foreach k {1 2 3 4 5} { pin t$k tap [x_t $k] 0 }
 pin td tap [x_t 6] 0
 set x $x_join
