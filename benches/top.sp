@@ -52,11 +52,14 @@ XMtr trd trg trs trs sky130_fd_pr__pfet_01v8 w=20 l=1 ad=2.9 as=4.35 pd=21.16 ps
 + v(vdd) v(xdut.xi1.xota_xa_cs) v(xdut.sum1p) v(xdut.sum1n) v(xdut.vcmi) @m.xmtr.msky130_fd_pr__pfet_01v8[vdsat]
 
 * 72 periods
+* A 5 ns largest step cut the points from 1,268 to 1,184 a period against 2 ns,
+* with the tail margin, the summing nodes' common mode and the power within
+* 0.02 mV, 0.02 mV and 0.0002 mW, and the same ones density.
 .control
 set wr_singlescale
 set wr_vecnames
 echo "top: 72 periods from a bad start"
-tran 1n 36.2u 0 2n
+tran 1n 36.2u 0 5n
 let tail_vsd = v(vdd) - v(xdut.xi1.xota_xa_cs)
 let tail_vdsat = @m.xmtr.msky130_fd_pr__pfet_01v8[vdsat]
 let sum_cm = (v(xdut.sum1p) + v(xdut.sum1n))/2 - v(xdut.vcmi)
