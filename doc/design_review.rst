@@ -4,7 +4,9 @@ Design review
 Every fault that the design reviews found, with the run that shows it and
 where it stands. R1 to R15 come from the review of the plan, S1 to S3 from the
 second review of the plan, C1 to C9 from reading the first cut, D1 to D7
-from the review of the drawn core, and E1 to E4 from the review of revision 4. Severity
+from the review of the drawn core, E1 to E4 from the review of revision 4,
+F1 to F8 from the review of the whole landing, and G1 to G4 from the review
+of revision 5. Severity
 is high where a binding row fails without the fix, medium where a figure
 reads wrong or a check is missing, and low where only a margin is affected.
 Figures name their bench, corner and netlist. "Schematic" means the schematic
@@ -310,3 +312,107 @@ capacitance-only extraction in the same bench.
        length) aimed at the short ``ota`` bench.
      - README's CI time table
      - open: nonov 40 MOSFETs (a piece of ``alias`` 35 % faster), the model's short DC run and the fault on ``ota`` are in, but CI held to two cores took 17,478 s of CPU and 2 h 29 min 43 s (clean clone of commit 8fb1fe3), above about 9,500 s (``ci-cpu-time`` in the pending list)
+   * - F1
+     - The summing nodes' common mode is not settled in the counted periods
+       and drifts: at ss_cold v1's output common mode swings 0.755 to
+       0.822 V until period 24 and the least tail margin, 72.7 to 73.9 mV,
+       falls in periods 7 to 9; at tt and ff_hot the summing nodes climb to
+       55 and 88 mV above VCMI.
+     - high
+     - Reset lasts six periods with the CMFB refresh running; DAC1's
+       shorted left plates are held at VCM in transfer, which drains the
+       precharge switches' injected charge and pulls the summing nodes'
+       common mode to VCMI every period; the CMFB's capacitors and switches
+       scale with the OTA's k.
+     - ``top`` prints each period's common modes and the first settled
+       period; rows ``ota_tail_margin`` and ``ota_tail_margin_input_cm``
+     - XXXF1
+   * - F2
+     - The slot-4 kick on the CMFB's control node is capacitive: ctlnom has
+       about 15 fF and no decoupling, and ``ib`` meets the tail's moving
+       drain.
+     - medium
+     - ctlnom and ``ib`` decoupled to VDD inside the OTA, their tracks
+       moved away from the phase lines and outputs, the CMFB's capacitors
+       over a quiet shield.
+     - a copy of ``settle`` at ss_cold saving ctl, ctlnom and ``ib``; the
+       extraction's coupling on those nets
+     - XXXF2
+   * - F3
+     - The input-common-mode tail margin row was read from ``settle``,
+       which never reaches the running modulator's common mode.
+     - medium
+     - The row reads ``top`` at ss_cold with the input common mode 0.15 V
+       above VCM.
+     - row ``ota_tail_margin_input_cm``
+     - XXXF3
+   * - F4
+     - The CMFB's loop and start-up benches loaded the outputs' common mode
+       about four times too heavily, and the loop was broken between two
+       equal gate capacitances, which read the margin 30 to 60 deg high.
+     - medium
+     - ``loop`` puts each slot's branch on one floating left-plate node with
+       its extracted capacitance and breaks the CMFB loop from a
+       ground-referenced source; ``ota`` starts the cell up inside
+       integrator 1's network from either rail.
+     - ``loop`` row ``cmfb_phase_margin``, ``ota`` row ``cmfb_startup``,
+       every corner
+     - XXXF4
+   * - F5
+     - The model held its unit capacitance, sampling instants, DAC1 and
+       integrator 2 at ideal values.
+     - medium
+     - The model bench measures each parameter at its corner.
+     - ``model`` row ``model_alias_match``; ``doc/model-records.md``
+     - XXXF5
+   * - F6
+     - The rejection falls under 40 dB at 1 kOhm a side, since each branch
+       samples with a different capacitance on the input.
+     - high
+     - Padding dummies beside branches 2, 3 and 4.
+     - ``alias`` at the datasheet's largest source; the model's curve
+     - open, not built: ``padded-input`` in the pending list
+   * - F7
+     - The specification's rounded taps give away 16.6 dB of the technique.
+     - low
+     - A second build with taps 15 : 19 : 36 : 19 : 15 from the same
+       generator, held by its own rows.
+     - ``signoff/int1_core_fine.toml``, ``alias_fine``
+     - open, not built: ``int1_core_fine`` and ``digsieve_fine`` in the
+       pending list
+   * - F8
+     - ``.options bypass=1`` moves v1 at the period ends by up to 569 uV.
+     - medium
+     - Never set bypass; keep KLU; count ``top``'s time points before and
+       after any change to its clock path.
+     - ``top`` prints ``points_per_period``
+     - XXXF8
+   * - G1
+     - The second build's every-corner rows would go unjudged.
+     - medium
+     - Its whole sign-off as a make target outside CI, recorded with its
+       failures; CI holds its drawn core and ``alias_fine``.
+     - the make target's report; the CI rows
+     - open, not built: ``digsieve_fine`` in the pending list
+   * - G2
+     - Revision 5's benches put CI at 35 to 49 minutes.
+     - medium
+     - ``top`` first: a pad's 1 ns clock edges and a 5 ns largest step;
+       the second build's long runs outside CI.
+     - README's table of each bench's CPU time and the wall time of an idle
+       clean-clone run
+     - XXXG2
+   * - G3
+     - A sinc3 alone at the band's Nyquist rate folds unrejected images
+       into the band.
+     - high
+     - The datasheet gives each rate's bandwidths and image band; R = 12.
+     - ``sinc3_tb``'s image figures
+     - open, not built: ``sinc3`` in the pending list
+   * - G4
+     - Words after reset and after a rate change are wrong but strobed.
+     - high
+     - The decimator restarts on a rate change and on leaving reset;
+       ``valid`` rises on the third word.
+     - ``sinc3_tb``, ``sinc3_reset``
+     - open, not built: ``sinc3`` in the pending list
