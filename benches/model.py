@@ -22,6 +22,18 @@ WINDOW = 100e-9
 # Source resistances a side at which the model prints its rejection
 SOURCE_CURVE_OHM = [1, 10, 30, 100]
 
+# Capacitance run on the core's extraction: one AC point, each net driven in turn
+CAP_HZ = 1e6
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+SIDES = ("p", "n")
+
+# Integrator 2's amplifier: its own bias output and copy count
+OTA2_IB = "ib2"
+OTA2_K = 1
+
+# Sampling instants: at most this far from the phase edge
+INSTANT_MAX = 2e-9
+
 # Taps run: DC levels either side of VCM, fitted after the release period
 TAPS_VDC = 0.3
 TAPS_PERIODS = 2
@@ -85,9 +97,12 @@ def deck_params(lines, names):
 
 
 def alias_source():
-    """The alias bench's phase skews (s) and source resistance a side (ohm)."""
-    values = deck_params(template("alias.sp"), ["d1", "d2", "d3", "d4", "d5", "rsrc"])
-    return [values["d%d" % k] for k in range(1, 6)], values["rsrc"]
+    """The alias bench's source resistance a side (ohm).
+
+    Its phase skews need not be read: they are in the instants that the
+    transistor run measures.
+    """
+    return deck_params(template("alias.sp"), ["rsrc"])["rsrc"]
 
 
 def circuit_lines(lines, stop):
@@ -106,10 +121,20 @@ def head(title, header, netlist):
     return [title, ".include %s" % header, ".include %s" % netlist]
 
 
-def ota_deck(header, netlist):
-    """Circuit A of the ota bench: bias and integrator 1's amplifier, open loop."""
+def ota_deck(header, netlist, bias=None, copies=None):
+    """Circuit A of the ota bench: bias and integrator 1's amplifier, open loop.
+
+    With bias and copies, the amplifier takes that bias output and copy count:
+    integrator 2's amplifier is the same cell at k = 1 on ib2.
+    """
     lines = head("model: OTA open-loop DC gain", header, netlist)
-    lines += circuit_lines(template("ota.sp"), "* --- B")
+    circuit = circuit_lines(template("ota.sp"), "* --- B")
+    if bias is not None:
+        found = [i for i, line in enumerate(circuit) if line.startswith("Xa ")]
+        if len(found) != 1 or not circuit[found[0]].endswith(" ib1 vdda 0 ota_amp k=4"):
+            raise BenchError("ota.sp: circuit A's amplifier line is not the expected one")
+        circuit[found[0]] = circuit[found[0]][:-len(" ib1 vdda 0 ota_amp k=4")] + " %s vdda 0 ota_amp k=%d" % (bias, copies)
+    lines += circuit
     lines += [".control", "set num_threads=1", "op", "ac dec 10 10 1k", "let gdb = db(v(outp)-v(outn))",
               "let gain_db = gdb[0]", "print gain_db", "echo \"ota_done = 1\"", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -142,6 +167,132 @@ def front_lines(header, netlist, title, dc):
     if dc and found != 2:
         raise BenchError("alias.sp: %d of the two input sources found" % found)
     return lines
+
+
+def subckt_body(text, name):
+    """The element lines of one .subckt of a netlist, continuation lines joined."""
+    body, inside, found, last = [], False, False, None
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if inside and last is not None:
+                body[last] += " " + line[1:].strip()
+            continue
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == name:
+            if found:
+                raise BenchError("the netlist defines %s twice" % name)
+            inside, found, last = True, True, None
+        elif inside and keyword == ".ends":
+            inside = False
+        elif inside:
+            body.append(line)
+            last = len(body) - 1
+    if not found:
+        raise BenchError("the netlist has no .subckt %s" % name)
+    if inside:
+        raise BenchError(".subckt %s has no .ends" % name)
+    return body
+
+
+def capacitors(body):
+    """The capacitors of a subckt body as (net, net, element text after the nets).
+
+    Only MIM units and plain capacitors are taken; a capacitor of any other
+    model is refused, since the run would leave it out.
+    """
+    found = []
+    for line in body:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "c":
+            if len(words) != 4:
+                raise BenchError("capacitor line not understood: %r" % line)
+            number(words[3])
+            found.append((words[1], words[2], words[3]))
+        elif kind == "x":
+            plain = [w for w in words[1:] if "=" not in w]
+            if plain and "cap" in plain[-1].lower():
+                if plain[-1] != MIM_MODEL or len(plain) != 3:
+                    raise BenchError("capacitor line not understood: %r" % line)
+                found.append((plain[0], plain[1], " ".join([MIM_MODEL] + [w for w in words[1:] if "=" in w])))
+    if not found:
+        raise BenchError("the core holds no capacitor")
+    return found
+
+
+def cap_nets():
+    """The nets that the capacitance run drives, each with the nets whose coupling it reads."""
+    driven = []
+    for side in SIDES:
+        for k in range(1, 6):
+            driven.append(("l%d%s" % (k, side), ["r%d%s" % (k, side)]))
+        driven.append(("ld%s" % side, ["rd%s" % side]))
+        driven.append(("out%s" % side, ["sum%s" % side]))
+    return driven
+
+
+def cap_deck(header, caps):
+    """The core's capacitors alone, every net held at 0 V by its own source; one AC point a driven net.
+
+    A net's whole capacitance is the current of its own source, a coupling the
+    current of the other net's source. Nets are renamed n0, n1, ... so that
+    any extracted name serves.
+    """
+    nets = sorted(set(n for a, b, _ in caps for n in (a, b)))
+    index = {net: i for i, net in enumerate(nets)}
+    missing = sorted(set(n for d, reads in cap_nets() for n in [d] + reads) - set(nets))
+    if missing:
+        raise BenchError("the core has no net %s" % ", ".join(missing))
+    lines = ["model: capacitance of the core's units, plates, DAC1 and Ci1", ".include %s" % header]
+    for i, (a, b, rest) in enumerate(caps):
+        if a != b:
+            lines.append("%s%d n%d n%d %s" % ("X" if rest.startswith(MIM_MODEL) else "C", i, index[a], index[b], rest))
+    lines += ["V%d n%d 0 dc 0 ac 0" % (i, i) for i in range(len(nets))]
+    lines += [".control", "set num_threads=1"]
+    omega = "(2*pi*%g)" % CAP_HZ
+    for net, reads in cap_nets():
+        source = "v%d" % index[net]
+        lines += ["alter %s acmag=1" % source, "ac lin 1 %g %g" % (CAP_HZ, CAP_HZ),
+                  "let c_%s = -imag(i(%s))/%s" % (net, source, omega)]
+        for other in reads:
+            lines.append("let c_%s_%s = imag(i(v%d))/%s" % (net, other, index[other], omega))
+        lines += ["print c_%s %s" % (net, " ".join("c_%s_%s" % (net, o) for o in reads)),
+                  "alter %s acmag=0" % source]
+    lines += ["echo \"caps_done = 1\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def core_capacitance(output, out=print):
+    """Unit with its edge, each branch's input-side plate, DAC1 and Ci1 from the capacitance run.
+
+    Returns unit_ff, [plate_ff of branches 1 to 5] (one side, the mean of the
+    two), cdac1 and ci1 in units.
+    """
+    value = {}
+    for net, reads in cap_nets():
+        value[net] = printed(output, "c_%s" % net)
+        for other in reads:
+            value[net, other] = printed(output, "c_%s_%s" % (net, other))
+    for key, c in value.items():
+        if not 0 < c < 1e-10:
+            raise BenchError("capacitance %s reads %g F" % (key, c))
+
+    # Take the unit as the taps' mean, each side
+    taps = sum(value["l%d%s" % (k, s), "r%d%s" % (k, s)] for k in range(1, 6) for s in SIDES)
+    unit = taps / (2 * sum(abs(c) for c in TAPS_IDEAL))
+    plates = [sum(value["l%d%s" % (k, s)] for s in SIDES) / 2 for k in range(1, 6)]
+    cdac1 = sum(value["ld%s" % s, "rd%s" % s] for s in SIDES) / 2 / unit
+    ci1 = sum(value["out%s" % s, "sum%s" % s] for s in SIDES) / 2 / unit
+    out("unit_ff = %.3f" % (unit * 1e15))
+    for k, c in enumerate(plates, start=1):
+        out("plate%d_ff = %.2f" % (k, c * 1e15))
+    out("cdac1_units = %.4f" % cdac1)
+    out("ci1_units = %.4f" % ci1)
+    return unit * 1e15, [c * 1e15 for c in plates], cdac1, ci1
 
 
 def taps_deck(header, netlist):
@@ -294,6 +445,45 @@ def alias_gain(t, v, freq, amp):
     return abs(phasor) / amp
 
 
+def sampling_instants(t, v, freq, signs, out=print):
+    """Each branch's sampling instant after its phase edge, from its slot's step at a known frequency.
+
+    Branch k (from 0) samples x(t_n + k T/5 + d_k) with its signed tap, so the
+    phasor of its slot's step, against the fit's period starts t_n, turns by
+    w (k T/5 + d_k) from the tap's sign: d_k is that angle, less w k T/5, over w.
+    """
+    if len(signs) != 5 or any(s not in (-1, 1) for s in signs):
+        raise BenchError("tap signs %r" % (signs,))
+    w = 2 * math.pi * freq
+    rows = slot_steps(t, v, alias_fit.PERIODS)
+    instants = []
+    for k in range(5):
+        try:
+            _, _, phasor, rms, _ = alias_fit.fit([row[k] for row in rows], freq)
+        except alias_fit.FitError as err:
+            raise BenchError(str(err))
+        if abs(phasor) == 0:
+            raise BenchError("slot %d carries no tone" % (k + 1))
+        if rms / abs(phasor) > alias_fit.RESID_RATIO_MAX:
+            raise BenchError("slot %d's fit leaves %.3f of its step unexplained" % (k + 1, rms / abs(phasor)))
+        instant = cmath.phase(phasor * signs[k] * cmath.exp(-1j * w * k * T / 5)) / w
+        if abs(instant) > INSTANT_MAX:
+            raise BenchError("branch %d samples %.3g ns from its phase edge" % (k + 1, instant * 1e9))
+        out("instant%d_ps = %.2f" % (k + 1, instant * 1e12))
+        instants.append(instant)
+    return instants
+
+
+def source_lags(plates_ff, ohm):
+    """Each branch's lag behind the source: ohm times the plates on the input at its instant.
+
+    Branch k samples while branch k - 1 is still in its transfer, off the input.
+    """
+    if len(plates_ff) != 5:
+        raise BenchError("%d plates" % len(plates_ff))
+    return [ohm * sum(c for j, c in enumerate(plates_ff) if j != (k + 4) % 5) * 1e-15 for k in range(5)]
+
+
 def period_gain(records, freq, amp):
     """Gain of the model's per-period step of v1 at a known frequency."""
     v1 = [r[2] for r in records]
@@ -402,7 +592,7 @@ def run_model(binary, folder, name, periods, options):
     return records
 
 
-def model_taps(coefficients, gain_linear, residuals):
+def model_taps(coefficients, gain_linear, residuals, ci1=CI1_UNITS, cdac1=CDAC1_UNITS):
     """Model taps in Cu that give the measured slot coefficients through the model's own transfer.
 
     The measured coefficient already carries the finite gain and the unsettled
@@ -410,19 +600,49 @@ def model_taps(coefficients, gain_linear, residuals):
     """
     result = []
     for k, c in enumerate(coefficients):
-        cs = abs(c) * CI1_UNITS + (CDAC1_UNITS if k == 0 else 0.0)
-        held = CI1_UNITS * (1.0 + 1.0 / gain_linear)
+        cs = abs(c) * ci1 + (cdac1 if k == 0 else 0.0)
+        held = ci1 * (1.0 + 1.0 / gain_linear)
         result.append(c * (held + cs / gain_linear) / (1.0 - residuals[k]))
     return result
 
 
-def model_options(tap_units, gain_linear, effective_taus, skews, source_ohm):
-    """The model's plusargs: the measured figures, the bench's skews and its source."""
-    options = {"gain1": gain_linear, "gain2": gain_linear, "rsrc_ohm": source_ohm}
+def model_skews(instants, plates_ff, source_ohm):
+    """Each branch's skew in the model: its measured instant with the source's lag at the bench's source
+    added back, since the model lags each sample by the source itself."""
+    return [d + lag for d, lag in zip(instants, source_lags(plates_ff, source_ohm))]
+
+
+def corner_reference(header):
+    """REFP - REFN of the corner, from the levels that signoff's header sets."""
+    try:
+        lines = open(header).read().splitlines()
+    except OSError as err:
+        raise BenchError("cannot read %s: %s" % (header, err))
+    levels = deck_params(lines, ["vrefp", "vrefn"])
+    reference = levels["vrefp"] - levels["vrefn"]
+    if reference <= 0:
+        raise BenchError("REFP - REFN is %g V" % reference)
+    return reference
+
+
+def model_options(tap_units, gains, effective_taus, skews, source_ohm, capacitance, reference):
+    """The model's plusargs: the measured figures, the corner's reference and the bench's source.
+
+    gains: integrator 1's and integrator 2's amplifier gains (V/V);
+    capacitance: (unit_ff, plates_ff, cdac1, ci1) from the core's extraction.
+    """
+    unit_ff, plates_ff, cdac1, ci1 = capacitance
+    options = {"gain1": gains[0], "gain2": gains[1], "rsrc_ohm": source_ohm, "unit_ff": unit_ff,
+               "cdac1": cdac1, "ci1": ci1, "vref": reference}
+
+    # Integrator 2's Cs2, DAC2 and Ci2 keep 10, 4 and 16: one undrawn 3.7 um unit, so no corner moves their ratios
+    # The comparator's offset stays 0: the loop shapes it as its own noise, away from the band and the alias tap
+    # Unit mismatch stays 0: the model's records draw it, and this bench compares one nominal core
     for k in range(5):
         options["tap%d" % (k + 1)] = tap_units[k]
         options["tau%d_ns" % (k + 1)] = effective_taus[k] * 1e9
         options["skew%d_ns" % (k + 1)] = skews[k] * 1e9
+        options["plate%d_ff" % (k + 1)] = plates_ff[k]
     return options
 
 
@@ -455,39 +675,60 @@ def main():
     try:
         print("model: corner %s, netlist %s" % (corner, netlist), flush=True)
 
-        # Measure the OTA's gain
-        print("model: run 1 of 4: OTA gain (ota bench, circuit A)", flush=True)
+        # Measure the core's capacitors
+        print("model: run 1 of 6: capacitance of the core's units, plates, DAC1 and Ci1 (extraction, AC)", flush=True)
+        try:
+            text = open(netlist).read()
+        except OSError as err:
+            raise BenchError("cannot read %s: %s" % (netlist, err))
+        caps = capacitors(subckt_body(text, "int1_core"))
+        output = timed("caps", lambda: run_ngspice(folder, "caps", cap_deck(header, caps), "caps_done"))
+        capacitance = core_capacitance(output)
+        unit_ff, plates_ff, cdac1, ci1 = capacitance
+
+        # Measure both amplifiers' gains
+        print("model: run 2 of 6: integrator 1's OTA gain (ota bench, circuit A)", flush=True)
         output = timed("ota", lambda: run_ngspice(folder, "ota", ota_deck(header, netlist), "ota_done"))
         gain_db = printed(output, "gain_db")
         print("gain_db = %.2f" % gain_db, flush=True)
-        gain_linear = 10 ** (gain_db / 20)
+        print("model: run 3 of 6: integrator 2's OTA gain (circuit A at k = %d on %s)" % (OTA2_K, OTA2_IB), flush=True)
+        output = timed("ota2", lambda: run_ngspice(folder, "ota2", ota_deck(header, netlist, OTA2_IB, OTA2_K),
+                                                   "ota_done"))
+        gain2_db = printed(output, "gain_db")
+        print("gain2_db = %.2f" % gain2_db, flush=True)
+        gains = (10 ** (gain_db / 20), 10 ** (gain2_db / 20))
 
         # Measure each slot's settling
-        print("model: run 2 of 4: settling of the five slots (settle bench's circuit)", flush=True)
+        print("model: run 4 of 6: settling of the five slots (settle bench's circuit)", flush=True)
         timed("settle", lambda: run_ngspice(folder, "settle", settle_deck(header, netlist), "settle_done"))
         settled = settling(*read_wave(os.path.join(folder, "settle.txt")))
 
         # Measure the taps at DC
-        print("model: run 3 of 4: taps from two DC levels of +-%g V (alias bench's circuit)" % TAPS_VDC, flush=True)
+        print("model: run 5 of 6: taps from two DC levels of +-%g V (alias bench's circuit)" % TAPS_VDC, flush=True)
         timed("taps", lambda: run_ngspice(folder, "taps", taps_deck(header, netlist), "taps_done"))
         positive = slot_steps(*read_wave(os.path.join(folder, "taps_p.txt")), TAPS_PERIODS)
         negative = slot_steps(*read_wave(os.path.join(folder, "taps_n.txt")), TAPS_PERIODS)
         coefficients, gain_in = taps(positive, negative, TAPS_VDC)
 
         # Run the transistors at 1.9625 MHz
-        print("model: run 4 of 4: transistor alias run, 64 periods at 1.9625 MHz", flush=True)
+        print("model: run 6 of 6: transistor alias run, 64 periods at 1.9625 MHz", flush=True)
         timed("alias", lambda: run_ngspice(folder, "alias", alias_deck(header, netlist), "alias_done"))
         t, v = read_wave(os.path.join(folder, "alias_al.txt"))
         gain_al = alias_gain(t, v, ALIAS_HZ, 0.4)
         alias_tr_db = 20 * math.log10(gain_in / gain_al)
         print("alias_tr_db = %.3f" % alias_tr_db, flush=True)
 
+        # Measure each branch's sampling instant in the same run
+        instants = sampling_instants(t, v, ALIAS_HZ, [1 if c > 0 else -1 for c in coefficients])
+
         # Build the model and set its figures
         print("model: building the model with Verilator", flush=True)
         binary = timed("build", lambda: build_model(folder))
-        tap_units = model_taps(coefficients, gain_linear, [s[1] for s in settled])
-        skews, source_ohm = alias_source()
-        options = model_options(tap_units, gain_linear, [s[2] for s in settled], skews, source_ohm)
+        tap_units = model_taps(coefficients, gains[0], [s[1] for s in settled], ci1, cdac1)
+        source_ohm = alias_source()
+        skews = model_skews(instants, plates_ff, source_ohm)
+        options = model_options(tap_units, gains, [s[2] for s in settled], skews, source_ohm, capacitance,
+                                corner_reference(header))
         print("model: figures " + " ".join("%s=%.12g" % kv for kv in options.items()), flush=True)
 
         # Measure the model's alias rejection at the bench's source, then across sources

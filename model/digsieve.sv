@@ -34,6 +34,7 @@ module digsieve_model (
   real vref, cmp_offset, dac1_on;
   real rsrc_ohm, unit_ff, unit_sigma;
   integer seed;
+  real plate [5];
   real lag [5];
 
   function automatic real plusarg(input string name, input real fallback);
@@ -83,6 +84,9 @@ module digsieve_model (
     unit_sigma = plusarg("unit_sigma", 0.0);
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
 
+    // Input-side plate of each branch, fF a side: its units unless measured
+    for (int k = 0; k < 5; k++) plate[k] = plusarg($sformatf("plate%0d_ff", k + 1), units(k) * unit_ff);
+
     // Draw the unit errors
     if (unit_sigma > 0.0) begin
       for (int k = 0; k < 5; k++) tap[k] *= drawn_scale(units(k));
@@ -94,13 +98,13 @@ module digsieve_model (
     // Lag each sampling instant by the source
     // Branch k samples while branch k-1 is still off the input, so the source
     // drives the plates of every other branch through rsrc_ohm, and the
-    // sample follows the source by rsrc_ohm x connected x unit_ff. The unit
-    // is the drawn one with its plate edge; ohm x fF is 1e-6 ns.
+    // sample follows the source by rsrc_ohm x the connected plates. A plate
+    // is its units with their edge and its wiring; ohm x fF is 1e-6 ns.
     for (int k = 0; k < 5; k++) begin
-      int connected;
-      connected = 0;
-      for (int j = 0; j < 5; j++) if (j != (k + 4) % 5) connected += units(j);
-      lag[k] = rsrc_ohm * connected * unit_ff * 1.0e-6;
+      real connected;
+      connected = 0.0;
+      for (int j = 0; j < 5; j++) if (j != (k + 4) % 5) connected += plate[j];
+      lag[k] = rsrc_ohm * connected * 1.0e-6;
     end
   end
 

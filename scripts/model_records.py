@@ -251,10 +251,15 @@ def spectrum(options, source):
                           options=options, source=source))
 
 
+def ideal_taps(options):
+    """The figures that place each sample in time (instants and plates), without those of the taps and amplifiers."""
+    return {k: v for k, v in options.items() if k.startswith("skew") or k.startswith("plate") or k == "unit_ff"}
+
+
 def source_curve(options, source, low, high):
     """The model's rejection across the source resistance, with the figures and with ideal taps."""
     exe = binary()
-    ideal = {k: v for k, v in options.items() if k.startswith("skew")}
+    ideal = ideal_taps(options)
     points = []
     for ohm in SOURCE_OHM:
         value, _ = model.model_rejection(exe, OUT, dict(options, rsrc_ohm=ohm), "source")
@@ -290,10 +295,16 @@ def doc(transistor):
     at_alias = min(band["points"], key=lambda p: abs(p["freq"] - model.ALIAS_HZ))
     meaning = {
         "gain1": "integrator 1's OTA DC gain (V/V), ota bench circuit A",
-        "gain2": "integrator 2's OTA DC gain, taken equal to integrator 1's",
+        "gain2": "integrator 2's OTA DC gain (V/V), ota bench circuit A at k = 1 on ib2",
         "tap": "branch tap in Cu, from the DC taps run, with the model's own gain and residual divided out",
         "tau": "time constant that leaves the measured residual after the 100 ns transfer",
-        "skew": "sampling instant after the phase edge: the alias bench's skew of that phase",
+        "skew": "sampling instant after the phase edge, from the phase of the branch's step in the transistor "
+                "alias run, with the source's lag at the bench's source added back",
+        "plate": "input-side plate of the branch, fF a side: its units, their edge and its wiring, extracted core",
+        "unit_ff": "tap unit with its edge (fF), mean of the taps on the extracted core",
+        "cdac1": "DAC1 in tap units, extracted core",
+        "ci1": "Ci1 in tap units, extracted core",
+        "vref": "REFP - REFN of the corner (V)",
         "rsrc_ohm": "source resistance a side, the alias bench's",
     }
     lines = [
@@ -309,8 +320,8 @@ def doc(transistor):
         "",
         "## Parameters",
         "",
-        "Parameters not listed keep the model's ideal values (Ci1 125 Cu, DAC1 25 Cu, full scale 0.8 V,",
-        "integrator 2 at 10, 4 and 16 of its unit, no comparator offset).",
+        "Parameters not listed keep the model's ideal values (integrator 2 at 10, 4 and 16 of its unit,",
+        "no comparator offset).",
         "",
         "| parameter | value | what it is |",
         "|---|---|---|",
@@ -347,8 +358,9 @@ def doc(transistor):
         "",
         "The source drives every branch that is on the input when a branch samples. Branch k samples while",
         "branch k - 1 is still in its transfer, so the input carries 76, 76, 73, 58 and 73 units at the five",
-        "instants, and each sample follows the source by R_s times that capacitance (60 fF a unit). The model",
-        "runs with the tt figures and the alias bench's skews, and with ideal taps and the same skews.",
+        "instants, and each sample follows the source by R_s times the plates on the input, as the model",
+        "bench measured them on the extracted core. The model runs with the tt figures, and with ideal taps",
+        "and the same instants and plates.",
         "The transistor points are the alias bench at tt (extracted core, no mismatch).",
         "",
         "| source a side (ohm) | model, tt figures (dB) | model, ideal taps (dB) |",

@@ -179,11 +179,38 @@ def test_model_taps_undo_gain_and_residual():
     assert finite[0] > ideal[0] > 0 and finite[1] < ideal[1] < 0
 
 
-def test_model_options_carry_the_source_and_skews():
-    options = model.model_options([13, -16, 31, -16, 13], 3000.0, [9e-9] * 5, [10e-12, -10e-12, 0, 0, 0], 100.0)
+def test_model_options_carry_the_source_skews_and_capacitance():
+    capacitance = (60.3, [800.0, 1000.0, 1900.0, 1000.0, 800.0], 24.9, 125.5)
+    options = model.model_options([13, -16, 31, -16, 13], (3000.0, 1500.0), [9e-9] * 5, [10e-12, -10e-12, 0, 0, 0],
+                                  100.0, capacitance, 0.8)
     assert options["rsrc_ohm"] == 100.0
     assert abs(options["skew2_ns"] + 0.01) < 1e-12 and options["skew3_ns"] == 0
     assert abs(options["tau1_ns"] - 9.0) < 1e-9 and options["tap2"] == -16
+    assert options["gain1"] == 3000.0 and options["gain2"] == 1500.0
+    assert options["unit_ff"] == 60.3 and options["cdac1"] == 24.9 and options["ci1"] == 125.5
+    assert options["plate3_ff"] == 1900.0 and options["plate5_ff"] == 800.0 and options["vref"] == 0.8
+
+
+def test_corner_reference_known_and_missing():
+    folder = waves.folder("model_header")
+    path = os.path.join(folder, "header.spice")
+    with open(path, "w") as f:
+        f.write("* ss_cold\n.param vdd=1.62\n.param vcm=0.45\n.param vrefp=0.85\n.param vrefn=0.05\n")
+    assert abs(model.corner_reference(path) - 0.8) < 1e-12
+    with open(path, "w") as f:
+        f.write("* swapped\n.param vrefp=0.05\n.param vrefn=0.85\n")
+    fails(model.corner_reference, path)
+    with open(path, "w") as f:
+        f.write("* no references\n.param vdd=1.62\n")
+    fails(model.corner_reference, path)
+    fails(model.corner_reference, os.path.join(folder, "no_such_header.spice"))
+
+
+def test_model_taps_follow_ci1():
+    coefficients = [0.104, -0.128, 0.248, -0.128, 0.104]
+    larger = model.model_taps(coefficients, 1e15, [0.0] * 5, ci1=250.0)
+    for c, u in zip(coefficients, larger):
+        assert abs(u - c * 250) < 1e-9
 
 
 # ---- deck parameters ----
@@ -202,10 +229,8 @@ def test_garbled_spice_number_fails():
     fails(model.number, "{rsrc}")
 
 
-def test_alias_bench_source_and_skews():
-    skews, source = model.alias_source()
-    assert source == 100.0, source
-    assert [round(s * 1e12) for s in skews] == [10, -10, 10, 10, -10], skews
+def test_alias_bench_source():
+    assert model.alias_source() == 100.0
 
 
 def test_deck_params_known_missing_and_twice():
@@ -254,3 +279,131 @@ def test_settle_deck_solves_with_klu_once():
     assert "tran 0.5n 4600n 0 0.5n" in lines
     assert not any(line.startswith("Etrd") or line.startswith("XMtr") for line in lines)
     assert any(line.startswith("Xi1 ") for line in lines)
+
+
+# ---- core capacitance ----
+
+UNITS = {1: 13, 2: 16, 3: 31, 4: 16, 5: 13}
+
+
+def core_netlist(skip=()):
+    """A core of 50 fF units, 3 fF of edge a unit on the taps and DAC1, 10 fF of wiring on each tap's plate."""
+    lines = ["* core stand-in", ".subckt int1_core inp inn sump sumn outp outn", "+ vss"]
+    count = [0]
+
+    def mim(a, b):
+        count[0] += 1
+        return "X%d %s %s sky130_fd_pr__cap_mim_m3_1 l=5 w=5" % (count[0], a, b)
+
+    for side in "pn":
+        for k, n in UNITS.items():
+            lines += [mim("r%d%s" % (k, side), "l%d%s" % (k, side)) for _ in range(n)]
+            lines.append("Cwe%d%s l%d%s r%d%s %de-15" % (k, side, k, side, k, side, 3 * n))
+            lines.append("Cwp%d%s l%d%s vss 10e-15" % (k, side, k, side))
+        if "ld" + side not in skip:
+            lines += [mim("rd%s" % side, "ld%s" % side) for _ in range(25)]
+            lines.append("Cwed%s ld%s rd%s 75e-15" % (side, side, side))
+        lines += [mim("sum%s" % side, "out%s" % side) for _ in range(125)]
+    lines += [mim("vss", "vss"), "XM1 l1p s1 inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15", ".ends int1_core",
+              ".subckt other a b", "C1 a b 1p", ".ends other"]
+    return "\n".join(lines) + "\n"
+
+
+def test_subckt_body_joins_continuations():
+    body = model.subckt_body("* x\n.subckt a p q\n+ r\nR1 p q\n+ 1k\nC1 q r 1p\n.ends a\n.subckt b\nC2 x y 1f\n.ends b\n", "a")
+    assert body == ["R1 p q 1k", "C1 q r 1p"], body
+
+
+def test_subckt_body_missing_twice_or_open_fails():
+    fails(model.subckt_body, ".subckt b x\n.ends b\n", "a")
+    fails(model.subckt_body, ".subckt a x\n.ends a\n.subckt a x\n.ends a\n", "a")
+    fails(model.subckt_body, ".subckt a x\nC1 x 0 1p\n", "a")
+
+
+def test_capacitors_known_and_refused():
+    body = ["XM1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15", "X1 r1p l1p sky130_fd_pr__cap_mim_m3_1 l=5.2 w=5.2",
+            "Cw0 cm cmb 7.78224e-15"]
+    assert model.capacitors(body) == [("r1p", "l1p", "sky130_fd_pr__cap_mim_m3_1 l=5.2 w=5.2"),
+                                      ("cm", "cmb", "7.78224e-15")]
+    fails(model.capacitors, body + ["X2 a b sky130_fd_pr__cap_vpp_11p5x11p7_m1m2 w=1"])
+    fails(model.capacitors, body + ["Cw1 a b ten"])
+    fails(model.capacitors, ["XM1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15"])
+
+
+def capacitance_of(text):
+    folder = waves.folder("model_caps")
+    caps = model.capacitors(model.subckt_body(text, "int1_core"))
+    output = model.run_ngspice(folder, "caps", model.cap_deck(os.path.join(CASES, "mim_header.spice"), caps),
+                               "caps_done")
+    return model.core_capacitance(output, out=quiet)
+
+
+def test_core_capacitance_known_network():
+    print("running the capacitance deck on a known core in ngspice")
+    unit, plates, cdac1, ci1 = capacitance_of(core_netlist())
+    assert abs(unit - 53.0) < 0.01, unit
+    for k, c in enumerate(plates, start=1):
+        assert abs(c - (UNITS[k] * 53.0 + 10.0)) < 0.05, (k, c)
+    assert abs(cdac1 - 25.0) < 1e-3, cdac1
+    assert abs(ci1 - 125 * 50.0 / 53.0) < 1e-3, ci1
+
+
+def test_core_capacitance_without_dac1_fails():
+    fails(capacitance_of, core_netlist(skip=("ldp",)))
+
+
+def test_core_capacitance_garbled_or_negative_output_fails():
+    names = ["c_%s" % net for net, _ in model.cap_nets()]
+    names += ["c_%s_%s" % (net, other) for net, reads in model.cap_nets() for other in reads]
+    good = "\n".join("%s = 1.0e-13" % n for n in names) + "\n"
+    unit, plates, cdac1, ci1 = model.core_capacitance(good, out=quiet)
+    assert abs(unit - 1000.0 / 178) < 1e-9 and abs(ci1 - 17.8) < 1e-9 and abs(cdac1 - 17.8) < 1e-9
+    fails(model.core_capacitance, good.replace("c_l3p_r3p = 1.0e-13", "c_l3p_r3p = -1.0e-13"), quiet)
+    fails(model.core_capacitance, good.replace("c_outn_sumn = 1.0e-13", "c_outn_sumn = nan(ind)"), quiet)
+    fails(model.core_capacitance, good.replace("c_ldp = 1.0e-13\n", ""), quiet)
+
+
+# ---- sampling instants ----
+
+def test_sampling_instants_known_delays():
+    delays = [0.0, 30e-12, -50e-12, 80e-12, -20e-12]
+    t, v = waves.integrator_wave(1.9625e6, 0.4, delays=delays)
+    found = model.sampling_instants(t, v, 1.9625e6, [1, -1, 1, -1, 1], out=quiet)
+    for f, d in zip(found, delays):
+        assert abs(f - d) < 0.5e-12, (found, delays)
+
+
+def test_sampling_instants_swapped_sign_fails():
+    t, v = waves.integrator_wave(1.9625e6, 0.4)
+    fails(model.sampling_instants, t, v, 1.9625e6, [1, 1, 1, -1, 1], quiet)
+    fails(model.sampling_instants, t, v, 1.9625e6, [1, -1, 1, -1], quiet)
+
+
+def test_sampling_instant_far_from_its_edge_fails():
+    t, v = waves.integrator_wave(1.9625e6, 0.4, delays=[0.0, 0.0, 5e-9, 0.0, 0.0])
+    fails(model.sampling_instants, t, v, 1.9625e6, [1, -1, 1, -1, 1], quiet)
+
+
+def test_source_lags_of_connected_plates():
+    plates = [UNITS[k] * 60.0 for k in range(1, 6)]
+    lags = model.source_lags(plates, 100.0)
+    for lag, units in zip(lags, (76, 76, 73, 58, 73)):
+        assert abs(lag - units * 60e-15 * 100) < 1e-18, (lags, units)
+    fails(model.source_lags, plates[:4], 100.0)
+
+
+def test_model_skews_add_back_the_bench_source():
+    plates = [UNITS[k] * 60.0 for k in range(1, 6)]
+    skews = model.model_skews([0.0, 10e-12, -10e-12, 0.0, 0.0], plates, 100.0)
+    assert abs(skews[1] - (10e-12 + 456e-12)) < 1e-18 and abs(skews[3] - 348e-12) < 1e-18, skews
+    assert model.model_skews([1e-12] * 5, plates, 0.0) == [1e-12] * 5
+
+
+# ---- integrator 2's amplifier ----
+
+def test_ota_deck_of_integrator_2():
+    lines = model.ota_deck("header.spice", "netlist.spice", "ib2", 1).splitlines()
+    amplifiers = [line for line in lines if "ota_amp" in line]
+    assert amplifiers == ["Xa inp inn outp outn ctl cnom ib2 vdda 0 ota_amp k=1"], amplifiers
+    first = [line for line in model.ota_deck("header.spice", "netlist.spice").splitlines() if "ota_amp" in line]
+    assert first == ["Xa inp inn outp outn ctl cnom ib1 vdda 0 ota_amp k=4"], first

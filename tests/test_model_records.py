@@ -27,6 +27,16 @@ class Records(unittest.TestCase):
         options, _ = records.figures_from(os.path.join(CASES, "good"))
         self.assertEqual(options["gain1"], 3000.0)
         self.assertEqual(options["tap2"], -16.0)
+        self.assertEqual(options["gain2"], 1500.0)
+        self.assertEqual(options["plate3_ff"], 1999.4)
+        self.assertEqual(options["ci1"], 125.5)
+
+    def test_ideal_taps_keep_the_instants_and_plates_only(self):
+        options, _ = records.figures_from(os.path.join(CASES, "good"))
+        kept = records.ideal_taps(options)
+        self.assertEqual(sorted(kept), sorted(["unit_ff"] + ["skew%d_ns" % k for k in range(1, 6)]
+                                              + ["plate%d_ff" % k for k in range(1, 6)]))
+        self.assertEqual(kept["skew4_ns"], 0.35)
 
     def test_missing_or_garbled_inputs_fail(self):
         cases = (

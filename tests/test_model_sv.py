@@ -114,6 +114,20 @@ def test_unit_of_the_source_lag():
     assert abs(one - other) < 0.01, (one, other)
 
 
+def test_source_lag_from_measured_plates():
+    # Plates of 800, 1000, 3800, 1000 and 800 fF: 6600, 6600, 6400, 3600 and 6400 fF on the input
+    plates = [800.0, 1000.0, 3800.0, 1000.0, 800.0]
+    lags = [100 * 1e-15 * (sum(plates) - plates[(k + 4) % 5]) for k in range(5)]
+    expected = delayed_rejection_db([-lag for lag in lags])
+    by_units = delayed_rejection_db([-100 * 60e-15 * units for units in (76, 76, 73, 58, 73)])
+    assert abs(expected - by_units) > 0.6, (expected, by_units)
+    folder, image = compiled()
+    options = {"rsrc_ohm": 100}
+    options.update(("plate%d_ff" % (k + 1), c) for k, c in enumerate(plates))
+    found = rejection(folder, image, "plates", options)
+    assert abs(found - expected) < 0.2, (found, expected, by_units)
+
+
 # ---- unit mismatch ----
 
 def drawn(folder, image, options):

@@ -13,18 +13,20 @@ def ideal_rejection_db(f_in=31.25e3, f_al=1.9625e6):
     return 20 * math.log10(gain(f_in) / gain(f_al))
 
 
-def integrator_wave(freq, amp, a1=0.2, stop=34.6e-6, outliers=(), dc_step=0.0, third=0.0, dt=1e-9):
+def integrator_wave(freq, amp, a1=0.2, stop=34.6e-6, outliers=(), dc_step=0.0, third=0.0, dt=1e-9, delays=None):
     """v1 of an ideal five-tap integrator: slot k adds a1*c_k*vin at its sampling instant.
 
     outliers: (time, volts) pairs added as one extra step at that time.
     third: amplitude of a third-harmonic step added once a period.
+    delays: each branch's sampling instant after its slot's start (s).
     """
     events = []
     n_slots = int(stop / (T / 5)) + 1
     for j in range(n_slots):
         k = j % 5
         ts = j * T / 5
-        step = a1 * TAPS[k] * amp * math.sin(2 * math.pi * freq * ts)
+        instant = ts + (delays[k] if delays else 0.0)
+        step = a1 * TAPS[k] * amp * math.sin(2 * math.pi * freq * instant)
         if k == 0:
             step += dc_step + third * math.sin(3 * 2 * math.pi * freq * ts)
         events.append((ts + T / 5 - 10e-9, step))
