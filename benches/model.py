@@ -34,9 +34,14 @@ OTA2_K = 1
 # Sampling instants: at most this far from the phase edge
 INSTANT_MAX = 2e-9
 
-# Taps run: DC levels either side of VCM, fitted after the release period
+# Taps run: DC levels either side of VCM, fitted over the period after release
+# The level steps in just before that period, so the taps are read with v1
+# near rest, where the alias run keeps it: the DC ramps v1 by 0.06 V a
+# period, and at ss_cold the steps of slots 4 and 5 move by about 0.1 % of
+# their tap from 0.06 to 0.18 V of v1.
 TAPS_VDC = 0.3
-TAPS_PERIODS = 2
+TAPS_PERIODS = 1
+TAPS_ON = alias_fit.FIT_START - 30e-9
 TAPS_STOP = alias_fit.FIT_START + TAPS_PERIODS * T + 10e-9
 
 # Model records
@@ -154,14 +159,15 @@ def settle_deck(header, netlist):
 
 
 def front_lines(header, netlist, title, dc):
-    """The alias bench's circuit; with dc, its input sources give a DC level."""
+    """The alias bench's circuit; with dc, its input sources step to a DC level at TAPS_ON."""
     lines = head(title, header, netlist)
     found = 0
     for line in circuit_lines(template("alias.sp"), ".save"):
         words = line.split()
         if dc and words and words[0] in ("Vinp", "Vinn"):
             sign = "+" if words[0] == "Vinp" else "-"
-            line = "%s %s 0 {vcm %s vdc/2}" % (words[0], words[1], sign)
+            line = "%s %s 0 PWL(0 {vcm} %.6gn {vcm} %.6gn {vcm %s vdc/2})" % (
+                words[0], words[1], TAPS_ON * 1e9, TAPS_ON * 1e9 + 0.5, sign)
             found += 1
         lines.append(line)
     if dc and found != 2:

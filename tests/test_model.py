@@ -407,3 +407,15 @@ def test_ota_deck_of_integrator_2():
     assert amplifiers == ["Xa inp inn outp outn ctl cnom ib2 vdda 0 ota_amp k=1"], amplifiers
     first = [line for line in model.ota_deck("header.spice", "netlist.spice").splitlines() if "ota_amp" in line]
     assert first == ["Xa inp inn outp outn ctl cnom ib1 vdda 0 ota_amp k=4"], first
+
+
+# ---- taps deck ----
+
+def test_taps_deck_steps_the_input_before_the_first_measured_period():
+    lines = model.taps_deck("header.spice", "netlist.spice").splitlines()
+    sources = [line for line in lines if line.split()[:1] in (["Vinp"], ["Vinn"])]
+    assert sources == ["Vinp sp 0 PWL(0 {vcm} 2470n {vcm} 2470.5n {vcm + vdc/2})",
+                       "Vinn sn 0 PWL(0 {vcm} 2470n {vcm} 2470.5n {vcm - vdc/2})"], sources
+    # branch 5 of the release period has sampled; branch 1 of the first measured period has not
+    assert model.alias_fit.FIT_START - T / 5 < model.TAPS_ON < model.alias_fit.FIT_START
+    assert lines.count("tran 1n 3010n 0 2n") == 2
