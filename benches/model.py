@@ -34,13 +34,11 @@ OTA2_K = 1
 # Sampling instants: at most this far from the phase edge
 INSTANT_MAX = 2e-9
 
-# Taps run: DC levels either side of VCM, fitted over the period after release
-# The level steps in just before that period, so the taps are read with v1
-# near rest, where the alias run keeps it: the DC ramps v1 by 0.06 V a
-# period, and at ss_cold the steps of slots 4 and 5 move by about 0.1 % of
-# their tap from 0.06 to 0.18 V of v1.
+# Taps run: DC levels either side of VCM, fitted over the periods after release
+# The level steps in just before the first of them, with v1 at rest, and
+# ramps v1 by about 0.06 V a period; the taps are read at v1 = 0 (taps()).
 TAPS_VDC = 0.3
-TAPS_PERIODS = 1
+TAPS_PERIODS = 2
 TAPS_ON = alias_fit.FIT_START - 30e-9
 TAPS_STOP = alias_fit.FIT_START + TAPS_PERIODS * T + 10e-9
 
@@ -420,14 +418,42 @@ def slot_steps(t, v, periods, start=alias_fit.FIT_START):
     return [[v1[5 * n + k + 1] - v1[5 * n + k] for k in range(5)] for n in range(periods)]
 
 
-def taps(positive, negative, vdc, out=print):
-    """Each slot's coefficient from runs at +vdc and -vdc; returns (coefficients, in-band gain)."""
-    if len(positive) != len(negative) or not positive:
+def slot_levels(t, v, periods, start=alias_fit.FIT_START):
+    """v1 at each slot's start, where slot_steps begins its step: [period][slot]."""
+    times = [start + j * T / 5 - alias_fit.SAMPLE_BEFORE for j in range(5 * periods)]
+    try:
+        v1 = alias_fit.sample(t, v, times)
+    except alias_fit.FitError as err:
+        raise BenchError(str(err))
+    return [[v1[5 * n + k] for k in range(5)] for n in range(periods)]
+
+
+def taps(positive, negative, levels, vdc, out=print):
+    """Each slot's coefficient at v1 = 0 from runs at +vdc and -vdc; returns (coefficients, in-band gain).
+
+    A slot's step is its tap times the input plus a state term times v1 at
+    the slot's start (at ss_cold the slots that the CMFB's refresh overlaps
+    move by about 0.1 % of their tap from 0.06 to 0.18 V of v1). The DC
+    ramps v1 from period to period, so a line through the periods of
+    (step difference, v1 difference) gives both; the tap is its value at v1 = 0,
+    where the alias run keeps v1. levels: (positive, negative) of slot_levels.
+    """
+    periods = len(positive)
+    if len(negative) != periods or any(len(side) != periods for side in levels):
         raise BenchError("the two DC runs hold %d and %d periods" % (len(positive), len(negative)))
+    if periods < 2:
+        raise BenchError("%d period of DC steps: at least two are needed to part tap and state" % periods)
     coefficients = []
     for k in range(5):
-        diffs = [(p[k] - n[k]) / (2 * vdc) for p, n in zip(positive, negative)]
-        coefficients.append(sum(diffs) / len(diffs))
+        y = [p[k] - n[k] for p, n in zip(positive, negative)]
+        x = [lp[k] - ln[k] for lp, ln in zip(*levels)]
+        mean_x, mean_y = sum(x) / periods, sum(y) / periods
+        spread = sum((a - mean_x) ** 2 for a in x)
+        if spread < periods * 1e-6:
+            raise BenchError("slot %d: v1 does not move between the periods" % (k + 1))
+        state = sum((a - mean_x) * (b - mean_y) for a, b in zip(x, y)) / spread
+        coefficients.append((mean_y - state * mean_x) / (2 * vdc))
+        out("state%d = %.4g" % (k + 1, state))
     gain = sum(coefficients)
     if gain <= 0:
         raise BenchError("the in-band gain is %g" % gain)
@@ -712,9 +738,11 @@ def main():
         # Measure the taps at DC
         print("model: run 5 of 6: taps from two DC levels of +-%g V (alias bench's circuit)" % TAPS_VDC, flush=True)
         timed("taps", lambda: run_ngspice(folder, "taps", taps_deck(header, netlist), "taps_done"))
-        positive = slot_steps(*read_wave(os.path.join(folder, "taps_p.txt")), TAPS_PERIODS)
-        negative = slot_steps(*read_wave(os.path.join(folder, "taps_n.txt")), TAPS_PERIODS)
-        coefficients, gain_in = taps(positive, negative, TAPS_VDC)
+        wave_p = read_wave(os.path.join(folder, "taps_p.txt"))
+        wave_n = read_wave(os.path.join(folder, "taps_n.txt"))
+        positive, negative = slot_steps(*wave_p, TAPS_PERIODS), slot_steps(*wave_n, TAPS_PERIODS)
+        levels = (slot_levels(*wave_p, TAPS_PERIODS), slot_levels(*wave_n, TAPS_PERIODS))
+        coefficients, gain_in = taps(positive, negative, levels, TAPS_VDC)
 
         # Run the transistors at 1.9625 MHz
         print("model: run 6 of 6: transistor alias run, 64 periods at 1.9625 MHz", flush=True)

@@ -22,18 +22,27 @@ def fails(call, *args):
     raise AssertionError("%s passed a case that must fail" % call.__name__)
 
 
-def dc_wave(coefficients, vdc, offset=0.0, stop=model.TAPS_STOP + 20e-9, dt=1e-9):
-    """v1 of an integrator fed a DC level: slot k steps by c_k * vdc + offset near its end."""
+def dc_wave(coefficients, vdc, offset=0.0, stop=model.TAPS_STOP + 20e-9, dt=1e-9, state=None):
+    """v1 of an integrator fed a DC level: slot k steps by c_k * vdc + offset + state_k * v1 near its end."""
     t, v = [], []
     x, level, j = 0.0, 0.0, 0
     while x <= stop:
         while (j + 1) * T / 5 - 10e-9 <= x:
-            level += coefficients[j % 5] * vdc + offset
+            level += coefficients[j % 5] * vdc + offset + (state[j % 5] * level if state else 0.0)
             j += 1
         t.append(x)
         v.append(level)
         x += dt
     return t, v
+
+
+def dc_runs(coefficients, vdc, offset=0.0, state=None, periods=model.TAPS_PERIODS):
+    """Steps and levels of the two DC runs, as the bench reads them."""
+    up = dc_wave(coefficients, vdc, offset, state=state)
+    down = dc_wave(coefficients, -vdc, offset, state=state)
+    steps = [model.slot_steps(*wave, periods) for wave in (up, down)]
+    levels = tuple(model.slot_levels(*wave, periods) for wave in (up, down))
+    return steps[0], steps[1], levels
 
 
 # ---- settling ----
@@ -60,27 +69,50 @@ def test_settling_without_a_step_fails():
 
 # ---- taps ----
 
+COEFFICIENTS = [0.104, -0.128, 0.248, -0.128, 0.104]
+
+
 def test_taps_recover_shares_and_gain():
-    coefficients = [0.104, -0.128, 0.248, -0.128, 0.104]
-    up = model.slot_steps(*dc_wave(coefficients, 0.3, offset=1e-3), model.TAPS_PERIODS)
-    down = model.slot_steps(*dc_wave(coefficients, -0.3, offset=1e-3), model.TAPS_PERIODS)
-    found, gain = model.taps(up, down, 0.3, out=quiet)
+    up, down, levels = dc_runs(COEFFICIENTS, 0.3, offset=1e-3)
+    found, gain = model.taps(up, down, levels, 0.3, out=quiet)
     assert abs(gain - 0.2) < 1e-6, gain
-    for c, expected in zip(found, coefficients):
+    for c, expected in zip(found, COEFFICIENTS):
         assert abs(c - expected) < 1e-6, (c, expected)
 
 
+def test_taps_part_tap_and_state():
+    # slots 4 and 5 take -2e-3 and +1e-3 of v1: read as taps they would be off by about 1e-3
+    state = [0.0, 0.0, 0.0, -2e-3, 1e-3]
+    up, down, levels = dc_runs(COEFFICIENTS, 0.3, offset=1e-3, state=state)
+    lines = []
+    found, gain = model.taps(up, down, levels, 0.3, out=lines.append)
+    for c, expected in zip(found, COEFFICIENTS):
+        assert abs(c - expected) < 2e-6, (found, COEFFICIENTS)
+    printed = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+    assert abs(printed["state4"] + 2e-3) < 2e-5 and abs(printed["state5"] - 1e-3) < 2e-5, printed
+    naive = [(p[3] - n[3]) / 0.6 for p, n in zip(up, down)]
+    assert max(abs(a - COEFFICIENTS[3]) for a in naive) > 5e-5, naive
+
+
 def test_taps_swapped_runs_give_negative_gain_and_fail():
-    coefficients = [0.104, -0.128, 0.248, -0.128, 0.104]
-    up = model.slot_steps(*dc_wave(coefficients, 0.3), model.TAPS_PERIODS)
-    down = model.slot_steps(*dc_wave(coefficients, -0.3), model.TAPS_PERIODS)
-    fails(model.taps, down, up, 0.3, quiet)
+    up, down, levels = dc_runs(COEFFICIENTS, 0.3)
+    fails(model.taps, down, up, (levels[1], levels[0]), 0.3, quiet)
 
 
 def test_taps_unequal_runs_fail():
-    coefficients = [0.104, -0.128, 0.248, -0.128, 0.104]
-    up = model.slot_steps(*dc_wave(coefficients, 0.3), model.TAPS_PERIODS)
-    fails(model.taps, up, up[:1], 0.3, quiet)
+    up, down, levels = dc_runs(COEFFICIENTS, 0.3)
+    fails(model.taps, up, down[:1], levels, 0.3, quiet)
+
+
+def test_taps_of_one_period_fail():
+    up, down, levels = dc_runs(COEFFICIENTS, 0.3, periods=1)
+    fails(model.taps, up, down, levels, 0.3, quiet)
+
+
+def test_taps_without_a_moving_v1_fail():
+    up, down, levels = dc_runs(COEFFICIENTS, 0.3)
+    still = tuple([[0.0] * 5 for _ in side] for side in levels)
+    fails(model.taps, up, down, still, 0.3, quiet)
 
 
 def test_short_taps_run_fails():
@@ -418,4 +450,4 @@ def test_taps_deck_steps_the_input_before_the_first_measured_period():
                        "Vinn sn 0 PWL(0 {vcm} 2470n {vcm} 2470.5n {vcm - vdc/2})"], sources
     # branch 5 of the release period has sampled; branch 1 of the first measured period has not
     assert model.alias_fit.FIT_START - T / 5 < model.TAPS_ON < model.alias_fit.FIT_START
-    assert lines.count("tran 1n 3010n 0 2n") == 2
+    assert lines.count("tran 1n 3510n 0 2n") == 2
