@@ -296,7 +296,8 @@ def doc(transistor):
     meaning = {
         "gain1": "integrator 1's OTA DC gain (V/V), ota bench circuit A",
         "gain2": "integrator 2's OTA DC gain (V/V), ota bench circuit A at k = 1 on ib2",
-        "tap": "branch tap in Cu, from the DC taps run, with the model's own gain and residual divided out",
+        "tap": "branch tap in Cu, from the DC taps run read at v1 = 0, with the model's own gain and residual "
+               "divided out",
         "tau": "time constant that leaves the measured residual after the 100 ns transfer",
         "skew": "sampling instant after the phase edge, from the phase of the branch's step in the transistor "
                 "alias run, with the source's lag at the bench's source added back",
