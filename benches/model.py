@@ -433,10 +433,10 @@ def taps(positive, negative, levels, vdc, out=print):
 
     A slot's step is its tap times the input plus a state term times v1 at
     the slot's start (at ss_cold a slot's step moves by up to about 0.1 % of
-    its tap between 0.06 and 0.18 V of v1). The DC
-    ramps v1 from period to period, so a line through the periods of
-    (step difference, v1 difference) gives both; the tap is its value at v1 = 0,
-    where the alias run keeps v1. levels: (positive, negative) of slot_levels.
+    its tap between 0.06 and 0.18 V of v1). The DC ramps v1 from period to
+    period, so a line through the periods' (step difference, v1 difference)
+    gives both; the tap is its value at v1 = 0, near where the alias run
+    keeps v1. levels: (positive, negative) of slot_levels.
     """
     periods = len(positive)
     if len(negative) != periods or any(len(side) != periods for side in levels):
