@@ -289,25 +289,32 @@ def mismatch(options, source, deck):
     save("mismatch", dict(models=models, deck=deck, options=options, source=source, seeds=[1, MISMATCH_DRAWS]))
 
 
+MEANING = {
+    "gain1": "integrator 1's OTA DC gain (V/V), ota bench circuit A",
+    "gain2": "integrator 2's OTA DC gain (V/V), ota bench circuit A at k = 1 on ib2",
+    "tap": "branch tap in Cu, from the DC taps run read at v1 = 0, with the model's own gain and residual "
+           "divided out",
+    "tau": "time constant that leaves the measured residual after the 100 ns transfer",
+    "skew": "sampling instant after the phase edge, from the phase of the branch's step in the transistor "
+            "alias run, with the source's lag at the bench's source added back",
+    "plate": "input-side plate of the branch, fF a side: its units, their edge and its wiring, extracted core",
+    "unit_ff": "tap unit with its edge (fF), mean of the taps on the extracted core",
+    "cdac1": "DAC1 in tap units, extracted core",
+    "ci1": "Ci1 in tap units, extracted core",
+    "vref": "REFP - REFN of the corner (V)",
+    "rsrc_ohm": "source resistance a side, the alias bench's",
+}
+
+
+def meaning_of(name):
+    """What a model figure is, by its name or by its name without the branch number and unit."""
+    return MEANING.get(name, MEANING.get(re.sub(r"\d(_ns|_ff)?$", "", name), ""))
+
+
 def doc(transistor):
     band, level, spec = load("alias_band"), load("sndr_level"), load("spectrum")
     curve, spread = load("source"), load("mismatch")
     at_alias = min(band["points"], key=lambda p: abs(p["freq"] - model.ALIAS_HZ))
-    meaning = {
-        "gain1": "integrator 1's OTA DC gain (V/V), ota bench circuit A",
-        "gain2": "integrator 2's OTA DC gain (V/V), ota bench circuit A at k = 1 on ib2",
-        "tap": "branch tap in Cu, from the DC taps run read at v1 = 0, with the model's own gain and residual "
-               "divided out",
-        "tau": "time constant that leaves the measured residual after the 100 ns transfer",
-        "skew": "sampling instant after the phase edge, from the phase of the branch's step in the transistor "
-                "alias run, with the source's lag at the bench's source added back",
-        "plate": "input-side plate of the branch, fF a side: its units, their edge and its wiring, extracted core",
-        "unit_ff": "tap unit with its edge (fF), mean of the taps on the extracted core",
-        "cdac1": "DAC1 in tap units, extracted core",
-        "ci1": "Ci1 in tap units, extracted core",
-        "vref": "REFP - REFN of the corner (V)",
-        "rsrc_ohm": "source resistance a side, the alias bench's",
-    }
     lines = [
         "# Model records",
         "",
@@ -328,7 +335,7 @@ def doc(transistor):
         "|---|---|---|",
     ]
     for name, value in sorted(band["options"].items()):
-        lines.append("| %s | %.6g | %s |" % (name, value, meaning.get(name, meaning.get(re.sub(r"\d(_ns)?$", "", name), ""))))
+        lines.append("| %s | %.6g | %s |" % (name, value, meaning_of(name)))
     lines += [
         "",
         "## Alias rejection across the alias band",

@@ -38,6 +38,15 @@ class Records(unittest.TestCase):
                                               + ["plate%d_ff" % k for k in range(1, 6)]))
         self.assertEqual(kept["skew4_ns"], 0.35)
 
+    def test_every_figure_of_the_bench_has_its_meaning(self):
+        options, _ = records.figures_from(os.path.join(CASES, "good"))
+        for name in options:
+            self.assertNotEqual(records.meaning_of(name), "", name)
+        self.assertIn("input-side plate", records.meaning_of("plate3_ff"))
+        self.assertIn("sampling instant", records.meaning_of("skew2_ns"))
+        self.assertIn("integrator 2", records.meaning_of("gain2"))
+        self.assertEqual(records.meaning_of("nosuch7"), "")
+
     def test_missing_or_garbled_inputs_fail(self):
         cases = (
             ("bench log without figures", records.figures_from, os.path.join(CASES, "nofigures")),
