@@ -133,10 +133,11 @@ def ota_deck(header, netlist, bias=None, copies=None):
     lines = head("model: OTA open-loop DC gain", header, netlist)
     circuit = circuit_lines(template("ota.sp"), "* --- B")
     if bias is not None:
+        tail = " ib1 vdda 0 ota_amp k=4"
         found = [i for i, line in enumerate(circuit) if line.startswith("Xa ")]
-        if len(found) != 1 or not circuit[found[0]].endswith(" ib1 vdda 0 ota_amp k=4"):
+        if len(found) != 1 or not circuit[found[0]].endswith(tail):
             raise BenchError("ota.sp: circuit A's amplifier line is not the expected one")
-        circuit[found[0]] = circuit[found[0]][:-len(" ib1 vdda 0 ota_amp k=4")] + " %s vdda 0 ota_amp k=%d" % (bias, copies)
+        circuit[found[0]] = circuit[found[0]][:-len(tail)] + " %s vdda 0 ota_amp k=%d" % (bias, copies)
     lines += circuit
     lines += [".control", "set num_threads=1", "op", "ac dec 10 10 1k", "let gdb = db(v(outp)-v(outn))",
               "let gain_db = gdb[0]", "print gain_db", "echo \"ota_done = 1\"", ".endc", ".end"]

@@ -342,7 +342,8 @@ def core_netlist(skip=()):
 
 
 def test_subckt_body_joins_continuations():
-    body = model.subckt_body("* x\n.subckt a p q\n+ r\nR1 p q\n+ 1k\nC1 q r 1p\n.ends a\n.subckt b\nC2 x y 1f\n.ends b\n", "a")
+    text = "* x\n.subckt a p q\n+ r\nR1 p q\n+ 1k\nC1 q r 1p\n.ends a\n.subckt b\nC2 x y 1f\n.ends b\n"
+    body = model.subckt_body(text, "a")
     assert body == ["R1 p q 1k", "C1 q r 1p"], body
 
 
