@@ -452,3 +452,13 @@ def test_taps_deck_steps_the_input_before_the_first_measured_period():
     # branch 5 of the release period has sampled; branch 1 of the first measured period has not
     assert model.alias_fit.FIT_START - T / 5 < model.TAPS_ON < model.alias_fit.FIT_START
     assert lines.count("tran 1n 3510n 0 2n") == 2
+
+
+def test_ota_deck_of_integrator_2_with_another_amplifier_line_fails():
+    real = model.template
+    try:
+        model.template = lambda name: [line.replace("ota_amp k=4", "ota_amp k=2") for line in real(name)]
+        model.ota_deck("header.spice", "netlist.spice")
+        fails(model.ota_deck, "header.spice", "netlist.spice", "ib2", 1)
+    finally:
+        model.template = real
