@@ -131,7 +131,7 @@ def ota_deck(header, netlist, bias=None, copies=None):
     integrator 2's amplifier is the same cell at k = 1 on ib2.
     """
     lines = head("model: OTA open-loop DC gain", header, netlist)
-    circuit = circuit_lines(template("ota.sp"), "* --- B")
+    circuit = circuit_lines(template("ota.sp"), "* --- integrator 1's network")
     if bias is not None:
         tail = " ib1 vdda 0 ota_amp k=4"
         found = [i for i, line in enumerate(circuit) if line.startswith("Xa ")]
