@@ -82,6 +82,13 @@ XMNC2 xn  vbcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 XMNB3 vbcp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPC1 vbcp vbcp yp vdd sky130_fd_pr__pfet_01v8 w=13.3 l=1 ad=2.571 as=2.571 pd=18.893 ps=18.893
 XMPC2 yp  vbcp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* decoupling to vdd, PMOS gate capacitors
+* A PMOS gate in inversion gives about 6 fF/um2 at ss_cold against the MIM's
+* 2 fF/um2, and both nodes sit more than a threshold below vdd, to which
+* their PMOS gates are referenced.
+XMDI  vdd ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=2.9 as=4.35 pd=21.16 ps=31.74 m={5*k} mult={5*k}    $ 1.2 pF a copy (4.9 pF at k = 4) against each copy's 0.7 pF of tail and source gates, which meet the tail's moving drain
+XMDN  vdd ctlnom vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=8 mult=8    $ 0.98 pF: the replica's control level, about 30 kOhm to vdd, held against kicks from the bias lines
 .ends ota_amp
 
 .subckt ota_cmfb outp outn ctl ctlnom cm cmb cms cmsb vocm vdd vss

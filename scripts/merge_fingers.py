@@ -4,8 +4,13 @@ import re
 import sys
 from collections import OrderedDict
 
-PARAM = re.compile(r"^(\w+)=([-+0-9.eE]+)$")
+PARAM = re.compile(r"^(\w+)=([-+0-9.eE]+)(meg|[kmunpf])?$", re.IGNORECASE)
 SUMMED = ("ad", "as", "pd", "ps")
+
+# Magic writes a large junction, such as a decoupling device's whole supply
+# diffusion, with a SPICE scale suffix
+SCALE = {None: 1.0, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
 
 
 class MergeError(Exception):
@@ -18,7 +23,8 @@ def parse_device(line):
     for word in words[1:]:
         match = PARAM.match(word)
         if match:
-            params[match.group(1).lower()] = float(match.group(2))
+            suffix = match.group(3).lower() if match.group(3) else None
+            params[match.group(1).lower()] = float(match.group(2)) * SCALE[suffix]
         elif params:
             raise MergeError("unparsed device line: %s" % line.strip())
         else:

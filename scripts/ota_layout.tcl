@@ -320,6 +320,27 @@ proc ota_layout::caprow {top bottom n xeast cy} {
     return [list [expr {$cy - 2.05}] [expr {$cy + 2.05}]]
 }
 
+# The CMFB's capacitor rows for kcmfb units of Cc and 5 kcmfb of Cs a
+# side: {top bottom units} each, the sides alternating, Cc in the middle
+proc ota_layout::caprows {kcmfb} {
+    set low {}
+    set high {}
+    for {set i 0} {$i < $kcmfb} {incr i} {
+        set pair [expr {$i % 2 ? {an bn 5 ap bp 5} : {ap bp 5 an bn 5}}]
+        if {$i < ($kcmfb + 1) / 2} {
+            lappend low {*}$pair
+        } else {
+            lappend high {*}$pair
+        }
+    }
+    if {$kcmfb == 1} {
+        set cc [list {outp outn} ctl 2]
+    } else {
+        set cc [list outp ctl $kcmfb outn ctl $kcmfb]
+    }
+    return [concat $low $cc $high]
+}
+
 # Draw the whole ota (k = 4) into cellname, its devices into cells named
 # cellname_*; cellname is the edit cell on return. Returns port -> {x y
 # layer} in um from the cell's origin.
@@ -329,6 +350,8 @@ proc ota_layout::draw {cellname} {
     variable reach
     variable width
     set top $cellname
+    # units of the CMFB's capacitors: one Cc and five Cs a side each
+    set kcmfb 1
     set track [dict create]
     set reach [dict create]
     set width [dict create vdd 1.0 vss 1.0]
@@ -337,8 +360,10 @@ proc ota_layout::draw {cellname} {
     # Lay out the channel: the west half serves the west column, the east
     # half the east column, and nets in both are linked above the devices
     set west {fa inp cs inn fb vss vdd ib vbn vbcn vbcp rf pa outn outp pb}
-    set east {pa outn outp pb rf vbcp vbcn vbn ib vdd vss ri yp rp xn ctl \
-        ap bp bn an ctlnom vocm cm cms cmb cmsb}
+    # ctlnom runs between the two supplies, away from the phase lines and
+    # the outputs, which would kick it
+    set east {pa outn outp pb rf vbcp vbcn vbn ib vdd ctlnom vss ri yp rp xn \
+        ctl ap bp bn an vocm cm cms cmb cmsb}
     set x0 46.0
     set x $x0
     foreach half {L R} nets [list $west $east] {
@@ -389,15 +414,29 @@ proc ota_layout::draw {cellname} {
     for {set i 0} {$i < 10} {incr i} {lappend tail cs vdd}
     lappend tail vdd
     set y [row tail p 20 1 $tail [concat [lrepeat 21 ib] -] vdd 1 $xl $y]
-    set ytopw $y
 
-    # CMFB capacitors over the tail, whose nets are quiet, strapped in met4
-    # across the channel: Cc on one plate, then Cs of each side on its own
-    set y [expr {$ytopw - 14.0}]
-    foreach {t b n} {{outp outn} ctl 2 ap bp 5 an bn 5} {
-        set box [caprow $t $b $n [expr {$x0 - 2.0}] [expr {$y + 2.05}]]
+    # ib's decoupling, gate capacitors to vdd
+    set ydecap $y
+    set decap [lrepeat 11 vdd]
+    set y [row dib1 p 20 2 $decap [lrepeat 10 ib] vdd 1 $xl $y]
+    set y [row dib2 p 20 2 $decap [lrepeat 10 ib] vdd 1 $xl $y]
+    set ydecap_top $y
+
+    # CMFB capacitors over the decoupling, on a met2 shield on vdd that
+    # covers them whole: the tail's drain below moved the control node.
+    # Each row straps in met4 across the channel; the sides alternate.
+    set xcap [expr {$x0 - 2.0}]
+    set y [expr {$ydecap + 0.5}]
+    set ycap $y
+    foreach {t b n} [caprows $kcmfb] {
+        set box [caprow $t $b $n $xcap [expr {$y + 2.05}]]
         set y [expr {[lindex $box 1] + ([llength $t] == 2 ? 2.3 : 1.3)}]
     }
+    set xcap_west [expr {$xcap - 5 * 4.9 - 1.2}]
+    set ycap_top $y
+    set xshield [expr {$xl - 0.75}]
+    rect m2 [expr {$xcap_west - 0.5}] [expr {$ycap - 0.5}] $xshield [expr {$ycap_top - 0.8}]
+    set ytopw [expr {max($ydecap_top, $ycap_top)}]
 
     # East column: top sources, interdigitated, with the replica's
     set y 0.5
@@ -429,6 +468,9 @@ proc ota_layout::draw {cellname} {
         {rc n 5 1 {ctlnom rf} {vbcn} vss}
         {nb n 5 2 {vbn vss vbcp} {vbn vbn} vss}
         {nc2 n 1 4 {xn vss} {vbcn} vss}} -1 $xr $y]
+
+    # ctlnom's decoupling, gate capacitors to vdd
+    set y [row dnom p 10 2 [lrepeat 9 vdd] [lrepeat 8 ctlnom] vdd -1 $xr $y]
 
     # CMFB switches
     set y [switch_band n 0.42 {

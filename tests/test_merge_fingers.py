@@ -53,6 +53,15 @@ class KnownAnswer(unittest.TestCase):
         self.assertIn("C0 a vss 1.5f", text)
         self.assertIn("X4 a b sky130_fd_pr__cap_mim_m3_1", text)
 
+    def test_scale_suffix(self):
+        print("merge test: a junction written with a scale suffix")
+        code, text = run("suffix.spice")
+        self.assertEqual(code, 0)
+        d = devices(text)[0]
+        self.assertEqual((d["m"], d["w"], d["l"]), (2, 20, 2))
+        self.assertAlmostEqual(d["ps"] * 2, 1877.04, places=3)
+        self.assertAlmostEqual(d["as"] * 2, 264.85101, places=5)
+
     def test_ports_kept(self):
         print("merge test: the extraction's port line kept")
         code, text = run("flat.spice")
@@ -67,6 +76,10 @@ class BadInput(unittest.TestCase):
     def test_garbled_device(self):
         print("merge test: a device line without its areas fails")
         self.assertEqual(run("garbled.spice")[0], 1)
+
+    def test_unknown_suffix(self):
+        print("merge test: a junction with an unknown suffix fails")
+        self.assertEqual(run("badsuffix.spice")[0], 1)
 
     def test_two_cells_fail(self):
         print("merge test: an extraction with two cells fails")
