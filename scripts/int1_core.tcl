@@ -642,8 +642,7 @@ foreach net {outp outn} {
 }
 pin vdd m2 $x_vdd $rail_rp
 pin vss m2 $x_vss $rail_r
-# ib runs between the supplies, away from the phase lines
-channel {sump outp vdd ib vss vocm cm cmb cms cmsb outn sumn} $ota_top \
+channel {sump outp vdd vss vocm ib cm cmb cms cmsb outn sumn} $ota_top \
     {vocm ib cm cmb cms cmsb} $x_label
 
 # ---- write ----

@@ -320,27 +320,6 @@ proc ota_layout::caprow {top bottom n xeast cy} {
     return [list [expr {$cy - 2.05}] [expr {$cy + 2.05}]]
 }
 
-# The CMFB's capacitor rows for kcmfb units of Cc and 5 kcmfb of Cs a
-# side: {top bottom units} each, the sides alternating, Cc in the middle
-proc ota_layout::caprows {kcmfb} {
-    set low {}
-    set high {}
-    for {set i 0} {$i < $kcmfb} {incr i} {
-        set pair [expr {$i % 2 ? {an bn 5 ap bp 5} : {ap bp 5 an bn 5}}]
-        if {$i < ($kcmfb + 1) / 2} {
-            lappend low {*}$pair
-        } else {
-            lappend high {*}$pair
-        }
-    }
-    if {$kcmfb == 1} {
-        set cc [list {outp outn} ctl 2]
-    } else {
-        set cc [list outp ctl $kcmfb outn ctl $kcmfb]
-    }
-    return [concat $low $cc $high]
-}
-
 # Draw the whole ota (k = 4) into cellname, its devices into cells named
 # cellname_*; cellname is the edit cell on return. Returns port -> {x y
 # layer} in um from the cell's origin.
@@ -350,8 +329,6 @@ proc ota_layout::draw {cellname} {
     variable reach
     variable width
     set top $cellname
-    # units of the CMFB's capacitors: one Cc and five Cs a side each
-    set kcmfb 1
     set track [dict create]
     set reach [dict create]
     set width [dict create vdd 1.0 vss 1.0]
@@ -422,13 +399,14 @@ proc ota_layout::draw {cellname} {
     set y [row dib2 p 20 2 $decap [lrepeat 10 ib] vdd 1 $xl $y]
     set ydecap_top $y
 
-    # CMFB capacitors over the decoupling, on a met2 shield on vdd that
-    # covers them whole: the tail's drain below moved the control node.
-    # Each row straps in met4 across the channel; the sides alternate.
+    # CMFB capacitors over the decoupling, strapped in met4 across the
+    # channel: Cs of each side on its own plate, then Cc on one. They sit
+    # on a met2 shield on vdd, since over the tail its moving drain kicked
+    # the control node.
     set xcap [expr {$x0 - 2.0}]
     set y [expr {$ydecap + 0.5}]
     set ycap $y
-    foreach {t b n} [caprows $kcmfb] {
+    foreach {t b n} {ap bp 5 an bn 5 {outp outn} ctl 2} {
         set box [caprow $t $b $n $xcap [expr {$y + 2.05}]]
         set y [expr {[lindex $box 1] + ([llength $t] == 2 ? 2.3 : 1.3)}]
     }

@@ -4,7 +4,7 @@ The first integrator, `int1_core`, is drawn by one Magic script,
 `scripts/int1_core.tcl`, from the kit's device generators. It holds the five
 input branches, DAC1, Ci1, the reset switches and the amplifier. `make
 layout` runs the script and writes `build/layout/int1_core.gds`. The core
-measures 249 x 505 um. The picture below is made from that GDS by `make
+measures 249 x 552 um. The picture below is made from that GDS by `make
 picture`.
 
 ![int1_core layout](int1_core_layout.png)
@@ -56,6 +56,54 @@ channel between the rows and one above the PMOS row, joined by metal2 beyond
 the rows' right ends. The ports are labelled on their tracks at the left
 edge, `vdd` and `vss` on the two metal2 risers at the right edge. The port
 `sdb` has a track and a label only, since DAC1 does not use it.
+
+## Amplifier
+
+The amplifier is drawn as two columns of devices on either side of a
+vertical channel of metal3 tracks, one track a net. The west column holds,
+from the bottom, the folding sinks, the NMOS cascodes, the input pair, the
+PMOS cascodes, the tail beside its reference diode, and two rows of `ib`'s
+decoupling. The east column holds the top sources, the bias and replica
+devices, `ctlnom`'s decoupling and the CMFB's switches.
+
+| node | decoupling to `vdd` | why |
+|---|---|---|
+| `ib` | 20 fingers of 20/2 um PMOS gate, 4.9 pF at ss_cold | the tail's gate meets its moving drain |
+| `ctlnom` | 8 fingers of 10/2 um PMOS gate, 0.98 pF at ss_cold | about 30 kOhm to `vdd` and 43 fF of wiring, so the bias lines moved it |
+
+Both decouplings are PMOS gates with source, drain and well on `vdd`. Both
+nodes sit more than a threshold below `vdd`, so the channel is inverted and
+gives about 6 fF/um2 at ss_cold, three times a MIM's.
+
+The CMFB's capacitors sit over `ib`'s decoupling, on a metal2 plate on
+`vdd` that covers them whole. Over the tail, as first drawn, the control
+node `ctl` faced the tail's drain `cs`, which moves with the summing nodes.
+In the channel, `ctlnom`'s track runs between the `vdd` and `vss` tracks,
+away from the phase lines and the refresh capacitors' plates.
+
+| coupling (Magic extraction, capacitance only) | first drawing | now |
+|---|---|---|
+| `ctl` to `cs` | 2.31 fF | 0 |
+| `ctl` to `cm`, `cmb`, `cms`, `cmsb` | 0.46 fF | 0.46 fF |
+| `ctl` to `outp` / `outn` | 2.16 / 3.12 fF | 2.16 / 3.11 fF |
+| `ctlnom` to `cm`, `cmb`, `cms`, `cmsb` | 0.48 fF | 0.48 fF |
+| `ctlnom` to `outp` / `outn` | 0.22 / 0.28 fF | 0.27 / 0.28 fF |
+| `ctlnom` to `an` | 1.25 fF | 0.17 fF |
+| `ib` to `cm` | 5.62 fF | 5.62 fF |
+| `ib` to `outp` / `outn` | 0.52 / 0.43 fF | 0.49 / 0.34 fF |
+| `ib` to `cs` | 26.4 fF | 26.4 fF |
+
+`ctl`'s coupling to the outputs is Cc's own plate edge, and `ib`'s to `cs`
+is the tail's gate and drain straps. The first column is the extraction of
+commit cb68152, the second that of the commit that drew the decoupling.
+
+`ib`'s track still runs beside `cm`'s in the core's channel above the
+amplifier. Moved between `vdd` and `vss` there, it lost 1.6 mV of the whole
+circuit's least tail margin at ss_cold (91.26 to 89.71 mV, `top`,
+extracted) and 7 mV in a copy of `settle` at ss_cold (97.42 to 90.15 mV,
+extracted): `cm`'s rise at the
+refresh lifts `ib` a little and lowers the tail's and the fixed top
+sources' current, against the common-mode rise that the refresh causes.
 
 ## Checks
 
