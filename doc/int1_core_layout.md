@@ -110,13 +110,13 @@ sources' current, against the common-mode rise that the refresh causes.
 | check | command | result |
 |---|---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | `signoff run signoff/int1_core.toml` | 0 errors |
-| LVS against `cells/int1_core.spice` with `tgate` and `ota` | same run | 198 devices (after merging parallel units) and 51 ports match |
+| LVS against `cells/int1_core.spice` with `tgate` and `ota` | same run | 643 devices and 51 ports match |
 | summing-side coupling | `make coupling` | see below |
 | planted fault (a dummy wired into branch 1) | same run | caught by LVS |
-| charge transfer to 0.1 %, worst slot, extracted core | same run (settle bench) | 64.68 ns at tt, 69.43 ns at ss_cold, 62.34 ns at ff_hot, limit 80 ns |
+| charge transfer to 0.1 %, worst slot, extracted core | same run (settle bench) | 64.81 ns at tt, 68.71 ns at ss_cold, 62.67 ns at ff_hot, limit 80 ns |
 
 The run of this table is `signoff run signoff/int1_core.toml` on commit
-24a5b77, which ended SIGNOFF PASS.
+4269452, which ended SIGNOFF PASS.
 
 `make coupling` extracts the core with `signoff extract` and runs
 `scripts/coupling.py`. For each branch and for DAC1 it prints the
@@ -129,10 +129,10 @@ prints the wiring capacitance of each summing node.
 | worst source, gross coupling to other sources' bottom plates | 0.096 fF (branch 1) |
 | DAC1, gross coupling to the branches' bottom plates | 0.012 fF |
 | summing nodes to any bottom plate | below 0.001 fF |
-| `sump` / `sumn` wiring | 623 / 624 fF |
+| `sump` / `sumn` wiring | 629 / 630 fF |
 | of which to the own output (Ci1's edges and its tracks) | 407 / 409 fF |
-| of which to `vss` (Ci1's guards and dummies, the tracks) | 136 / 142 fF |
-| `sump` to `sumn` | 20.9 fF |
+| of which to `vss` (Ci1's guards and dummies, the tracks) | 139 / 144 fF |
+| `sump` to `sumn` | 23.1 fF |
 | top plate to bottom plate beyond the unit, every tap and DAC1 unit | 3.02 fF |
 | the same for Ci1, a unit's share of its edge a side | 3.26 fF |
 
@@ -143,4 +143,5 @@ running beside its own output's. It lowers a1 by about 0.4 % at every
 corner, since the edge is 5 % of a unit's 60 fF.
 
 All figures come from the extraction of the layout committed with this
-file (`make coupling`, Magic extraction).
+file (`make coupling`, Magic extraction). The amplifier's taller channel
+added about 6 fF to each summing node's wiring, most of it to `vss`.
