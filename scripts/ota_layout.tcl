@@ -450,11 +450,12 @@ proc ota_layout::draw {cellname} {
     # ctlnom's decoupling, gate capacitors to vdd
     set y [row dnom p 10 2 [lrepeat 9 vdd] [lrepeat 8 ctlnom] vdd -1 $xr $y]
 
-    # CMFB switches
-    set y [switch_band n 0.42 {
+    # CMFB switches, eight times the minimum: at 1.62 V and -40 C the outputs
+    # sit in the switches' dead band, and narrow ones left the refresh unsettled
+    set y [switch_band n 3.36 {
         {ap vocm cms} {bp ctlnom cms} {bn ctlnom cms} {an vocm cms}
         {ap outp cm} {bp ctl cm} {bn ctl cm} {an outn cm}} vss -1 $xr $y]
-    set y [switch_band p 1 {
+    set y [switch_band p 8 {
         {ap vocm cmsb} {bp ctlnom cmsb} {bn ctlnom cmsb} {an vocm cmsb}
         {ap outp cmb} {bp ctl cmb} {bn ctl cmb} {an outn cmb}} vdd -1 $xr $y]
     set ytope $y
