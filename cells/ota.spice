@@ -110,8 +110,10 @@ XCsn4 an bn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 XCsn5 an bn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
 * switches, precharge on cms and connect on cm
-* The NMOS halves are at minimum width: their channel charge, dumped on Cc,
-* sets the common-mode error left (1 um left about 7 mV).
+* Eight times the minimum width. At 1.62 V and -40 C the outputs sit in the
+* switches' dead band, and minimum switches left the refresh of the high
+* output unsettled, so v1's common mode followed its differential swing.
+* The wider switches' channel charge shifts the output common mode only.
 XS1n ap cms vocm   vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 XS1p ap cmsb vocm   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XS2n bp cms ctlnom vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3

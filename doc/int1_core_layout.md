@@ -44,7 +44,8 @@ shorting switch and REFP precharge NMOS stand at the ends of the NMOS row
 beside DAC1's columns, its gating and gate drivers after the n side. The
 two REFP precharge PMOS, 150 um each, sit in n-wells of their own on `refp`
 at the start of the PMOS row, left of the array, and the row's `vdd` rail
-begins after them. DAC1's early and
+begins after them. Two 1 um NMOS after DAC1's shorting switch hold its left
+plates at `vcm` while it transfers. DAC1's early and
 transfer switches stand in the summing-side row beside its columns.
 
 The amplifier (`scripts/ota_layout.tcl`) is placed below Ci1, with a channel
@@ -74,6 +75,10 @@ devices, `ctlnom`'s decoupling and the CMFB's switches.
 Both decouplings are PMOS gates with source, drain and well on `vdd`. Both
 nodes sit more than a threshold below `vdd`, so the channel is inverted and
 gives about 6 fF/um2 at ss_cold, three times a MIM's.
+
+The CMFB's switches are 3.36 um NMOS and 8 um PMOS, eight times the
+minimum. At 1.62 V and -40 C the outputs sit in the switches' dead band, and
+the minimum switches left the refresh unsettled on the high output.
 
 The CMFB's capacitors sit over `ib`'s decoupling, on a metal2 plate on
 `vdd` that covers them whole. Over the tail, as first drawn, the control
