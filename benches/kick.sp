@@ -28,7 +28,7 @@ Vrstb rstb 0 PWL(0 0 1000n 0 1000.5n {vdd})
 Xbias ibias vcmi vocm ib1 ib2 vdd vss bias
 Vib1 ib1 vdd 0
 Xni2 phi2 ti tib si sib sei vdd vss nonov k=2.8
-Xncm phcm cm cmb cms cmsb nc3 vdd vss nonov k=1
+Xncm phcm cm cmb cms cmsb nc3 vdd vss nonov k=2.46
 Xi2 v1p v1n ti tib si sib sei rst rstb cm cmb cms cmsb s2p s2n v2p v2n vcmi vocm ib2 vdd vss int2
 Xd2 d db ti tib si sib sei s2p s2n refp refn vcmi vdd vss dac n=4 cu=3.7
 Xq v2p v2n pcmp d db vdd vss comparator

@@ -14,7 +14,7 @@ Vcms cms 0 {vdd-cmon*vdd}
 Vcmsb cmsb 0 {cmon*vdd}
 * ---------------- integrator 1
 Xa inp inn outp outn ctla cnom ib1 vdd 0 ota_amp k=4
-Xc outp outn ctlc cnom cm cmb cms cmsb vocm vdd 0 ota_cmfb
+Xc outp outn ctlc cnom cm cmb cms cmsb vocm vdd 0 ota_cmfb wn=6.72 wp=16
 * CMFB break: ctla is driven from ground at ctlc's DC (cmbrk=1), or follows
 * ctlc (cmbrk=0); ctlc carries the driven gates' replica (Cgrep)
 Vctl ctla ctlx dc 0 ac 0

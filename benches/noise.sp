@@ -10,7 +10,7 @@ noise: input-referred in-band noise of integrator 1 (stretch row), estimated fro
 Vdd vdd 0 {vdd}
 Ibias vdd ibias {ibias}
 Xb ibias vcmi vocm ib1 ib2 vdd 0 bias
-X1 inp inn outp outn 0 vdd vdd 0 vocm ib1 vdd 0 ota k=4
+X1 inp inn outp outn 0 vdd vdd 0 vocm ib1 vdd 0 ota k=4 wn=6.72 wp=16
 Vinjp inp sump dc 0 ac 1
 Vinjn inn sumn dc 0
 XCip outn sump sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=125

@@ -16,7 +16,7 @@ Vcmx vcmx vcmi {vin_cm_offset*sum_cm_share}
 * The input pair sits at VCMI plus sum_cm_share of the input's CM offset;
 * gain_swing_db is read at +-0.235 V a side.
 Xa inp inn outp outn ctl cnom ib1 vdda 0 ota_amp k=4
-Xc outp outn ctl cnom 0 vdd vdd 0 vocm vdd 0 ota_cmfb
+Xc outp outn ctl cnom 0 vdd vdd 0 vocm vdd 0 ota_cmfb wn=6.72 wp=16
 CLp outp 0 3.2p
 CLn outn 0 3.2p
 Ep inp1 vcmx nflt 0 -0.5
@@ -58,12 +58,12 @@ XQO outp outn rst rstb vdd vss tgate wn=4 wp=4
 * --- B: the whole cell in integrator 1's network, ph_cm running, ctl from
 * the low rail (X2) and from the high rail (X4)
 Vvcm vcm 0 {vcm}
-X2 s2n s2p o2p o2n cm cmb cms cmsb vocm ib2 vdd 0 ota k=4
+X2 s2n s2p o2p o2n cm cmb cms cmsb vocm ib2 vdd 0 ota k=4 wn=6.72 wp=16
 Xn2 o2p o2n s2p s2n rst rstb vcmi vcm vdd 0 i1net
 Ibias4 vdd ibias4 {ibias}
 Xb4 ibias4 vcmi4 vocm4 ib14 ib24 vdd 0 bias
 XMd4 ib24 ib24 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=2.9 as=4.35 pd=21.16 ps=31.74
-X4 s4n s4p o4p o4n cm cmb cms cmsb vocm4 ib14 vdd 0 ota k=4
+X4 s4n s4p o4p o4n cm cmb cms cmsb vocm4 ib14 vdd 0 ota k=4 wn=6.72 wp=16
 Xn4 o4p o4n s4p s4n rst rstb vcmi4 vcm vdd 0 i1net
 Vrst rst 0 pwl(0 {vdd} 3u {vdd} 3.0002u 0)
 Vrstb rstb 0 pwl(0 0 3u 0 3.0002u {vdd})
@@ -79,7 +79,7 @@ Gr vddr ibr vddr 0 {ibias/vdd}
 Xbr ibr vcmir vocmr ib1r ib2r vddr 0 bias
 XMdr ib2r ib2r vddr vddr sky130_fd_pr__pfet_01v8 w=20 l=1 ad=2.9 as=4.35 pd=21.16 ps=31.74
 Vro vddro vddr 0
-X3 s3n s3p o3p o3n cmr cmbr cmsr cmsbr vocmr ib1r vddro 0 ota k=4
+X3 s3n s3p o3p o3n cmr cmbr cmsr cmsbr vocmr ib1r vddro 0 ota k=4 wn=6.72 wp=16
 Xn3 o3p o3n s3p s3n rstr rstbr vcmir vcmr vddr 0 i1net
 Bvcmr vcmr 0 v='{vcm}*v(vddr)/{vdd}'
 Brstr rstr 0 v='v(rst)*v(vddr)/{vdd}'

@@ -48,7 +48,7 @@ Xn4 ph4 t4 t4b s4 s4b se4 vdd vss nonov k=2.46
 Xn5 ph5 t5 t5b s5 s5b se5 vdd vss nonov k=2
 Xnd ph1 td tdb sd sdb sed vdd vss nonov k=3.8
 Xni2 phi2 ti ti2b si si2b sei vdd vss nonov k=2.8
-Xncm phcm cm cmb cms cmsb nc3 vdd vss nonov k=1
+Xncm phcm cm cmb cms cmsb nc3 vdd vss nonov k=2.46
 
 * integrators and DAC2
 * With d = 0, DAC1's p side is precharged to REFP and falls to VCM in slot 1,

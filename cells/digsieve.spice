@@ -10,7 +10,9 @@ Xclk clk rst_n pt1 pt2 pt3 pt4 pt5 pi2 pcmp pcm pfs prst pd1 vdd vss clkgen_cosi
 * non-overlap drivers
 * k follows each driver's switch gates: 2 um of branch 1's switch per Cu at
 * k = 2/13, so 13:16:31 Cu give 2, 2.46, 4.77; DAC1 3.8 (25 Cu, twice the
-* first cut's 1.9); integrator 2 and DAC2 2.8; the CMFB's switches 1.
+* first cut's 1.9); integrator 2 and DAC2 2.8; the CMFB's switches 2.46,
+* since integrator 1's output-side connect switches of 6.72 and 16 um give
+* about branch 2's gate load.
 * Each clock generator phase drives one driver's first gate only.
 Xn1 pt1 t1 t1b s1 s1b se1 vdd vss nonov k=2
 Xn2 pt2 t2 t2b s2 s2b se2 vdd vss nonov k=2.46
@@ -19,7 +21,7 @@ Xn4 pt4 t4 t4b s4 s4b se4 vdd vss nonov k=2.46
 Xn5 pt5 t5 t5b s5 s5b se5 vdd vss nonov k=2
 Xnd pd1 td tdb sd sdb sed vdd vss nonov k=3.8
 Xni pi2 ti tib si sib sei vdd vss nonov k=2.8
-Xnc pcm cm cmb cms cmsb nc_se vdd vss nonov k=1
+Xnc pcm cm cmb cms cmsb nc_se vdd vss nonov k=2.46
 
 * phase lines to the core's edge, dropped once drawn: 50 um of met1 at 0.1 fF/um
 CWt1 t1 vss 5f

@@ -591,5 +591,5 @@ XQSn sumn rst vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XQO outp outn rst rstb vdd vss tgate wn=4 wp=4
 
 * amplifier, inverting input on sump: a non-inverting integrator
-XOTA sumn sump outp outn cm cmb cms cmsb vocm ib vdd vss ota k=4
+XOTA sumn sump outp outn cm cmb cms cmsb vocm ib vdd vss ota k=4 wn=6.72 wp=16
 .ends int1_core

@@ -91,7 +91,7 @@ XMDI  vdd ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=2.9 as=4.35 pd=21.16 ps
 XMDN  vdd ctlnom vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=8 mult=8    $ 0.98 pF: the replica's control level, about 30 kOhm to vdd, held against kicks from the bias lines
 .ends ota_amp
 
-.subckt ota_cmfb outp outn ctl ctlnom cm cmb cms cmsb vocm vdd vss
+.subckt ota_cmfb outp outn ctl ctlnom cm cmb cms cmsb vocm vdd vss wn=0.42 wp=1
 
 * main capacitors Cc, one unit a side
 XCcp1 outp ctl sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
@@ -110,31 +110,34 @@ XCsn4 an bn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 XCsn5 an bn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
 * switches, precharge on cms and connect on cm
-* Eight times the minimum width. At 1.62 V and -40 C the outputs sit in the
-* switches' dead band, and minimum switches left the refresh of the high
-* output unsettled, so v1's common mode followed its differential swing.
-* The wider switches' channel charge shifts the output common mode only.
-XS1n ap cms vocm   vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XS1p ap cmsb vocm   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XS2n bp cms ctlnom vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XS2p bp cmsb ctlnom vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XS3n an cms vocm   vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XS3p an cmsb vocm   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XS4n bn cms ctlnom vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XS4p bn cmsb ctlnom vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XS5n ap cm  outp   vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XS5p ap cmb outp   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XS6n bp cm  ctl    vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XS6p bp cmb ctl    vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XS7n an cm  outn   vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XS7p an cmb outn   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XS8n bn cm  ctl    vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XS8p bn cmb ctl    vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* The output side's connect switches take wn and wp. At 1.62 V and -40 C
+* the outputs sit in the switches' dead band: minimum switches left the high
+* output's refresh unsettled, so v1's common mode followed its differential
+* swing, and four and eight times the minimum settled it only slowly across
+* branch 4's transfer. Integrator 1 takes 6.72 and 16 um. The other switches
+* stay at the minimum, since their channel charge lands on the control node
+* or the refresh's reference and sets the common-mode error left.
+XS1n ap cms vocm   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS1p ap cmsb vocm   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2n bp cms ctlnom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS2p bp cmsb ctlnom vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3n an cms vocm   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS3p an cmsb vocm   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS4n bn cms ctlnom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS4p bn cmsb ctlnom vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS5n ap cm  outp   vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XS5p ap cmb outp   vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XS6n bp cm  ctl    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS6p bp cmb ctl    vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS7n an cm  outn   vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XS7p an cmb outn   vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XS8n bn cm  ctl    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS8p bn cmb ctl    vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ota_cmfb
 
-.subckt ota inp inn outp outn cm cmb cms cmsb vocm ib vdd vss k=1
+.subckt ota inp inn outp outn cm cmb cms cmsb vocm ib vdd vss k=1 wn=0.42 wp=1
 
 * amplifier and CMFB apart, so that a bench can open the common-mode loop
 XA inp inn outp outn ctl ctlnom ib vdd vss ota_amp k={k}
-XC outp outn ctl ctlnom cm cmb cms cmsb vocm vdd vss ota_cmfb
+XC outp outn ctl ctlnom cm cmb cms cmsb vocm vdd vss ota_cmfb wn={wn} wp={wp}
 .ends ota

@@ -39,6 +39,11 @@ FINGER_MAX = 5.0
 
 OTA_K = 4
 
+# CMFB's output-side connect switches, n and p, um: fast enough to connect
+# the refresh within branch 4's transfer at ss_cold
+CMFB_WN = 6.72
+CMFB_WP = 16
+
 # DAC1's REFP precharge PMOS, um: 30 fingers of 5 um. The kit's generator
 # drew 120 and 150 um when asked for 40 fingers of 3.95 um and 30 of 5.27 um.
 W_REFP_P = 150
@@ -199,7 +204,7 @@ def main(argv):
 
     add("")
     add("* amplifier, inverting input on sump: a non-inverting integrator")
-    add("XOTA sumn sump outp outn cm cmb cms cmsb vocm ib vdd vss ota k=%d" % OTA_K)
+    add("XOTA sumn sump outp outn cm cmb cms cmsb vocm ib vdd vss ota k=%d wn=%s wp=%s" % (OTA_K, fmt(CMFB_WN), fmt(CMFB_WP)))
 
     if wire_loads:
         add("")

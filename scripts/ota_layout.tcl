@@ -450,14 +450,16 @@ proc ota_layout::draw {cellname} {
     # ctlnom's decoupling, gate capacitors to vdd
     set y [row dnom p 10 2 [lrepeat 9 vdd] [lrepeat 8 ctlnom] vdd -1 $xr $y]
 
-    # CMFB switches, eight times the minimum: at 1.62 V and -40 C the outputs
-    # sit in the switches' dead band, and narrow ones left the refresh unsettled
-    set y [switch_band n 3.36 {
-        {ap vocm cms} {bp ctlnom cms} {bn ctlnom cms} {an vocm cms}
-        {ap outp cm} {bp ctl cm} {bn ctl cm} {an outn cm}} vss -1 $xr $y]
-    set y [switch_band p 8 {
-        {ap vocm cmsb} {bp ctlnom cmsb} {bn ctlnom cmsb} {an vocm cmsb}
-        {ap outp cmb} {bp ctl cmb} {bn ctl cmb} {an outn cmb}} vdd -1 $xr $y]
+    # CMFB switches; the band's width is its widest device's
+    # The output side's connect switches are 16 times the minimum: at 1.62 V
+    # and -40 C the outputs sit in their dead band, and narrower ones left the
+    # refresh unsettled or settled it slowly across a transfer.
+    set y [switch_band n 6.72 {
+        {ap vocm cms 0.42} {bp ctlnom cms 0.42} {bn ctlnom cms 0.42} {an vocm cms 0.42}
+        {ap outp cm} {bp ctl cm 0.42} {bn ctl cm 0.42} {an outn cm}} vss -1 $xr $y]
+    set y [switch_band p 16 {
+        {ap vocm cmsb 1} {bp ctlnom cmsb 1} {bn ctlnom cmsb 1} {an vocm cmsb 1}
+        {ap outp cmb} {bp ctl cmb 1} {bn ctl cmb 1} {an outn cmb}} vdd -1 $xr $y]
     set ytope $y
 
     # Link the halves above the devices
@@ -581,13 +583,14 @@ proc ota_layout::switch_band {type w list body dir xedge y} {
     set ymax [expr {$ybase + ($n - 1) * $step + $gy / 2.0 + 0.6}]
     set i 0
     foreach item $list {
-        lassign $item near far gate
+        lassign $item near far gate wide
+        if {$wide eq ""} { set wide $w }
         set cx [expr {$xedge - $dir * (1.6 + $i * 2.2)}]
         set cy [expr {$ybase + $i * $step}]
         set ygate [expr {$ymax + $i * $step}]
         set ybody [expr {$ylow + (2 * $i) * $step}]
         set yfar [expr {$ylow + (2 * $i + 1) * $step}]
-        swdev ${type}sw$i $type $w $near $far $gate $body $dir $cx $cy $ygate $ybody $yfar
+        swdev ${type}sw$i $type $wide $near $far $gate $body $dir $cx $cy $ygate $ybody $yfar
         incr i
     }
 
