@@ -4,7 +4,7 @@ The first integrator, `int1_core`, is drawn by one Magic script,
 `scripts/int1_core.tcl`, from the kit's device generators. It holds the five
 input branches, DAC1, Ci1, the reset switches and the amplifier. `make
 layout` runs the script and writes `build/layout/int1_core.gds`. The core
-measures 249 x 552 um. The picture below is made from that GDS by `make
+measures 249 x 553 um. The picture below is made from that GDS by `make
 picture`.
 
 ![int1_core layout](int1_core_layout.png)
