@@ -553,8 +553,10 @@ mismatch). Three attempts:
    runs do, and its taps differed by up to 6e-4, so that figure does not
    count.
 
-The row stays unmet at ff_hot, listed with its best figure, 3.04 dB, and the
-bench keeps the taps at +-0.3 V. The source lag alone does not give the
+The row stayed unmet at ff_hot, listed with its best figure, 3.04 dB, and the
+bench kept the taps at +-0.3 V. (The row was met in the CI run of commit
+02e2195, and the model now measures each branch's instant: see the last
+section before the sizing tables.) The source lag alone does not give the
 branches' sampling instants at ff_hot: fitted from the transistor run, the
 delays of branches 2 to 5 against branch 1 are -7, -23, +59 and -67 ps
 there, not the -20, +18, +108 and -2 ps of the source lag. The next step is
@@ -628,8 +630,9 @@ model's source term moves them by 0, +18, +107 and +18 ps, so the term holds
 and the rest is each branch's own sampling instant, which the model lacks. At
 ff_hot the fitted instants at 100 ohm are -7, -23, +59 and -67 ps against the
 model's -20, +18, +108 and -2 ps.
-Not mended: the term stays, since it is the circuit's and the tt points bear
-it out, and the row stays unmet with its best figure.
+Not mended then: the term stays, since it is the circuit's and the tt points
+bear it out. The instants are now measured from the model bench's own alias
+run (last section before the sizing tables).
 
 **The signoff mismatch samples draw the MIM units at one model's spread.**
 The 30-sample alias record (`make mismatch`) read a sigma of 0.37 dB, but
@@ -754,6 +757,132 @@ the switch's kick at its source.
    VCMI. `top` at ss_cold and ff_hot and `settle` at ff_hot were not run
    with this attempt.
 
+## Common mode settled before the counted periods
+
+**The summing nodes climbed after reset.** With reset held for six periods
+(the clock generator's first change here), both output common modes were
+settled by period 5, inside reset, at tt. After the release the summing
+nodes climbed from 0.5 mV above VCMI at period 7 to 53.4 mV at period 72,
+with a time constant of about seven periods, and the tail margin fell to
+82.24 mV (`top`, tt, extracted core, commit 4e4003e). At ss_cold the margin
+rose to 104.17 mV from 73.93 mV, but v1's common mode swung between 0.738
+and 0.806 V with the bit pattern and the summing nodes reached 65.41 mV.
+Cause, at tt: a common-mode charge enters the summing nodes once a period,
+and only the plates' parasitics pull it back. Read slot by slot over periods
+40 to 72, the summing nodes gain about 3.6 mV in slot 0 beyond what v1's
+common mode carries onto them through Ci1, and lose it over the other
+transfers. Slot 0 holds DAC1's transfer, and in the periods in which DAC1
+subtracts (d = 0) the summing nodes stepped up by 2.5 to 3 mV. DAC1's left
+plates float in common mode in transfer, so the charge that the 150 um
+REFP precharge PMOS and the other precharge switches leave on them as they
+open reaches the summing nodes. Fix: two 1 um NMOS hold DAC1's shorted
+left plates at VCM in transfer. The references' midpoint is VCM, so only
+the injected charge flows, and DAC1's 25 units pull the summing nodes'
+common mode to VCMI each period. With the two devices added to the
+extraction by hand, `top` at tt read 16.40 mV at the last period end and a
+tail margin of 118.06 mV, with the common modes settled from period 9. The
+inputs' branches keep their floating left plates, since their left plates
+carry the input's common mode. The core gained a `vcm` port.
+
+**At ss_cold v1's common mode followed its differential swing.** With DAC1
+holding the summing nodes, `top` at ss_cold still read 57.64 mV at worst:
+v1's common mode rose about 0.2 V for each volt of v1, so it moved 60 mV
+with the bit pattern (the same run, by hand). Cause: the CMFB's connect
+switches on the outputs sit in their dead band at 1.62 V and -40 C, and the
+refresh of the high output, through the 1 um PMOS half alone, did not
+settle, so how much the refresh corrected depended on v1. A copy of
+`settle` at ss_cold showed `ap` 180 mV from `outp` 30 ns after the
+connection. Attempts, each on the core's extraction with the switches
+scaled by hand, then drawn:
+
+1. All sixteen CMFB switches four times the minimum: the summing nodes'
+   worst 33.05 mV (`top`, ss_cold), but slot 4 settled in 130.62 ns
+   (`settle`, ss_cold), since the refresh now connected slowly across
+   branch 4's transfer. Eight times: 14.85 mV, and 111.04 ns. Sixteen
+   times: 74.04 ns; 32 times: 70.40 ns, slot 4 in 37.33 ns.
+2. Sixteen times all of them left the output common mode 54 mV above
+   VOCM at the end of reset and 75 mV after it (`ota`, ss_cold), since the
+   connect switches' channel charge lands on the control node. Equal NMOS
+   and PMOS of 16 um gave 233 mV, and 2.52 um NMOS with 16 um PMOS -3.4,
+   -25.6 and -222 mV at ss_cold, tt and ff_hot.
+3. Only the output side's connect switches wide, 6.72 um NMOS and 16 um
+   PMOS, the others at the minimum: the output common mode ends 6.0, 3.1
+   and -4.3 mV from VOCM (`ota`, schematic), the worst transfer settles in
+   67.59 ns at ss_cold and 70.29 ns at ss, 1.62 V, 125 C (`settle`,
+   extracted), and the CMFB's driver is the k = 2.46 copy for the larger
+   gates. This is the design: `top` reads a tail margin of 124.82 /
+   151.66 / 377.65 mV at tt / ss_cold / ff_hot and 150.55 and 151.09 mV at
+   ss_cold with the input common mode 0.15 V below and above VCM, and the
+   summing nodes 19.03 / 40.69 / 40.85 mV above VCMI at worst over the
+   counted period ends (extracted core, commit 02529ed). At ss_cold v1's
+   common mode still moves about 35 mV with the bit pattern, and at ff_hot
+   the summing nodes settle 40 mV above VCMI. Both stay in the pending
+   list (`sum-cm-30mv`, `cm-settled-p8`).
+
+**The CMFB's capacitors were not scaled with k.** Twice the capacitors
+settled slot 4 in 83.44 ns at ss, 1.62 V, 125 C and four times in 164.44
+ns, with the tail margin at 78.93 and 75.31 mV (a copy of `settle`, ideal
+capacitors added to the extraction): the refresh draws each capacitor's
+charge from the outputs during branch 4's transfer, so a larger one makes
+a larger kick. Cc stays one unit a side and Cs five.
+
+**The control node's slot-4 fall is the refresh's own connection.** The
+replica's `ctlnom` had about 15 fF and no decoupling and fell 47.58 mV with
+`ctl` at slot 4 (a copy of `settle` at ss_cold saving ctl, ctlnom, `ib` and
+the tail's drain). PMOS gate capacitors to VDD now decouple `ctlnom`
+(0.98 pF) and `ib` (4.9 pF at k = 4), and the CMFB's capacitors sit over a
+metal2 plate on VDD instead of over the tail. `ctlnom` then fell 4.64 mV and
+`ib` rose 1.73 mV, where `ctl` still fell 62.01 mV: with the outputs at 1.03
+and 0.44 V, `an` followed `outn` through the NMOS half within 2 ns while
+`ap` stayed 180 mV from `outp`, which the wider switches above mend. On the
+core without DAC1's VCM switches `top` at ss_cold read 91.26 mV of tail
+margin against 73.93 mV. Moving `ib`'s track between the supplies cut its
+coupling to `cm` from 5.62 to 0.07 fF but lowered the margin by 1.6 mV in
+`top`, so it stays beside `cm`.
+
+**The CMFB's benches carried the wrong common-mode load.** `loop` tied each
+branch's units from the summing node to ground, about 2.4 pF a side behind
+Ci1, where in transfer the branch's left plates are shorted p to n and
+float in common mode (195 to 703 fF for the whole left-plate node,
+extraction at tt). `ota` started up on 3.2 pF to ground, where the circuit
+carries about 8 pF in reset and about 1 pF after it. The CMFB's loop was
+also broken by a series source between two equal gate capacitances, so T
+levelled off at -2 dB and read the margin 30 to 60 deg high. Fix: in
+`loop`, each slot's branch goes to one floating node with its extracted
+capacitance, the summing-node and output parasitics come from the
+extraction, `int2_input` sits on v1, and the break at the gates is driven
+from ground at the control node's level; in `ota`, the cell starts up
+inside integrator 1's network from either rail, with the core's reset
+switches and an averaged 0.49 MOhm a side for the branches' return to
+VCMI. On the minimum switches that gave 82.51 / 68.26 / 83.83 deg and 4 /
+6 / 4 periods at tt / ss_cold / ff_hot, against 104.54 / 88.93 / 106.51 deg
+and 4 / 6 / 4 periods before. Rebuilding the old deck with the new break
+alone gave 80.8 / 59.1 / 83.2 deg, so the break, not the load, made most of
+the difference.
+
+**The model held its unit, instants, DAC1 and integrator 2 ideal.** It stood
+1.63 and 1.40 dB from the transistors at ss_cold and ff_hot (`model`,
+extracted core, commit cb68152). Fix: each branch's instant comes from its
+slot's phase in the bench's own alias run, the unit, plates, DAC1 and Ci1
+from an AC run of the extracted capacitors at the corner, and integrator
+2's gain from its own amplifier. The instants alone gave 0.44 / 1.94 / 0.37
+dB at tt / ss_cold / ff_hot: the DC taps, read while v1 moved between 0.06
+and 0.18 V, differed from the slots at the alias tone by up to 0.19 %.
+Read from rest, with a state term in v1 fitted over two periods and each
+tap read at v1 = 0, the match is 0.180 / 0.405 / 0.356 dB (`model`,
+extracted core, before DAC1's VCM switches). Integrator 2's 10, 4 and 16
+units stay ideal: they are one undrawn unit, whose ratio no corner moves.
+
+**`top` spent its points on edges that change no figure.** With the master
+clock's edges at 1 ns, as a pad gives them, `top` made 1,268 points a period
+against 1,415 with 10 ps edges. A 5 ns largest step in place of 2 ns cut
+that to 1,184 (tt, extracted, the same design run twice): the tail margin,
+the summing nodes' common mode and the power moved by 0.02 mV, 0.02 mV and
+0.0002 mW, and the ones density stayed. Per 5 ns of the period the points
+sit at each transfer's start (about 150 in its first 15 ns), at the
+comparator's decision (61) and at each master-clock edge (about 8); the
+transfers' starts are the figures' own work.
+
 ## Sizing
 
 The tables give each amplifier's devices at their operating point at tt
@@ -825,8 +954,10 @@ and Vdsat are the same for both integrators.
 The CMFB's refresh capacitors are five units against one main unit a side,
 so the stored error falls to about 0.17 of itself each refresh. A ratio of
 2.5 took 5 periods from a rail start at tt. Its switches are 0.42/0.15 um
-NMOS and 1/0.15 um PMOS. At 0.8 V the PMOS half is off and the NMOS half
-carries, with a time constant under 30 ns at ss_cold in the 100 ns phase.
+NMOS and 1/0.15 um PMOS, except integrator 1's two output-side connect
+switches, 6.72 and 16 um: at 1.62 V and -40 C the outputs sit in the
+switches' dead band, and only wide ones connect the high output's refresh
+early in branch 4's transfer.
 
 ### Comparator's StrongARM latch
 
