@@ -26,9 +26,15 @@ the density of ones is (1 + Vin / 0.8 V) / 2, so 0.75 at +0.4 V.
 
 Pull `rst_n` low to reset. The clock generator holds every phase at its
 reset value while `rst_n` is low. After `rst_n` rises, it runs every phase
-and keeps both integrators shorted for four whole periods, so that the
-common-mode feedback settles before the first conversion. Discard the bits
-of these four periods.
+and keeps both integrators shorted for six whole periods, in which the
+common-mode feedback settles from either rail on the circuit's own load.
+Discard the bits of the first eight periods after `rst_n` rises: the six
+of reset and two in which the summing nodes' common mode moves to its
+running level. From a start with both control nodes at the supply, the
+output common modes are settled within reset at tt and ff_hot, and the
+summing nodes' from period 9 at tt and 11 at ff_hot. At ss_cold v1's
+common mode moves by about 35 mV with the bit pattern from period 8 on
+(`top`, extracted core, commit 02529ed).
 
 Full scale is +-0.8 V differential, set by `refp - refn`. On the extracted
 core DAC1's charge equals that of a differential input of 0.7995 / 0.7962 /
@@ -42,7 +48,7 @@ trimmed and not specified.
 | `inp`, `inn` | analog | input | 0.05 | 0.45 | 0.85 | V | differential full scale +-0.8 V; source impedance up to 100 ohm a side |
 | `refp` | analog | input | | 0.85 | | V | positive reference, supplied by the system |
 | `refn` | analog | input | | 0.05 | | V | negative reference |
-| `vcm` | analog | input | | 0.45 | | V | input common mode |
+| `vcm` | analog | input | | 0.45 | | V | input common mode; also holds DAC1's left plates in transfer |
 | `ibias` | analog | input | 8 | 10 | 12 | uA | current into the pin; it sinks to `vss` through a diode |
 | `clk` | digital | input | | 20 | | MHz | master clock, CMOS levels, threshold `vdd`/2 |
 | `rst_n` | digital | input | | | | | asynchronous reset, active low |
