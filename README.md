@@ -12,16 +12,20 @@ hand-written SPICE on the kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1; the
 ten-phase clock generator is SystemVerilog, run in ngspice through d_cosim
 and Verilator.
 
-This is the second cut. The first integrator, `int1_core`, is drawn in
-Magic with DAC1 and Ci1 built from the taps' own 5.2 um unit, so the input's
-and DAC1's coefficients match on the extraction. It is signed off on its
-extraction (DRC, LVS and settling), and the modulator's benches simulate
-that extraction, with each transistor's fingers merged into one instance. A
-real-number SystemVerilog model takes its taps, OTA gain, settling and the
-source resistance from block simulations at each corner. The clock
+The first integrator, `int1_core`, is drawn in Magic with DAC1 and Ci1 built
+from the taps' own 5.2 um unit, so the input's and DAC1's coefficients match
+on the extraction. It is signed off on its extraction (DRC, LVS and
+settling), and the modulator's benches simulate that extraction, with each
+transistor's fingers merged into one instance. Reset lasts six periods, in
+which the common-mode feedback settles on the circuit's own load. DAC1's
+shorted left plates sit at VCM while it transfers, which holds the summing
+nodes' common mode near VCMI, and the CMFB's output-side connect switches
+are wide enough to refresh the outputs at 1.62 V and -40 C. A real-number
+SystemVerilog model measures its taps, sampling instants, capacitors and
+both amplifiers' gain from block simulations at each corner. The clock
 generator has its own self-checking testbench around that model, a reset
-test, and a run through the stock OpenROAD flow on sky130_fd_sc_hd.
-The datasheet is `doc/datasheet.md`.
+test, and a run through the stock OpenROAD flow on sky130_fd_sc_hd. The
+datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -34,7 +38,7 @@ The datasheet is `doc/datasheet.md`.
  --100 ohm--+->  (sampled T/5 apart)               v                                  |
             |                          sum1 --> [OTA k=4 | Ci1 125 Cu] ---------------+-v1--> [Cs2 10 Cu | OTA k=1 | Ci2 16 Cu] --v2--+
             |                            ^                                            |                  ^                          |
-            |  DAC1 25 Cu ---------------+   (same unit and array as the taps)        |   DAC2 4 Cu -----+                          v
+            |  DAC1 25 Cu ---------------+   (same array; left plates at VCM)         |   DAC2 4 Cu -----+                          v
             +--^---------------------------------------------------------------------+   (refp, refn)           comparator (StrongARM,
                | refp, refn, d                                                              ^                SR latch) at ph_cmp
                +------------------------------------------- d ----------------------------+--------------------+--> dout, fs
