@@ -37,7 +37,7 @@ capacitance-only extraction in the same bench.
      - high
      - VCMI from a replica in ``bias``; the pair's well on its common source.
      - ``ota`` prints ``tail_margin_mv``
-     - open, through D2: the operating point's margin was 91.3 / 83.3 / 380 mV (``ota``, schematic, CI run of commit 1aee777); the row ``ota_tail_margin`` now reads the running modulator's least dynamic margin, 82.25 / 73.93 / 318.99 mV (``top``, tt / ss_cold / ff_hot, extracted, CI run of commit 02e2195), missed at ss_cold and in the pending list
+     - closed, through D2 and F1: the row ``ota_tail_margin`` reads the running modulator's least dynamic margin, 124.82 / 151.66 / 377.65 mV at tt / ss_cold / ff_hot (``top``, extracted, commit 02529ed)
    * - R3
      - Reset sets no common-mode point, and the CMFB starts from a rail.
      - high
@@ -298,11 +298,11 @@ capacitance-only extraction in the same bench.
      - low
      - Remove the kicks at their source.
      - ``settle`` and ``top`` print the dynamic margin
-     - open: integrator 2's input switches have dummy PMOS halves against
-       their kick on v1's common mode, and VCMI is lowered; the CMFB's
-       connection in slot 4 still lifts the summing nodes' common mode, its
-       cause not found. ``top`` reads 73.93 mV at ss_cold (extracted, CI run
-       of commit 02e2195; ``ota_tail_margin`` in the pending list)
+     - closed, through F1 and F2: the kicks' sources are mended (dummy
+       halves on integrator 2's input switches, ctlnom and ``ib`` decoupled,
+       the CMFB's output-side switches widened) and DAC1's left plates at VCM
+       give the summing nodes a common-mode path each period; ``top`` reads
+       124.82 / 151.66 / 377.65 mV (extracted, commit 02529ed)
    * - E4
      - CI's CPU time passes about 3 hours once the model bench joins.
      - medium
@@ -326,7 +326,14 @@ capacitance-only extraction in the same bench.
        scale with the OTA's k.
      - ``top`` prints each period's common modes and the first settled
        period; rows ``ota_tail_margin`` and ``ota_tail_margin_input_cm``
-     - XXXF1
+     - open in part: ``ota_tail_margin`` met at every corner, 124.82 / 151.66 /
+       377.65 mV at tt / ss_cold / ff_hot against 82.25 / 73.93 / 318.99 mV
+       before; the summing nodes 19.03 / 40.69 / 40.85 mV above VCMI at
+       worst over the counted period ends, within 30 mV at tt only; common
+       modes settled from period 9 at tt and 11 at ff_hot, while at ss_cold
+       v1's common mode moves about 35 mV with the bit pattern through period
+       72 (``top``, extracted, commit 02529ed; ``sum-cm-30mv`` and
+       ``cm-settled-p8`` in the pending list with three attempts)
    * - F2
      - The slot-4 kick on the CMFB's control node is capacitive: ctlnom has
        about 15 fF and no decoupling, and ``ib`` meets the tail's moving
@@ -337,7 +344,13 @@ capacitance-only extraction in the same bench.
        over a quiet shield.
      - a copy of ``settle`` at ss_cold saving ctl, ctlnom and ``ib``; the
        extraction's coupling on those nets
-     - XXXF2
+     - closed: ctlnom's slot-4 fall 47.58 to 4.64 mV, ``ib``'s rise 3.66 to
+       1.73 mV (a copy of ``settle``, ss_cold, extracted); ctl still falls
+       62 mV, from the refresh's own connection, which the CMFB's wider
+       output-side switches address (F1). Coupling ctl to the tail's drain
+       2.31 fF to 0, ctlnom to ``an`` 1.25 to 0.17 fF (extraction). The
+       CMFB's capacitors were not scaled with k: twice them settles slot 4 in
+       83.44 ns at ss, 1.62 V, 125 C
    * - F3
      - The input-common-mode tail margin row was read from ``settle``,
        which never reaches the running modulator's common mode.
@@ -345,7 +358,9 @@ capacitance-only extraction in the same bench.
      - The row reads ``top`` at ss_cold with the input common mode 0.15 V
        above VCM.
      - row ``ota_tail_margin_input_cm``
-     - XXXF3
+     - closed: the row reads ``top`` at ss_cold, 150.55 mV at -0.15 V and
+       151.09 mV at +0.15 V, so -0.15 V is the worse sign and the row's
+       (``top``, extracted, commit 02529ed)
    * - F4
      - The CMFB's loop and start-up benches loaded the outputs' common mode
        about four times too heavily, and the loop was broken between two
@@ -357,14 +372,23 @@ capacitance-only extraction in the same bench.
        integrator 1's network from either rail.
      - ``loop`` row ``cmfb_phase_margin``, ``ota`` row ``cmfb_startup``,
        every corner
-     - XXXF4
+     - closed: on the circuit's load the CMFB's margin is 82.51 / 68.26 /
+       83.83 deg and its start-up 4 / 6 / 4 periods with the minimum
+       switches, and 84.08 deg at ss_cold and 6 periods with integrator 1's
+       wider switches (``loop``, ``ota``, schematic); the outputs' common
+       mode settles within reset in ``top`` at every corner, as ``ota``
+       shows
    * - F5
      - The model held its unit capacitance, sampling instants, DAC1 and
        integrator 2 at ideal values.
      - medium
      - The model bench measures each parameter at its corner.
      - ``model`` row ``model_alias_match``; ``doc/model-records.md``
-     - XXXF5
+     - closed: the model measures its instants, unit, plates, DAC1, Ci1 and
+       both gains at its corner; ``model_alias_match`` 0.180 / 0.405 / 0.356
+       dB before DAC1's VCM switches, 0.19 dB at tt after them, and the
+       source curve within 0.17 and 0.19 dB of the transistors at 1 and 100
+       ohm (``model`` and ``alias``, tt, extracted, commit 085f3fb)
    * - F6
      - The rejection falls under 40 dB at 1 kOhm a side, since each branch
        samples with a different capacitance on the input.
@@ -386,7 +410,8 @@ capacitance-only extraction in the same bench.
      - Never set bypass; keep KLU; count ``top``'s time points before and
        after any change to its clock path.
      - ``top`` prints ``points_per_period``
-     - XXXF8
+     - closed: no deck sets bypass; ``top`` prints 1,184 to 1,244 points a
+       period, against 1,415 with 10 ps clock edges and a 2 ns largest step
    * - G1
      - The second build's every-corner rows would go unjudged.
      - medium
@@ -401,7 +426,8 @@ capacitance-only extraction in the same bench.
        the second build's long runs outside CI.
      - README's table of each bench's CPU time and the wall time of an idle
        clean-clone run
-     - XXXG2
+     - open: see the README's CPU table and ``ci-cpu-time`` in the pending
+       list
    * - G3
      - A sinc3 alone at the band's Nyquist rate folds unrejected images
        into the band.
