@@ -14,8 +14,11 @@ export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.6
+# The phase skew follows the placement of the five phase flops: the reset
+# counter of six periods moved it from 10.4 to 57 ps at 40 % and 0.6, and
+# these values give 19.6 ps (sweep in the design notes).
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.55
 export IO_CONSTRAINTS   = $(DIGSIEVE_ROOT)/flow/io.tcl
 
 # output buffers

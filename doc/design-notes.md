@@ -883,6 +883,21 @@ sit at each transfer's start (about 150 in its first 15 ns), at the
 comparator's decision (61) and at each master-clock edge (about 8); the
 transfers' starts are the figures' own work.
 
+**The phase skew moved with the reset counter.** With six reset periods
+in place of four the stock flow placed ph_t1's flop farther from its port
+buffer, and the skew of ph_t1 to ph_t5 at the slow corner rose from 10.4
+to 57 ps against 20 ps (`flow`, CI run of commit 085f3fb): ph_t1's flop
+output took 30 ps and its clock leaf 11 ps more than the others'. Cause:
+nothing ties the five phase flops to their buffers, so the skew follows
+global placement. A sweep of the floorplan gave 57 ps at 40 % utilization
+and density 0.6 (the old values), 55.5 at 0.65, 36.1 at 0.55, 21.5 at 35 %,
+31.1 at 30 %, 30.7 at 45 %, 23.1 at 30 % and 0.55, and 19.6 ps at 35 % and
+0.55; output delays of 48.0 and 48.2 ns on the phases gave 44.6 and 40.4
+ps. Fix: 35 % and 0.55, which meets the row by 0.4 ps. The margin is thin
+and any change to the clock generator's logic can move it; the lasting fix
+is to place the phase flops beside their buffers, which the stock flow
+does not do by itself.
+
 ## Sizing
 
 The tables give each amplifier's devices at their operating point at tt
