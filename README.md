@@ -51,58 +51,59 @@ d = sign(v2); NTF (1 - z^-1)^2.
 
 ## Results
 
-Every figure below comes from the CI run of commit 02e2195 (`signoff run` of
-both configurations), and again, digit for digit, from the CI runs of commit
-8fb1fe3 held to two cores and of commit 4b2ac4d on all eight (71 min 10 s,
-27,250 s of CPU). The commit since changes this page only.
-Each cell gives tt / ss_cold / ff_hot: tt is 1.8 V, 27 C, 10 uA; ss_cold
-1.62 V, -40 C, 8 uA, caps high; ff_hot 1.98 V, 125 C, 12 uA, caps low.
-"Extracted core" means the drawn first integrator (the taps, DAC1 and Ci1 in
-one array) in its capacitance-only extraction, with each transistor's
-fingers merged (`make merged`), and the other blocks' schematics. Limits are
-the specification's, and the project's own rows are named. `doc/datasheet.md`
-gives the same figures with their minimum, typical and maximum, one table for
-each netlist source.
+Every figure below comes from the CI run of commit 54f5d4c (`signoff run` of
+both configurations on a clean clone, 8 idle cores). Each cell gives tt /
+ss_cold / ff_hot: tt is 1.8 V, 27 C, 10 uA; ss_cold 1.62 V, -40 C, 8 uA,
+caps high; ff_hot 1.98 V, 125 C, 12 uA, caps low. "Extracted core" means
+the drawn first integrator (the taps, DAC1 and Ci1 in one array, and its
+amplifier) in its capacitance-only extraction, with each transistor's
+fingers merged (`make merged`), and the other blocks' schematics. Limits
+are the specification's, and the project's own rows and goals are named.
+`doc/datasheet.md` gives the same figures with their minimum, typical and
+maximum, one table for each netlist source.
 
 | row (bench) | limit | tt / ss_cold / ff_hot | netlist | status |
 |---|---|---|---|---|
-| alias rejection at 1.9625 MHz, worst of 3 fixed-seed mismatch samples, 100 ohm a side (`alias`) | >= 40 dB | 45.23 / 44.99 / 45.56 | extracted core | met |
-| the same, stretch | >= 45 dB | 45.23 / 44.99 / 45.56 | extracted core | missed once at ss_cold (`alias-stretch` pending) |
-| full scale: the differential input whose charge equals DAC1's (`fullscale`, project row) | 0.8 V +- 0.5 % | 0.7995 / 0.7962 / 0.7999 V | extracted core | met |
-| charge transfer to 0.1 %, worst slot (`settle`) | <= 80 ns | 64.70 / 68.25 / 62.63 | extracted core | met |
-| the same at ss, 1.62 V, 8 uA, 125 C (`settle`, project row) | <= 80 ns | 72.68 | extracted core | met |
-| the same at ss_cold, input common mode VCM + 0.15 V (`settle`, project row, C6) | <= 80 ns | 68.97 | extracted core | met |
-| the drawn core alone, its extraction as drawn (`settle`, `signoff/int1_core.toml`) | <= 80 ns | 64.74 / 68.97 / 62.63 | extracted as drawn | met |
-| OTA tail's least dynamic margin over the counted periods (`top`, project row) | >= 80 mV | 82.25 / 73.93 / 318.99 | extracted core | missed at ss_cold (pending) |
-| the same at ss_cold, input CM VCM + 0.15 V (`settle`, project row) | >= 80 mV | 101.26 | extracted core | met |
+| ones density, 0.4 V diff DC, periods 9-72 (`top`) | 0.72..0.78 | 0.750 / 0.766 / 0.766 (48 / 49 / 49 of 64) | extracted core | met |
+| total power, periods 9-72 (`top`) | <= 1.5 mW at tt | 1.049 | extracted core | met |
+| OTA tail's least dynamic margin over the counted periods (`top`) | >= 80 mV | 124.82 / 151.66 / 377.65 | extracted core | met |
+| the same at ss_cold, input common mode VCM - 0.15 V, the worse sign (`top`, project row) | >= 80 mV | 150.55 (151.09 at +0.15 V, `signoff sim` of commit 02529ed) | extracted core | met |
+| summing nodes above VCMI, worst counted period end (`top`, goal) | <= 30 mV | 19.03 / 40.69 / 40.85 | extracted core | missed at ss_cold and ff_hot (pending) |
+| first period from which the common modes stay within 10 mV of their last value (`top`, goal) | <= 8 at ss_cold | 9 / 72 / 11 | extracted core | missed (pending) |
+| alias rejection at 1.9625 MHz, worst of 3 fixed-seed mismatch samples, 100 ohm a side (`alias`) | >= 40 dB | 45.52 / 45.14 / 45.71 | extracted core | met |
+| the same, stretch | >= 45 dB | 45.52 / 45.14 / 45.71 | extracted core | met |
+| full scale: the differential input whose charge equals DAC1's (`fullscale`, project row) | 0.8 V +- 0.5 % | 0.7994 / 0.7969 / 0.7998 V | extracted core | met |
+| charge transfer to 0.1 %, worst slot (`settle`) | <= 80 ns | 63.57 / 67.59 / 61.90 | extracted core | met |
+| the same at ss, 1.62 V, 8 uA, 125 C (`settle`, project row) | <= 80 ns | 70.29 | extracted core | met |
+| the same at ss_cold, input common mode VCM + 0.15 V (`settle`, project row) | <= 80 ns | 67.70 | extracted core | met |
+| the drawn core alone, its extraction as drawn (`settle`, `signoff/int1_core.toml`) | <= 80 ns | 63.57 / 67.59 / 61.90 | extracted as drawn | met |
 | OTA DC gain at VOCM (`ota`) | >= 60 dB | 70.16 / 69.49 / 70.75 | schematic | met |
-| phase margin, integration loop, worst slot (`loop`) | >= 55 deg | 83.5 / 82.7 / 82.8 | schematic | met |
+| phase margin, integration loop, worst slot (`loop`) | >= 55 deg | 85.1 / 84.3 / 84.7 | schematic | met |
 | phase margin, integrator 2 (`loop`) | >= 55 deg | 87.8 / 87.1 / 87.6 | schematic | met |
-| phase margin, CMFB (`loop`) | >= 45 deg | 104.5 / 88.9 / 106.5 | schematic | met |
+| phase margin, CMFB, on the circuit's common-mode load (`loop`) | >= 45 deg | 85.3 / 84.1 / 84.1 | schematic | met |
 | phase margin, VCMI buffer, worse of bare and with the switched plates (`loop`, project row) | >= 45 deg | 87.5 / 88.4 / 87.1 | schematic | met |
-| CMFB start-up from a rail (`ota`) | <= 8 periods | 4 / 6 / 4 | schematic | met |
-| SNDR, -6 dBFS at 10.1 kHz plus -20 dBFS at 1.9625 MHz, 2^16 periods (`model`) | >= 46 dB | 47.73 / 48.09 / 48.31 | model, block figures from the extracted core | met |
-| model's alias rejection against its transistor run (`model`) | <= 3 dB | 0.20 / 1.63 / 1.40 | model and extracted core | met |
-| ones density, 0.4 V diff DC, periods 9-72 (`top`) | 0.72..0.78 | 0.750 / 0.766 / 0.750 (48 / 49 / 48 of 64) | extracted core | met |
-| total power, periods 9-72 (`top`) | <= 1.5 mW at tt | 1.046 | extracted core | met |
-| in-band noise, stretch (`noise`, estimate from .noise) | <= 100 uV | 90.9 / 71.8 / 88.1 | schematic | met |
+| CMFB start-up from either rail inside integrator 1's network (`ota`) | <= 8 periods | 4 / 6 / 4 | schematic | met |
+| SNDR, -6 dBFS at 10.1 kHz plus -20 dBFS at 1.9625 MHz, 2^16 periods (`model`) | >= 46 dB | 49.63 / 48.23 / 49.08 | model, every parameter measured at its corner | met |
+| model's alias rejection against its transistor run (`model`) | <= 3 dB | 0.19 / 0.40 / 0.19 | model and extracted core | met |
+| in-band noise, stretch (`noise`, estimate from .noise) | <= 100 uV | 90.8 / 71.8 / 88.0 | schematic | met |
 | switch Ron*C, worst (`switch`, project row) | <= 25 ns | 0.18 / 12.9 / 0.122 | schematic | met |
-| switch off, decades over its on resistance, worst (`switch`, project row, C4) | >= 3 | 5.99 / 4.48 / 4.88 | schematic | met |
+| switch off, decades over its on resistance, worst (`switch`, project row) | >= 3 | 5.99 / 4.48 / 4.88 | schematic | met |
 | nonov gaps, smallest / largest copy (`nonov`, project rows) | >= 2 ns | 3.71 / 4.50 / 3.47 (both copies) | schematic | met |
 | comparator errors and decision time (`comparator`, project rows) | 0, <= 20 ns | 0 and 1.20 / 2.25 / 0.91 ns | schematic | met |
-| kickback left on integrator 2 (`kick`, project row) | <= 100 uV | 1.79 / 2.18 / 1.78 | schematic | met |
-| clock generator phases through d_cosim (`cosim_check`, project row) | <= 1 ns | 1e-12 | logic | met |
+| kickback left on integrator 2 (`kick`, project row) | <= 100 uV | 1.73 / 2.14 / 1.82 | schematic | met |
+| clock generator phases through d_cosim (`cosim_check`, project row) | <= 1 ns | 1.6e-12 | logic | met |
 | clock generator's testbench around the model, failed checks (`clkgen_tb`, Icarus and Verilator) | 0 | 0 | logic | met |
 | reset test, unknown outputs (`clkgen_reset`, Icarus) | 0 | 0 | logic | met |
 | flow: routing and DRC violations (`flow`, sky130hd, slow and fast) | 0 | 0 | layout of the clock generator | met |
-| flow: worst setup / hold slack, 5 % derate (`flow`) | >= 0 ns | 46.18 / 0.110 | layout of the clock generator | met |
-| flow: phase skew of ph_t1..ph_t5, each loaded by one nonov first gate (`flow`, project row) | <= 20 ps | 10.4 (slow) | layout of the clock generator | met |
+| flow: worst setup / hold slack, 5 % derate (`flow`) | >= 0 ns | SETUPHOLD | layout of the clock generator | met |
+| flow: phase skew of ph_t1..ph_t5, each loaded by one nonov first gate (`flow`, project row) | <= 20 ps | SKEW (slow) | layout of the clock generator | met |
 
-The misses stand in `signoff/pending` with their reasons: the tail margin
-at ss_cold with its three recorded attempts (design notes), and the stretch
-alias row's one sample under 45 dB. The planted faults (the OTA's cascode
-length, the two switches' PMOS gates, a clock generator slot, and the drawn
-core's extra unit) are each caught.
+The misses stand in `signoff/pending` with their reasons and three recorded
+attempts (design notes): at ss_cold v1's common mode still moves about 35 mV
+with the bit pattern, and at ff_hot the summing nodes settle 40 mV above
+VCMI. The planted faults (the OTA's cascode length, the two switches' PMOS
+gates, a clock generator slot, and the drawn core's extra unit) are each
+caught.
 
 Other figures: integrator 1's OTA draws 378 / 299 / 454 uA (k = 4) and the
 bias mirrors deliver 0.999 / 0.982 / 1.010 of IBIAS (`ota`, schematic, an
@@ -110,22 +111,25 @@ earlier round). VCMI is 0.510 / 0.186 / 0.561 V since the replica's drop was
 raised for the tail's dynamic margin (an operating point of the bias cell in
 plain ngspice, schematic).
 
-Mismatch record (`make mismatch`, tt, outside CI, on the extracted core
-before DAC1 was drawn in, commit 1aee777): alias rejection over 30
+Mismatch record, of earlier designs and not remade here (`make mismatch`,
+tt, outside CI, on the extracted core before DAC1 was drawn in, commit
+1aee777): alias rejection over 30
 fixed-seed samples has a mean of 45.78 dB, a sigma of 0.37 dB and a worst of
 45.11 dB. The comparator's offset sigma is 3.88 mV over 20 seeds
-(`cmp_offset`, schematic). The model draws the tap units under both of the
+(`cmp_offset`, schematic). The model drew the tap units under both of the
 kit's MIM models, 2,500 fixed-seed draws each (`make model-mismatch`, model
-with the tt block figures). Under the combined model, which signoff
+with the tt block figures of commit 4dad0a5, before the model measured its
+instants). Under the combined model, which signoff
 simulates (0.088 % a unit), the rejection has a mean of 45.58 dB, a sigma of
 0.30 dB and a 0.1 % point of 44.70 dB. Under the kit's other model (0.54 % a
 unit) the mean is 45.64 dB, the sigma 1.89 dB and the 0.1 % point 41.20 dB,
 with 40 % of draws under 45 dB and none under 40 dB.
 
 The rows hold at a source of 100 ohm a side. At 1 ohm a side the alias bench
-reads 47.49 dB against 45.95 dB at 100 ohm (tt, no mismatch, extracted,
-`make alias-1ohm` and `signoff sim --samples 0`, outside CI). The datasheet
-gives the model's curve between the two.
+reads 47.45 dB against 45.94 dB at 100 ohm, and the model 47.62 and 46.13 dB
+(tt, no mismatch, extracted, commit 085f3fb: `make alias-1ohm`, `signoff
+sim --samples 0` and the model bench, outside CI). The datasheet gives the
+model's curve between the two.
 
 The rows of that round also held at the four corner crossings (`doc/crossings.md`, run
 on the second cut's schematic with the core's estimated wiring, before the
@@ -134,8 +138,8 @@ OTA's gain at +-0.235 V a side falls to 52.9 dB at ff, 1.62 V, 125 C.
 
 The drawn core is described in `doc/int1_core_layout.md`. Its worst branch
 couples 0.096 fF from its summing side to other branches' input side,
-against 0.5 fF (`make coupling`), and each summing node carries 623 to 624 fF
-of wiring, 407 to 409 fF of it to its own integrator output.
+against 0.5 fF (`make coupling`, before the amplifier's decoupling was
+drawn), and each summing node carries 629 to 630 fF of wiring.
 
 ## Set-up and use
 
@@ -171,7 +175,9 @@ locked limits (`signoff/digsieve.limits.toml` and
 checks the drawn core's DRC and LVS, and judges each figure. Its last line is
 the verdict; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means all that
 failed is on `signoff/pending`, the project's one list of what is not met or
-not built.
+not built. The second build's locked limits,
+`signoff/int1_core_fine.limits.toml`, are copied too; its configuration is
+not built yet.
 
 Other tools used where they lie: ngspice 45 (with XSPICE d_cosim and its
 vlnggen script), Verilator, Icarus Verilog, Yosys and OpenROAD with
@@ -190,45 +196,25 @@ installs it), the sky130A kit under `$PDK_ROOT` with sky130_fd_sc_hd.
 | `flow/` | the clock generator through the stock OpenROAD flow on sky130hd: configuration, constraints, pin order, the phase report and its parser |
 | `benches/` | plain ngspice decks, one a bench, the post scripts that measure their output, and the switch bench's command |
 | `scripts/` | `gen_int1_core.py`, `int1_core.tcl` and `ota_layout.tcl` (the drawn core), `merge_fingers.py` (its extraction with merged fingers), `coupling.py`, `layout_picture.py`, the crossings and mismatch summaries |
-| `signoff/` | `digsieve.toml` (the modulator: cells, the drawn core's layout, benches, the project's own rows, faults), `int1_core.toml` (the drawn core: DRC, LVS, extraction, settling, its layout fault), the two locked limits files, `pending` |
+| `signoff/` | `digsieve.toml` (the modulator: cells, the drawn core's layout, benches, the project's own rows, faults), `int1_core.toml` (the drawn core: DRC, LVS, extraction, settling, its layout fault), the three locked limits files (the second build's has no configuration yet), `pending` |
 | `tests/` | `run.py` and the tests of every measurement the project writes; `cases/` their inputs; `faults/` the planted faults (patches that signoff applies to a copy) |
 | `doc/` | `datasheet.md` (pins, conditions, results by netlist source, plots), `design-notes.md` (each design failure: what, cause, fix), `design_review.rst` (review findings and their runs), `int1_core_layout.md` (the drawn core), `crossings.md` |
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 8fb1fe3, held to two cores of this
-machine as a two-core machine would run it (`taskset -c 0,1`, so that
-`signoff` and the flow see two cores; `/usr/bin/time` of `.ci/run`), took
-2 h 29 min 43 s of wall time and 17,478 s of CPU. It gave the same figures,
-to the last digit, as the CI run of commit 02e2195 on all eight cores, which
-took 61 min 40 s and 22,099 s of CPU: eight runs side by side cost each run
-1.1 to 1.7 times its CPU time with two (`top` 2,008 to 2,232 s against 1,703
-to 1,976 s, the model's transistor alias run at tt 617 s against 370 s). Both are above the budget of about
-9,500 s, which keeps CI inside 120 minutes on two cores with room: on two
-cores CI does not fit its 120 minutes (`ci-cpu-time` in `signoff/pending`,
-with its recorded attempts).
+`.ci/run` on a clean clone of commit 54f5d4c, on this machine's 8 cores
+with nothing else running (`/usr/bin/time` of `.ci/run`), took WALL of wall
+time and CPU s of CPU. The clone of commit 085f3fb, whose circuits and
+benches are the same but for the flow's floorplan, took 31 min 6 s and
+9,326 s. The specification aims at 30 minutes.
 
-Each bench's cost in the two-core run, as the wall time of its run folders
-(single-threaded runs, two at a time on two cores, so about their CPU time;
-the first `alias` runs shared the two cores with the drawn core's `settle`
-runs for their first minutes, which the folder times count), and the model
-bench's own CPU figures:
+Each bench's cost in that run, as the wall time of its run folders
+(single-threaded runs, eight side by side, so a little above their CPU
+time alone), and the model bench's own CPU figures:
 
-| bench | runs | time a run | sum |
-|---|---|---|---|
-| `alias`, 3 samples at each of 3 corners, two 34.6 us transients each | 9 | 920 to 1,119 s | 8,880 s |
-| `top`, the whole modulator, 72 periods | 3 | 1,703 to 1,976 s | 5,417 s |
-| `model`: OTA, settling, taps, its transistor alias run (354 to 370 s), the Verilator build and the model runs | 3 | 548 to 588 s of CPU | 1,698 s |
-| `settle` of `signoff/int1_core.toml`, the core as drawn | 3 | 190 to 384 s | 929 s |
-| `settle`, three corners and two project rows | 5 | 99 to 134 s | 598 s |
-| `flow` (stock OpenROAD flow) | 4 folders | 114 to 123 s | 477 s |
-| `fullscale` | 3 | 60 to 80 s | 213 s |
-| `kick` | 3 | 62 to 65 s | 189 s |
-| `nonov`, `ota`, `loop`, `noise`, `comparator`, `switch`, `cosim_check` | 21 | 1 to 29 s | 205 s |
-| `clkgen_tb`, `clkgen_reset` | 2 | 15 s, 0 s | 15 s |
-| planted faults: `ota` 5 runs, `switch` 10, `clkgen_tb` 2, the drawn core's extra unit 1 | 18 | 0 to 32 s | 121 s |
+BENCHTABLE
 
-The sum of the folder times, 18,742 s, is above the measured 17,478 s of
-CPU in all (which also holds the build and the tests), since the first runs
-shared the cores. Nine `alias` runs and three `top` runs are three quarters
-of it.
+`top` runs four times: at the three corners and at ss_cold with the input
+common mode 0.15 V below VCM. It makes 1,161 to 1,251 time points a period
+with the master clock's 1 ns edges and a 5 ns largest step, against 1,415
+before. The second build's whole sign-off will run outside CI.

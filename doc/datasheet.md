@@ -145,7 +145,7 @@ by hand.
 
 | figure | samples | mean | sigma | worst | run |
 |---|---|---|---|---|---|
-| alias rejection at 1.9625 MHz | 30 | 45.78 dB | 0.37 dB | 45.11 dB | `alias`, tt, extracted core before DAC1 was drawn in (commit 1aee777), `make mismatch` |
+| alias rejection at 1.9625 MHz | 30 | 45.78 dB | 0.37 dB | 45.11 dB | `alias`, tt, extracted core before DAC1 was drawn in (commit 1aee777), `make mismatch`, not remade since |
 | comparator input offset | 20 | -0.50 mV | 3.88 mV | | `cmp_offset`, tt, schematic, `make mismatch` |
 
 The seeds are fixed, 1 to 30 and 1 to 20. None of the 30 samples falls under
@@ -156,7 +156,8 @@ which signoff simulates, draws the 5.2 um unit with a sigma of 0.088 %. The
 kit's other ngspice model gives it 0.54 %. The model draws every tap unit of
 both sides under each, 2,500 fixed-seed draws each (seeds 1 to 2500), with the
 block figures of the model bench at tt and 100 ohm a side
-(`make model-mismatch`, model).
+(`make model-mismatch`, model, with the block figures of commit 4dad0a5,
+before the model measured its sampling instants; not remade since).
 
 | MIM model | unit sigma | mean | sigma | 0.1 % point | under 40 dB | under 45 dB |
 |---|---|---|---|---|---|---|
@@ -177,17 +178,17 @@ impedance therefore raises the rejection.
 
 | source a side | model | transistors |
 |---|---|---|
-| 1 ohm | 46.87 dB | 47.49 dB (`make alias-1ohm`) |
-| 10 ohm | 46.74 dB | |
-| 30 ohm | 46.47 dB | |
-| 100 ohm | 45.58 dB | 45.95 dB |
+| 1 ohm | 47.62 dB | 47.45 dB (`make alias-1ohm`) |
+| 10 ohm | 47.48 dB | |
+| 30 ohm | 47.16 dB | |
+| 100 ohm | 46.13 dB | 45.94 dB |
 
-Both columns are at tt without mismatch. The model runs with the model
-bench's block figures (`model`, tt), and the transistors are `alias` on the
-extracted core with integrator 2's input on v1 (`signoff sim --samples 0`,
-outside CI). The model follows the transistors within 0.37 dB at 100 ohm
-but reads 0.62 dB low at 1 ohm, since it holds each branch's sampling
-instant at the phase edge and its skew.
+Both columns are at tt without mismatch, on commit 085f3fb. The model runs
+with the model bench's block figures (`model`, tt), and the transistors are
+`alias` on the extracted core with integrator 2's input on v1 (`signoff sim
+--samples 0`, outside CI). The model takes each branch's sampling instant
+from its own transistor alias run and follows the transistors within 0.17
+dB at 1 ohm and 0.19 dB at 100 ohm.
 
 ## Plots
 
