@@ -277,7 +277,7 @@ capacitance-only extraction in the same bench.
      - ``flow`` (``phase_skew_ps``, ``phase_net_faults``); ``cosim_check``;
        ``clkgen_tb``
      - closed: in the routed flow each ph_t output and ph_d1 is one flop, one
-       port buffer and the port; skew 10.4 ps at slow (``flow``, sky130hd),
+       port buffer and the port; skew 19.6 ps at slow (``flow``, sky130hd, CI run of commit 54f5d4c, at 35 % utilization and density 0.55; 57 ps at the old floorplan after the six-period reset),
        phase error 1e-12 ns (``cosim_check``), no failed check (``clkgen_tb``,
        Icarus and Verilator)
    * - E2
@@ -426,8 +426,10 @@ capacitance-only extraction in the same bench.
        the second build's long runs outside CI.
      - README's table of each bench's CPU time and the wall time of an idle
        clean-clone run
-     - open: see the README's CPU table and ``ci-cpu-time`` in the pending
-       list
+     - open: ``top`` makes 1,161 to 1,251 points a period, against 1,415;
+       CI took 33 min 50 s and 9,955 s of CPU on 8 idle cores (clean clone
+       of commit 54f5d4c), against 30 minutes (``ci-cpu-time`` in the
+       pending list)
    * - G3
      - A sinc3 alone at the band's Nyquist rate folds unrejected images
        into the band.

@@ -95,8 +95,8 @@ maximum, one table for each netlist source.
 | clock generator's testbench around the model, failed checks (`clkgen_tb`, Icarus and Verilator) | 0 | 0 | logic | met |
 | reset test, unknown outputs (`clkgen_reset`, Icarus) | 0 | 0 | logic | met |
 | flow: routing and DRC violations (`flow`, sky130hd, slow and fast) | 0 | 0 | layout of the clock generator | met |
-| flow: worst setup / hold slack, 5 % derate (`flow`) | >= 0 ns | SETUPHOLD | layout of the clock generator | met |
-| flow: phase skew of ph_t1..ph_t5, each loaded by one nonov first gate (`flow`, project row) | <= 20 ps | SKEW (slow) | layout of the clock generator | met |
+| flow: worst setup / hold slack, 5 % derate (`flow`) | >= 0 ns | 46.06 / 0.111 | layout of the clock generator | met |
+| flow: phase skew of ph_t1..ph_t5, each loaded by one nonov first gate (`flow`, project row) | <= 20 ps | 19.6 (slow; 57 at the old floorplan, design notes) | layout of the clock generator | met |
 
 The misses stand in `signoff/pending` with their reasons and three recorded
 attempts (design notes): at ss_cold v1's common mode still moves about 35 mV
@@ -203,16 +203,31 @@ installs it), the sky130A kit under `$PDK_ROOT` with sky130_fd_sc_hd.
 ## CI time
 
 `.ci/run` on a clean clone of commit 54f5d4c, on this machine's 8 cores
-with nothing else running (`/usr/bin/time` of `.ci/run`), took WALL of wall
-time and CPU s of CPU. The clone of commit 085f3fb, whose circuits and
+with nothing else running (`/usr/bin/time` of `.ci/run`), took 33 min 50 s of wall
+time and 9,955 s of CPU. The clone of commit 085f3fb, whose circuits and
 benches are the same but for the flow's floorplan, took 31 min 6 s and
-9,326 s. The specification aims at 30 minutes.
+9,326 s. The specification aims at 30 minutes, which CI misses by about
+4 minutes (`ci-cpu-time` in `signoff/pending`).
 
 Each bench's cost in that run, as the wall time of its run folders
 (single-threaded runs, eight side by side, so a little above their CPU
 time alone), and the model bench's own CPU figures:
 
-BENCHTABLE
+| bench | runs | time a run | sum |
+|---|---|---|---|
+| `alias`, 3 samples at each of 3 corners, two 34.6 us transients each | 9 | 402 to 601 s | 4,542 s |
+| `top`, the whole modulator, 72 periods, three corners and the input common mode at ss_cold | 4 | 856 to 989 s | 3,661 s |
+| `model`: OTA, capacitors, settling, taps, its transistor alias run (180 to 185 s), the Verilator build and the model runs | 3 | 290 to 306 s of CPU | 895 s |
+| `settle` of `signoff/int1_core.toml`, the core as drawn | 3 | 196 to 218 s | 612 s |
+| `settle`, three corners and two project rows | 5 | 50 to 58 s | 273 s |
+| `fullscale`, `kick`, `ota` | 9 | 24 to 39 s | 274 s |
+| `flow` (stock OpenROAD flow) | 1 | 72 s | 72 s |
+| `nonov`, `loop`, `noise`, `comparator`, `switch`, `cosim_check`, `clkgen_tb`, `clkgen_reset` | 20 | 0 to 14 s | 104 s |
+
+The folder times add up to 10,434 s, a little above the measured 9,955 s of
+CPU, which also holds the build, the tests and the planted faults' runs,
+since eight runs share the machine's memory and caches. Nine `alias` runs
+and four `top` runs are four fifths of it.
 
 `top` runs four times: at the three corners and at ss_cold with the input
 common mode 0.15 V below VCM. It makes 1,161 to 1,251 time points a period
