@@ -260,7 +260,7 @@ capacitance-only extraction in the same bench.
      - The model draws unit errors at both models' sigmas, 2,500 fixed-seed
        draws each.
      - ``make model-mismatch``, ``doc/model-records.md``
-     - closed: combined model (0.088 %%) mean 45.58 dB, 0.1 %% point 44.70 dB; the other model (0.54 %%) mean 45.64 dB, 0.1 %% point 41.20 dB, none under 40 dB (model, tt figures, ``make model-mismatch``)
+     - closed: combined model (0.088 %%) mean 46.14 dB, 0.1 %% point 45.20 dB; the other model (0.54 %%) mean 46.21 dB, 0.1 %% point 41.53 dB, none under 40 dB (model, tt figures of the CI run of commit 54f5d4c, ``make model-mismatch``)
    * - D7
      - CI's CPU time is not held for a machine of two cores.
      - medium

@@ -116,14 +116,14 @@ tt, outside CI, on the extracted core before DAC1 was drawn in, commit
 1aee777): alias rejection over 30
 fixed-seed samples has a mean of 45.78 dB, a sigma of 0.37 dB and a worst of
 45.11 dB. The comparator's offset sigma is 3.88 mV over 20 seeds
-(`cmp_offset`, schematic). The model drew the tap units under both of the
+(`cmp_offset`, schematic). The model draws the tap units under both of the
 kit's MIM models, 2,500 fixed-seed draws each (`make model-mismatch`, model
-with the tt block figures of commit 4dad0a5, before the model measured its
-instants). Under the combined model, which signoff
-simulates (0.088 % a unit), the rejection has a mean of 45.58 dB, a sigma of
-0.30 dB and a 0.1 % point of 44.70 dB. Under the kit's other model (0.54 % a
-unit) the mean is 45.64 dB, the sigma 1.89 dB and the 0.1 % point 41.20 dB,
-with 40 % of draws under 45 dB and none under 40 dB.
+with the tt block figures of the CI run of commit 54f5d4c). Under the
+combined model, which signoff simulates (0.088 % a unit), the rejection has
+a mean of 46.14 dB, a sigma of 0.32 dB and a 0.1 % point of 45.20 dB. Under
+the kit's other model (0.54 % a unit) the mean is 46.21 dB, the sigma 2.04
+dB and the 0.1 % point 41.53 dB, with 29 % of draws under 45 dB and none
+under 40 dB.
 
 The rows hold at a source of 100 ohm a side. At 1 ohm a side the alias bench
 reads 47.45 dB against 45.94 dB at 100 ohm, and the model 47.62 and 46.13 dB

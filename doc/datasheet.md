@@ -156,17 +156,17 @@ which signoff simulates, draws the 5.2 um unit with a sigma of 0.088 %. The
 kit's other ngspice model gives it 0.54 %. The model draws every tap unit of
 both sides under each, 2,500 fixed-seed draws each (seeds 1 to 2500), with the
 block figures of the model bench at tt and 100 ohm a side
-(`make model-mismatch`, model, with the block figures of commit 4dad0a5,
-before the model measured its sampling instants; not remade since).
+(`make model-mismatch`, model, with the block figures of the CI run of
+commit 54f5d4c).
 
 | MIM model | unit sigma | mean | sigma | 0.1 % point | under 40 dB | under 45 dB |
 |---|---|---|---|---|---|---|
-| combined, simulated by signoff | 0.088 % | 45.58 dB | 0.30 dB | 44.70 dB | 0 % | 1.9 % |
-| the kit's other ngspice model | 0.54 % | 45.64 dB | 1.89 dB | 41.20 dB | 0 % | 40.0 % |
+| combined, simulated by signoff | 0.088 % | 46.14 dB | 0.32 dB | 45.20 dB | 0 % | 0 % |
+| the kit's other ngspice model | 0.54 % | 46.21 dB | 2.04 dB | 41.53 dB | 0 % | 29.2 % |
 
 The binding 40 dB holds under both models. The 45 dB stretch row holds for
 the combined model's samples that signoff draws, but a unit error of 0.54 %
-would leave 40 % of parts under it.
+would leave 29 % of parts under it.
 
 ### Source impedance
 
