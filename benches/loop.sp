@@ -1,6 +1,7 @@
 loop: phase margin of the integration-phase loops (integrator 1 per slot, integrator 2, CMFB)
-* Breaks: differential injection between summing node and OTA gate (T about
-* 5 % high, under 3 deg); the CMFB at its gates, driven from ground.
+* Breaks: differential injection between summing node and OTA gate (a voltage
+* injection alone, which reads T high: the margins are upper bounds); the CMFB
+* at its gates, driven from ground.
 * DC: servo sources through 1 GH inductors; AC sees only capacitors and gates.
 * Loads: each slot in transfer; the branch's left plates, shorted p to n,
 * float in common mode. Parasitics from the drawn core's extraction at tt.

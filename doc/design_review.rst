@@ -5,8 +5,8 @@ Every fault that the design reviews found, with the run that shows it and
 where it stands. R1 to R15 come from the review of the plan, S1 to S3 from the
 second review of the plan, C1 to C9 from reading the first cut, D1 to D7
 from the review of the drawn core, E1 to E4 from the review of revision 4,
-F1 to F8 from the review of the whole landing, and G1 to G4 from the review
-of revision 5. Severity
+F1 to F8 from the review of the whole landing, G1 to G4 from the review
+of revision 5, and H1 from a check of the ``loop`` bench's break. Severity
 is high where a binding row fails without the fix, medium where a figure
 reads wrong or a check is missing, and low where only a margin is affected.
 Figures name their bench, corner and netlist. "Schematic" means the schematic
@@ -444,3 +444,11 @@ capacitance-only extraction in the same bench.
        ``valid`` rises on the third word.
      - ``sinc3_tb``, ``sinc3_reset``
      - open, not built: ``sinc3`` in the pending list
+   * - H1
+     - ``loop`` reads integrator 1's phase margin by voltage injection alone,
+       which overstates it.
+     - medium
+     - None in the circuit: README and datasheet call ``loop``'s margins
+       upper bounds.
+     - ``loop``
+     - closed in the documents; the row still reads voltage injection alone

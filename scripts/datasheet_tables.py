@@ -8,6 +8,12 @@ import tomllib
 SOURCES = ("schematic", "extracted", "model")
 HEADER = ("| figure | limit | min | typ (tt) | max | unit | status | run |\n"
           "|---|---|---|---|---|---|---|---|")
+# A sentence printed beneath each table that holds a row of the bench.
+BENCH_NOTES = {
+    "loop": "The `loop` bench reads each loop with a voltage injected alone at its "
+            "break (for the integrators, between the summing node and the amplifier's "
+            "gate), which overstates the margin, so its phase margins are upper bounds.",
+}
 
 
 class TableError(Exception):
@@ -89,8 +95,8 @@ def status(spec, least, greatest, pending):
     return "missed (pending)" if spec["name"] in pending else "missed"
 
 
-def tables(specs, values, pending=(), run="CI", extracted_benches=()):
-    """Markdown table lines for each netlist source, a line a row."""
+def grouped(specs, values, extracted_benches=()):
+    """The values of each (netlist source, row)."""
     by_name = {s["name"]: s for s in specs}
     groups = {}
     for row, where, value, netlist in values:
@@ -98,6 +104,23 @@ def tables(specs, values, pending=(), run="CI", extracted_benches=()):
             raise TableError("values name row %s, which no configuration holds" % row)
         key = (source_of(by_name[row], netlist, extracted_benches), row)
         groups.setdefault(key, []).append((where, value))
+    return groups
+
+
+def notes(specs, values, extracted_benches=()):
+    """The BENCH_NOTES sentences for each netlist source that holds a row of their bench."""
+    bench = {s["name"]: s["figure"].split(".")[0] for s in specs}
+    out = {}
+    for source, row in sorted(grouped(specs, values, extracted_benches)):
+        note = BENCH_NOTES.get(bench[row])
+        if note and note not in out.get(source, []):
+            out.setdefault(source, []).append(note)
+    return out
+
+
+def tables(specs, values, pending=(), run="CI", extracted_benches=()):
+    """Markdown table lines for each netlist source, a line a row."""
+    groups = grouped(specs, values, extracted_benches)
     out = {}
     for source in SOURCES:
         lines = []
@@ -144,18 +167,24 @@ def main(argv):
     run = args[0]
     try:
         pending = pending_rows("signoff/pending") if os.path.exists("signoff/pending") else set()
-        merged = {}
+        merged, merged_notes = {}, {}
         for config, values_path in zip(args[1::2], args[2::2]):
             print("datasheet: %s with %s" % (values_path, config), file=sys.stderr)
-            for source, lines in tables(load_config(config), read_values(values_path), pending, run,
-                                        extracted).items():
+            specs, values = load_config(config), read_values(values_path)
+            for source, lines in tables(specs, values, pending, run, extracted).items():
                 merged.setdefault(source, []).extend(lines)
+            for source, sentences in notes(specs, values, extracted).items():
+                kept = merged_notes.setdefault(source, [])
+                kept += [n for n in sentences if n not in kept]
         for source in SOURCES:
             if source in merged:
                 print("### %s\n" % source.capitalize())
                 print(HEADER)
                 print("\n".join(merged[source]))
                 print()
+                for note in merged_notes.get(source, []):
+                    print(note)
+                    print()
     except TableError as err:
         raise SystemExit("datasheet_tables: %s" % err)
 

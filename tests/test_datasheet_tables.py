@@ -84,3 +84,31 @@ def test_unknown_netlist_fails():
     except dt.TableError:
         return
     raise AssertionError("a netlist that no table takes passed")
+
+
+def test_loop_note_goes_beneath_the_table_that_holds_its_rows():
+    specs = [{"name": "pm", "figure": "loop.pm_deg", "min": 55},
+             {"name": "a", "figure": "amp.gain_db", "min": 60},
+             {"name": "s", "figure": "step.time_ns", "max": 80}]
+    values = [("pm", "tt", 85.0, "schematic"), ("a", "tt", 70.0, "schematic"),
+              ("s", "tt", 60.0, "layout")]
+    out = dt.notes(specs, values)
+    assert out == {"schematic": [dt.BENCH_NOTES["loop"]]}, out
+    assert "upper bounds" in out["schematic"][0]
+    # the same values in the other order give the same notes
+    assert dt.notes(specs, values[::-1]) == out
+    # no loop row, no note
+    assert dt.notes(specs, values[1:]) == {}
+
+
+def test_datasheet_holds_the_loop_note_beneath_its_schematic_table():
+    text = open(os.path.join(os.path.dirname(HERE), "doc", "datasheet.md")).read()
+    schematic = text.split("### Schematic\n", 1)[1].split("\n### ", 1)[0]
+    table_end = schematic.rstrip().rsplit("|\n", 1)
+    assert len(table_end) == 2, "no table under ### Schematic"
+    assert table_end[1].strip() == dt.BENCH_NOTES["loop"], table_end[1]
+
+
+def test_notes_of_an_unknown_row_fail():
+    must_fail(lambda: dt.notes([{"name": "pm", "figure": "loop.pm_deg", "min": 55}],
+                               [("other", "tt", 85.0, "schematic")]))

@@ -98,6 +98,10 @@ maximum, one table for each netlist source.
 | flow: worst setup / hold slack, 5 % derate (`flow`) | >= 0 ns | 46.06 / 0.111 | layout of the clock generator | met |
 | flow: phase skew of ph_t1..ph_t5, each loaded by one nonov first gate (`flow`, project row) | <= 20 ps | 19.6 (slow; 57 at the old floorplan, design notes) | layout of the clock generator | met |
 
+The `loop` bench reads each loop with a voltage injected alone at its break
+(for the integrators, between the summing node and the amplifier's gate),
+which overstates the margin, so its phase margins are upper bounds.
+
 The misses stand in `signoff/pending` with their reasons and three recorded
 attempts (design notes): at ss_cold v1's common mode still moves about 35 mV
 with the bit pattern, and at ff_hot the summing nodes settle 40 mV above

@@ -117,6 +117,8 @@ by hand.
 | Phase margin of the VCMI buffer, with the bias cell's decoupling alone and with the tracking plates switched on, the worse of the two | >= 45 | 87.09 | 87.53 | 88.4 | deg | met | `loop`, ff_hot / ss_cold / tt, CI run of commit 54f5d4c |
 | Spread of the clock-to-output times of ph_t1 to ph_t5, each loaded by one nonov first gate, worst of the flow's slow and fast corners | <= 20 | 19.6 | 19.6 | 19.6 | ps | met | `flow`, tt, CI run of commit 54f5d4c |
 
+The `loop` bench reads each loop with a voltage injected alone at its break (for the integrators, between the summing node and the amplifier's gate), which overstates the margin, so its phase margins are upper bounds.
+
 ### Extracted
 
 | figure | limit | min | typ (tt) | max | unit | status | run |
