@@ -211,7 +211,12 @@ with nothing else running (`/usr/bin/time` of `.ci/run`), took 33 min 50 s of wa
 time and 9,955 s of CPU. The clone of commit 085f3fb, whose circuits and
 benches are the same but for the flow's floorplan, took 31 min 6 s and
 9,326 s. The specification aims at 30 minutes, which CI misses by about
-4 minutes (`ci-cpu-time` in `signoff/pending`).
+4 minutes (`ci-cpu-time` in `signoff/pending`). A clean clone of commit
+6c4a0fa, whose circuits and benches are those of 54f5d4c, took 1 h 34 min
+41 s and 27,955 s of CPU on a later machine of 8 idle cores (Xeon at
+2.0 GHz): every run folder about three times as long as in the table below
+(`alias` 1,370 to 1,446 s, `top` 2,240 to 2,573 s, `settle` 173 to 200 s),
+within CI's 120-minute limit by 25 minutes.
 
 Each bench's cost in that run, as the wall time of its run folders
 (single-threaded runs, eight side by side, so a little above their CPU
