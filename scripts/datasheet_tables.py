@@ -108,14 +108,11 @@ def grouped(specs, values, extracted_benches=()):
 
 
 def notes(specs, values, extracted_benches=()):
-    """The BENCH_NOTES sentences for each netlist source that holds a row of their bench."""
+    """(source, sentence) for each BENCH_NOTES bench with a row in that source's table."""
     bench = {s["name"]: s["figure"].split(".")[0] for s in specs}
-    out = {}
-    for source, row in sorted(grouped(specs, values, extracted_benches)):
-        note = BENCH_NOTES.get(bench[row])
-        if note and note not in out.get(source, []):
-            out.setdefault(source, []).append(note)
-    return out
+    return {(source, BENCH_NOTES[bench[row]])
+            for source, row in grouped(specs, values, extracted_benches)
+            if bench[row] in BENCH_NOTES}
 
 
 def tables(specs, values, pending=(), run="CI", extracted_benches=()):
@@ -167,22 +164,20 @@ def main(argv):
     run = args[0]
     try:
         pending = pending_rows("signoff/pending") if os.path.exists("signoff/pending") else set()
-        merged, merged_notes = {}, {}
+        merged, merged_notes = {}, set()
         for config, values_path in zip(args[1::2], args[2::2]):
             print("datasheet: %s with %s" % (values_path, config), file=sys.stderr)
             specs, values = load_config(config), read_values(values_path)
             for source, lines in tables(specs, values, pending, run, extracted).items():
                 merged.setdefault(source, []).extend(lines)
-            for source, sentences in notes(specs, values, extracted).items():
-                kept = merged_notes.setdefault(source, [])
-                kept += [n for n in sentences if n not in kept]
+            merged_notes |= notes(specs, values, extracted)
         for source in SOURCES:
             if source in merged:
                 print("### %s\n" % source.capitalize())
                 print(HEADER)
                 print("\n".join(merged[source]))
                 print()
-                for note in merged_notes.get(source, []):
+                for note in sorted(n for src, n in merged_notes if src == source):
                     print(note)
                     print()
     except TableError as err:

@@ -86,19 +86,19 @@ def test_unknown_netlist_fails():
     raise AssertionError("a netlist that no table takes passed")
 
 
-def test_loop_note_goes_beneath_the_table_that_holds_its_rows():
+def test_loop_note_belongs_to_the_table_that_holds_its_rows():
     specs = [{"name": "pm", "figure": "loop.pm_deg", "min": 55},
              {"name": "a", "figure": "amp.gain_db", "min": 60},
              {"name": "s", "figure": "step.time_ns", "max": 80}]
     values = [("pm", "tt", 85.0, "schematic"), ("a", "tt", 70.0, "schematic"),
               ("s", "tt", 60.0, "layout")]
     out = dt.notes(specs, values)
-    assert out == {"schematic": [dt.BENCH_NOTES["loop"]]}, out
-    assert "upper bounds" in out["schematic"][0]
+    assert out == {("schematic", dt.BENCH_NOTES["loop"])}, out
+    assert "upper bounds" in dt.BENCH_NOTES["loop"]
     # the same values in the other order give the same notes
     assert dt.notes(specs, values[::-1]) == out
     # no loop row, no note
-    assert dt.notes(specs, values[1:]) == {}
+    assert dt.notes(specs, values[1:]) == set()
 
 
 def test_datasheet_holds_the_loop_note_beneath_its_schematic_table():
