@@ -427,9 +427,10 @@ capacitance-only extraction in the same bench.
      - README's table of each bench's CPU time and the wall time of an idle
        clean-clone run
      - open: ``top`` makes 1,161 to 1,251 points a period, against 1,415;
-       CI took 33 min 50 s and 9,955 s of CPU on 8 idle cores (clean clone
-       of commit 54f5d4c), against 30 minutes (``ci-cpu-time`` in the
-       pending list)
+       CI took 1 h 32 min 2 s and 28,114 s of CPU on this machine's 8 idle
+       cores (clean clone of commit fc23853; 33 min 50 s and 9,955 s for the
+       same benches on the earlier machine, commit 54f5d4c), against 30
+       minutes (``ci-cpu-time`` in the pending list)
    * - G3
      - A sinc3 alone at the band's Nyquist rate folds unrejected images
        into the band.

@@ -206,34 +206,32 @@ installs it), the sky130A kit under `$PDK_ROOT` with sky130_fd_sc_hd.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 54f5d4c, on this machine's 8 cores
-with nothing else running (`/usr/bin/time` of `.ci/run`), took 33 min 50 s of wall
-time and 9,955 s of CPU. The clone of commit 085f3fb, whose circuits and
-benches are the same but for the flow's floorplan, took 31 min 6 s and
-9,326 s. The specification aims at 30 minutes, which CI misses by about
-4 minutes (`ci-cpu-time` in `signoff/pending`). A clean clone of commit
-6c4a0fa, whose circuits and benches are those of 54f5d4c, took 1 h 34 min
-41 s and 27,955 s of CPU on a later machine of 8 idle cores (Xeon at
-2.0 GHz): every run folder about three times as long as in the table below
-(`alias` 1,370 to 1,446 s, `top` 2,240 to 2,573 s, `settle` 173 to 200 s),
-within CI's 120-minute limit by 25 minutes.
+`.ci/run` on a clean clone of commit fc23853, on this machine's 8 cores
+(Xeon at 2.0 GHz) with nothing else running (`/usr/bin/time` of `.ci/run`),
+took 1 h 32 min 2 s of wall time and 28,114 s of CPU; the clone of commit
+6c4a0fa, the same circuits and benches, took 1 h 34 min 41 s and 27,955 s.
+On the earlier machine the clone of commit 54f5d4c, again the same circuits
+and benches, took 33 min 50 s and 9,955 s: each run folder here takes about
+three times as long. The specification aims at 30 minutes, which CI misses
+by an hour here (`ci-cpu-time` in `signoff/pending`); CI's own limit of
+120 minutes is met by 28 minutes.
 
-Each bench's cost in that run, as the wall time of its run folders
-(single-threaded runs, eight side by side, so a little above their CPU
-time alone), and the model bench's own CPU figures:
+Each bench's cost in the run of commit fc23853, as the wall time of its run
+folders (single-threaded runs, eight side by side, so a little above their
+CPU time alone), and the model bench's own CPU figures:
 
 | bench | runs | time a run | sum |
 |---|---|---|---|
-| `alias`, 3 samples at each of 3 corners, two 34.6 us transients each | 9 | 402 to 601 s | 4,542 s |
-| `top`, the whole modulator, 72 periods, three corners and the input common mode at ss_cold | 4 | 856 to 989 s | 3,661 s |
-| `model`: OTA, capacitors, settling, taps, its transistor alias run (180 to 185 s), the Verilator build and the model runs | 3 | 290 to 306 s of CPU | 895 s |
-| `settle` of `signoff/int1_core.toml`, the core as drawn | 3 | 196 to 218 s | 612 s |
-| `settle`, three corners and two project rows | 5 | 50 to 58 s | 273 s |
-| `fullscale`, `kick`, `ota` | 9 | 24 to 39 s | 274 s |
-| `flow` (stock OpenROAD flow) | 1 | 72 s | 72 s |
-| `nonov`, `loop`, `noise`, `comparator`, `switch`, `cosim_check`, `clkgen_tb`, `clkgen_reset` | 20 | 0 to 14 s | 104 s |
+| `alias`, 3 samples at each of 3 corners, two 34.6 us transients each | 9 | 1,287 to 1,670 s | 13,508 s |
+| `top`, the whole modulator, 72 periods, three corners and the input common mode at ss_cold | 4 | 2,187 to 2,727 s | 9,830 s |
+| `model`: OTA, capacitors, settling, taps, its transistor alias run (559 to 573 s), the Verilator build and the model runs | 3 | 880 to 912 s of CPU | 2,690 s |
+| `settle` of `signoff/int1_core.toml`, the core as drawn | 3 | 440 to 468 s | 1,356 s |
+| `settle`, three corners and two project rows | 5 | 139 to 163 s | 752 s |
+| `fullscale`, `kick`, `ota` | 9 | 78 to 105 s | 807 s |
+| `flow` (stock OpenROAD flow) | 1 | 160 s | 160 s |
+| `nonov`, `loop`, `noise`, `comparator`, `switch`, `cosim_check`, `clkgen_tb`, `clkgen_reset` | 20 | 0 to 30 s | 223 s |
 
-The folder times add up to 10,434 s, a little above the measured 9,955 s of
+The folder times add up to 29,326 s, a little above the measured 28,114 s of
 CPU, which also holds the build, the tests and the planted faults' runs,
 since eight runs share the machine's memory and caches. Nine `alias` runs
 and four `top` runs are four fifths of it.
